@@ -1,0 +1,108 @@
+# Comparator topology
+
+from dataclasses import dataclass
+
+NMOS = "nfet_g5v0d10v5"
+PMOS = "pfet_g5v0d10v5"
+KIT_PREFIX = "sky130_fd_pr__"
+
+PORTS = ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")
+
+# group name: device kind and what the group does
+GROUPS = {
+    "input_n": (NMOS, "preamplifier NMOS input pair, one unit of each side"),
+    "input_p": (PMOS, "preamplifier PMOS input pair, one unit of each side"),
+    "tail_n": (NMOS, "NMOS pair tail switch, sized as a long device"),
+    "tail_p": (PMOS, "PMOS pair tail switch, sized as a long device"),
+    "fold_n": (NMOS, "diodes and mirrors that fold the PMOS pair current"),
+    "load_p": (PMOS, "diode loads of the preamplifier outputs"),
+    "latch_tail": (NMOS, "StrongARM tail, clocked"),
+    "latch_in": (NMOS, "StrongARM input pair"),
+    "latch_n": (NMOS, "StrongARM cross-coupled NMOS"),
+    "latch_p": (PMOS, "StrongARM cross-coupled PMOS"),
+    "latch_reset": (PMOS, "StrongARM precharge switches"),
+    "out_n": (NMOS, "output inverters"),
+    "out_p": (PMOS, "output inverters"),
+    "clk_n": (NMOS, "clock buffer, both stages"),
+    "clk_p": (PMOS, "clock buffer, both stages"),
+    "enable_n": (NMOS, "NOR of the outputs and its inverter, which gate the tails"),
+    "enable_p": (PMOS, "NOR of the outputs and its inverter, which gate the tails"),
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    group: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    unit: int = 0
+
+    @property
+    def kind(self):
+        return GROUPS[self.group][0]
+
+
+def devices(counts):
+    """Every transistor of the comparator; counts maps a group to its number of units."""
+    rows = []
+
+    def add(name, group, d, g, s, b):
+        count = counts.get(group, 1)
+        if count == 1:
+            rows.append(Device(name, group, d, g, s, b))
+            return
+        for unit in range(1, count + 1):
+            rows.append(Device(f"{name}_{unit}", group, d, g, s, b, unit))
+
+    # preamplifier: NMOS pair into the PMOS diode loads
+    add("mn_inp", "input_n", "an", "inp", "tn", "vss")
+    add("mn_inn", "input_n", "ap", "inn", "tn", "vss")
+    add("mn_tail", "tail_n", "tn", "en", "vss", "vss")
+
+    # preamplifier: PMOS pair folded onto the same outputs
+    add("mp_inp", "input_p", "fp", "inp", "tp", "vdd")
+    add("mp_inn", "input_p", "fn", "inn", "tp", "vdd")
+    add("mp_tail", "tail_p", "tp", "enb", "vdd", "vdd")
+    add("mn_fold_dp", "fold_n", "fp", "fp", "vss", "vss")
+    add("mn_fold_mp", "fold_n", "ap", "fp", "vss", "vss")
+    add("mn_fold_dn", "fold_n", "fn", "fn", "vss", "vss")
+    add("mn_fold_mn", "fold_n", "an", "fn", "vss", "vss")
+    add("mp_load_p", "load_p", "ap", "ap", "vdd", "vdd")
+    add("mp_load_n", "load_p", "an", "an", "vdd", "vdd")
+
+    # StrongARM latch
+    add("mn_ltail", "latch_tail", "tl", "ck", "vss", "vss")
+    add("mn_lin_p", "latch_in", "xp", "ap", "tl", "vss")
+    add("mn_lin_n", "latch_in", "xn", "an", "tl", "vss")
+    add("mn_lx_p", "latch_n", "lp", "ln", "xp", "vss")
+    add("mn_lx_n", "latch_n", "ln", "lp", "xn", "vss")
+    add("mp_lx_p", "latch_p", "lp", "ln", "vdd", "vdd")
+    add("mp_lx_n", "latch_p", "ln", "lp", "vdd", "vdd")
+    add("mp_rst_lp", "latch_reset", "lp", "ck", "vdd", "vdd")
+    add("mp_rst_ln", "latch_reset", "ln", "ck", "vdd", "vdd")
+    add("mp_rst_xp", "latch_reset", "xp", "ck", "vdd", "vdd")
+    add("mp_rst_xn", "latch_reset", "xn", "ck", "vdd", "vdd")
+
+    # output inverters: the side that falls first drives its output high
+    add("mn_outp", "out_n", "outp", "lp", "vss", "vss")
+    add("mp_outp", "out_p", "outp", "lp", "vdd", "vdd")
+    add("mn_outn", "out_n", "outn", "ln", "vss", "vss")
+    add("mp_outn", "out_p", "outn", "ln", "vdd", "vdd")
+
+    # clock buffer: only the first inverter loads the clk pin
+    add("mn_ckb", "clk_n", "ckb", "clk", "vss", "vss")
+    add("mp_ckb", "clk_p", "ckb", "clk", "vdd", "vdd")
+    add("mn_ck", "clk_n", "ck", "ckb", "vss", "vss")
+    add("mp_ck", "clk_p", "ck", "ckb", "vdd", "vdd")
+
+    # preamplifier enable: on in reset and until an output rises
+    add("mp_nor_a", "enable_p", "en1", "outp", "vdd", "vdd")
+    add("mp_nor_b", "enable_p", "en", "outn", "en1", "vdd")
+    add("mn_nor_a", "enable_n", "en", "outp", "vss", "vss")
+    add("mn_nor_b", "enable_n", "en", "outn", "vss", "vss")
+    add("mn_enb", "enable_n", "enb", "en", "vss", "vss")
+    add("mp_enb", "enable_p", "enb", "en", "vdd", "vdd")
+    return rows

@@ -1,0 +1,106 @@
+# Size file reader
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import AnofitError
+from .comparator import GROUPS, KIT_PREFIX, NMOS, PMOS
+
+GRID_UM = 0.01
+MIN_W_UM = 0.42
+MIN_L_UM = 0.5
+KEYS = ("device", "w", "l", "count", "method", "calculation")
+METHODS = ("hand calculation", "seed", "refinement", "rounding")
+
+
+@dataclass(frozen=True)
+class Group:
+    name: str
+    device: str
+    w: float
+    l: float
+    count: int
+    method: str
+    calculation: str
+
+    @property
+    def model(self):
+        return KIT_PREFIX + self.device
+
+
+def _on_grid(value):
+    steps = value / GRID_UM
+    return abs(steps - round(steps)) < 1e-6
+
+
+def _length(path, name, key, value, least):
+    where = f"{path}: group {name}: {key} = {value!r}"
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise AnofitError(f"{where} is not a number")
+    if value <= 0:
+        raise AnofitError(f"{where} is not positive")
+    if not _on_grid(value):
+        raise AnofitError(f"{where} is off the {GRID_UM} um grid")
+    if value < least:
+        raise AnofitError(f"{where} is below the kit's least {key} of {least} um")
+    return round(float(value), 2)
+
+
+def parse(text, path="sizes.toml"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise AnofitError(f"{path}: not valid TOML ({error})") from None
+    table = data.get("group")
+    if not isinstance(table, dict):
+        raise AnofitError(f"{path}: no [group.NAME] tables")
+
+    unknown = sorted(set(table) - set(GROUPS))
+    if unknown:
+        raise AnofitError(f"{path}: unknown group {unknown[0]}")
+    missing = [name for name in GROUPS if name not in table]
+    if missing:
+        raise AnofitError(f"{path}: group {missing[0]} is missing")
+
+    groups = {}
+    for name, (kind, _) in GROUPS.items():
+        entry = table[name]
+        if not isinstance(entry, dict):
+            raise AnofitError(f"{path}: group {name} is not a table")
+        for key in KEYS:
+            if key not in entry:
+                raise AnofitError(f"{path}: group {name}: key {key} is missing")
+        extra = sorted(set(entry) - set(KEYS))
+        if extra:
+            raise AnofitError(f"{path}: group {name}: unknown key {extra[0]}")
+
+        device = entry["device"]
+        if device not in (NMOS, PMOS):
+            raise AnofitError(f"{path}: group {name}: unknown device {device!r}")
+        if device != kind:
+            raise AnofitError(f"{path}: group {name}: device {device} where the topology has {kind}")
+        w = _length(path, name, "w", entry["w"], MIN_W_UM)
+        l = _length(path, name, "l", entry["l"], MIN_L_UM)
+        count = entry["count"]
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise AnofitError(f"{path}: group {name}: count = {count!r} is not a whole number of at least 1")
+        method = entry["method"]
+        if method not in METHODS:
+            raise AnofitError(f"{path}: group {name}: method {method!r} is not one of {', '.join(METHODS)}")
+        calculation = entry["calculation"]
+        if not isinstance(calculation, str) or not calculation.strip():
+            raise AnofitError(f"{path}: group {name}: calculation is empty")
+        groups[name] = Group(name, device, w, l, count, method, calculation)
+    return groups
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise AnofitError(f"{path}: no such file") from None
+    except UnicodeDecodeError:
+        raise AnofitError(f"{path}: not text") from None
+    return parse(text, str(path))
