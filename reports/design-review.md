@@ -1,0 +1,24 @@
+# Design review findings
+
+Each finding of the design review of the plan (DR1 to DR9) is answered by a test or a run in this repository. The table names that test or run and its status. A step number refers to the order of work in the plan.
+
+| Finding | Test or run | Status |
+|---|---|---|
+| DR1, refinement needs an extraction that CI lacks | CI reproduces sizes.toml under [[rebuilt]], a unit test of the wiring model, a test that two refinements with one seed write identical files | not built yet, comes with step 5 |
+| DR2, generators wrote into committed paths | the netlist's [[rebuilt]] entry in signoff/comparator.toml, and test_committed_equals_built in tests/test_netlist.py | answered for the netlist, see below |
+| DR2, views read signoff's output before signoff ran | a fault-style test that edits a committed view and sees [[rebuilt]] fail, and the datasheet step after signoff in .ci/run | not built yet, the fault test comes with step 6 and the datasheet with step 7 |
+| DR3, open-tail fault voided the run | `signoff run signoff/comparator.toml --only faults` with open_tail and narrowed_input failing their rows | not built yet, the benches come with step 2 and the faults with step 6 |
+| DR4, noise fit collapsed and input sources too loud | tests of the fit, the static-case check, the erf check, reports/noise-scatter.md | not built yet, comes with step 4 |
+| DR5, too few corners screened, skew corners mislabelled | a test that the refinement's points equal the specification's, a test that a winner failing one point is rejected | not built yet, comes with step 5 |
+| DR6, drift bench read every trip point at 27 C | a bench test with a planted temperature coefficient | not built yet, comes with step 8 |
+| DR7, 4 mV offset budget cannot close | the Monte Carlo report per common mode, the seed-offset check | not built yet, the seed comes with step 3 and the Monte Carlo with step 5 |
+| DR8, CI budget did not fit 60 minutes | the stage lines that .ci/run prints, the cut-down model deck's agreement test | stage lines in place, the rest not built yet (see below) |
+| DR9, searches did not repeat without a seed | a test that one seed gives one offset twice and another seed a different one | not built yet, comes with step 2 |
+
+## DR2 for the netlist
+
+`anofit netlist comparator` writes only build/designs/comparator/comparator.spice. `make promote` copies it to designs/comparator/comparator.spice, and the [[rebuilt]] entry compares the two. test_committed_equals_built fails while the committed netlist is absent or differs from a fresh build, so you must run `make promote` and commit the result with every change of sizes.toml or of the generator. The other views (seed, sizes, symbol, LEF, model) have no [[rebuilt]] entry yet, because their generators are not built.
+
+## DR8 stage times
+
+.ci/run prints a line "stage NAME: N s" for each of its steps. The configuration signoff/comparator.toml has no bench decks yet, so no stage simulates the extracted netlist, and the budget table of the plan is not yet updated from measured times. The cut-down model deck and its 1 % agreement test come with step 5.
