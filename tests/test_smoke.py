@@ -1,0 +1,255 @@
+# Comparator smoke test
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "tests" / "cases" / "smoke.sp"
+LIMITS = ROOT / "signoff" / "comparator.limits.toml"
+SIGNOFF_CONFIG = "signoff/comparator.toml"
+SCHEMATIC = ROOT / "build" / "designs" / "comparator" / "comparator.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
+RUNS = ROOT / "build" / "runs" / "smoke"
+
+COMMON_MODES = (0.8, 1.6, 2.4)
+LOG_TAIL = 20
+
+# cycles and input of smoke.sp
+CYCLES = 4
+INPUT_V = 0.010
+
+# thresholds as fractions of vdd
+HIGH = 0.9
+LOW = 0.1
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class FigureError(Exception):
+    pass
+
+
+# parse the printed figures
+def parse_number(name, text):
+    words = text.split()
+    if not words or not NUMBER.fullmatch(words[0]):
+        raise FigureError(f"{name}: {text.strip()!r} is not a number")
+    return float(words[0])
+
+
+def read_figures(text, names):
+    """Return {name: value} from the 'name = number' lines of an ngspice log."""
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or name not in names:
+            continue
+        if name in figures:
+            raise FigureError(f"{name}: printed more than once")
+        figures[name] = parse_number(name, value)
+    for name in names:
+        if name not in figures:
+            raise FigureError(f"{name}: no line in the log")
+    return figures
+
+
+def figure_names():
+    names = []
+    for cycle in range(1, CYCLES + 1):
+        names.append(f"input_edge{cycle}")
+        for output in ("outp", "outn"):
+            names += [f"{output}_reset{cycle}", f"{output}_eval{cycle}"]
+    return names
+
+
+# judge the decisions
+def judge(figures, vdd):
+    """Return one line for every cycle that did not reset or decide as its input asks."""
+    problems = []
+    high, low = HIGH * vdd, LOW * vdd
+    for cycle in range(1, CYCLES + 1):
+        outp_reset, outn_reset = figures[f"outp_reset{cycle}"], figures[f"outn_reset{cycle}"]
+        if outp_reset >= low or outn_reset >= low:
+            problems.append(f"cycle {cycle} reset: outp {outp_reset:.3f} V, outn {outn_reset:.3f} V, not both below {low:.2f} V")
+
+        input_v = figures[f"input_edge{cycle}"]
+        if abs(abs(input_v) - INPUT_V) > 0.1 * INPUT_V:
+            problems.append(f"cycle {cycle}: input {input_v * 1e3:.2f} mV at the edge, not +-{INPUT_V * 1e3:.0f} mV")
+            continue
+        winner, loser = ("outp", "outn") if input_v > 0 else ("outn", "outp")
+        high_v, low_v = figures[f"{winner}_eval{cycle}"], figures[f"{loser}_eval{cycle}"]
+        if high_v <= high or low_v >= low:
+            problems.append(
+                f"cycle {cycle} at {input_v * 1e3:+.0f} mV: {winner} {high_v:.3f} V (above {high:.2f} V wanted), "
+                f"{loser} {low_v:.3f} V (below {low:.2f} V wanted)"
+            )
+    return problems
+
+
+# read the corners
+def load_corners():
+    with open(LIMITS, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    for corner in corners:
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in corner]
+        if missing:
+            raise FigureError(f"{LIMITS}: corner {corner.get('name', '?')} has no {missing[0]}")
+    if not corners:
+        raise FigureError(f"{LIMITS}: no [[corner]] tables")
+    return corners
+
+
+CORNERS = {corner["name"]: corner for corner in load_corners()}
+POINTS = [(name, vcm) for name in CORNERS for vcm in COMMON_MODES]
+
+
+def folder_name(corner_name, vcm):
+    return f"{corner_name}_{vcm}"
+
+
+def log_tail(text):
+    return "\n".join(text.splitlines()[-LOG_TAIL:])
+
+
+# fill in the deck
+def fill_deck(text, library, section, netlist, vdd, vcm, temp):
+    """Replace the deck's own model, netlist, supply, common-mode and temperature lines."""
+    settings = {
+        ".lib": f".lib {library} {section}",
+        ".include": f".include {netlist}",
+        ".param vdd": f".param vdd={vdd}",
+        ".param vcm": f".param vcm={vcm}",
+        ".temp": f".temp {temp}",
+    }
+    lines, found = [], set()
+    for line in text.splitlines():
+        words = line.split()
+        key = words[0].lower() if words else ""
+        if key == ".param" and len(words) > 1:
+            key = ".param " + words[1].split("=")[0].lower()
+        if key in settings:
+            if key in found:
+                raise FigureError(f"{DECK}: more than one {key} line")
+            found.add(key)
+            line = settings[key]
+        lines.append(line)
+    missing = [key for key in settings if key not in found]
+    if missing:
+        raise FigureError(f"{DECK}: no {missing[0]} line to set")
+    return "\n".join(lines) + "\n"
+
+
+# run one point
+def simulate(folder, deck_text):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "smoke.sp").write_text(deck_text)
+    start = time.monotonic()
+    with open(folder / "smoke.log", "w") as log:
+        result = subprocess.run(
+            ["ngspice", "-b", "smoke.sp"], cwd=folder, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT
+        )
+    return result.returncode, time.monotonic() - start
+
+
+# build the netlist
+def build(command):
+    print(f"smoke: running {' '.join(command)}", flush=True)
+    result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if result.returncode:
+        pytest.fail(
+            f"{' '.join(command)} failed with exit {result.returncode}:\n{log_tail(result.stdout + result.stderr)}",
+            pytrace=False,
+        )
+
+
+def netlist_for_test():
+    choice = os.environ.get("ANOFIT_SMOKE_NETLIST", "extracted")
+    if choice not in ("extracted", "schematic"):
+        pytest.fail(f"ANOFIT_SMOKE_NETLIST={choice!r} is neither extracted nor schematic", pytrace=False)
+
+    if not SCHEMATIC.exists():
+        build([sys.executable, "-m", "anofit", "netlist", "comparator"])
+    if choice == "schematic":
+        return SCHEMATIC
+
+    if not EXTRACTED.exists():
+        build([sys.executable, "-m", "anofit", "layout", "comparator"])
+        build(["signoff", "extract", SIGNOFF_CONFIG, "comparator"])
+    if not EXTRACTED.exists():
+        pytest.fail(f"signoff extract ended without writing {EXTRACTED}", pytrace=False)
+    return EXTRACTED
+
+
+# print past pytest's capture
+def progress(request, message):
+    capture = request.config.pluginmanager.getplugin("capturemanager")
+    if capture is None:
+        print(message, flush=True)
+        return
+    with capture.global_and_fixture_disabled():
+        print(message, flush=True)
+
+
+@pytest.fixture(scope="module")
+def smoke_runs(request):
+    """Run every corner and common mode once, and return {(corner, vcm): (exit code, log text)}."""
+    netlist = netlist_for_test()
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set", pytrace=False)
+    library = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.exists():
+        pytest.fail(f"no kit model library at {library}", pytrace=False)
+    deck = DECK.read_text()
+
+    # Note that the res and cap of a wiring corner are not applied here. Every corner simulates the one
+    # extracted netlist with its process section, temperature and supply.
+    jobs = {}
+    for corner_name, vcm in POINTS:
+        corner = CORNERS[corner_name]
+        text = fill_deck(deck, library, corner["process"], netlist, corner["vdd"], vcm, corner["temp"])
+        jobs[(corner_name, vcm)] = (RUNS / folder_name(corner_name, vcm), text)
+
+    # run the pool
+    progress(request, f"\nsmoke: {len(jobs)} runs on {netlist.relative_to(ROOT)}, {os.cpu_count()} workers")
+    start = time.monotonic()
+    results = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
+        futures = {pool.submit(simulate, folder, text): key for key, (folder, text) in jobs.items()}
+        for future in concurrent.futures.as_completed(futures):
+            key = futures[future]
+            code, seconds = future.result()
+            log = (jobs[key][0] / "smoke.log").read_text(errors="replace")
+            results[key] = (code, log)
+            status = "ran" if code == 0 else f"failed with exit {code}"
+            progress(
+                request,
+                f"smoke: {len(results)}/{len(jobs)} {folder_name(*key)} {status} in {seconds:.1f} s",
+            )
+    progress(request, f"smoke: {len(jobs)} runs in {time.monotonic() - start:.1f} s")
+    return results
+
+
+@pytest.mark.parametrize("corner_name, vcm", POINTS, ids=[folder_name(*point) for point in POINTS])
+def test_decides(smoke_runs, corner_name, vcm):
+    code, log = smoke_runs[(corner_name, vcm)]
+    where = RUNS / folder_name(corner_name, vcm) / "smoke.log"
+    if code:
+        pytest.fail(f"ngspice failed with exit {code}, {where}:\n{log_tail(log)}", pytrace=False)
+    try:
+        figures = read_figures(log, figure_names())
+    except FigureError as error:
+        pytest.fail(f"{error}, {where}:\n{log_tail(log)}", pytrace=False)
+
+    problems = judge(figures, CORNERS[corner_name]["vdd"])
+    assert not problems, f"{corner_name} at {vcm} V:\n" + "\n".join(problems)
