@@ -1,0 +1,732 @@
+# Comparator layout
+
+import os
+import re
+import shutil
+import subprocess
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import AnofitError
+from .comparator import NMOS, PMOS, devices
+
+UNIT = 200  # Magic internal units per um (sky130A, magscale 1 2)
+
+
+def u(um):
+    return int(round(um * UNIT))
+
+
+# Rules and pitches, in internal units
+VIA1 = u(0.26)
+VIA2 = u(0.28)
+TRACK_W = u(0.30)
+SLOT = u(0.60)
+SLOT_EDGE = u(0.15)
+PAIR_SLOT = u(0.80)
+M3_W = u(0.40)
+M3_PITCH = u(0.80)
+STUB_W = u(0.26)
+DEV_SPACE = u(0.45)
+STEP_SPACE = u(1.10)
+RAIL_H = u(0.60)
+TAP_GAP = u(0.45)
+NWELL_MARGIN = u(0.40)
+WELL_GAP = u(1.40)
+TRACK_GAP = u(0.40)
+RING_W = u(0.60)
+ROW_MARGIN = u(0.60)
+
+SUPPLY = {NMOS: "vss", PMOS: "vdd"}
+TAP = {NMOS: ("mvpsd", "mvpsc"), PMOS: ("mvnsd", "mvnsc")}
+GENERATOR = {NMOS: "sky130::sky130_fd_pr__nfet_g5v0d10v5", PMOS: "sky130::sky130_fd_pr__pfet_g5v0d10v5"}
+
+# Floorplan: bands from bottom to top; the pair band holds both input pairs
+BANDS = (
+    ("edge_p", PMOS, ("mp_tail", "mp_ckb", "mp_ck", "mp_enb", "mp_nor_a", "mp_nor_b", "mp_outp", "mp_outn")),
+    ("edge_n", NMOS, ("mn_tail", "mn_ckb", "mn_ck", "mn_enb", "mn_nor_a", "mn_nor_b", "mn_outp", "mn_outn")),
+    ("pairs", None, ()),
+    ("latch_n", NMOS, ("mn_fold_dp", "mn_fold_mp", "mn_lx_p", "mn_lin_p", "mn_ltail", "mn_lin_n", "mn_lx_n",
+                       "mn_fold_mn", "mn_fold_dn")),
+    ("latch_p", PMOS, ("mp_load_p", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_lx_n", "mp_rst_ln", "mp_rst_xn",
+                       "mp_load_n")),
+)
+PORT_TOP = ("outp", "outn", "vdd")
+PORT_BOTTOM = ("clk", "vss")
+
+
+@dataclass
+class Shape:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+
+@dataclass
+class Cell:
+    """Geometry of one generated device, in its own coordinates."""
+
+    key: tuple
+    name: str = ""
+    box: tuple = (0, 0, 0, 0)
+    diff: tuple = (0, 0)
+    strips: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+
+    @property
+    def width(self):
+        return self.box[2] - self.box[0]
+
+
+@dataclass
+class Placed:
+    name: str
+    cell: Cell
+    x: int
+    y: int
+    drain: str = ""
+    gate: str = ""
+    source: str = ""
+
+    def strip(self, index):
+        x0, y0, x1, y1 = self.cell.strips[index]
+        return (x0 + self.x, y0 + self.y, x1 + self.x, y1 + self.y)
+
+    def strip_nets(self):
+        for index in range(len(self.cell.strips)):
+            yield index, self.source if index % 2 == 0 else self.drain
+
+    def gate_span(self):
+        boxes = [(x0 + self.x, y0 + self.y, x1 + self.x, y1 + self.y) for x0, y0, x1, y1 in self.cell.gates]
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    @property
+    def left(self):
+        return self.x + self.cell.box[0]
+
+    @property
+    def right(self):
+        return self.x + self.cell.box[2]
+
+
+@dataclass
+class Track:
+    """A horizontal metal2 wire of one net in one slot group."""
+
+    net: str
+    group: str
+    y: int = 0
+    x0: int = 0
+    x1: int = 0
+    slots: tuple = ()
+    points: list = field(default_factory=list)
+    fixed: bool = False
+
+
+class Drawing:
+    def __init__(self):
+        self.shapes = []
+        self.labels = []
+        self.instances = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        if x1 < x0:
+            x0, x1 = x1, x0
+        if y1 < y0:
+            y0, y1 = y1, y0
+        self.shapes.append(Shape(layer, x0, y0, x1, y1))
+
+    def via1(self, x, y):
+        half = VIA1 // 2
+        self.rect("m1", x - half, y - half - u(0.04), x + half, y + half + u(0.04))
+        self.rect("via1", x - half, y - half, x + half, y + half)
+
+    def via2(self, x, y):
+        half = VIA2 // 2
+        self.rect("via2", x - half, y - half, x + half, y + half)
+
+
+def _magic_env():
+    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/magic"
+    rcfile = rc / f"{os.environ.get('PDK', 'sky130A')}.magicrc"
+    if not rcfile.exists():
+        raise AnofitError(f"the kit's Magic start-up file {rcfile} is missing (is PDK_ROOT set?)")
+    return rcfile
+
+
+def run_magic(script, folder, log_name):
+    rcfile = _magic_env()
+    log = folder / log_name
+    try:
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
+            cwd=folder, capture_output=True, text=True, timeout=900, stdin=subprocess.DEVNULL,
+        )
+    except FileNotFoundError:
+        raise AnofitError("magic is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise AnofitError(f"magic did not finish {script.name} within 900 s") from None
+    log.write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or "ANOFIT DONE" not in text or "ANOFIT ERROR" in text:
+        tail = "\n".join(text.strip().splitlines()[-12:])
+        raise AnofitError(f"magic failed on {script.name} (log {log}):\n{tail}")
+    return text
+
+
+# Device generation
+def cell_key(kind, w, l, nf, gate_top):
+    return (kind, round(w, 3), round(l, 3), nf, gate_top)
+
+
+def generate_cells(keys, folder):
+    lines = ["drc off", "load anofit_scratch -silent"]
+    for index, (kind, w, l, nf, gate_top) in enumerate(keys):
+        top, bottom = (1, 0) if gate_top else (0, 1)
+        lines += [
+            "box 0 0 0 0",
+            f"magic::gencell {GENERATOR[kind]} v{index} w {w} l {l} nf {nf} m 1 guard 0 "
+            f"full_metal 1 topc {top} botc {bottom}",
+            f'puts "ANOFIT CELL {index} [instance list celldef v{index}]"',
+        ]
+    lines += ["writeall force", 'puts "ANOFIT DONE"', "quit -noprompt"]
+    script = folder / "cells.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    text = run_magic(script, folder, "cells.log")
+    names = {}
+    for match in re.finditer(r"^ANOFIT CELL (\d+) (\S+)$", text, re.M):
+        names[int(match.group(1))] = match.group(2)
+    cells = {}
+    for index, key in enumerate(keys):
+        if index not in names:
+            raise AnofitError(f"magic made no cell for device {key}")
+        cells[key] = read_cell(key, names[index], folder / f"{names[index]}.mag")
+    return cells
+
+
+def _mag_rects(path):
+    layers = defaultdict(list)
+    layer = None
+    for line in path.read_text().splitlines():
+        if line.startswith("<< "):
+            layer = line[3:-3].strip()
+        elif line.startswith("rect ") and layer:
+            layers[layer].append(tuple(int(v) for v in line.split()[1:5]))
+    return layers
+
+
+def _merge(rects):
+    groups = []
+    for rect in rects:
+        touching = [g for g in groups if any(
+            rect[0] <= o[2] and o[0] <= rect[2] and rect[1] <= o[3] and o[1] <= rect[3] for o in g)]
+        merged = [rect]
+        for g in touching:
+            merged += g
+            groups.remove(g)
+        groups.append(merged)
+    return [(min(r[0] for r in g), min(r[1] for r in g), max(r[2] for r in g), max(r[3] for r in g)) for g in groups]
+
+
+def read_cell(key, name, path):
+    if not path.exists():
+        raise AnofitError(f"magic wrote no {path.name}")
+    layers = _mag_rects(path)
+    kind = key[0]
+    gate_layer = "mvnmos" if kind == NMOS else "mvpmos"
+    if not layers.get(gate_layer):
+        raise AnofitError(f"{path.name} has no {gate_layer} gate")
+    diff = (min(r[1] for r in layers[gate_layer]), max(r[3] for r in layers[gate_layer]))
+    metal = _merge(layers.get("metal1", []) + layers.get("viali", []))
+    height = diff[1] - diff[0]
+    strips = sorted((m for m in metal if m[3] - m[1] >= 0.9 * height), key=lambda m: m[0])
+    gates = sorted((m for m in metal if m[3] - m[1] < 0.9 * height), key=lambda m: m[0])
+    nf = key[3]
+    if len(strips) != nf + 1 or not gates:
+        raise AnofitError(f"{path.name}: found {len(strips)} source and drain strips and {len(gates)} gate pads "
+                          f"for {nf} fingers")
+    everything = [r for rects in layers.values() for r in rects]
+    box = (min(r[0] for r in everything), min(r[1] for r in everything),
+           max(r[2] for r in everything), max(r[3] for r in everything))
+    return Cell(key, name, box, diff, strips, gates)
+
+
+# Floorplan
+def fingers(group):
+    if group.name in ("input_n", "input_p"):
+        return 2
+    return 2 if group.w > 4.0 else 1
+
+
+class Layout:
+    def __init__(self, groups):
+        self.groups = groups
+        self.devices = {d.name: d for d in devices({n: g.count for n, g in groups.items()})}
+        self.drawing = Drawing()
+        self.placed = []
+        self.tracks = []
+        self.columns = {}
+        self.rails = defaultdict(list)
+        self.blocks = []
+
+    # Cells needed
+    def keys(self):
+        keys = set()
+        for band, kind, names in BANDS:
+            for name in names:
+                group = self.groups[self.devices[name].group]
+                nf = fingers(group)
+                keys.add(cell_key(kind, group.w / nf, group.l, nf, True))
+        for group_name in ("input_n", "input_p"):
+            group = self.groups[group_name]
+            for top in (True, False):
+                keys.add(cell_key(group.device, group.w / 2, group.l, 2, top))
+                keys.add(cell_key(group.device, group.w / 2, group.l, 1, top))
+        return sorted(keys, key=str)
+
+    def place(self, name, cell, x, y):
+        device = self.devices.get(name)
+        placed = Placed(name, cell, x, y)
+        if device:
+            placed.drain, placed.gate, placed.source = device.drain, device.gate, device.source
+        self.placed.append(placed)
+        self.drawing.instances.append((name, cell.name, x, y))
+        return placed
+
+    # Generic row of devices above a tap rail
+    def row(self, band, kind, names, x0, y0, cells):
+        items = []
+        for name in names:
+            group = self.groups[self.devices[name].group]
+            nf = fingers(group)
+            items.append((name, cells[cell_key(kind, group.w / nf, group.l, nf, True)]))
+        y_diff = y0 + RAIL_H + TAP_GAP
+        x = x0 + ROW_MARGIN
+        row = []
+        for name, cell in items:
+            # The thick-oxide marker leaves a notch between neighbours of unequal width
+            if row and row[-1].cell.diff[1] - row[-1].cell.diff[0] != cell.diff[1] - cell.diff[0]:
+                x += STEP_SPACE - DEV_SPACE
+            placed = self.place(name, cell, x - cell.box[0], y_diff - cell.diff[0])
+            row.append(placed)
+            x = placed.right + DEV_SPACE
+        x1 = x - DEV_SPACE + ROW_MARGIN
+        supply = SUPPLY[kind]
+        self.tap_rect(kind, x0, y0, x1, y0 + RAIL_H)
+        self.rails[supply].append((x0, y0, x1, y0 + RAIL_H))
+
+        # Supply strips run down to the rail
+        for placed in row:
+            for index, net in placed.strip_nets():
+                if net == supply:
+                    sx0, sy0, sx1, sy1 = placed.strip(index)
+                    self.drawing.rect("m1", sx0, y0 + RAIL_H - u(0.15), sx1, sy0 + u(0.05))
+
+        # Over-device tracks for the other source and drain nets
+        over = defaultdict(list)
+        for placed in row:
+            for index, net in placed.strip_nets():
+                if net != supply:
+                    over[net].append((placed, index))
+        for net, pins in over.items():
+            heights = [p.strip(i)[3] - p.strip(i)[1] for p, i in pins]
+            most = min((h - 2 * SLOT_EDGE) // SLOT for h in heights)
+            points = []
+            for placed, index in pins:
+                sx0, sy0, sx1, sy1 = placed.strip(index)
+                points.append(("strip", (sx0 + sx1) // 2, sy0))
+            self.tracks.append(Track(net, f"{band}.over", slots=tuple(
+                y_diff + SLOT_EDGE + k * SLOT for k in range(most + 1)), points=points))
+
+        # Gate channel above the row
+        pad_top = max(p.gate_span()[3] for p in row)
+        base = pad_top + u(0.35)
+        gates = defaultdict(list)
+        for placed in row:
+            gates[placed.gate].append(placed)
+        for net, pins in gates.items():
+            points = []
+            for placed in pins:
+                gx0, gy0, gx1, gy1 = placed.gate_span()
+                points.append(("gate_up", (gx0 + gx1) // 2, gy1, gx0, gx1))
+            self.tracks.append(Track(net, f"{band}.channel", slots=tuple(base + k * SLOT for k in range(12)),
+                                     points=points))
+        top_cell = max(p.y + p.cell.box[3] for p in row)
+        if kind == PMOS:
+            self.drawing.rect("nwell", x0 - NWELL_MARGIN, y0 - NWELL_MARGIN, x1 + NWELL_MARGIN,
+                              top_cell + u(0.1))
+        return {"x0": x0, "x1": x1, "y0": y0, "channel": base, "row": row, "band": band}
+
+    def tap_rect(self, kind, x0, y0, x1, y1):
+        diff, contact = TAP[kind]
+        inset = u(0.12)
+        self.drawing.rect(diff, x0, y0, x1, y1)
+        self.drawing.rect(contact, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+        self.drawing.rect("viali", x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+        self.drawing.rect("li", x0 + u(0.04), y0 + u(0.04), x1 - u(0.04), y1 - u(0.04))
+        self.drawing.rect("m1", x0 + u(0.06), y0 + u(0.06), x1 - u(0.06), y1 - u(0.06))
+
+    # Input pair: two rows of unit devices in a tap ring, gates facing a shared channel
+    def pair_channel(self, kind, group, y0, cells):
+        ybase = y0 + RING_W + TAP_GAP
+        tops = []
+        for nf in (1, 2):
+            cell = cells[cell_key(kind, group.w / 2, group.l, nf, True)]
+            tops.append(ybase - cell.diff[0] + max(g[3] for g in cell.gates))
+        return max(tops) + u(0.40)
+
+    def pair(self, name, kind, group, x0, y0, cells, inputs, drains, tail, channel0):
+        wf = group.w / 2
+        unit_top, unit_bottom = cells[cell_key(kind, wf, group.l, 2, True)], cells[cell_key(kind, wf, group.l, 2, False)]
+        dummy_top, dummy_bottom = cells[cell_key(kind, wf, group.l, 1, True)], cells[cell_key(kind, wf, group.l, 1, False)]
+        side = {"A": 0, "B": 1}
+        patterns = ("DABBAD", "DBAABD")
+        inside = x0 + RING_W + TAP_GAP
+        supply = SUPPLY[kind]
+        ybase = y0 + RING_W + TAP_GAP
+        rows = []
+        units = {0: 0, 1: 0}
+
+        # Lower row, gates on top
+        x = inside
+        lower = []
+        for letter in patterns[0]:
+            cell = dummy_top if letter == "D" else unit_top
+            placed = self.pair_device(name, kind, letter, side, units, inputs, drains, tail, supply, cell, x, ybase)
+            lower.append(placed)
+            x = placed.right + DEV_SPACE
+        x_end = x - DEV_SPACE
+
+        # Upper row, gates below, mirrored pattern
+        channel1 = channel0 + PAIR_SLOT
+        pad_bottom_rel = min(min(g[1] for g in c.gates) - c.diff[0] for c in (unit_bottom, dummy_bottom))
+        yup = channel1 + u(0.40) - pad_bottom_rel
+        x = inside
+        upper = []
+        for letter in patterns[1]:
+            cell = dummy_bottom if letter == "D" else unit_bottom
+            placed = self.pair_device(name, kind, letter, side, units, inputs, drains, tail, supply, cell, x, yup)
+            upper.append(placed)
+            x = placed.right + DEV_SPACE
+        rows = (lower, upper)
+        top_diff = max(p.y + p.cell.diff[1] for p in upper)
+        x1 = x_end + TAP_GAP + RING_W
+        y1 = top_diff + TAP_GAP + RING_W
+
+        # Tap ring
+        self.tap_rect(kind, x0, y0, x1, y0 + RING_W)
+        self.tap_rect(kind, x0, y1 - RING_W, x1, y1)
+        self.tap_rect(kind, x0, y0, x0 + RING_W, y1)
+        self.tap_rect(kind, x1 - RING_W, y0, x1, y1)
+        self.rails[supply].append((x0, y0, x1, y1))
+        if kind == PMOS:
+            self.drawing.rect("nwell", x0 - NWELL_MARGIN, y0 - NWELL_MARGIN, x1 + NWELL_MARGIN, y1 + NWELL_MARGIN)
+
+        # Tie each dummy's strips and gate to the ring with narrow metal1 bars
+        for row in rows:
+            for placed in (row[0], row[-1]):
+                strips = [placed.strip(i) for i in range(len(placed.cell.strips))]
+                gx0, gy0, gx1, gy1 = placed.gate_span()
+                ym = (strips[0][1] + strips[0][3]) // 2
+                xm = (gx0 + gx1) // 2
+                if placed is row[0]:
+                    self.drawing.rect("m1", x0 + RING_W - u(0.1), ym - u(0.25), strips[-1][2], ym + u(0.25))
+                else:
+                    self.drawing.rect("m1", strips[0][0], ym - u(0.25), x1 - RING_W + u(0.1), ym + u(0.25))
+                self.drawing.rect("m1", xm - u(0.25), min(gy0, ym), xm + u(0.25), max(gy1, ym))
+
+        # Bridge the two gate pads of each unit
+        for row in rows:
+            for placed in row[1:-1]:
+                gx0, gy0, gx1, gy1 = placed.gate_span()
+                self.drawing.rect("m1", gx0, gy0, gx1, gy1)
+
+        center = (x0 + x1) // 2
+        block = {"name": name, "kind": kind, "x0": x0, "x1": x1, "y0": y0, "y1": y1, "rows": rows,
+                 "center": center, "channel": (channel0, channel1), "inputs": inputs, "drains": drains, "tail": tail}
+        self.blocks.append(block)
+        return block
+
+    def pair_device(self, name, kind, letter, side, units, inputs, drains, tail, supply, cell, x, y_diff):
+        if letter == "D":
+            units["dummy"] = units.get("dummy", 0) + 1
+            placed = self.place(f"{name}_dummy_{units['dummy']}", cell, x - cell.box[0], y_diff - cell.diff[0])
+            placed.drain = placed.gate = placed.source = supply
+            return placed
+        index = side[letter]
+        units[index] += 1
+        device = f"{'mn' if kind == NMOS else 'mp'}_{inputs[index]}_{units[index]}"
+        placed = self.place(device, cell, x - cell.box[0], y_diff - cell.diff[0])
+        return placed
+
+    def pair_routes(self, block):
+        lower, upper = block["rows"]
+        inputs, drains, tail = block["inputs"], block["drains"], block["tail"]
+        x_left = block["x0"] + RING_W // 2
+        x_right = block["x1"] - RING_W // 2
+        # Slots over the rows, counted from the outer edge of each row
+        lower_base = min(p.y + p.cell.diff[0] for p in lower)
+        upper_top = max(p.y + p.cell.diff[1] for p in upper)
+        lower_slots = {tail: lower_base + SLOT_EDGE, drains[0]: lower_base + SLOT_EDGE + 3 * SLOT,
+                       drains[1]: lower_base + SLOT_EDGE + 5 * SLOT}
+        upper_slots = {tail: upper_top - SLOT_EDGE, drains[1]: upper_top - SLOT_EDGE - 3 * SLOT,
+                       drains[0]: upper_top - SLOT_EDGE - 5 * SLOT}
+        for row, slots in ((lower, lower_slots), (upper, upper_slots)):
+            for net, y in slots.items():
+                points = []
+                for placed in row[1:-1]:
+                    for index, strip_net in placed.strip_nets():
+                        if strip_net == net:
+                            sx0, sy0, sx1, sy1 = placed.strip(index)
+                            points.append(("strip_at", (sx0 + sx1) // 2, y))
+                self.tracks.append(Track(net, f"{block['name']}.over", y=y, x0=x_left, x1=x_right,
+                                         points=points, fixed=True))
+        # Gate stubs into the shared channel: the upper slot is inputs[0]
+        channel0, channel1 = block["channel"]
+        slot_of = {inputs[1]: channel0, inputs[0]: channel1}
+        for row, up in ((lower, True), (upper, False)):
+            for placed in row[1:-1]:
+                gx0, gy0, gx1, gy1 = placed.gate_span()
+                y = slot_of[placed.gate]
+                xm = (gx0 + gx1) // 2
+                if up:
+                    self.drawing.rect("m1", xm - STUB_W // 2, gy1 - u(0.05), xm + STUB_W // 2, y)
+                else:
+                    self.drawing.rect("m1", xm - STUB_W // 2, y, xm + STUB_W // 2, gy0 + u(0.05))
+                self.drawing.via1(xm, y)
+        return slot_of
+
+
+def draw(groups, out_dir, block="comparator"):
+    out_dir = Path(out_dir)
+    cells_dir = out_dir / "cells"
+    if cells_dir.exists():
+        shutil.rmtree(cells_dir)
+    cells_dir.mkdir(parents=True)
+    layout = Layout(groups)
+    print(f"layout: generating {len(layout.keys())} device cells with the kit's generators")
+    cells = generate_cells(layout.keys(), cells_dir)
+    plan = build(layout, cells)
+    script = write_script(layout, plan, out_dir, block)
+    for stale in (out_dir / f"{block}.mag", out_dir / f"{block}.gds"):
+        stale.unlink(missing_ok=True)
+    print(f"layout: drawing {block} with Magic ({len(layout.drawing.shapes)} shapes, "
+          f"{len(layout.drawing.instances)} devices)")
+    text = run_magic(script, out_dir, f"{block}.log")
+    match = re.search(r"ANOFIT DRC (\d+)", text)
+    errors = int(match.group(1)) if match else -1
+    bbox = re.search(r"ANOFIT BBOX (\S+) (\S+) (\S+) (\S+)", text)
+    if bbox:
+        x0, y0, x1, y1 = (int(v) / UNIT for v in bbox.groups())
+        print(f"layout: {x1 - x0:.2f} x {y1 - y0:.2f} um = {(x1 - x0) * (y1 - y0):.0f} um2")
+    print(f"layout: Magic DRC count {errors} (signoff's DRC is the judge)")
+    for path in (out_dir / f"{block}.gds", out_dir / f"{block}.mag"):
+        if not path.exists():
+            raise AnofitError(f"magic wrote no {path}")
+    print(f"layout: wrote {out_dir / (block + '.gds')} and {out_dir / (block + '.mag')}")
+    return out_dir / f"{block}.gds"
+
+
+# Placement and routing
+def build(layout, cells):
+    groups = layout.groups
+    y = 0
+    bands = {}
+    for band, kind, names in BANDS:
+        if band != "pairs":
+            info = layout.row(band, kind, names, 0, y, cells)
+            bands[band] = info
+            assign_tracks(layout, info)
+            y = info["top"] + (WELL_GAP if kind == PMOS else u(0.6))
+            continue
+        channel0 = max(layout.pair_channel(NMOS, groups["input_n"], y, cells),
+                       layout.pair_channel(PMOS, groups["input_p"], y, cells))
+        nblock = layout.pair("pn", NMOS, groups["input_n"], 0, y, cells, ("inp", "inn"), ("an", "ap"), "tn",
+                             channel0)
+        pblock = layout.pair("pp", PMOS, groups["input_p"], nblock["x1"] + WELL_GAP + NWELL_MARGIN, y, cells,
+                             ("inp", "inn"), ("fp", "fn"), "tp", channel0)
+        layout.pair_routes(nblock)
+        slot_of = layout.pair_routes(pblock)
+        if slot_of != {"inn": nblock["channel"][0], "inp": nblock["channel"][1]}:
+            raise AnofitError("the two pair blocks' gate channels are not aligned")
+        for net, yy in slot_of.items():
+            layout.tracks.append(Track(net, "pairs.inputs", y=yy, x0=-u(0.2), x1=pblock["x1"] - RING_W // 2,
+                                       fixed=True, points=[]))
+        bands["pairs"] = {"top": max(nblock["y1"], pblock["y1"]), "blocks": (nblock, pblock)}
+        y = bands["pairs"]["top"] + WELL_GAP
+    width = max(max(b.get("x1", 0) for b in bands.values()), bands["pairs"]["blocks"][1]["x1"])
+    route_columns(layout, bands, width)
+    return {"bands": bands, "width": width}
+
+
+def assign_tracks(layout, info):
+    """Give each net of a row one slot over the devices and one in the gate channel."""
+    band = info["band"]
+    for group in (f"{band}.over", f"{band}.channel"):
+        tracks = [t for t in layout.tracks if t.group == group]
+        used = defaultdict(list)
+        for track in sorted(tracks, key=lambda t: (len(t.slots), min(p[1] for p in t.points))):
+            xs = [p[1] for p in track.points]
+            x0, x1 = min(xs) - VIA1, max(xs) + VIA1
+            for y in track.slots:
+                if all(x1 + TRACK_GAP <= a or b + TRACK_GAP <= x0 for a, b in used[y]):
+                    track.y, track.x0, track.x1 = y, x0, x1
+                    used[y].append((x0, x1))
+                    break
+            else:
+                raise AnofitError(f"no free slot for net {track.net} in {group}")
+    channel = [t for t in layout.tracks if t.group == f"{band}.channel"]
+    info["top"] = max(t.y for t in channel) + SLOT
+
+
+def route_columns(layout, bands, width):
+    """Join each net's tracks with a vertical metal3 column and add the ports."""
+    tracks = defaultdict(list)
+    for track in layout.tracks:
+        tracks[track.net].append(track)
+    pair_nets = {"an", "ap", "fp", "fn", "tn", "tp"}
+    taken = []
+
+    def free(x, y0, y1):
+        return all(abs(x - cx) >= M3_PITCH or y1 + M3_PITCH <= cy0 or cy1 + M3_PITCH <= y0 for cx, cy0, cy1 in taken)
+
+    def claim(x, y0, y1):
+        taken.append((x, y0, y1))
+
+    layout.columns = defaultdict(list)
+    height_top = bands["latch_p"]["top"]
+
+    # Pair nets: a mirrored pair of columns inside their block
+    for block in bands["pairs"]["blocks"]:
+        center = block["center"]
+        left_strip = block["rows"][0][1]
+        offsets = {block["tail"]: u(1.2), block["drains"][0]: u(2.4), block["drains"][1]: u(3.6)}
+        for net, offset in offsets.items():
+            ys = [t.y for t in tracks[net]]
+            for x in (center - offset, center + offset):
+                layout.columns[net].append([x, min(ys), max(ys)])
+                claim(x, min(ys) - u(20), max(ys) + u(20))
+
+    # Every other net with more than one track, and every port
+    for net in sorted(tracks):
+        if net in ("vdd", "vss"):
+            continue
+        group_tracks = tracks[net]
+        is_port = net in ("inp", "inn", "clk", "outp", "outn")
+        if net in ("inp", "inn"):
+            continue
+        if len(group_tracks) < 2 and not is_port and net not in pair_nets:
+            continue
+        points = [p[1] for t in group_tracks if not t.fixed for p in t.points]
+        if net in pair_nets:
+            ys = [t.y for t in group_tracks if not t.fixed]
+            if not ys:
+                continue
+            cols = layout.columns[net]
+            target = min(cols, key=lambda c: min(abs(c[0] - p) for p in points))
+            target[1] = min(target[1], *ys)
+            target[2] = max(target[2], *ys)
+            continue
+        ys = [t.y for t in group_tracks]
+        y0, y1 = min(ys), max(ys)
+        if net in PORT_TOP:
+            y1 = height_top
+        if net in PORT_BOTTOM:
+            y0 = 0
+        median = sorted(points)[len(points) // 2]
+        for step in range(200):
+            for x in (median + step * M3_PITCH // 2, median - step * M3_PITCH // 2):
+                if u(1.0) <= x <= width - u(1.0) and free(x, y0, y1):
+                    break
+            else:
+                continue
+            break
+        else:
+            raise AnofitError(f"no free metal3 column for net {net}")
+        claim(x, y0, y1)
+        layout.columns[net].append([x, y0, y1])
+
+    # Stretch tracks to their columns and drop the vias
+    drawing = layout.drawing
+    for net, nets_tracks in tracks.items():
+        columns = layout.columns.get(net, [])
+        for track in nets_tracks:
+            reach = [c for c in columns if c[1] <= track.y <= c[2]]
+            if track.fixed:
+                reach = [c for c in reach if track.x0 - u(1) <= c[0] <= track.x1 + u(1)]
+            for column in reach:
+                track.x0 = min(track.x0, column[0] - VIA2)
+                track.x1 = max(track.x1, column[0] + VIA2)
+                drawing.via2(column[0], track.y)
+            drawing.rect("m2", track.x0, track.y - TRACK_W // 2, track.x1, track.y + TRACK_W // 2)
+            for point in track.points:
+                kind = point[0]
+                if kind == "strip":
+                    drawing.via1(point[1], track.y)
+                elif kind == "strip_at":
+                    drawing.via1(point[1], point[2])
+                elif kind == "gate_up":
+                    _, xm, top, gx0, gx1 = point
+                    drawing.rect("m1", xm - STUB_W // 2, top - u(0.05), xm + STUB_W // 2, track.y)
+                    drawing.via1(xm, track.y)
+    for net, columns in layout.columns.items():
+        for x, y0, y1 in columns:
+            drawing.rect("m3", x - M3_W // 2, y0 - VIA2 // 2 - u(0.05), x + M3_W // 2, y1 + VIA2 // 2 + u(0.05))
+
+    # Supplies: a column at each side joins the rails and rings
+    for net, x in (("vss", u(0.4)), ("vdd", width - u(0.4))):
+        rails = layout.rails[net]
+        ys = []
+        for rx0, ry0, rx1, ry1 in rails:
+            ym = ry0 + RING_W // 2 if ry1 - ry0 > RAIL_H + u(0.1) else (ry0 + ry1) // 2
+            near = rx0 + RING_W // 2 if net == "vss" else rx1 - RING_W // 2
+            drawing.rect("m1", min(x, near) - u(0.2), ym - u(0.2), max(x, near) + u(0.2), ym + u(0.2))
+            drawing.via1(x, ym)
+            drawing.rect("m2", x - u(0.2), ym - u(0.2), x + u(0.2), ym + u(0.2))
+            drawing.via2(x, ym)
+            ys.append(ym)
+        y0, y1 = (0, max(ys)) if net == "vss" else (min(ys), height_top)
+        drawing.rect("m3", x - M3_W // 2, y0 - u(0.2), x + M3_W // 2, y1 + u(0.2))
+        layout.columns[net].append([x, y0, y1])
+
+    # Port labels on metal3 at the edge, or on the input tracks at the left
+    for net in ("clk", "outp", "outn", "vdd", "vss"):
+        x, y0, y1 = layout.columns[net][0]
+        y = y1 if net in PORT_TOP else y0
+        drawing.labels.append((net, "m3", x - M3_W // 2, y - u(0.1), x + M3_W // 2, y + u(0.1)))
+    for track in layout.tracks:
+        if track.group == "pairs.inputs":
+            drawing.labels.append((track.net, "m2", track.x0, track.y - TRACK_W // 2, track.x0 + u(0.4),
+                                   track.y + TRACK_W // 2))
+
+
+def write_script(layout, plan, out_dir, block):
+    drawing = layout.drawing
+    lines = ["drc off", "snap internal", "addpath cells", f"load {block} -silent", "box 0 0 0 0"]
+    for name, cell, x, y in drawing.instances:
+        lines += [f"box position {x} {y}", f"getcell {cell} child 0 0", f"identify {name}"]
+    for shape in drawing.shapes:
+        lines.append(f"box values {shape.x0} {shape.y0} {shape.x1} {shape.y1}")
+        lines.append(f"paint {shape.layer}")
+    for index, (net, layer, x0, y0, x1, y1) in enumerate(drawing.labels, start=1):
+        lines += [f"box values {x0} {y0} {x1} {y1}", f"label {net} c {layer}", f"port make {index}"]
+    lines += [
+        "select top cell",
+        'set bb [box values]',
+        'puts "ANOFIT BBOX [lindex $bb 0] [lindex $bb 1] [lindex $bb 2] [lindex $bb 3]"',
+        "drc on", "drc check", "drc catchup",
+        'set why [drc listall why]',
+        'set n 0',
+        'foreach {rule boxes} $why { incr n [llength $boxes]; puts "ANOFIT RULE [llength $boxes] $rule"; foreach b [lrange $boxes 0 7] { puts "ANOFIT AT $b" } }',
+        'puts "ANOFIT DRC $n"',
+        f"save {block}",
+        f"gds write {block}.gds",
+        'puts "ANOFIT DONE"',
+        "quit -noprompt",
+    ]
+    script = out_dir / f"{block}.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    return script
