@@ -22,7 +22,7 @@ def u(um):
 VIA1 = u(0.26)
 VIA2 = u(0.28)
 TRACK_W = u(0.30)
-SLOT = u(0.60)
+SLOT = u(0.46)
 SLOT_EDGE = u(0.15)
 PAIR_SLOT = u(0.80)
 M3_W = u(0.40)
@@ -44,7 +44,7 @@ GENERATOR = {NMOS: "sky130::sky130_fd_pr__nfet_g5v0d10v5", PMOS: "sky130::sky130
 
 # Floorplan: bands from bottom to top; the pair band holds both input pairs
 BANDS = (
-    ("edge_p", PMOS, ("mp_tail", "mp_ckb", "mp_ck", "mp_enb", "mp_nor_a", "mp_nor_b", "mp_outp", "mp_outn")),
+    ("edge_p", PMOS, ("mp_ckb", "mp_ck", "mp_enb", "mp_nor_a", "mp_nor_b", "mp_outp", "mp_outn", "mp_tail")),
     ("edge_n", NMOS, ("mn_tail", "mn_ckb", "mn_ck", "mn_enb", "mn_nor_a", "mn_nor_b", "mn_outp", "mn_outn")),
     ("pairs", None, ()),
     ("latch_n", NMOS, ("mn_fold_dp", "mn_fold_mp", "mn_lx_p", "mn_lin_p", "mn_ltail", "mn_lin_n", "mn_lx_n",
@@ -52,6 +52,10 @@ BANDS = (
     ("latch_p", PMOS, ("mp_load_p", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_lx_n", "mp_rst_ln", "mp_rst_xn",
                        "mp_load_n")),
 )
+# Devices of the edge rows that stand on a common pitch, so that each PMOS sits over its NMOS
+ALIGNED = ("ckb", "ck", "enb", "nor_a", "nor_b", "outp", "outn")
+# Devices drawn with the drain on the left strip
+SWAPPED = ("mn_tail",)
 PORT_TOP = ("outp", "outn", "vdd")
 PORT_BOTTOM = ("clk", "vss")
 
@@ -90,6 +94,7 @@ class Placed:
     drain: str = ""
     gate: str = ""
     source: str = ""
+    swapped: bool = False
 
     def strip(self, index):
         x0, y0, x1, y1 = self.cell.strips[index]
@@ -97,7 +102,7 @@ class Placed:
 
     def strip_nets(self):
         for index in range(len(self.cell.strips)):
-            yield index, self.source if index % 2 == 0 else self.drain
+            yield index, self.source if (index % 2 == 0) != self.swapped else self.drain
 
     def gate_span(self):
         boxes = [(x0 + self.x, y0 + self.y, x1 + self.x, y1 + self.y) for x0, y0, x1, y1 in self.cell.gates]
@@ -292,12 +297,13 @@ class Layout:
         placed = Placed(name, cell, x, y)
         if device:
             placed.drain, placed.gate, placed.source = device.drain, device.gate, device.source
+            placed.swapped = name in SWAPPED
         self.placed.append(placed)
         self.drawing.instances.append((name, cell.name, x, y))
         return placed
 
     # Generic row of devices above a tap rail
-    def row(self, band, kind, names, x0, y0, cells):
+    def row(self, band, kind, names, x0, y0, cells, pitch=None, aligned_x0=0):
         items = []
         for name in names:
             group = self.groups[self.devices[name].group]
@@ -307,6 +313,13 @@ class Layout:
         x = x0 + ROW_MARGIN
         row = []
         for name, cell in items:
+            if pitch and name.split("_", 1)[1] in ALIGNED:
+                slot = ALIGNED.index(name.split("_", 1)[1])
+                center = aligned_x0 + slot * pitch + pitch // 2
+                placed = self.place(name, cell, center - (cell.box[0] + cell.box[2]) // 2, y_diff - cell.diff[0])
+                row.append(placed)
+                x = placed.right + DEV_SPACE
+                continue
             # The thick-oxide marker leaves a notch between neighbours of unequal width
             if row and row[-1].cell.diff[1] - row[-1].cell.diff[0] != cell.diff[1] - cell.diff[0]:
                 x += STEP_SPACE - DEV_SPACE
@@ -491,7 +504,10 @@ class Layout:
             for placed in row[1:-1]:
                 gx0, gy0, gx1, gy1 = placed.gate_span()
                 y = slot_of[placed.gate]
+                # Lower stubs sit outward of each unit's centre and upper ones inward, so none overlap
                 xm = (gx0 + gx1) // 2
+                outward = 1 if xm > block["center"] else -1
+                xm += outward * u(0.4) * (1 if up else -1)
                 if up:
                     self.drawing.rect("m1", xm - STUB_W // 2, gy1 - u(0.05), xm + STUB_W // 2, y)
                 else:
@@ -531,15 +547,32 @@ def draw(groups, out_dir, block="comparator"):
 
 
 # Placement and routing
+PAIR_NETS = {"an", "ap", "fp", "fn", "tn", "tp"}
+
+
 def build(layout, cells):
     groups = layout.groups
     y = 0
     bands = {}
+    widths = []
+    for band, kind, names in BANDS:
+        for name in names:
+            if band.startswith("edge") and name.split("_", 1)[1] in ALIGNED:
+                group = groups[layout.devices[name].group]
+                nf = fingers(group)
+                widths.append(cells[cell_key(kind, group.w / nf, group.l, nf, True)].width)
+    pitch = max(widths) + DEV_SPACE
+    tail = groups["tail_n"]
+    aligned_x0 = ROW_MARGIN + cells[cell_key(NMOS, tail.w, tail.l, fingers(tail), True)].width + STEP_SPACE
     for band, kind, names in BANDS:
         if band != "pairs":
-            info = layout.row(band, kind, names, 0, y, cells)
+            info = layout.row(band, kind, names, 0, y, cells, pitch if band.startswith("edge") else None,
+                              aligned_x0)
+            # Reserve one channel slot for each gate net of the row
+            count = len({t.net for t in layout.tracks if t.group == f"{band}.channel"})
+            info["top"] = info["channel"] + count * SLOT
+            info["bottom"] = y - (NWELL_MARGIN if kind == PMOS else 0)
             bands[band] = info
-            assign_tracks(layout, info)
             y = info["top"] + (WELL_GAP if kind == PMOS else u(0.6))
             continue
         channel0 = max(layout.pair_channel(NMOS, groups["input_n"], y, cells),
@@ -555,132 +588,154 @@ def build(layout, cells):
         for net, yy in slot_of.items():
             layout.tracks.append(Track(net, "pairs.inputs", y=yy, x0=-u(0.2), x1=pblock["x1"] - RING_W // 2,
                                        fixed=True, points=[]))
-        bands["pairs"] = {"top": max(nblock["y1"], pblock["y1"]), "blocks": (nblock, pblock)}
+        bands["pairs"] = {"top": max(nblock["y1"], pblock["y1"]) + NWELL_MARGIN, "bottom": y - NWELL_MARGIN,
+                          "blocks": (nblock, pblock), "x1": pblock["x1"] + NWELL_MARGIN}
         y = bands["pairs"]["top"] + WELL_GAP
-    width = max(max(b.get("x1", 0) for b in bands.values()), bands["pairs"]["blocks"][1]["x1"])
-    route_columns(layout, bands, width)
+    width = max(b["x1"] for b in bands.values())
+    choose_columns(layout, bands, width)
+    assign_tracks(layout, bands)
+    draw_routes(layout, bands, width)
     return {"bands": bands, "width": width}
 
 
-def assign_tracks(layout, info):
-    """Give each net of a row one slot over the devices and one in the gate channel."""
-    band = info["band"]
-    for group in (f"{band}.over", f"{band}.channel"):
-        tracks = [t for t in layout.tracks if t.group == group]
-        used = defaultdict(list)
-        for track in sorted(tracks, key=lambda t: (len(t.slots), min(p[1] for p in t.points))):
-            xs = [p[1] for p in track.points]
-            x0, x1 = min(xs) - VIA1, max(xs) + VIA1
-            for y in track.slots:
-                if all(x1 + TRACK_GAP <= a or b + TRACK_GAP <= x0 for a, b in used[y]):
-                    track.y, track.x0, track.x1 = y, x0, x1
-                    used[y].append((x0, x1))
-                    break
-            else:
-                raise AnofitError(f"no free slot for net {track.net} in {group}")
-    channel = [t for t in layout.tracks if t.group == f"{band}.channel"]
-    info["top"] = max(t.y for t in channel) + SLOT
+def _band_of(track):
+    group = track.group.split(".")[0]
+    return "pairs" if group in ("pn", "pp", "pairs") else group
 
 
-def route_columns(layout, bands, width):
-    """Join each net's tracks with a vertical metal3 column and add the ports."""
+def choose_columns(layout, bands, width):
+    """Pick a metal3 column for every net that leaves its track, before any track is given a slot."""
     tracks = defaultdict(list)
     for track in layout.tracks:
         tracks[track.net].append(track)
-    pair_nets = {"an", "ap", "fp", "fn", "tn", "tp"}
     taken = []
+    layout.columns = defaultdict(list)
+    top = bands["latch_p"]["top"]
 
     def free(x, y0, y1):
-        return all(abs(x - cx) >= M3_PITCH or y1 + M3_PITCH <= cy0 or cy1 + M3_PITCH <= y0 for cx, cy0, cy1 in taken)
+        return all(abs(x - cx) >= M3_PITCH or y1 + M3_PITCH <= cy0 or cy1 + M3_PITCH <= y0
+                   for cx, cy0, cy1 in taken)
 
-    def claim(x, y0, y1):
-        taken.append((x, y0, y1))
+    def span(net):
+        names = {_band_of(t) for t in tracks[net]}
+        y0 = min(bands[b]["bottom"] for b in names)
+        y1 = max(bands[b]["top"] for b in names)
+        if net in PORT_TOP:
+            y1 = top
+        if net in PORT_BOTTOM:
+            y0 = 0
+        return y0, y1
 
-    layout.columns = defaultdict(list)
-    height_top = bands["latch_p"]["top"]
+    # Supplies at both edges
+    for net, x in (("vss", u(0.4)), ("vdd", width - u(0.4))):
+        taken.append((x, -u(1), top + u(1)))
 
     # Pair nets: a mirrored pair of columns inside their block
     for block in bands["pairs"]["blocks"]:
-        center = block["center"]
-        left_strip = block["rows"][0][1]
         offsets = {block["tail"]: u(1.2), block["drains"][0]: u(2.4), block["drains"][1]: u(3.6)}
         for net, offset in offsets.items():
-            ys = [t.y for t in tracks[net]]
-            for x in (center - offset, center + offset):
-                layout.columns[net].append([x, min(ys), max(ys)])
-                claim(x, min(ys) - u(20), max(ys) + u(20))
+            y0, y1 = span(net)
+            for x in (block["center"] - offset, block["center"] + offset):
+                if not free(x, y0, y1):
+                    raise AnofitError(f"the pair column of {net} collides with another column")
+                taken.append((x, y0, y1))
+                layout.columns[net].append([x, None, None])
 
-    # Every other net with more than one track, and every port
+    # Every other net on more than one track, and every port
     for net in sorted(tracks):
-        if net in ("vdd", "vss"):
+        if net in ("inp", "inn", "vdd", "vss") or net in PAIR_NETS:
             continue
-        group_tracks = tracks[net]
-        is_port = net in ("inp", "inn", "clk", "outp", "outn")
-        if net in ("inp", "inn"):
+        if len(tracks[net]) < 2 and net not in ("clk", "outp", "outn"):
             continue
-        if len(group_tracks) < 2 and not is_port and net not in pair_nets:
-            continue
-        points = [p[1] for t in group_tracks if not t.fixed for p in t.points]
-        if net in pair_nets:
-            ys = [t.y for t in group_tracks if not t.fixed]
-            if not ys:
-                continue
-            cols = layout.columns[net]
-            target = min(cols, key=lambda c: min(abs(c[0] - p) for p in points))
-            target[1] = min(target[1], *ys)
-            target[2] = max(target[2], *ys)
-            continue
-        ys = [t.y for t in group_tracks]
-        y0, y1 = min(ys), max(ys)
-        if net in PORT_TOP:
-            y1 = height_top
-        if net in PORT_BOTTOM:
-            y0 = 0
-        median = sorted(points)[len(points) // 2]
-        for step in range(200):
-            for x in (median + step * M3_PITCH // 2, median - step * M3_PITCH // 2):
-                if u(1.0) <= x <= width - u(1.0) and free(x, y0, y1):
+        y0, y1 = span(net)
+        # Sit over the source and drain pins, whose slots are scarcer than the channel's
+        points = sorted(p[1] for t in tracks[net] for p in t.points if p[0] == "strip")
+        points = points or sorted(p[1] for t in tracks[net] for p in t.points)
+        median = points[len(points) // 2]
+        choice = None
+        for step in range(400):
+            for x in (median + step * (M3_PITCH // 4), median - step * (M3_PITCH // 4)):
+                if u(1.2) <= x <= width - u(1.2) and free(x, y0, y1):
+                    choice = x
                     break
-            else:
-                continue
-            break
-        else:
+            if choice is not None:
+                break
+        if choice is None:
             raise AnofitError(f"no free metal3 column for net {net}")
-        claim(x, y0, y1)
-        layout.columns[net].append([x, y0, y1])
+        taken.append((choice, y0, y1))
+        layout.columns[net].append([choice, None, None])
 
-    # Stretch tracks to their columns and drop the vias
+
+def assign_tracks(layout, bands):
+    """Give each net of a row one slot over the devices and one in the gate channel."""
+    for band, info in bands.items():
+        if band == "pairs":
+            continue
+        for group in (f"{band}.over", f"{band}.channel"):
+            tracks = [t for t in layout.tracks if t.group == group]
+            used = defaultdict(list)
+            for track in sorted(tracks, key=lambda t: (len(t.slots), min(p[1] for p in t.points))):
+                xs = [p[1] for p in track.points] + [c[0] for c in layout.columns.get(track.net, [])]
+                x0, x1 = min(xs) - VIA2, max(xs) + VIA2
+                for y in track.slots:
+                    if all(x1 + TRACK_GAP <= a or b + TRACK_GAP <= x0 for a, b in used[y]):
+                        track.y, track.x0, track.x1 = y, x0, x1
+                        used[y].append((x0, x1))
+                        break
+                else:
+                    taken = "; ".join(f"{t.net} {t.x0 / UNIT:.1f}-{t.x1 / UNIT:.1f} at {t.y / UNIT:.2f}"
+                                      for t in tracks if t.x1 > t.x0)
+                    raise AnofitError(f"no free slot for net {track.net} ({x0 / UNIT:.1f}-{x1 / UNIT:.1f} um) "
+                                      f"in {group}, where {taken}")
+        channel = [t for t in layout.tracks if t.group == f"{band}.channel"]
+        if max(t.y for t in channel) + SLOT > info["top"]:
+            raise AnofitError(f"the gate channel of {band} overflows its band")
+
+
+def draw_routes(layout, bands, width):
     drawing = layout.drawing
-    for net, nets_tracks in tracks.items():
+    top = bands["latch_p"]["top"]
+    tracks = defaultdict(list)
+    for track in layout.tracks:
+        tracks[track.net].append(track)
+
+    # Tracks, vias and the stubs of the gate channels
+    for net, net_tracks in tracks.items():
         columns = layout.columns.get(net, [])
-        for track in nets_tracks:
-            reach = [c for c in columns if c[1] <= track.y <= c[2]]
-            if track.fixed:
-                reach = [c for c in reach if track.x0 - u(1) <= c[0] <= track.x1 + u(1)]
-            for column in reach:
-                track.x0 = min(track.x0, column[0] - VIA2)
-                track.x1 = max(track.x1, column[0] + VIA2)
+        for track in net_tracks:
+            for column in columns:
+                if track.fixed and not (track.x0 <= column[0] <= track.x1):
+                    continue
                 drawing.via2(column[0], track.y)
+                column[1] = track.y if column[1] is None else min(column[1], track.y)
+                column[2] = track.y if column[2] is None else max(column[2], track.y)
             drawing.rect("m2", track.x0, track.y - TRACK_W // 2, track.x1, track.y + TRACK_W // 2)
             for point in track.points:
-                kind = point[0]
-                if kind == "strip":
+                if point[0] == "strip":
                     drawing.via1(point[1], track.y)
-                elif kind == "strip_at":
+                elif point[0] == "strip_at":
                     drawing.via1(point[1], point[2])
-                elif kind == "gate_up":
-                    _, xm, top, gx0, gx1 = point
-                    drawing.rect("m1", xm - STUB_W // 2, top - u(0.05), xm + STUB_W // 2, track.y)
+                elif point[0] == "gate_up":
+                    _, xm, pad_top, gx0, gx1 = point
+                    drawing.rect("m1", xm - STUB_W // 2, pad_top - u(0.05), xm + STUB_W // 2, track.y)
                     drawing.via1(xm, track.y)
+
+    # Columns, stretched to the edge for ports
     for net, columns in layout.columns.items():
-        for x, y0, y1 in columns:
+        for column in columns:
+            x, y0, y1 = column
+            if y0 is None:
+                raise AnofitError(f"the metal3 column of {net} reaches no track")
+            if net in PORT_TOP:
+                column[2] = y1 = top
+            if net in PORT_BOTTOM:
+                column[1] = y0 = 0
             drawing.rect("m3", x - M3_W // 2, y0 - VIA2 // 2 - u(0.05), x + M3_W // 2, y1 + VIA2 // 2 + u(0.05))
 
     # Supplies: a column at each side joins the rails and rings
     for net, x in (("vss", u(0.4)), ("vdd", width - u(0.4))):
-        rails = layout.rails[net]
         ys = []
-        for rx0, ry0, rx1, ry1 in rails:
+        for rx0, ry0, rx1, ry1 in layout.rails[net]:
             ym = ry0 + RING_W // 2 if ry1 - ry0 > RAIL_H + u(0.1) else (ry0 + ry1) // 2
             near = rx0 + RING_W // 2 if net == "vss" else rx1 - RING_W // 2
             drawing.rect("m1", min(x, near) - u(0.2), ym - u(0.2), max(x, near) + u(0.2), ym + u(0.2))
@@ -688,7 +743,7 @@ def route_columns(layout, bands, width):
             drawing.rect("m2", x - u(0.2), ym - u(0.2), x + u(0.2), ym + u(0.2))
             drawing.via2(x, ym)
             ys.append(ym)
-        y0, y1 = (0, max(ys)) if net == "vss" else (min(ys), height_top)
+        y0, y1 = (0, max(ys)) if net == "vss" else (min(ys), top)
         drawing.rect("m3", x - M3_W // 2, y0 - u(0.2), x + M3_W // 2, y1 + u(0.2))
         layout.columns[net].append([x, y0, y1])
 
