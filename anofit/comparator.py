@@ -16,6 +16,8 @@ GROUPS = {
     "tail_p": (PMOS, "PMOS pair tail switch, sized as a long device"),
     "fold_n": (NMOS, "diodes and mirrors that fold the PMOS pair current"),
     "load_p": (PMOS, "diode loads of the preamplifier outputs"),
+    "equalize_p": (PMOS, "switch that shorts the preamplifier outputs while the preamplifier is off"),
+    "equalize_n": (NMOS, "switch that shorts the folding nodes while the preamplifier is off"),
     "latch_tail": (NMOS, "StrongARM tail, clocked"),
     "latch_in": (NMOS, "StrongARM input pair"),
     "latch_n": (NMOS, "StrongARM cross-coupled NMOS"),
@@ -72,6 +74,10 @@ def devices(counts):
     add("mn_fold_mn", "fold_n", "an", "fn", "vss", "vss")
     add("mp_load_p", "load_p", "ap", "ap", "vdd", "vdd")
     add("mp_load_n", "load_p", "an", "an", "vdd", "vdd")
+
+    # equalizers: clear the last decision's kickback before the next reset
+    add("mp_eq", "equalize_p", "ap", "en", "an", "vdd")
+    add("mn_eq", "equalize_n", "fp", "enb", "fn", "vss")
 
     # StrongARM latch
     add("mn_ltail", "latch_tail", "tl", "ck", "vss", "vss")

@@ -45,12 +45,12 @@ GENERATOR = {NMOS: "sky130::sky130_fd_pr__nfet_g5v0d10v5", PMOS: "sky130::sky130
 # Floorplan: bands from bottom to top; the pair band holds both input pairs
 BANDS = (
     ("edge_p", PMOS, ("mp_ckb", "mp_ck", "mp_enb", "mp_nor_a", "mp_nor_b", "mp_outp", "mp_outn", "mp_tail")),
-    ("edge_n", NMOS, ("mn_tail", "mn_ckb", "mn_ck", "mn_enb", "mn_nor_a", "mn_nor_b", "mn_outp", "mn_outn")),
+    ("edge_n", NMOS, ("mn_ckb", "mn_ck", "mn_enb", "mn_nor_a", "mn_nor_b", "mn_outp", "mn_outn",
+                      "mn_fold_dp", "mn_fold_mp", "mn_eq", "mn_fold_mn", "mn_fold_dn")),
     ("pairs", None, ()),
-    ("latch_n", NMOS, ("mn_fold_dp", "mn_fold_mp", "mn_lx_p", "mn_lin_p", "mn_ltail", "mn_lin_n", "mn_lx_n",
-                       "mn_fold_mn", "mn_fold_dn")),
-    ("latch_p", PMOS, ("mp_load_p", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_lx_n", "mp_rst_ln", "mp_rst_xn",
-                       "mp_load_n")),
+    ("latch_n", NMOS, ("mn_lx_p", "mn_lin_p", "mn_ltail", "mn_lin_n", "mn_lx_n", "mn_tail")),
+    ("latch_p", PMOS, ("mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_load_p", "mp_eq", "mp_load_n", "mp_lx_n",
+                       "mp_rst_ln", "mp_rst_xn")),
 )
 # Devices of the edge rows that stand on a common pitch, so that each PMOS sits over its NMOS
 ALIGNED = ("ckb", "ck", "enb", "nor_a", "nor_b", "outp", "outn")
@@ -518,6 +518,8 @@ class Layout:
 
 def draw(groups, out_dir, block="comparator"):
     out_dir = Path(out_dir)
+    for stale in (out_dir / f"{block}.mag", out_dir / f"{block}.gds"):
+        stale.unlink(missing_ok=True)
     cells_dir = out_dir / "cells"
     if cells_dir.exists():
         shutil.rmtree(cells_dir)
@@ -525,7 +527,22 @@ def draw(groups, out_dir, block="comparator"):
     layout = Layout(groups)
     print(f"layout: generating {len(layout.keys())} device cells with the kit's generators")
     cells = generate_cells(layout.keys(), cells_dir)
-    plan = build(layout, cells)
+
+    # Shrink each gate channel to the slots that the routing used, in a few passes
+    reserve = None
+    for attempt in range(8):
+        layout = Layout(groups)
+        try:
+            plan = build(layout, cells, reserve)
+        except ChannelFull as full:
+            reserve[full.args[0]] += 1
+            continue
+        used = {name: info["used"] for name, info in plan["bands"].items() if "used" in info}
+        if used == reserve:
+            break
+        reserve = used
+    else:
+        raise AnofitError("the gate channels did not settle in 8 routing passes")
     script = write_script(layout, plan, out_dir, block)
     for stale in (out_dir / f"{block}.mag", out_dir / f"{block}.gds"):
         stale.unlink(missing_ok=True)
@@ -547,10 +564,14 @@ def draw(groups, out_dir, block="comparator"):
 
 
 # Placement and routing
+class ChannelFull(Exception):
+    pass
+
+
 PAIR_NETS = {"an", "ap", "fp", "fn", "tn", "tp"}
 
 
-def build(layout, cells):
+def build(layout, cells, reserve=None):
     groups = layout.groups
     y = 0
     bands = {}
@@ -562,14 +583,15 @@ def build(layout, cells):
                 nf = fingers(group)
                 widths.append(cells[cell_key(kind, group.w / nf, group.l, nf, True)].width)
     pitch = max(widths) + DEV_SPACE
-    tail = groups["tail_n"]
-    aligned_x0 = ROW_MARGIN + cells[cell_key(NMOS, tail.w, tail.l, fingers(tail), True)].width + STEP_SPACE
+    aligned_x0 = ROW_MARGIN
     for band, kind, names in BANDS:
         if band != "pairs":
             info = layout.row(band, kind, names, 0, y, cells, pitch if band.startswith("edge") else None,
                               aligned_x0)
-            # Reserve one channel slot for each gate net of the row
+            # Reserve one channel slot for each gate net of the row, or what the last pass used
             count = len({t.net for t in layout.tracks if t.group == f"{band}.channel"})
+            if reserve and band in reserve:
+                count = min(count, reserve[band])
             info["top"] = info["channel"] + count * SLOT
             info["bottom"] = y - (NWELL_MARGIN if kind == PMOS else 0)
             bands[band] = info
@@ -688,8 +710,9 @@ def assign_tracks(layout, bands):
                     raise AnofitError(f"no free slot for net {track.net} ({x0 / UNIT:.1f}-{x1 / UNIT:.1f} um) "
                                       f"in {group}, where {taken}")
         channel = [t for t in layout.tracks if t.group == f"{band}.channel"]
+        info["used"] = (max(t.y for t in channel) - info["channel"]) // SLOT + 1
         if max(t.y for t in channel) + SLOT > info["top"]:
-            raise AnofitError(f"the gate channel of {band} overflows its band")
+            raise ChannelFull(band)
 
 
 def draw_routes(layout, bands, width):
