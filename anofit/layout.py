@@ -42,22 +42,28 @@ SUPPLY = {NMOS: "vss", PMOS: "vdd"}
 TAP = {NMOS: ("mvpsd", "mvpsc"), PMOS: ("mvnsd", "mvnsc")}
 GENERATOR = {NMOS: "sky130::sky130_fd_pr__nfet_g5v0d10v5", PMOS: "sky130::sky130_fd_pr__pfet_g5v0d10v5"}
 
-# Floorplan: bands from bottom to top; the pair band holds both input pairs
+# Floorplan: bands from bottom to top. Each row has segments: a group centered over a pair block (its right half
+# drawn mirrored), devices placed next along the row, or devices on the pitch shared by the two latch rows.
 BANDS = (
-    ("edge_p", PMOS, ("mp_ckb", "mp_ck", "mp_enb", "mp_nor_a", "mp_nor_b", "mp_outp", "mp_outn", "mp_tail")),
-    ("edge_n", NMOS, ("mn_ckb", "mn_ck", "mn_enb", "mn_nor_a", "mn_nor_b", "mn_outp", "mn_outn",
-                      "mn_fold_dp", "mn_fold_mp", "mn_eq", "mn_fold_mn", "mn_fold_dn")),
+    ("edge_p", PMOS, (("center", "pn", ("mp_load_p", "mp_load_n")),
+                      ("next", ("mp_tail",)))),
+    ("edge_n", NMOS, (("center", "pp", ("mn_fold_dp", "mn_fold_mp", "mn_eq", "mn_fold_mn", "mn_fold_dn")),)),
     ("pairs", None, ()),
-    ("latch_n", NMOS, ("mn_lx_p", "mn_lin_p", "mn_ltail", "mn_lin_n", "mn_lx_n", "mn_tail")),
-    ("latch_p", PMOS, ("mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_load_p", "mp_eq", "mp_load_n", "mp_lx_n",
-                       "mp_rst_ln", "mp_rst_xn")),
+    ("latch_n", NMOS, (("center", "pn", ("mn_outp", "mn_lx_p", "mn_lin_p", "mn_ltail", "mn_lin_n", "mn_lx_n",
+                                         "mn_outn")),
+                       ("next", ("mn_tail",)),
+                       ("aligned", ("mn_ckb", "mn_ck", "mn_enb", "mn_nor_a", "mn_nor_b")))),
+    ("latch_p", PMOS, (("center", "pn", ("mp_outp", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_eq", "mp_lx_n",
+                                         "mp_rst_ln", "mp_rst_xn", "mp_outn")),
+                       ("aligned", ("mp_ckb", "mp_ck", "mp_enb", "mp_nor_a", "mp_nor_b")))),
 )
-# Devices of the edge rows that stand on a common pitch, so that each PMOS sits over its NMOS
-ALIGNED = ("ckb", "ck", "enb", "nor_a", "nor_b", "outp", "outn")
-# Devices drawn with the drain on the left strip
+# Devices drawn with the drain on the left strip, beside the mirrored halves
 SWAPPED = ("mn_tail",)
-PORT_TOP = ("outp", "outn", "vdd")
-PORT_BOTTOM = ("clk", "vss")
+# Nets routed as mirror images of each other, and the block whose centre is the axis
+MIRRORED = {"ap": ("an", "pn"), "xp": ("xn", "pn"), "lp": ("ln", "pn"), "outp": ("outn", "pn"), "fp": ("fn", "pp")}
+PAIR_NETS = {"pn": ("tn", "an", "ap"), "pp": ("tp", "fp", "fn")}
+PORT_TOP = ("clk", "outp", "outn", "vdd")
+PORT_BOTTOM = ("vss",)
 
 
 @dataclass
@@ -129,6 +135,7 @@ class Track:
     slots: tuple = ()
     points: list = field(default_factory=list)
     fixed: bool = False
+    columns: list = field(default_factory=list)
 
 
 class Drawing:
@@ -280,8 +287,8 @@ class Layout:
     # Cells needed
     def keys(self):
         keys = set()
-        for band, kind, names in BANDS:
-            for name in names:
+        for band, kind, segments in BANDS:
+            for name in (n for _, *rest in segments for n in rest[-1]):
                 group = self.groups[self.devices[name].group]
                 nf = fingers(group)
                 keys.add(cell_key(kind, group.w / nf, group.l, nf, True))
@@ -303,29 +310,59 @@ class Layout:
         return placed
 
     # Generic row of devices above a tap rail
-    def row(self, band, kind, names, x0, y0, cells, pitch=None, aligned_x0=0):
-        items = []
-        for name in names:
+    def row(self, band, kind, segments, y0, cells, centers, aligned_x0):
+        def cell_of(name):
             group = self.groups[self.devices[name].group]
             nf = fingers(group)
-            items.append((name, cells[cell_key(kind, group.w / nf, group.l, nf, True)]))
-        y_diff = y0 + RAIL_H + TAP_GAP
-        x = x0 + ROW_MARGIN
-        row = []
-        for name, cell in items:
-            if pitch and name.split("_", 1)[1] in ALIGNED:
-                slot = ALIGNED.index(name.split("_", 1)[1])
-                center = aligned_x0 + slot * pitch + pitch // 2
-                placed = self.place(name, cell, center - (cell.box[0] + cell.box[2]) // 2, y_diff - cell.diff[0])
-                row.append(placed)
-                x = placed.right + DEV_SPACE
-                continue
+            return cells[cell_key(kind, group.w / nf, group.l, nf, True)]
+
+        def height(cell):
+            return cell.diff[1] - cell.diff[0]
+
+        def gaps(cells_in_order):
             # The thick-oxide marker leaves a notch between neighbours of unequal width
-            if row and row[-1].cell.diff[1] - row[-1].cell.diff[0] != cell.diff[1] - cell.diff[0]:
-                x += STEP_SPACE - DEV_SPACE
-            placed = self.place(name, cell, x - cell.box[0], y_diff - cell.diff[0])
-            row.append(placed)
-            x = placed.right + DEV_SPACE
+            return [STEP_SPACE if height(a) != height(b) else DEV_SPACE
+                    for a, b in zip(cells_in_order, cells_in_order[1:])]
+
+        y_diff = y0 + RAIL_H + TAP_GAP
+        row = []
+        x = None
+        for mode, *rest in segments:
+            names = rest[-1]
+            items = [(name, cell_of(name)) for name in names]
+            if mode == "center":
+                spacing = gaps([c for _, c in items])
+                width = sum(c.width for _, c in items) + sum(spacing)
+                left = centers[rest[0]] - width // 2
+                if x is not None and left < x:
+                    raise AnofitError(f"the centred group of {band} overlaps the devices before it")
+                half = len(items) // 2
+                for index, (name, cell) in enumerate(items):
+                    placed = self.place(name, cell, left - cell.box[0], y_diff - cell.diff[0])
+                    # Draw the right half as the mirror image of the left
+                    if index >= len(items) - half:
+                        placed.swapped = not placed.swapped
+                    row.append(placed)
+                    left = placed.right + (spacing[index] if index < len(spacing) else 0)
+                x = row[-1].right
+            elif mode == "next":
+                for name, cell in items:
+                    gap = gaps([row[-1].cell, cell])[0] if row else ROW_MARGIN
+                    start = (x if x is not None else -gap) + gap
+                    placed = self.place(name, cell, start - cell.box[0], y_diff - cell.diff[0])
+                    row.append(placed)
+                    x = placed.right
+            else:
+                pitch, start = aligned_x0
+                if x is not None and start < x + STEP_SPACE:
+                    raise AnofitError(f"the shared-pitch devices of {band} overlap the devices before them")
+                for index, (name, cell) in enumerate(items):
+                    center = start + index * pitch + pitch // 2
+                    placed = self.place(name, cell, center - (cell.box[0] + cell.box[2]) // 2, y_diff - cell.diff[0])
+                    row.append(placed)
+                    x = placed.right
+        x0 = min(p.left for p in row) - ROW_MARGIN
+        x = max(p.right for p in row) + DEV_SPACE
         x1 = x - DEV_SPACE + ROW_MARGIN
         supply = SUPPLY[kind]
         self.tap_rect(kind, x0, y0, x1, y0 + RAIL_H)
@@ -371,7 +408,7 @@ class Layout:
         if kind == PMOS:
             self.drawing.rect("nwell", x0 - NWELL_MARGIN, y0 - NWELL_MARGIN, x1 + NWELL_MARGIN,
                               top_cell + u(0.1))
-        return {"x0": x0, "x1": x1, "y0": y0, "channel": base, "row": row, "band": band}
+        return {"x0": x0, "x1": x1, "y0": y0, "channel": base, "row": row, "band": band, "kind": kind}
 
     def tap_rect(self, kind, x0, y0, x1, y1):
         diff, contact = TAP[kind]
@@ -383,6 +420,11 @@ class Layout:
         self.drawing.rect("m1", x0 + u(0.06), y0 + u(0.06), x1 - u(0.06), y1 - u(0.06))
 
     # Input pair: two rows of unit devices in a tap ring, gates facing a shared channel
+    def pair_width(self, kind, group, cells):
+        unit = cells[cell_key(kind, group.w / 2, group.l, 2, True)].width
+        dummy = cells[cell_key(kind, group.w / 2, group.l, 1, True)].width
+        return 2 * (RING_W + TAP_GAP) + 4 * unit + 2 * dummy + 5 * DEV_SPACE
+
     def pair_channel(self, kind, group, y0, cells):
         ybase = y0 + RING_W + TAP_GAP
         tops = []
@@ -568,26 +610,36 @@ class ChannelFull(Exception):
     pass
 
 
-PAIR_NETS = {"an", "ap", "fp", "fn", "tn", "tp"}
-
-
 def build(layout, cells, reserve=None):
     groups = layout.groups
+
+    # Fix the pair blocks' x first: the other rows centre their groups on them
+    n_width = layout.pair_width(NMOS, groups["input_n"], cells)
+    p_x0 = n_width + WELL_GAP + NWELL_MARGIN
+    p_width = layout.pair_width(PMOS, groups["input_p"], cells)
+    centers = {"pn": n_width // 2, "pp": p_x0 + p_width // 2}
+    layout.centers = centers
+
+    # Shared pitch of the digital devices in the latch rows, after the NMOS tail
+    aligned = [n for band in BANDS for mode, *rest in band[2] if mode == "aligned" for n in rest[-1]]
+    widths = []
+    for name in aligned:
+        group = groups[layout.devices[name].group]
+        nf = fingers(group)
+        widths.append(cells[cell_key(group.device, group.w / nf, group.l, nf, True)].width)
+    pitch = max(widths) + DEV_SPACE
+    aligned_x0 = None
+
     y = 0
     bands = {}
-    widths = []
-    for band, kind, names in BANDS:
-        for name in names:
-            if band.startswith("edge") and name.split("_", 1)[1] in ALIGNED:
-                group = groups[layout.devices[name].group]
-                nf = fingers(group)
-                widths.append(cells[cell_key(kind, group.w / nf, group.l, nf, True)].width)
-    pitch = max(widths) + DEV_SPACE
-    aligned_x0 = ROW_MARGIN
-    for band, kind, names in BANDS:
+    for band, kind, segments in BANDS:
         if band != "pairs":
-            info = layout.row(band, kind, names, 0, y, cells, pitch if band.startswith("edge") else None,
-                              aligned_x0)
+            if aligned_x0 is None and any(mode == "aligned" for mode, *_ in segments):
+                probe = Layout(groups)
+                trial = probe.row(band, kind, [s for s in segments if s[0] != "aligned"], y, cells, centers,
+                                  (pitch, 0))
+                aligned_x0 = (pitch, trial["x1"] - ROW_MARGIN + STEP_SPACE)
+            info = layout.row(band, kind, segments, y, cells, centers, aligned_x0 or (pitch, 0))
             # Reserve one channel slot for each gate net of the row, or what the last pass used
             count = len({t.net for t in layout.tracks if t.group == f"{band}.channel"})
             if reserve and band in reserve:
@@ -601,8 +653,8 @@ def build(layout, cells, reserve=None):
                        layout.pair_channel(PMOS, groups["input_p"], y, cells))
         nblock = layout.pair("pn", NMOS, groups["input_n"], 0, y, cells, ("inp", "inn"), ("an", "ap"), "tn",
                              channel0)
-        pblock = layout.pair("pp", PMOS, groups["input_p"], nblock["x1"] + WELL_GAP + NWELL_MARGIN, y, cells,
-                             ("inp", "inn"), ("fp", "fn"), "tp", channel0)
+        pblock = layout.pair("pp", PMOS, groups["input_p"], p_x0, y, cells, ("inp", "inn"), ("fp", "fn"), "tp",
+                             channel0)
         layout.pair_routes(nblock)
         slot_of = layout.pair_routes(pblock)
         if slot_of != {"inn": nblock["channel"][0], "inp": nblock["channel"][1]}:
@@ -611,13 +663,15 @@ def build(layout, cells, reserve=None):
             layout.tracks.append(Track(net, "pairs.inputs", y=yy, x0=-u(0.2), x1=pblock["x1"] - RING_W // 2,
                                        fixed=True, points=[]))
         bands["pairs"] = {"top": max(nblock["y1"], pblock["y1"]) + NWELL_MARGIN, "bottom": y - NWELL_MARGIN,
-                          "blocks": (nblock, pblock), "x1": pblock["x1"] + NWELL_MARGIN}
+                          "blocks": {"pn": nblock, "pp": pblock}, "x0": 0, "x1": pblock["x1"] + NWELL_MARGIN}
         y = bands["pairs"]["top"] + WELL_GAP
-    width = max(b["x1"] for b in bands.values())
-    choose_columns(layout, bands, width)
+    layout.bands = bands
+    x_min = min(b["x0"] for b in bands.values())
+    x_max = max(b["x1"] for b in bands.values())
+    choose_columns(layout, bands, x_min, x_max)
     assign_tracks(layout, bands)
-    draw_routes(layout, bands, width)
-    return {"bands": bands, "width": width}
+    draw_routes(layout, bands, x_min, x_max)
+    return {"bands": bands, "x_min": x_min, "x_max": x_max}
 
 
 def _band_of(track):
@@ -625,21 +679,44 @@ def _band_of(track):
     return "pairs" if group in ("pn", "pp", "pairs") else group
 
 
-def choose_columns(layout, bands, width):
-    """Pick a metal3 column for every net that leaves its track, before any track is given a slot."""
+def _partner(net):
+    for first, (second, block) in MIRRORED.items():
+        if net == first:
+            return second, block
+        if net == second:
+            return first, block
+    return None, None
+
+
+class Columns:
+    """Metal3 columns, each a list [x, y0, y1] that the tracks it joins will stretch."""
+
+    def __init__(self):
+        self.taken = []
+
+    def free(self, x, y0, y1):
+        return all(abs(x - cx) >= M3_PITCH or y1 + M3_PITCH <= cy0 or cy1 + M3_PITCH <= y0
+                   for cx, cy0, cy1 in self.taken)
+
+    def claim(self, x, y0, y1):
+        self.taken.append((x, y0, y1))
+        return [x, None, None]
+
+
+def choose_columns(layout, bands, x_min, x_max):
+    """Pick every metal3 column before any track is given a slot."""
     tracks = defaultdict(list)
     for track in layout.tracks:
         tracks[track.net].append(track)
-    taken = []
-    layout.columns = defaultdict(list)
     top = bands["latch_p"]["top"]
+    columns = Columns()
+    layout.columns = defaultdict(list)
+    layout.supply_x = {"vss": x_min + u(0.4), "vdd": x_max - u(0.4)}
+    for x in layout.supply_x.values():
+        columns.claim(x, -u(1), top + u(1))
+    order = [b for b, *_ in BANDS]
 
-    def free(x, y0, y1):
-        return all(abs(x - cx) >= M3_PITCH or y1 + M3_PITCH <= cy0 or cy1 + M3_PITCH <= y0
-                   for cx, cy0, cy1 in taken)
-
-    def span(net):
-        names = {_band_of(t) for t in tracks[net]}
+    def extent(names, net):
         y0 = min(bands[b]["bottom"] for b in names)
         y1 = max(bands[b]["top"] for b in names)
         if net in PORT_TOP:
@@ -648,100 +725,171 @@ def choose_columns(layout, bands, width):
             y0 = 0
         return y0, y1
 
-    # Supplies at both edges
-    for net, x in (("vss", u(0.4)), ("vdd", width - u(0.4))):
-        taken.append((x, -u(1), top + u(1)))
+    def search(start, y0, y1, low, high, axis=None):
+        for step in range(400):
+            for x in (start + step * (M3_PITCH // 4), start - step * (M3_PITCH // 4)):
+                if not low <= x <= high or not columns.free(x, y0, y1):
+                    continue
+                if axis is None:
+                    return x, None
+                mirror = 2 * axis - x
+                if (x - axis) * (start - axis) < 0:
+                    continue
+                if abs(mirror - x) >= M3_PITCH and low <= mirror <= high and columns.free(mirror, y0, y1):
+                    return x, mirror
+        return None, None
 
-    # Pair nets: a mirrored pair of columns inside their block
-    for block in bands["pairs"]["blocks"]:
+    def median(points):
+        xs = sorted(p[1] for p in points if p[0] == "strip") or sorted(p[1] for p in points)
+        return xs[len(xs) // 2]
+
+    # Pair nets: a mirrored pair of columns joins the two rows of each block
+    for name, block in bands["pairs"]["blocks"].items():
         offsets = {block["tail"]: u(1.2), block["drains"][0]: u(2.4), block["drains"][1]: u(3.6)}
         for net, offset in offsets.items():
-            y0, y1 = span(net)
+            fixed = [t for t in tracks[net] if t.fixed]
+            y0, y1 = min(t.y for t in fixed), max(t.y for t in fixed)
             for x in (block["center"] - offset, block["center"] + offset):
-                if not free(x, y0, y1):
+                if not columns.free(x, y0, y1):
                     raise AnofitError(f"the pair column of {net} collides with another column")
-                taken.append((x, y0, y1))
-                layout.columns[net].append([x, None, None])
+                column = columns.claim(x, y0, y1)
+                layout.columns[net].append(column)
+                for track in fixed:
+                    track.columns.append(column)
+
+    # Pair nets leave their block through one landing column above and one below
+    done = set()
+    for name, nets in PAIR_NETS.items():
+        block = bands["pairs"]["blocks"][name]
+        low, high = block["x0"] + u(1.0), block["x1"] - u(1.0)
+        for net in nets:
+            if net in done:
+                continue
+            partner, _ = _partner(net)
+            for side in ("below", "above"):
+                names = [b for b in {_band_of(t) for t in tracks[net] if not t.fixed}
+                         if (order.index(b) < order.index("pairs")) == (side == "below")]
+                if not names:
+                    continue
+                generic = [t for t in tracks[net] if _band_of(t) in names]
+                fixed = [t for t in tracks[net] if t.fixed]
+                near = min(fixed, key=lambda t: t.y) if side == "below" else max(fixed, key=lambda t: t.y)
+                y0, y1 = extent(names + ["pairs"], net)
+                start = min(max(median([p for t in generic for p in t.points]), low), high)
+                x, mirror = search(start, y0, y1, low, high, block["center"] if partner else None)
+                if x is None:
+                    raise AnofitError(f"no free landing column for net {net} {side} its pair block")
+                for this, where in ((net, x), (partner, mirror)):
+                    if this is None:
+                        continue
+                    column = columns.claim(where, y0, y1)
+                    layout.columns[this].append(column)
+                    this_fixed = [t for t in tracks[this] if t.fixed]
+                    landing = min(this_fixed, key=lambda t: t.y) if side == "below" else max(
+                        this_fixed, key=lambda t: t.y)
+                    landing.columns.append(column)
+                    for track in tracks[this]:
+                        if not track.fixed and _band_of(track) in names:
+                            track.columns.append(column)
+            done.update({net, partner})
 
     # Every other net on more than one track, and every port
     for net in sorted(tracks):
-        if net in ("inp", "inn", "vdd", "vss") or net in PAIR_NETS:
+        if net in ("inp", "inn", "vdd", "vss") or net in done:
             continue
-        if len(tracks[net]) < 2 and net not in ("clk", "outp", "outn"):
+        if len(tracks[net]) < 2 and net not in PORT_TOP + PORT_BOTTOM:
             continue
-        y0, y1 = span(net)
-        # Sit over the source and drain pins, whose slots are scarcer than the channel's
-        points = sorted(p[1] for t in tracks[net] for p in t.points if p[0] == "strip")
-        points = points or sorted(p[1] for t in tracks[net] for p in t.points)
-        median = points[len(points) // 2]
-        choice = None
-        for step in range(400):
-            for x in (median + step * (M3_PITCH // 4), median - step * (M3_PITCH // 4)):
-                if u(1.2) <= x <= width - u(1.2) and free(x, y0, y1):
-                    choice = x
-                    break
-            if choice is not None:
-                break
-        if choice is None:
+        partner, axis_block = _partner(net)
+        names = sorted({_band_of(t) for t in tracks[net]} | ({_band_of(t) for t in tracks[partner]}
+                                                               if partner else set()))
+        y0, y1 = extent(names, net)
+        axis = bands["pairs"]["blocks"][axis_block]["center"] if partner else None
+        x, mirror = search(median([p for t in tracks[net] for p in t.points]), y0, y1, x_min + u(1.2),
+                           x_max - u(1.2), axis)
+        if x is None:
             raise AnofitError(f"no free metal3 column for net {net}")
-        taken.append((choice, y0, y1))
-        layout.columns[net].append([choice, None, None])
+        for this, where in ((net, x), (partner, mirror)):
+            if this is None:
+                continue
+            column = columns.claim(where, y0, y1)
+            layout.columns[this].append(column)
+            for track in tracks[this]:
+                track.columns.append(column)
+        done.update({net, partner})
 
 
 def assign_tracks(layout, bands):
-    """Give each net of a row one slot over the devices and one in the gate channel."""
+    """Give each net of a row one slot over the devices and one in the gate channel, mirrored pairs alike."""
     for band, info in bands.items():
         if band == "pairs":
             continue
         for group in (f"{band}.over", f"{band}.channel"):
             tracks = [t for t in layout.tracks if t.group == group]
+            by_net = {t.net: t for t in tracks}
             used = defaultdict(list)
-            for track in sorted(tracks, key=lambda t: (len(t.slots), min(p[1] for p in t.points))):
-                xs = [p[1] for p in track.points] + [c[0] for c in layout.columns.get(track.net, [])]
-                x0, x1 = min(xs) - VIA2, max(xs) + VIA2
-                for y in track.slots:
-                    if all(x1 + TRACK_GAP <= a or b + TRACK_GAP <= x0 for a, b in used[y]):
-                        track.y, track.x0, track.x1 = y, x0, x1
-                        used[y].append((x0, x1))
+            units = []
+            seen = set()
+            for track in tracks:
+                if track.net in seen:
+                    continue
+                partner, _ = _partner(track.net)
+                unit = [track] + ([by_net[partner]] if partner in by_net else [])
+                seen.update(t.net for t in unit)
+                units.append(unit)
+            units.sort(key=lambda unit: (min(len(t.slots) for t in unit), min(p[1] for p in unit[0].points)))
+            for unit in units:
+                if unit[0].x1 > unit[0].x0:
+                    continue
+                spans = []
+                for track in unit:
+                    xs = [p[1] for p in track.points] + [c[0] for c in track.columns]
+                    spans.append((min(xs) - VIA2, max(xs) + VIA2))
+                slots = [y for y in unit[0].slots if all(y in t.slots for t in unit)]
+                for y in slots:
+                    if all(all(x1 + TRACK_GAP <= a or b + TRACK_GAP <= x0 for a, b in used[y]) for x0, x1 in spans) \
+                            and all(s1[1] + TRACK_GAP <= s2[0] or s2[1] + TRACK_GAP <= s1[0]
+                                    for i, s1 in enumerate(spans) for s2 in spans[i + 1:]):
+                        for track, (x0, x1) in zip(unit, spans):
+                            track.y, track.x0, track.x1 = y, x0, x1
+                            used[y].append((x0, x1))
                         break
                 else:
+                    if len(unit) > 1:
+                        # Mirrored tracks that cannot share a slot take the nearest free ones apart
+                        units.extend([[track] for track in unit])
+                        continue
                     taken = "; ".join(f"{t.net} {t.x0 / UNIT:.1f}-{t.x1 / UNIT:.1f} at {t.y / UNIT:.2f}"
                                       for t in tracks if t.x1 > t.x0)
-                    raise AnofitError(f"no free slot for net {track.net} ({x0 / UNIT:.1f}-{x1 / UNIT:.1f} um) "
-                                      f"in {group}, where {taken}")
+                    wanted = ", ".join(f"{t.net} {a / UNIT:.1f}-{b / UNIT:.1f}" for t, (a, b) in zip(unit, spans))
+                    raise AnofitError(f"no free slot for {wanted} in {group}, where {taken}")
         channel = [t for t in layout.tracks if t.group == f"{band}.channel"]
         info["used"] = (max(t.y for t in channel) - info["channel"]) // SLOT + 1
         if max(t.y for t in channel) + SLOT > info["top"]:
             raise ChannelFull(band)
 
 
-def draw_routes(layout, bands, width):
+def draw_routes(layout, bands, x_min, x_max):
     drawing = layout.drawing
     top = bands["latch_p"]["top"]
-    tracks = defaultdict(list)
-    for track in layout.tracks:
-        tracks[track.net].append(track)
 
     # Tracks, vias and the stubs of the gate channels
-    for net, net_tracks in tracks.items():
-        columns = layout.columns.get(net, [])
-        for track in net_tracks:
-            for column in columns:
-                if track.fixed and not (track.x0 <= column[0] <= track.x1):
-                    continue
-                drawing.via2(column[0], track.y)
-                column[1] = track.y if column[1] is None else min(column[1], track.y)
-                column[2] = track.y if column[2] is None else max(column[2], track.y)
-            drawing.rect("m2", track.x0, track.y - TRACK_W // 2, track.x1, track.y + TRACK_W // 2)
-            for point in track.points:
-                if point[0] == "strip":
-                    drawing.via1(point[1], track.y)
-                elif point[0] == "strip_at":
-                    drawing.via1(point[1], point[2])
-                elif point[0] == "gate_up":
-                    _, xm, pad_top, gx0, gx1 = point
-                    drawing.rect("m1", xm - STUB_W // 2, pad_top - u(0.05), xm + STUB_W // 2, track.y)
-                    drawing.via1(xm, track.y)
+    for track in layout.tracks:
+        for column in track.columns:
+            if not track.x0 - u(0.01) <= column[0] <= track.x1 + u(0.01):
+                raise AnofitError(f"a column of {track.net} misses its track in {track.group}")
+            drawing.via2(column[0], track.y)
+            column[1] = track.y if column[1] is None else min(column[1], track.y)
+            column[2] = track.y if column[2] is None else max(column[2], track.y)
+        drawing.rect("m2", track.x0, track.y - TRACK_W // 2, track.x1, track.y + TRACK_W // 2)
+        for point in track.points:
+            if point[0] == "strip":
+                drawing.via1(point[1], track.y)
+            elif point[0] == "strip_at":
+                drawing.via1(point[1], point[2])
+            elif point[0] == "gate_up":
+                _, xm, pad_top, gx0, gx1 = point
+                drawing.rect("m1", xm - STUB_W // 2, pad_top - u(0.05), xm + STUB_W // 2, track.y)
+                drawing.via1(xm, track.y)
 
     # Columns, stretched to the edge for ports
     for net, columns in layout.columns.items():
@@ -756,7 +904,7 @@ def draw_routes(layout, bands, width):
             drawing.rect("m3", x - M3_W // 2, y0 - VIA2 // 2 - u(0.05), x + M3_W // 2, y1 + VIA2 // 2 + u(0.05))
 
     # Supplies: a column at each side joins the rails and rings
-    for net, x in (("vss", u(0.4)), ("vdd", width - u(0.4))):
+    for net, x in layout.supply_x.items():
         ys = []
         for rx0, ry0, rx1, ry1 in layout.rails[net]:
             ym = ry0 + RING_W // 2 if ry1 - ry0 > RAIL_H + u(0.1) else (ry0 + ry1) // 2
@@ -766,12 +914,12 @@ def draw_routes(layout, bands, width):
             drawing.rect("m2", x - u(0.2), ym - u(0.2), x + u(0.2), ym + u(0.2))
             drawing.via2(x, ym)
             ys.append(ym)
-        y0, y1 = (0, max(ys)) if net == "vss" else (min(ys), top)
+        y0, y1 = (0, max(ys)) if net in PORT_BOTTOM else (min(ys), top)
         drawing.rect("m3", x - M3_W // 2, y0 - u(0.2), x + M3_W // 2, y1 + u(0.2))
         layout.columns[net].append([x, y0, y1])
 
     # Port labels on metal3 at the edge, or on the input tracks at the left
-    for net in ("clk", "outp", "outn", "vdd", "vss"):
+    for net in PORT_TOP + PORT_BOTTOM:
         x, y0, y1 = layout.columns[net][0]
         y = y1 if net in PORT_TOP else y0
         drawing.labels.append((net, "m3", x - M3_W // 2, y - u(0.1), x + M3_W // 2, y + u(0.1)))
