@@ -177,14 +177,14 @@ def netlist_for_test():
     if choice not in ("extracted", "schematic"):
         pytest.fail(f"ANOFIT_SMOKE_NETLIST={choice!r} is neither extracted nor schematic", pytrace=False)
 
-    if not SCHEMATIC.exists():
-        build([sys.executable, "-m", "anofit", "netlist", "comparator"])
+    # Build afresh, so a netlist left from an older layout is never judged
+    build([sys.executable, "-m", "anofit", "netlist", "comparator"])
     if choice == "schematic":
         return SCHEMATIC
 
-    if not EXTRACTED.exists():
-        build([sys.executable, "-m", "anofit", "layout", "comparator"])
-        build(["signoff", "extract", SIGNOFF_CONFIG, "comparator"])
+    EXTRACTED.unlink(missing_ok=True)
+    build([sys.executable, "-m", "anofit", "layout", "comparator"])
+    build(["signoff", "extract", SIGNOFF_CONFIG, "comparator"])
     if not EXTRACTED.exists():
         pytest.fail(f"signoff extract ended without writing {EXTRACTED}", pytrace=False)
     return EXTRACTED
