@@ -327,6 +327,7 @@ class Layout:
         y_diff = y0 + RAIL_H + TAP_GAP
         row = []
         x = None
+        span = None
         for mode, *rest in segments:
             names = rest[-1]
             items = [(name, cell_of(name)) for name in names]
@@ -345,6 +346,7 @@ class Layout:
                     row.append(placed)
                     left = placed.right + (spacing[index] if index < len(spacing) else 0)
                 x = row[-1].right
+                span = (row[-len(items)].left, row[-1].right)
             elif mode == "next":
                 for name, cell in items:
                     gap = gaps([row[-1].cell, cell])[0] if row else ROW_MARGIN
@@ -408,7 +410,8 @@ class Layout:
         if kind == PMOS:
             self.drawing.rect("nwell", x0 - NWELL_MARGIN, y0 - NWELL_MARGIN, x1 + NWELL_MARGIN,
                               top_cell + u(0.1))
-        return {"x0": x0, "x1": x1, "y0": y0, "channel": base, "row": row, "band": band, "kind": kind}
+        return {"x0": x0, "x1": x1, "y0": y0, "channel": base, "row": row, "band": band, "kind": kind,
+                "span": span}
 
     def tap_rect(self, kind, x0, y0, x1, y1):
         diff, contact = TAP[kind]
@@ -836,15 +839,33 @@ def assign_tracks(layout, bands):
                 unit = [track] + ([by_net[partner]] if partner in by_net else [])
                 seen.update(t.net for t in unit)
                 units.append(unit)
-            units.sort(key=lambda unit: (min(len(t.slots) for t in unit), min(p[1] for p in unit[0].points)))
+            # Tracks that serve the mirrored group cover all of it and go first; in the channel, other tracks
+            # pass over it only above them, so that every crossing has its mirror image
+            span = info.get("span")
+            inside = set()
+            if span and group.endswith(".channel"):
+                for track in tracks:
+                    if any(span[0] <= p[1] <= span[1] for p in track.points):
+                        inside.add(track.net)
+            floor = [None]
+
+            def order(unit):
+                return (unit[0].net not in inside, min(len(t.slots) for t in unit), min(p[1] for p in unit[0].points))
+
+            units.sort(key=order)
             for unit in units:
                 if unit[0].x1 > unit[0].x0:
                     continue
                 spans = []
                 for track in unit:
                     xs = [p[1] for p in track.points] + [c[0] for c in track.columns]
+                    if track.net in inside:
+                        xs += list(span)
                     spans.append((min(xs) - VIA2, max(xs) + VIA2))
                 slots = [y for y in unit[0].slots if all(y in t.slots for t in unit)]
+                if span and group.endswith(".channel") and unit[0].net not in inside and floor[0] is not None \
+                        and any(a < span[1] and span[0] < b for a, b in spans):
+                    slots = [y for y in slots if y > floor[0]]
                 for y in slots:
                     if all(all(x1 + TRACK_GAP <= a or b + TRACK_GAP <= x0 for a, b in used[y]) for x0, x1 in spans) \
                             and all(s1[1] + TRACK_GAP <= s2[0] or s2[1] + TRACK_GAP <= s1[0]
@@ -852,6 +873,8 @@ def assign_tracks(layout, bands):
                         for track, (x0, x1) in zip(unit, spans):
                             track.y, track.x0, track.x1 = y, x0, x1
                             used[y].append((x0, x1))
+                            if track.net in inside:
+                                floor[0] = y if floor[0] is None else max(floor[0], y)
                         break
                 else:
                     if len(unit) > 1:
