@@ -21,8 +21,8 @@ def u(um):
 # Rules and pitches, in internal units
 VIA1 = u(0.26)
 VIA2 = u(0.28)
-TRACK_W = u(0.30)
-SLOT = u(0.46)
+TRACK_W = u(0.26)
+SLOT = u(0.42)
 SLOT_EDGE = u(0.15)
 PAIR_SLOT = u(0.80)
 M3_W = u(0.40)
@@ -34,7 +34,7 @@ RAIL_H = u(0.60)
 TAP_GAP = u(0.45)
 NWELL_MARGIN = u(0.40)
 WELL_GAP = u(1.40)
-TRACK_GAP = u(0.40)
+TRACK_GAP = u(0.30)
 RING_W = u(0.60)
 ROW_MARGIN = u(0.60)
 
@@ -158,6 +158,7 @@ class Drawing:
 
     def via2(self, x, y):
         half = VIA2 // 2
+        self.rect("m2", x - half - u(0.05), y - half, x + half + u(0.05), y + half)
         self.rect("via2", x - half, y - half, x + half, y + half)
 
 
@@ -580,7 +581,9 @@ def draw(groups, out_dir, block="comparator"):
         try:
             plan = build(layout, cells, reserve)
         except ChannelFull as full:
-            reserve[full.args[0]] += 1
+            band, reserved = full.args
+            reserve = dict(reserve or {})
+            reserve[band] = reserved + 1
             continue
         used = {name: info["used"] for name, info in plan["bands"].items() if "used" in info}
         if used == reserve:
@@ -643,10 +646,11 @@ def build(layout, cells, reserve=None):
                                   (pitch, 0))
                 aligned_x0 = (pitch, trial["x1"] - ROW_MARGIN + STEP_SPACE)
             info = layout.row(band, kind, segments, y, cells, centers, aligned_x0 or (pitch, 0))
-            # Reserve one channel slot for each gate net of the row, or what the last pass used
-            count = len({t.net for t in layout.tracks if t.group == f"{band}.channel"})
+            # Reserve two channel slots for each gate net of the row, or what the last pass used
+            count = 2 * len({t.net for t in layout.tracks if t.group == f"{band}.channel"}) + 2
             if reserve and band in reserve:
                 count = min(count, reserve[band])
+            info["reserved"] = count
             info["top"] = info["channel"] + count * SLOT
             info["bottom"] = y - (NWELL_MARGIN if kind == PMOS else 0)
             bands[band] = info
@@ -822,73 +826,110 @@ def choose_columns(layout, bands, x_min, x_max):
 
 
 def assign_tracks(layout, bands):
-    """Give each net of a row one slot over the devices and one in the gate channel, mirrored pairs alike."""
+    """Give each net of a row one slot over the devices and one in the gate channel."""
     for band, info in bands.items():
         if band == "pairs":
             continue
         for group in (f"{band}.over", f"{band}.channel"):
             tracks = [t for t in layout.tracks if t.group == group]
-            by_net = {t.net: t for t in tracks}
-            used = defaultdict(list)
-            units = []
-            seen = set()
-            for track in tracks:
-                if track.net in seen:
-                    continue
-                partner, _ = _partner(track.net)
-                unit = [track] + ([by_net[partner]] if partner in by_net else [])
-                seen.update(t.net for t in unit)
-                units.append(unit)
-            # Tracks that serve the mirrored group cover all of it and go first; in the channel, other tracks
-            # pass over it only above them, so that every crossing has its mirror image
-            span = info.get("span")
-            inside = set()
-            if span and group.endswith(".channel"):
-                for track in tracks:
-                    if any(span[0] <= p[1] <= span[1] for p in track.points):
-                        inside.add(track.net)
-            floor = [None]
-
-            def order(unit):
-                return (unit[0].net not in inside, min(len(t.slots) for t in unit), min(p[1] for p in unit[0].points))
-
-            units.sort(key=order)
-            for unit in units:
-                if unit[0].x1 > unit[0].x0:
-                    continue
-                spans = []
-                for track in unit:
-                    xs = [p[1] for p in track.points] + [c[0] for c in track.columns]
-                    if track.net in inside:
-                        xs += list(span)
-                    spans.append((min(xs) - VIA2, max(xs) + VIA2))
-                slots = [y for y in unit[0].slots if all(y in t.slots for t in unit)]
-                if span and group.endswith(".channel") and unit[0].net not in inside and floor[0] is not None \
-                        and any(a < span[1] and span[0] < b for a, b in spans):
-                    slots = [y for y in slots if y > floor[0]]
-                for y in slots:
-                    if all(all(x1 + TRACK_GAP <= a or b + TRACK_GAP <= x0 for a, b in used[y]) for x0, x1 in spans) \
-                            and all(s1[1] + TRACK_GAP <= s2[0] or s2[1] + TRACK_GAP <= s1[0]
-                                    for i, s1 in enumerate(spans) for s2 in spans[i + 1:]):
-                        for track, (x0, x1) in zip(unit, spans):
-                            track.y, track.x0, track.x1 = y, x0, x1
-                            used[y].append((x0, x1))
-                            if track.net in inside:
-                                floor[0] = y if floor[0] is None else max(floor[0], y)
-                        break
-                else:
-                    if len(unit) > 1:
-                        # Mirrored tracks that cannot share a slot take the nearest free ones apart
-                        units.extend([[track] for track in unit])
-                        continue
-                    taken = "; ".join(f"{t.net} {t.x0 / UNIT:.1f}-{t.x1 / UNIT:.1f} at {t.y / UNIT:.2f}"
-                                      for t in tracks if t.x1 > t.x0)
-                    wanted = ", ".join(f"{t.net} {a / UNIT:.1f}-{b / UNIT:.1f}" for t, (a, b) in zip(unit, spans))
-                    raise AnofitError(f"no free slot for {wanted} in {group}, where {taken}")
+            span = info.get("span") if group.endswith(".channel") else None
+            if span:
+                fill_mirrored_channel(tracks, span, group)
+            else:
+                fill(tracks, group)
         channel = [t for t in layout.tracks if t.group == f"{band}.channel"]
         info["used"] = (max(t.y for t in channel) - info["channel"]) // SLOT + 1
         if max(t.y for t in channel) + SLOT > info["top"]:
-            raise ChannelFull(band)
+            raise ChannelFull(band, info["reserved"])
+
+
+def _span_of(track, cover=None):
+    xs = [p[1] for p in track.points] + [c[0] for c in track.columns]
+    if cover:
+        xs += list(cover)
+    return min(xs) - VIA2, max(xs) + VIA2
+
+
+def _fits(used, y, x0, x1):
+    return all(x1 + TRACK_GAP <= a or b + TRACK_GAP <= x0 for a, b in used[y])
+
+
+def fill(tracks, group, used=None, lowest=None):
+    """Left-edge assignment, most constrained first, mirrored pairs in one slot where they fit."""
+    used = used if used is not None else defaultdict(list)
+    by_net = {t.net: t for t in tracks}
+    units, seen = [], set()
+    for track in tracks:
+        if track.net in seen:
+            continue
+        partner, _ = _partner(track.net)
+        unit = [track] + ([by_net[partner]] if partner in by_net else [])
+        seen.update(t.net for t in unit)
+        units.append(unit)
+    units.sort(key=lambda unit: (min(len(t.slots) for t in unit), min(p[1] for p in unit[0].points)))
+    while units:
+        unit = units.pop(0)
+        spans = [_span_of(t) for t in unit]
+        apart = all(s1[1] + TRACK_GAP <= s2[0] or s2[1] + TRACK_GAP <= s1[0]
+                    for i, s1 in enumerate(spans) for s2 in spans[i + 1:])
+        slots = [y for y in unit[0].slots if all(y in t.slots for t in unit) and (lowest is None or y >= lowest)]
+        for y in slots:
+            if apart and all(_fits(used, y, a, b) for a, b in spans):
+                for track, (a, b) in zip(unit, spans):
+                    track.y, track.x0, track.x1 = y, a, b
+                    used[y].append((a, b))
+                break
+        else:
+            if len(unit) > 1:
+                # Mirrored tracks that cannot share a slot take the nearest free ones apart
+                units[:0] = [[track] for track in unit]
+                continue
+            taken = "; ".join(f"{t.net} {t.x0 / UNIT:.1f}-{t.x1 / UNIT:.1f} at {t.y / UNIT:.2f}"
+                              for t in tracks if t.x1 > t.x0)
+            raise AnofitError(f"no free slot for {unit[0].net} {spans[0][0] / UNIT:.1f}-{spans[0][1] / UNIT:.1f} "
+                              f"in {group}, where {taken}")
+    return used
+
+
+def fill_mirrored_channel(tracks, span, group):
+    """Channel over a mirrored group: every neighbour and crossing of a mirrored pair has its mirror image.
+
+    The pairs nest around the clock net, so each net of a pair runs beside the mirror of its partner's
+    neighbour. The other nets that serve the whole group follow above an empty slot, and tracks that merely
+    pass go on top above one more."""
+    inside = [t for t in tracks if any(span[0] <= p[1] <= span[1] for p in t.points)]
+    names = {t.net for t in inside}
+    single = sorted((t for t in inside if _partner(t.net)[0] not in names), key=lambda t: (t.net != "ck", t.net))
+    pairs = []
+    for track in sorted(inside, key=lambda t: t.net):
+        partner, _ = _partner(track.net)
+        if partner in names and track.net < partner:
+            pairs.append((track, next(t for t in inside if t.net == partner)))
+    center = single[:1] if single and single[0].net == "ck" else []
+    order = [a for a, _ in pairs] + center + [b for _, b in reversed(pairs)]
+    others = [t for t in single if t not in center]
+    slots = list(tracks[0].slots) if tracks else []
+    used = defaultdict(list)
+    level = 0
+
+    def put(track):
+        nonlocal level
+        track.y, (track.x0, track.x1) = slots[level], _span_of(track, span)
+        used[track.y].append((track.x0, track.x1))
+        level += 1
+
+    for track in order:
+        put(track)
+    if others:
+        level += 1 if order else 0
+        for track in others:
+            put(track)
+    rest = [t for t in tracks if t not in inside]
+    passing = [t for t in rest if _span_of(t)[0] < span[1] and span[0] < _span_of(t)[1]]
+    aside = [t for t in rest if t not in passing]
+    fill(aside, group, used)
+    if passing:
+        fill(passing, group, used, lowest=slots[level + 1] if level + 1 < len(slots) else None)
 
 
 def draw_routes(layout, bands, x_min, x_max):
