@@ -18,6 +18,33 @@ The comparator is a clock-gated complementary preamplifier followed by a StrongA
 
 The specification is signoff/comparator.limits.toml. It is a locked copy and must never be edited.
 
+### Circuit
+
+The preamplifier has an NMOS pair and a PMOS pair in parallel, so that one of them has headroom at every common mode from 0.8 V to 2.4 V. The NMOS pair draws its current from diode-connected PMOS loads on the outputs ap and an. The PMOS pair's current is folded onto the same outputs by NMOS diodes and mirrors (nodes fp and fn). Each pair has a long tail device used as a switch, which limits its current as the common mode moves.
+
+The preamplifier is on during reset and until the latch decides. A NOR of outp and outn switches both tails off once an output rises, and the same signal closes two equalizing switches, one across ap and an and one across fp and fn, so that each reset starts from a balanced preamplifier rather than from the last decision's kickback. The StrongARM latch takes ap and an on its input pair, and its two nodes lp and ln drive the output inverters. clk drives only the first inverter of a two-stage clock buffer.
+
+| Group | Devices |
+|---|---|
+| input_n, input_p | the input pairs, each side repeated as four units |
+| tail_n, tail_p | the pairs' tail switches |
+| fold_n, load_p | folding diodes and mirrors, diode loads |
+| equalize_p, equalize_n | the switches across ap and an, and across fp and fn |
+| latch_tail, latch_in, latch_n, latch_p, latch_reset | the StrongARM latch |
+| out_n, out_p, clk_n, clk_p, enable_n, enable_p | output inverters, clock buffer, tail enable logic |
+
+The netlist is written by `anofit netlist comparator` from the topology in anofit/comparator.py and the sizes in designs/comparator/sizes.toml.
+
+### Layout
+
+`anofit layout comparator` writes a Magic script, build/layout/comparator.tcl, and Magic draws every transistor with the kit's own device generator. The pair band sits in the middle of the floorplan. The NMOS input pair is at the left in a p-tap ring on vss and the PMOS pair at the right in an n-tap ring on vdd inside its n-well. Each pair has two rows of unit devices, ABBA in the lower row and BAAB in the upper one, with a dummy at both ends of every row tied to its ring. The gates of both rows face a shared channel that carries inp and inn across both pairs.
+
+Above the pair band are the NMOS and PMOS rows of the latch, centred on the NMOS pair and drawn as mirror images about its centre line, with the output inverters at their ends and the clock buffer and enable logic to their right. Below are the loads and the PMOS tail, and the folding devices centred under the PMOS pair. Each row stands on a tap rail. Sources and drains connect to metal2 tracks over the devices, gates to metal2 tracks in a channel above the row, and metal3 columns join the rows.
+
+Inside each ring the routing is mirror-symmetric about the pair's centre line: the gate stubs, the tail and drain tracks, and the columns that join the two rows each have a mirror image on the same net. The input tracks run straight across both pairs. The two nets of each mirrored pair (ap and an, fp and fn, lp and ln, xp and xn, outp and outn) leave the pair or the latch through columns placed as mirror images of each other, while the tails tn and tp leave through one column each. In the gate channels over the latch, the nets of each mirrored pair nest around the clock net, so that each runs beside the mirror image of its partner's neighbour. Ports are labelled on metal in the top cell: clk, outp, outn and vdd on metal3 at the top edge, vss on metal3 at the bottom, and inp and inn on metal2 at the left edge.
+
+Signoff judges the layout. The Magic DRC count that anofit prints is only a quick look.
+
 ## Tools
 
 You need Python 3.11 or newer with its venv module, make, the sky130A kit under $PDK_ROOT, and these tools on your PATH:
@@ -41,7 +68,9 @@ make run
 make test
 ```
 
-`make run` creates the virtual environment .venv, installs anofit into it, writes the netlist and the layout, and runs signoff over the whole configuration. `make test` runs the unit tests. The Makefile calls .venv/bin/anofit, so you do not have to activate the environment.
+`make run` creates the virtual environment .venv, installs anofit into it, writes the netlist and the layout, and runs signoff over the whole configuration. `make test` runs the tests. The Makefile calls .venv/bin/anofit, so you do not have to activate the environment.
+
+The tests check the size file's errors, the netlist, the layout command's errors, and the decisions of the extracted netlist. That smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) draws the layout, extracts it with `signoff extract`, and simulates four clock cycles of +10 mV and -10 mV at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench, and it applies no wiring corner: every corner simulates the one extracted netlist with its process section, temperature and supply. Set ANOFIT_SMOKE_NETLIST=schematic to run it on the schematic netlist instead.
 
 | Target | Does |
 |---|---|

@@ -12,7 +12,7 @@ Each finding of the design review of the plan (DR1 to DR9) is answered by a test
 | DR5, too few corners screened, skew corners mislabelled | a test that the refinement's points equal the specification's, a test that a winner failing one point is rejected | not built yet, comes with step 5 |
 | DR6, drift bench read every trip point at 27 C | a bench test with a planted temperature coefficient | not built yet, comes with step 8 |
 | DR7, 4 mV offset budget cannot close | the Monte Carlo report per common mode, the seed-offset check | not built yet, the seed comes with step 3 and the Monte Carlo with step 5 |
-| DR8, CI budget did not fit 60 minutes | the stage lines that .ci/run prints, the cut-down model deck's agreement test | stage lines in place, the rest not built yet (see below) |
+| DR8, CI budget did not fit 60 minutes | the stage lines that .ci/run prints, the cut-down model deck's agreement test | stage lines in place, measured times below; the cut-down deck comes with step 3 |
 | DR9, searches did not repeat without a seed | a test that one seed gives one offset twice and another seed a different one | not built yet, comes with step 2 |
 
 ## DR2 for the netlist
@@ -21,4 +21,6 @@ Each finding of the design review of the plan (DR1 to DR9) is answered by a test
 
 ## DR8 stage times
 
-.ci/run prints a line "stage NAME: N s" for each of its steps. The configuration signoff/comparator.toml has no bench decks yet, so no stage simulates the extracted netlist, and the budget table of the plan is not yet updated from measured times. The cut-down model deck and its 1 % agreement test come with step 5.
+.ci/run prints a line "stage NAME: N s" for each of its steps. No stage runs a specification bench yet, because signoff/comparator.toml has no bench decks. The budget table of the plan is therefore not yet updated from measured times, and the cut-down model deck and its 1 % agreement test come with step 3.
+
+The smoke test does simulate the extracted netlist, and its times give a first figure for the benches. In its runs each ngspice process spent about 22 s of analysis on 0.4 us of transient at a 0.1 ns step, about 56 s per simulated microsecond (tt at 1.6 V, build/runs/smoke/tt_1.6/smoke.log, "Total analysis time"). That is about ten times the plan's 5 to 6 s per microsecond, which was measured without parasitics. At that rate the 90 offset samples of 3.2 us each would take about 34 minutes on 8 cores, so the offset bench must shorten its search before the budget can close. This stays open under DR8 until the benches exist.
