@@ -45,20 +45,20 @@ GENERATOR = {NMOS: "sky130::sky130_fd_pr__nfet_g5v0d10v5", PMOS: "sky130::sky130
 # Floorplan: bands from bottom to top. Each row has segments: a group centered over a pair block (its right half
 # drawn mirrored), devices placed next along the row, or devices on the pitch shared by the two latch rows.
 BANDS = (
-    ("edge_p", PMOS, (("center", "pn", ("mp_load_p", "mp_load_n")),
-                      ("next", ("mp_tail",)))),
-    ("edge_n", NMOS, (("center", "pp", ("mn_fold_dp", "mn_fold_mp", "mn_eq", "mn_fold_mn", "mn_fold_dn")),)),
-    ("pairs", None, ()),
-    ("latch_n", NMOS, (("center", "pn", ("mn_outp", "mn_lx_p", "mn_lin_p", "mn_ltail", "mn_lin_n", "mn_lx_n",
-                                         "mn_outn")),
-                       ("next", ("mn_tail",)),
-                       ("aligned", ("mn_ckb", "mn_ck", "mn_enb", "mn_nor_a", "mn_nor_b")))),
-    ("latch_p", PMOS, (("center", "pn", ("mp_outp", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_eq", "mp_lx_n",
-                                         "mp_rst_ln", "mp_rst_xn", "mp_outn")),
-                       ("aligned", ("mp_ckb", "mp_ck", "mp_enb", "mp_nor_a", "mp_nor_b")))),
+    ("edge", ((NMOS, (("center", "pp", ("mn_fold_dp", "mn_fold_mp", "mn_eq", "mn_fold_mn", "mn_fold_dn")),)),
+              (PMOS, (("center", "pn", ("mp_load_p", "mp_load_n")),)))),
+    ("pairs", ()),
+    ("latch_n", ((NMOS, (("aligned", ("mn_ckb", "mn_ck", "mn_enb", "mn_nor_a", "mn_nor_b")),
+                         ("next", ("mn_tail",)),
+                         ("center", "pn", ("mn_outp", "mn_lx_p", "mn_lin_p", "mn_ltail", "mn_lin_n", "mn_lx_n",
+                                           "mn_outn")))),)),
+    ("latch_p", ((PMOS, (("aligned", ("mp_ckb", "mp_ck", "mp_enb", "mp_nor_a", "mp_nor_b")),
+                         ("next", ("mp_tail",)),
+                         ("center", "pn", ("mp_outp", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_eq", "mp_lx_n",
+                                           "mp_rst_ln", "mp_rst_xn", "mp_outn")))),)),
 )
 # Devices drawn with the drain on the left strip, beside the mirrored halves
-SWAPPED = ("mn_tail",)
+SWAPPED = ()
 # Nets routed as mirror images of each other, and the block whose centre is the axis
 MIRRORED = {"ap": ("an", "pn"), "xp": ("xn", "pn"), "lp": ("ln", "pn"), "outp": ("outn", "pn"), "fp": ("fn", "pp")}
 PAIR_NETS = {"pn": ("tn", "an", "ap"), "pp": ("tp", "fp", "fn")}
@@ -288,11 +288,12 @@ class Layout:
     # Cells needed
     def keys(self):
         keys = set()
-        for band, kind, segments in BANDS:
-            for name in (n for _, *rest in segments for n in rest[-1]):
-                group = self.groups[self.devices[name].group]
-                nf = fingers(group)
-                keys.add(cell_key(kind, group.w / nf, group.l, nf, True))
+        for band, rows in BANDS:
+            for kind, segments in rows:
+                for name in (n for _, *rest in segments for n in rest[-1]):
+                    group = self.groups[self.devices[name].group]
+                    nf = fingers(group)
+                    keys.add(cell_key(kind, group.w / nf, group.l, nf, True))
         for group_name in ("input_n", "input_p"):
             group = self.groups[group_name]
             for top in (True, False):
@@ -310,8 +311,8 @@ class Layout:
         self.drawing.instances.append((name, cell.name, x, y))
         return placed
 
-    # Generic row of devices above a tap rail
-    def row(self, band, kind, segments, y0, cells, centers, aligned_x0):
+    # Rows of devices above tap rails; the rows of one band share its tracks
+    def place_row(self, band, kind, segments, y0, cells, centers, aligned_x0):
         def cell_of(name):
             group = self.groups[self.devices[name].group]
             nf = fingers(group)
@@ -365,25 +366,34 @@ class Layout:
                     row.append(placed)
                     x = placed.right
         x0 = min(p.left for p in row) - ROW_MARGIN
-        x = max(p.right for p in row) + DEV_SPACE
-        x1 = x - DEV_SPACE + ROW_MARGIN
-        supply = SUPPLY[kind]
-        self.tap_rect(kind, x0, y0, x1, y0 + RAIL_H)
-        self.rails[supply].append((x0, y0, x1, y0 + RAIL_H))
+        x1 = max(p.right for p in row) + ROW_MARGIN
+        return {"kind": kind, "row": row, "x0": x0, "x1": x1, "span": span, "y_diff": y_diff}
 
-        # Supply strips run down to the rail
-        for placed in row:
-            for index, net in placed.strip_nets():
-                if net == supply:
-                    sx0, sy0, sx1, sy1 = placed.strip(index)
-                    self.drawing.rect("m1", sx0, y0 + RAIL_H - u(0.15), sx1, sy0 + u(0.05))
+    def band_rows(self, band, rows, y0):
+        y_diff = y0 + RAIL_H + TAP_GAP
+        over = defaultdict(list)
+        gates = defaultdict(list)
+        for info in rows:
+            kind, row, x0, x1 = info["kind"], info["row"], info["x0"], info["x1"]
+            supply = SUPPLY[kind]
+            self.tap_rect(kind, x0, y0, x1, y0 + RAIL_H)
+            self.rails[supply].append((x0, y0, x1, y0 + RAIL_H))
+
+            # Supply strips run down to the rail
+            for placed in row:
+                for index, net in placed.strip_nets():
+                    if net == supply:
+                        sx0, sy0, sx1, sy1 = placed.strip(index)
+                        self.drawing.rect("m1", sx0, y0 + RAIL_H - u(0.15), sx1, sy0 + u(0.05))
+                    else:
+                        over[net].append((placed, index))
+                gates[placed.gate].append(placed)
+            if kind == PMOS:
+                top_cell = max(p.y + p.cell.box[3] for p in row)
+                self.drawing.rect("nwell", x0 - NWELL_MARGIN, y0 - NWELL_MARGIN, x1 + NWELL_MARGIN,
+                                  top_cell + u(0.1))
 
         # Over-device tracks for the other source and drain nets
-        over = defaultdict(list)
-        for placed in row:
-            for index, net in placed.strip_nets():
-                if net != supply:
-                    over[net].append((placed, index))
         for net, pins in over.items():
             heights = [p.strip(i)[3] - p.strip(i)[1] for p, i in pins]
             most = min((h - 2 * SLOT_EDGE) // SLOT for h in heights)
@@ -394,25 +404,19 @@ class Layout:
             self.tracks.append(Track(net, f"{band}.over", slots=tuple(
                 y_diff + SLOT_EDGE + k * SLOT for k in range(most + 1)), points=points))
 
-        # Gate channel above the row
-        pad_top = max(p.gate_span()[3] for p in row)
+        # Gate channel above the rows
+        pad_top = max(p.gate_span()[3] for info in rows for p in info["row"])
         base = pad_top + u(0.35)
-        gates = defaultdict(list)
-        for placed in row:
-            gates[placed.gate].append(placed)
         for net, pins in gates.items():
             points = []
             for placed in pins:
                 gx0, gy0, gx1, gy1 = placed.gate_span()
                 points.append(("gate_up", (gx0 + gx1) // 2, gy1, gx0, gx1))
-            self.tracks.append(Track(net, f"{band}.channel", slots=tuple(base + k * SLOT for k in range(12)),
+            self.tracks.append(Track(net, f"{band}.channel", slots=tuple(base + k * SLOT for k in range(16)),
                                      points=points))
-        top_cell = max(p.y + p.cell.box[3] for p in row)
-        if kind == PMOS:
-            self.drawing.rect("nwell", x0 - NWELL_MARGIN, y0 - NWELL_MARGIN, x1 + NWELL_MARGIN,
-                              top_cell + u(0.1))
-        return {"x0": x0, "x1": x1, "y0": y0, "channel": base, "row": row, "band": band, "kind": kind,
-                "span": span}
+        spans = [info["span"] for info in rows if info["span"]]
+        return {"x0": min(i["x0"] for i in rows), "x1": max(i["x1"] for i in rows), "y0": y0, "channel": base,
+                "band": band, "kinds": [i["kind"] for i in rows], "spans": spans}
 
     def tap_rect(self, kind, x0, y0, x1, y1):
         diff, contact = TAP[kind]
@@ -620,32 +624,32 @@ def build(layout, cells, reserve=None):
     groups = layout.groups
 
     # Fix the pair blocks' x first: the other rows centre their groups on them
-    n_width = layout.pair_width(NMOS, groups["input_n"], cells)
-    p_x0 = n_width + WELL_GAP + NWELL_MARGIN
     p_width = layout.pair_width(PMOS, groups["input_p"], cells)
-    centers = {"pn": n_width // 2, "pp": p_x0 + p_width // 2}
+    n_x0 = p_width + WELL_GAP + NWELL_MARGIN
+    n_width = layout.pair_width(NMOS, groups["input_n"], cells)
+    centers = {"pn": n_x0 + n_width // 2, "pp": p_width // 2}
     layout.centers = centers
 
     # Shared pitch of the digital devices in the latch rows, after the NMOS tail
-    aligned = [n for band in BANDS for mode, *rest in band[2] if mode == "aligned" for n in rest[-1]]
+    aligned = [n for band, rows in BANDS for kind, segments in rows for mode, *rest in segments
+               if mode == "aligned" for n in rest[-1]]
     widths = []
     for name in aligned:
         group = groups[layout.devices[name].group]
         nf = fingers(group)
         widths.append(cells[cell_key(group.device, group.w / nf, group.l, nf, True)].width)
     pitch = max(widths) + DEV_SPACE
-    aligned_x0 = None
+    aligned_x0 = (pitch, ROW_MARGIN)
 
     y = 0
     bands = {}
-    for band, kind, segments in BANDS:
+    for band, rows_spec in BANDS:
         if band != "pairs":
-            if aligned_x0 is None and any(mode == "aligned" for mode, *_ in segments):
-                probe = Layout(groups)
-                trial = probe.row(band, kind, [s for s in segments if s[0] != "aligned"], y, cells, centers,
-                                  (pitch, 0))
-                aligned_x0 = (pitch, trial["x1"] - ROW_MARGIN + STEP_SPACE)
-            info = layout.row(band, kind, segments, y, cells, centers, aligned_x0 or (pitch, 0))
+            rows = []
+            for kind, segments in rows_spec:
+                rows.append(layout.place_row(band, kind, segments, y, cells, centers, aligned_x0))
+            info = layout.band_rows(band, rows, y)
+            kind = PMOS if PMOS in info["kinds"] else NMOS
             # Reserve two channel slots for each gate net of the row, or what the last pass used
             count = 2 * len({t.net for t in layout.tracks if t.group == f"{band}.channel"}) + 2
             if reserve and band in reserve:
@@ -658,19 +662,19 @@ def build(layout, cells, reserve=None):
             continue
         channel0 = max(layout.pair_channel(NMOS, groups["input_n"], y, cells),
                        layout.pair_channel(PMOS, groups["input_p"], y, cells))
-        nblock = layout.pair("pn", NMOS, groups["input_n"], 0, y, cells, ("inp", "inn"), ("an", "ap"), "tn",
+        nblock = layout.pair("pn", NMOS, groups["input_n"], n_x0, y, cells, ("inp", "inn"), ("an", "ap"), "tn",
                              channel0)
-        pblock = layout.pair("pp", PMOS, groups["input_p"], p_x0, y, cells, ("inp", "inn"), ("fp", "fn"), "tp",
+        pblock = layout.pair("pp", PMOS, groups["input_p"], 0, y, cells, ("inp", "inn"), ("fp", "fn"), "tp",
                              channel0)
         layout.pair_routes(nblock)
         slot_of = layout.pair_routes(pblock)
         if slot_of != {"inn": nblock["channel"][0], "inp": nblock["channel"][1]}:
             raise AnofitError("the two pair blocks' gate channels are not aligned")
         for net, yy in slot_of.items():
-            layout.tracks.append(Track(net, "pairs.inputs", y=yy, x0=-u(0.2), x1=pblock["x1"] - RING_W // 2,
+            layout.tracks.append(Track(net, "pairs.inputs", y=yy, x0=-u(0.2), x1=nblock["x1"] - RING_W // 2,
                                        fixed=True, points=[]))
         bands["pairs"] = {"top": max(nblock["y1"], pblock["y1"]) + NWELL_MARGIN, "bottom": y - NWELL_MARGIN,
-                          "blocks": {"pn": nblock, "pp": pblock}, "x0": 0, "x1": pblock["x1"] + NWELL_MARGIN}
+                          "blocks": {"pn": nblock, "pp": pblock}, "x0": -NWELL_MARGIN, "x1": nblock["x1"]}
         y = bands["pairs"]["top"] + WELL_GAP
     layout.bands = bands
     x_min = min(b["x0"] for b in bands.values())
@@ -718,9 +722,10 @@ def choose_columns(layout, bands, x_min, x_max):
     top = bands["latch_p"]["top"]
     columns = Columns()
     layout.columns = defaultdict(list)
-    layout.supply_x = {"vss": x_min + u(0.4), "vdd": x_max - u(0.4)}
-    for x in layout.supply_x.values():
-        columns.claim(x, -u(1), top + u(1))
+    layout.supply_x = {"vss": (x_min + u(0.4), x_max - u(1.2)), "vdd": (x_min + u(1.2), x_max - u(0.4))}
+    for pair in layout.supply_x.values():
+        for x in pair:
+            columns.claim(x, -u(1), top + u(1))
     order = [b for b, *_ in BANDS]
 
     def extent(names, net):
@@ -832,9 +837,9 @@ def assign_tracks(layout, bands):
             continue
         for group in (f"{band}.over", f"{band}.channel"):
             tracks = [t for t in layout.tracks if t.group == group]
-            span = info.get("span") if group.endswith(".channel") else None
-            if span:
-                fill_mirrored_channel(tracks, span, group)
+            spans = info.get("spans") if group.endswith(".channel") else None
+            if spans:
+                fill_mirrored_channel(tracks, spans, group)
             else:
                 fill(tracks, group)
         channel = [t for t in layout.tracks if t.group == f"{band}.channel"]
@@ -891,45 +896,53 @@ def fill(tracks, group, used=None, lowest=None):
     return used
 
 
-def fill_mirrored_channel(tracks, span, group):
-    """Channel over a mirrored group: every neighbour and crossing of a mirrored pair has its mirror image.
+def fill_mirrored_channel(tracks, spans, group):
+    """Channel over mirrored groups: every neighbour and crossing of a mirrored pair has its mirror image.
 
-    The pairs nest around the clock net, so each net of a pair runs beside the mirror of its partner's
-    neighbour. The other nets that serve the whole group follow above an empty slot, and tracks that merely
-    pass go on top above one more."""
-    inside = [t for t in tracks if any(span[0] <= p[1] <= span[1] for p in t.points)]
-    names = {t.net for t in inside}
-    single = sorted((t for t in inside if _partner(t.net)[0] not in names), key=lambda t: (t.net != "ck", t.net))
-    pairs = []
-    for track in sorted(inside, key=lambda t: t.net):
-        partner, _ = _partner(track.net)
-        if partner in names and track.net < partner:
-            pairs.append((track, next(t for t in inside if t.net == partner)))
-    center = single[:1] if single and single[0].net == "ck" else []
-    order = [a for a, _ in pairs] + center + [b for _, b in reversed(pairs)]
-    others = [t for t in single if t not in center]
+    Over each group the pairs nest around the clock net, so each net of a pair runs beside the mirror of its
+    partner's neighbour. The other nets that serve the whole group follow above an empty slot, and tracks that
+    merely pass go on top above one more."""
     slots = list(tracks[0].slots) if tracks else []
     used = defaultdict(list)
-    level = 0
+    placed = set()
+    top = 0
+    for span in spans:
+        inside = [t for t in tracks if t.net not in placed and any(span[0] <= p[1] <= span[1] for p in t.points)]
+        names = {t.net for t in inside}
+        single = sorted((t for t in inside if _partner(t.net)[0] not in names),
+                        key=lambda t: (t.net != "ck", t.net))
+        pairs = []
+        for track in sorted(inside, key=lambda t: t.net):
+            partner, _ = _partner(track.net)
+            if partner in names and track.net < partner:
+                pairs.append((track, next(t for t in inside if t.net == partner)))
+        center = single[:1] if single and single[0].net == "ck" else []
+        order = [a for a, _ in pairs] + center + [b for _, b in reversed(pairs)]
+        others = [t for t in single if t not in center]
+        level = 0
 
-    def put(track):
-        nonlocal level
-        track.y, (track.x0, track.x1) = slots[level], _span_of(track, span)
-        used[track.y].append((track.x0, track.x1))
-        level += 1
+        def put(track, cover):
+            nonlocal level
+            track.y, (track.x0, track.x1) = slots[level], _span_of(track, cover)
+            if not all(_fits(used, track.y, track.x0, track.x1) for _ in [0]):
+                raise AnofitError(f"the channel tiers of {group} overlap at net {track.net}")
+            used[track.y].append((track.x0, track.x1))
+            placed.add(track.net)
+            level += 1
 
-    for track in order:
-        put(track)
-    if others:
-        level += 1 if order else 0
-        for track in others:
-            put(track)
-    rest = [t for t in tracks if t not in inside]
-    passing = [t for t in rest if _span_of(t)[0] < span[1] and span[0] < _span_of(t)[1]]
+        for track in order:
+            put(track, span)
+        if others:
+            level += 1 if order else 0
+            for track in others:
+                put(track, span)
+        top = max(top, level)
+    rest = [t for t in tracks if t.net not in placed]
+    passing = [t for t in rest if any(_span_of(t)[0] < b and a < _span_of(t)[1] for a, b in spans)]
     aside = [t for t in rest if t not in passing]
     fill(aside, group, used)
     if passing:
-        fill(passing, group, used, lowest=slots[level + 1] if level + 1 < len(slots) else None)
+        fill(passing, group, used, lowest=slots[top + 1] if top + 1 < len(slots) else None)
 
 
 def draw_routes(layout, bands, x_min, x_max):
@@ -967,20 +980,47 @@ def draw_routes(layout, bands, x_min, x_max):
                 column[1] = y0 = 0
             drawing.rect("m3", x - M3_W // 2, y0 - VIA2 // 2 - u(0.05), x + M3_W // 2, y1 + VIA2 // 2 + u(0.05))
 
-    # Supplies: a column at each side joins the rails and rings
-    for net, x in layout.supply_x.items():
-        ys = []
+    # Supplies: each rail or ring joins its net's column on a side that no rail of the other net blocks
+    sides = defaultdict(list)
+    joined = set()
+    for net in ("vss", "vdd"):
+        other = [r for n, rails in layout.rails.items() if n != net for r in rails]
         for rx0, ry0, rx1, ry1 in layout.rails[net]:
             ym = ry0 + RING_W // 2 if ry1 - ry0 > RAIL_H + u(0.1) else (ry0 + ry1) // 2
-            near = rx0 + RING_W // 2 if net == "vss" else rx1 - RING_W // 2
-            drawing.rect("m1", min(x, near) - u(0.2), ym - u(0.2), max(x, near) + u(0.2), ym + u(0.2))
-            drawing.via1(x, ym)
-            drawing.rect("m2", x - u(0.2), ym - u(0.2), x + u(0.2), ym + u(0.2))
-            drawing.via2(x, ym)
-            ys.append(ym)
-        y0, y1 = (0, max(ys)) if net in PORT_BOTTOM else (min(ys), top)
-        drawing.rect("m3", x - M3_W // 2, y0 - u(0.2), x + M3_W // 2, y1 + u(0.2))
-        layout.columns[net].append([x, y0, y1])
+            options = []
+            for side, x, near in ((0, layout.supply_x[net][0], rx0 + RING_W // 2),
+                                  (1, layout.supply_x[net][1], rx1 - RING_W // 2)):
+                low, high = min(x, near), max(x, near)
+                if not any(oy0 <= ym <= oy1 and ox0 < high and low < ox1 for ox0, oy0, ox1, oy1 in other):
+                    options.append((high - low, side, x, near))
+            if not options:
+                raise AnofitError(f"a {net} rail at y = {ym / UNIT:.2f} um is walled in by the other supply")
+            # A rail open at both ends joins the two columns of its net
+            for _, side, x, near in options:
+                drawing.rect("m1", min(x, near) - u(0.2), ym - u(0.2), max(x, near) + u(0.2), ym + u(0.2))
+                drawing.via1(x, ym)
+                drawing.rect("m2", x - u(0.2), ym - u(0.2), x + u(0.2), ym + u(0.2))
+                drawing.via2(x, ym)
+                sides[(net, side)].append(ym)
+            if len(options) == 2:
+                joined.add(net)
+    for net in ("vss", "vdd"):
+        for side in (0, 1):
+            ys = sides.get((net, side))
+            if not ys:
+                continue
+            x = layout.supply_x[net][side]
+            y0, y1 = min(ys), max(ys)
+            if not layout.columns[net]:
+                if net in PORT_BOTTOM:
+                    y0 = 0
+                if net in PORT_TOP:
+                    y1 = top
+            drawing.rect("m3", x - M3_W // 2, y0 - u(0.2), x + M3_W // 2, y1 + u(0.2))
+            layout.columns[net].append([x, y0, y1])
+    for net in ("vss", "vdd"):
+        if len(layout.columns[net]) > 1 and net not in joined:
+            raise AnofitError(f"{net} has a column at each edge and no rail that joins them")
 
     # Port labels on metal3 at the edge, or on the input tracks at the left
     for net in PORT_TOP + PORT_BOTTOM:
