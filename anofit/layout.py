@@ -46,7 +46,7 @@ GENERATOR = {NMOS: "sky130::sky130_fd_pr__nfet_g5v0d10v5", PMOS: "sky130::sky130
 # drawn mirrored), devices placed next along the row, or devices on the pitch shared by the two latch rows.
 BANDS = (
     ("edge", ((NMOS, (("center", "pp", ("mn_fold_dp", "mn_fold_mp", "mn_eq", "mn_fold_mn", "mn_fold_dn")),)),
-              (PMOS, (("center", "pn", ("mp_load_p", "mp_load_n")),)))),
+              (PMOS, (("center", "pn", ("mp_load_p", "mp_eq", "mp_load_n")),)))),
     ("pairs", ()),
     ("latch_n", ((NMOS, (("aligned", ("mn_ckb", "mn_ck", "mn_enb", "mn_nor_a", "mn_nor_b")),
                          ("next", ("mn_tail",)),
@@ -54,7 +54,7 @@ BANDS = (
                                            "mn_outn")))),)),
     ("latch_p", ((PMOS, (("aligned", ("mp_ckb", "mp_ck", "mp_enb", "mp_nor_a", "mp_nor_b")),
                          ("next", ("mp_tail",)),
-                         ("center", "pn", ("mp_outp", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_eq", "mp_lx_n",
+                         ("center", "pn", ("mp_outp", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_lx_n",
                                            "mp_rst_ln", "mp_rst_xn", "mp_outn")))),)),
 )
 # Devices drawn with the drain on the left strip, beside the mirrored halves
@@ -628,7 +628,6 @@ def build(layout, cells, reserve=None):
     n_x0 = p_width + WELL_GAP + NWELL_MARGIN
     n_width = layout.pair_width(NMOS, groups["input_n"], cells)
     centers = {"pn": n_x0 + n_width // 2, "pp": p_width // 2}
-    layout.centers = centers
 
     # Shared pitch of the digital devices in the latch rows, after the NMOS tail
     aligned = [n for band, rows in BANDS for kind, segments in rows for mode, *rest in segments
@@ -640,6 +639,24 @@ def build(layout, cells, reserve=None):
         widths.append(cells[cell_key(group.device, group.w / nf, group.l, nf, True)].width)
     pitch = max(widths) + DEV_SPACE
     aligned_x0 = (pitch, ROW_MARGIN)
+
+    # Move the NMOS pair right until the rows that share a band keep the well spacing between them
+    for attempt in range(4):
+        probe = Layout(groups)
+        deficit = 0
+        for band, rows_spec in BANDS:
+            rows = sorted((probe.place_row(band, kind, segments, 0, cells, centers, aligned_x0)
+                           for kind, segments in rows_spec), key=lambda info: info["x0"])
+            for left, right in zip(rows, rows[1:]):
+                if left["kind"] != right["kind"]:
+                    deficit = max(deficit, WELL_GAP + NWELL_MARGIN - (right["x0"] - left["x1"]))
+        if deficit <= 0:
+            break
+        n_x0 += deficit
+        centers["pn"] += deficit
+    else:
+        raise AnofitError("the rows of a band keep overlapping the well spacing")
+    layout.centers = centers
 
     y = 0
     bands = {}
@@ -816,8 +833,11 @@ def choose_columns(layout, bands, x_min, x_max):
                                                                if partner else set()))
         y0, y1 = extent(names, net)
         axis = bands["pairs"]["blocks"][axis_block]["center"] if partner else None
-        x, mirror = search(median([p for t in tracks[net] for p in t.points]), y0, y1, x_min + u(1.2),
-                           x_max - u(1.2), axis)
+        # A net that serves a mirrored group starts its search over its pins there
+        inside = [p for t in tracks[net] for p in t.points
+                  if any(a <= p[1] <= b for band in bands.values() for a, b in band.get("spans", ()))]
+        start = median(inside) if inside and not partner else median([p for t in tracks[net] for p in t.points])
+        x, mirror = search(start, y0, y1, x_min + u(1.2), x_max - u(1.2), axis)
         if x is None:
             raise AnofitError(f"no free metal3 column for net {net}")
         for this, where in ((net, x), (partner, mirror)):
@@ -899,8 +919,8 @@ def fill(tracks, group, used=None, lowest=None):
 def fill_mirrored_channel(tracks, spans, group):
     """Channel over mirrored groups: every neighbour and crossing of a mirrored pair has its mirror image.
 
-    Over each group the pairs nest around the clock net, so each net of a pair runs beside the mirror of its
-    partner's neighbour. The other nets that serve the whole group follow above an empty slot, and tracks that
+    Over each group the pairs nest around one net that serves the whole group (the clock where there is one), so
+    each net of a pair runs beside the mirror of its partner's neighbour. The other nets that serve the whole group follow above an empty slot, and tracks that
     merely pass go on top above one more."""
     slots = list(tracks[0].slots) if tracks else []
     used = defaultdict(list)
@@ -916,26 +936,24 @@ def fill_mirrored_channel(tracks, spans, group):
             partner, _ = _partner(track.net)
             if partner in names and track.net < partner:
                 pairs.append((track, next(t for t in inside if t.net == partner)))
-        center = single[:1] if single and single[0].net == "ck" else []
+        center = single[:1]
         order = [a for a, _ in pairs] + center + [b for _, b in reversed(pairs)]
         others = [t for t in single if t not in center]
-        level = 0
-
-        def put(track, cover):
-            nonlocal level
-            track.y, (track.x0, track.x1) = slots[level], _span_of(track, cover)
-            if not all(_fits(used, track.y, track.x0, track.x1) for _ in [0]):
-                raise AnofitError(f"the channel tiers of {group} overlap at net {track.net}")
+        # Stack this group's tiers from the lowest slot where all of them fit
+        plan = [(track, offset) for offset, track in enumerate(order)]
+        gap = 1 if order and others else 0
+        plan += [(track, len(order) + gap + offset) for offset, track in enumerate(others)]
+        for base in range(len(slots)):
+            if base + len(order) + gap + len(others) > len(slots):
+                raise AnofitError(f"the channel tiers of {group} do not fit")
+            if all(_fits(used, slots[base + offset], *_span_of(track, span)) for track, offset in plan):
+                break
+        level = base
+        for track, offset in plan:
+            track.y, (track.x0, track.x1) = slots[base + offset], _span_of(track, span)
             used[track.y].append((track.x0, track.x1))
             placed.add(track.net)
-            level += 1
-
-        for track in order:
-            put(track, span)
-        if others:
-            level += 1 if order else 0
-            for track in others:
-                put(track, span)
+            level = base + offset + 1
         top = max(top, level)
     rest = [t for t in tracks if t.net not in placed]
     passing = [t for t in rest if any(_span_of(t)[0] < b and a < _span_of(t)[1] for a, b in spans)]
