@@ -46,7 +46,7 @@ GENERATOR = {NMOS: "sky130::sky130_fd_pr__nfet_g5v0d10v5", PMOS: "sky130::sky130
 # drawn mirrored), devices placed next along the row, or devices on the pitch shared by the two latch rows.
 BANDS = (
     ("edge", ((NMOS, (("center", "pp", ("mn_fold_dp", "mn_fold_mp", "mn_eq", "mn_fold_mn", "mn_fold_dn")),)),
-              (PMOS, (("center", "pn", ("mp_load_p", "mp_eq", "mp_load_n")),)))),
+              (PMOS, (("center", "pn", ("mp_load_p", "mp_load_n")),)))),
     ("pairs", ()),
     ("latch_n", ((NMOS, (("aligned", ("mn_ckb", "mn_ck", "mn_enb", "mn_nor_a", "mn_nor_b")),
                          ("next", ("mn_tail",)),
@@ -54,7 +54,7 @@ BANDS = (
                                            "mn_outn")))),)),
     ("latch_p", ((PMOS, (("aligned", ("mp_ckb", "mp_ck", "mp_enb", "mp_nor_a", "mp_nor_b")),
                          ("next", ("mp_tail",)),
-                         ("center", "pn", ("mp_outp", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_lx_n",
+                         ("center", "pn", ("mp_outp", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_eq", "mp_lx_n",
                                            "mp_rst_ln", "mp_rst_xn", "mp_outn")))),)),
 )
 # Devices drawn with the drain on the left strip, beside the mirrored halves
