@@ -445,7 +445,6 @@ class Layout:
         wf = group.w / 2
         unit_top, unit_bottom = cells[cell_key(kind, wf, group.l, 2, True)], cells[cell_key(kind, wf, group.l, 2, False)]
         dummy_top, dummy_bottom = cells[cell_key(kind, wf, group.l, 1, True)], cells[cell_key(kind, wf, group.l, 1, False)]
-        side = {"A": 0, "B": 1}
         patterns = ("DABBAD", "DBAABD")
         inside = x0 + RING_W + TAP_GAP
         supply = SUPPLY[kind]
@@ -453,27 +452,22 @@ class Layout:
         rows = []
         units = {0: 0, 1: 0}
 
-        # Lower row, gates on top
-        x = inside
-        lower = []
-        for letter in patterns[0]:
-            cell = dummy_top if letter == "D" else unit_top
-            placed = self.pair_device(name, kind, letter, side, units, inputs, drains, tail, supply, cell, x, ybase)
-            lower.append(placed)
-            x = placed.right + DEV_SPACE
-        x_end = x - DEV_SPACE
+        def place_pair_row(pattern, unit, dummy, y_diff):
+            x = inside
+            placed_row = []
+            for letter in pattern:
+                placed = self.pair_device(name, kind, letter, units, inputs, supply,
+                                          dummy if letter == "D" else unit, x, y_diff)
+                placed_row.append(placed)
+                x = placed.right + DEV_SPACE
+            return placed_row
 
-        # Upper row, gates below, mirrored pattern
+        # Lower row with gates on top, upper row with gates below in the mirrored pattern
+        lower = place_pair_row(patterns[0], unit_top, dummy_top, ybase)
+        x_end = lower[-1].right
         channel1 = channel0 + PAIR_SLOT
         pad_bottom_rel = min(min(g[1] for g in c.gates) - c.diff[0] for c in (unit_bottom, dummy_bottom))
-        yup = channel1 + u(0.40) - pad_bottom_rel
-        x = inside
-        upper = []
-        for letter in patterns[1]:
-            cell = dummy_bottom if letter == "D" else unit_bottom
-            placed = self.pair_device(name, kind, letter, side, units, inputs, drains, tail, supply, cell, x, yup)
-            upper.append(placed)
-            x = placed.right + DEV_SPACE
+        upper = place_pair_row(patterns[1], unit_bottom, dummy_bottom, channel1 + u(0.40) - pad_bottom_rel)
         rows = (lower, upper)
         top_diff = max(p.y + p.cell.diff[1] for p in upper)
         x1 = x_end + TAP_GAP + RING_W
@@ -513,17 +507,16 @@ class Layout:
         self.blocks.append(block)
         return block
 
-    def pair_device(self, name, kind, letter, side, units, inputs, drains, tail, supply, cell, x, y_diff):
+    def pair_device(self, name, kind, letter, units, inputs, supply, cell, x, y_diff):
         if letter == "D":
             units["dummy"] = units.get("dummy", 0) + 1
             placed = self.place(f"{name}_dummy_{units['dummy']}", cell, x - cell.box[0], y_diff - cell.diff[0])
             placed.drain = placed.gate = placed.source = supply
             return placed
-        index = side[letter]
+        index = "AB".index(letter)
         units[index] += 1
         device = f"{'mn' if kind == NMOS else 'mp'}_{inputs[index]}_{units[index]}"
-        placed = self.place(device, cell, x - cell.box[0], y_diff - cell.diff[0])
-        return placed
+        return self.place(device, cell, x - cell.box[0], y_diff - cell.diff[0])
 
     def pair_routes(self, block):
         lower, upper = block["rows"]
