@@ -28,7 +28,8 @@ GROUPS = {
     "clk_n": (NMOS, "clock buffer, both stages"),
     "clk_p": (PMOS, "clock buffer, both stages"),
     "enable_n": (NMOS, "NOR of the outputs and its inverter, which gate the tails"),
-    "enable_p": (PMOS, "NOR of the outputs and its inverter, which gate the tails"),
+    "enable_p": (PMOS, "inverter of the tail enable"),
+    "nor_p": (PMOS, "NOR pull-up, long so that the equalizers open only after the latch has reset"),
 }
 
 
@@ -105,8 +106,8 @@ def devices(counts):
     add("mp_ck", "clk_p", "ck", "ckb", "vdd", "vdd")
 
     # preamplifier enable: on in reset and until an output rises
-    add("mp_nor_a", "enable_p", "en1", "outp", "vdd", "vdd")
-    add("mp_nor_b", "enable_p", "en", "outn", "en1", "vdd")
+    add("mp_nor_a", "nor_p", "en1", "outp", "vdd", "vdd")
+    add("mp_nor_b", "nor_p", "en", "outn", "en1", "vdd")
     add("mn_nor_a", "enable_n", "en", "outp", "vss", "vss")
     add("mn_nor_b", "enable_n", "en", "outn", "vss", "vss")
     add("mn_enb", "enable_n", "enb", "en", "vss", "vss")

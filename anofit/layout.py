@@ -52,8 +52,8 @@ BANDS = (
                          ("next", ("mn_tail",)),
                          ("center", "pn", ("mn_outp", "mn_lx_p", "mn_lin_p", "mn_ltail", "mn_lin_n", "mn_lx_n",
                                            "mn_outn")))),)),
-    ("latch_p", ((PMOS, (("aligned", ("mp_ckb", "mp_ck", "mp_enb", "mp_nor_a", "mp_nor_b")),
-                         ("next", ("mp_tail",)),
+    ("latch_p", ((PMOS, (("aligned", ("mp_ckb", "mp_ck", "mp_enb")),
+                         ("next", ("mp_nor_a", "mp_nor_b", "mp_tail")),
                          ("center", "pn", ("mp_outp", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_eq", "mp_lx_n",
                                            "mp_rst_ln", "mp_rst_xn", "mp_outn")))),)),
 )

@@ -142,7 +142,7 @@ w = 1.0
 l = 0.5
 count = 1
 method = "hand calculation"
-calculation = "NOR of the outputs and its inverter switch two tail gates of under 2 fF each; 1 x 0.5 um is ample"
+calculation = "the NOR's NMOS and the inverter's NMOS switch the tail and equalizer gates, about 40 fF on en; 1 x 0.5 um turns the preamplifier off within about 1 ns of a decision"
 
 [group.enable_p]
 device = "pfet_g5v0d10v5"
@@ -150,4 +150,12 @@ w = 2.0
 l = 0.5
 count = 1
 method = "hand calculation"
-calculation = "the NOR's two PMOS stand in series, so 2 x 0.5 um each; the inverter's PMOS matches them"
+calculation = "the inverter's PMOS, 2 x 0.5 um, twice the NMOS width; it pulls the PMOS tail gate high within about 1 ns of a decision"
+
+[group.nor_p]
+device = "pfet_g5v0d10v5"
+w = 1.0
+l = 2.0
+count = 1
+method = "hand calculation"
+calculation = "delay: the two 1 x 2 um PMOS in series charge about 40 fF of en at near 18 uA (0.5 x 30 uA/V^2 x 1/4 x 2.2 V^2), so en passes 1 V 2 to 5 ns into reset and the equalizers stay closed until the latch has finished its precharge"
