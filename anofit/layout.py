@@ -57,8 +57,6 @@ BANDS = (
                          ("center", "pn", ("mp_outp", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_eq", "mp_lx_n",
                                            "mp_rst_ln", "mp_rst_xn", "mp_outn")))),)),
 )
-# Devices drawn with the drain on the left strip, beside the mirrored halves
-SWAPPED = ()
 # Nets routed as mirror images of each other, and the block whose centre is the axis
 MIRRORED = {"ap": ("an", "pn"), "xp": ("xn", "pn"), "lp": ("ln", "pn"), "outp": ("outn", "pn"), "fp": ("fn", "pp")}
 PAIR_NETS = {"pn": ("tn", "an", "ap"), "pp": ("tp", "fp", "fn")}
@@ -283,7 +281,6 @@ class Layout:
         self.tracks = []
         self.columns = {}
         self.rails = defaultdict(list)
-        self.blocks = []
 
     # Cells needed
     def keys(self):
@@ -306,7 +303,6 @@ class Layout:
         placed = Placed(name, cell, x, y)
         if device:
             placed.drain, placed.gate, placed.source = device.drain, device.gate, device.source
-            placed.swapped = name in SWAPPED
         self.placed.append(placed)
         self.drawing.instances.append((name, cell.name, x, y))
         return placed
@@ -504,7 +500,6 @@ class Layout:
         center = (x0 + x1) // 2
         block = {"name": name, "kind": kind, "x0": x0, "x1": x1, "y0": y0, "y1": y1, "rows": rows,
                  "center": center, "channel": (channel0, channel1), "inputs": inputs, "drains": drains, "tail": tail}
-        self.blocks.append(block)
         return block
 
     def pair_device(self, name, kind, letter, units, inputs, supply, cell, x, y_diff):
@@ -622,7 +617,7 @@ def build(layout, cells, reserve=None):
     n_width = layout.pair_width(NMOS, groups["input_n"], cells)
     centers = {"pn": n_x0 + n_width // 2, "pp": p_width // 2}
 
-    # Shared pitch of the digital devices in the latch rows, after the NMOS tail
+    # Shared pitch of the digital devices at the left end of the latch rows
     aligned = [n for band, rows in BANDS for kind, segments in rows for mode, *rest in segments
                if mode == "aligned" for n in rest[-1]]
     widths = []
@@ -794,8 +789,6 @@ def choose_columns(layout, bands, x_min, x_max):
                 if not names:
                     continue
                 generic = [t for t in tracks[net] if _band_of(t) in names]
-                fixed = [t for t in tracks[net] if t.fixed]
-                near = min(fixed, key=lambda t: t.y) if side == "below" else max(fixed, key=lambda t: t.y)
                 y0, y1 = extent(names + ["pairs"], net)
                 start = min(max(median([p for t in generic for p in t.points]), low), high)
                 x, mirror = search(start, y0, y1, low, high, block["center"] if partner else None)
