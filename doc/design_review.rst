@@ -17,7 +17,8 @@ during the evaluation phase.
 A slow ramp of the differential input from -4 mV to +4 mV in 0.4 mV steps (``doc/probes/ramp.sp`` at tt and
 1.6 V, ss_hot and sf_cold at 0.8 V, fs_cold at 2.4 V) found no cycle in which both outputs rose above 0 V during
 evaluation. The decisions flipped once, near +0.4 mV at tt, +0.8 mV at sf_cold and 0 mV at fs_cold. At ss_hot
-and 0.8 V they did not flip within the ramp, so the trip point there lies above +3.8 mV. The dynamic bench is
+and 0.8 V they did not flip within the ramp, and a second ramp from 0 to +16 mV in 0.8 mV steps put the trip
+point between +4.4 and +5.2 mV, a systematic offset that the offset rows, whose samples run at tt, do not see. The dynamic bench is
 not built yet. The rule stands in the reason of the pending row ``comparator:spec:decision_time``.
 
 A small input after a large one
