@@ -756,6 +756,13 @@ def choose_columns(layout, bands, x_min, x_max):
                     return x, mirror
         return None, None
 
+    def place(net, partner, x, mirror, y0, y1):
+        for this, where in ((net, x), (partner, mirror)):
+            if this is not None:
+                column = columns.claim(where, y0, y1)
+                layout.columns[this].append(column)
+                yield this, column
+
     def median(points):
         xs = sorted(p[1] for p in points if p[0] == "strip") or sorted(p[1] for p in points)
         return xs[len(xs) // 2]
@@ -794,18 +801,11 @@ def choose_columns(layout, bands, x_min, x_max):
                 x, mirror = search(start, y0, y1, low, high, block["center"] if partner else None)
                 if x is None:
                     raise AnofitError(f"no free landing column for net {net} {side} its pair block")
-                for this, where in ((net, x), (partner, mirror)):
-                    if this is None:
-                        continue
-                    column = columns.claim(where, y0, y1)
-                    layout.columns[this].append(column)
-                    this_fixed = [t for t in tracks[this] if t.fixed]
-                    landing = min(this_fixed, key=lambda t: t.y) if side == "below" else max(
-                        this_fixed, key=lambda t: t.y)
-                    landing.columns.append(column)
-                    for track in tracks[this]:
-                        if not track.fixed and _band_of(track) in names:
-                            track.columns.append(column)
+                for this, column in place(net, partner, x, mirror, y0, y1):
+                    fixed = [t for t in tracks[this] if t.fixed]
+                    landing = min(fixed, key=lambda t: t.y) if side == "below" else max(fixed, key=lambda t: t.y)
+                    for track in [landing] + [t for t in tracks[this] if not t.fixed and _band_of(t) in names]:
+                        track.columns.append(column)
             done.update({net, partner})
 
     # Every other net on more than one track, and every port
@@ -826,11 +826,7 @@ def choose_columns(layout, bands, x_min, x_max):
         x, mirror = search(start, y0, y1, x_min + u(1.2), x_max - u(1.2), axis)
         if x is None:
             raise AnofitError(f"no free metal3 column for net {net}")
-        for this, where in ((net, x), (partner, mirror)):
-            if this is None:
-                continue
-            column = columns.claim(where, y0, y1)
-            layout.columns[this].append(column)
+        for this, column in place(net, partner, x, mirror, y0, y1):
             for track in tracks[this]:
                 track.columns.append(column)
         done.update({net, partner})
