@@ -29,7 +29,9 @@ GROUPS = {
     "clk_p": (PMOS, "clock buffer, both stages"),
     "enable_n": (NMOS, "NOR of the outputs and its inverter, which gate the tails"),
     "enable_p": (PMOS, "inverter of the tail enable"),
-    "nor_p": (PMOS, "NOR pull-up, long so that the equalizers open only after the latch has reset"),
+    "nor_p": (PMOS, "NOR pull-up"),
+    "delay_p": (PMOS, "weak pull-up that opens the output equalizer only after the latch has reset"),
+    "delay_n": (NMOS, "pull-down that closes the output equalizer at a decision"),
 }
 
 
@@ -77,7 +79,7 @@ def devices(counts):
     add("mp_load_n", "load_p", "an", "an", "vdd", "vdd")
 
     # equalizers: clear the last decision's kickback before the next reset
-    add("mp_eq", "equalize_p", "ap", "en", "an", "vdd")
+    add("mp_eq", "equalize_p", "ap", "eqd", "an", "vdd")
     add("mn_eq", "equalize_n", "fp", "enb", "fn", "vss")
 
     # StrongARM latch
@@ -112,4 +114,8 @@ def devices(counts):
     add("mn_nor_b", "enable_n", "en", "outn", "vss", "vss")
     add("mn_enb", "enable_n", "enb", "en", "vss", "vss")
     add("mp_enb", "enable_p", "enb", "en", "vdd", "vdd")
+
+    # equalizer gate: falls with a decision, rises a few ns into reset
+    add("mn_eqd", "delay_n", "eqd", "enb", "vss", "vss")
+    add("mp_eqd", "delay_p", "eqd", "enb", "vdd", "vdd")
     return rows

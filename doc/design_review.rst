@@ -31,9 +31,9 @@ The shortest run (``doc/probes/large_small.sp``: +1 V, trip point -1 mV, -1 V, t
 failed at sf_cold and 0.8 V and at tt and 1.6 V. Probes of the preamplifier outputs showed why. When the latch
 recharges its nodes at the start of reset, the side that decided last rises later and kicks ap and an apart by
 30 to 45 mV. The equalizing switch across ap and an opened about 1 ns into reset, before that kick had decayed,
-and the preamplifier then needed most of the reset phase to remove it. The NOR that enables the preamplifier now
-has a long pull-up (group nor_p), so the equalizers open only 2 to 5 ns into reset, after the latch has
-recharged. With that change the same run decided all eight cycles correctly at tt (1.6 V), sf_cold (0.8 V) and
+and the preamplifier then needed most of the reset phase to remove it. The switch across ap and an now takes its
+gate from an inverter with a weak pull-up (groups delay_n and delay_p), so it opens only about 3 ns into reset,
+after the latch has recharged, while the tails turn on at once. With that change the same run decided all eight cycles correctly at tt (1.6 V), sf_cold (0.8 V) and
 fs_cold (2.4 V), with the trip points of the ramp above. It was not run at ss_hot, where the trip point is not
 yet known. The dynamic bench must include such cycles in both polarities and count a wrong decision as 50 ns.
 It is not built yet, and the rule stands in the reason of ``comparator:spec:decision_time``.

@@ -153,8 +153,24 @@ calculation = "the inverter's PMOS, 2 x 0.5 um, twice the NMOS width; it pulls t
 
 [group.nor_p]
 device = "pfet_g5v0d10v5"
-w = 1.0
-l = 2.0
+w = 2.0
+l = 0.5
 count = 1
 method = "hand calculation"
-calculation = "delay: the two 1 x 2 um PMOS in series charge about 40 fF of en at near 18 uA (0.5 x 30 uA/V^2 x 1/4 x 2.2 V^2), so en passes 1 V 2 to 5 ns into reset and the equalizers stay closed until the latch has finished its precharge"
+calculation = "the NOR's two PMOS stand in series, so 2 x 0.5 um each, and en rises within about 1 ns of reset"
+
+[group.delay_p]
+device = "pfet_g5v0d10v5"
+w = 0.42
+l = 6.0
+count = 1
+method = "hand calculation"
+calculation = "delay: a 0.42 x 6 um PMOS charges about 13 fF of equalizer gate and wiring at near 5 uA (0.5 x 30 uA/V^2 x 0.07 x 2.2 V^2), so the gate passes 1 V about 3 ns into reset, after the latch has recharged its nodes"
+
+[group.delay_n]
+device = "nfet_g5v0d10v5"
+w = 1.0
+l = 0.5
+count = 1
+method = "hand calculation"
+calculation = "1 x 0.5 um pulls the equalizer gate low within a fraction of a ns of a decision"

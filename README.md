@@ -22,7 +22,7 @@ The specification is signoff/comparator.limits.toml. It is a locked copy and mus
 
 The preamplifier has an NMOS pair and a PMOS pair in parallel, so that one of them has headroom at every common mode from 0.8 V to 2.4 V. The NMOS pair draws its current from diode-connected PMOS loads on the outputs ap and an. The PMOS pair's current is folded onto the same outputs by NMOS diodes and mirrors (nodes fp and fn). Each pair has a long tail device used as a switch, which limits its current as the common mode moves.
 
-The preamplifier is on during reset and until the latch decides. A NOR of outp and outn switches both tails off once an output rises, and the same signal closes two equalizing switches, one across ap and an and one across fp and fn, so that each reset starts from a balanced preamplifier rather than from the last decision's kickback. The NOR's pull-up is long, so the switches open a few nanoseconds into reset, after the latch has recharged its nodes and kicked the preamplifier outputs. The StrongARM latch takes ap and an on its input pair, and its two nodes lp and ln drive the output inverters. clk drives only the first inverter of a two-stage clock buffer.
+The preamplifier is on during reset and until the latch decides. A NOR of outp and outn switches both tails off once an output rises, and the same signal closes two equalizing switches, one across ap and an and one across fp and fn, so that each reset starts from a balanced preamplifier rather than from the last decision's kickback. The switch across ap and an is driven through an inverter with a weak pull-up, so it opens a few nanoseconds into reset, after the latch has recharged its nodes and kicked the preamplifier outputs, while the tails turn on at once. The StrongARM latch takes ap and an on its input pair, and its two nodes lp and ln drive the output inverters. clk drives only the first inverter of a two-stage clock buffer.
 
 | Group | Devices |
 |---|---|
@@ -32,6 +32,7 @@ The preamplifier is on during reset and until the latch decides. A NOR of outp a
 | equalize_p, equalize_n | the switches across ap and an, and across fp and fn |
 | latch_tail, latch_in, latch_n, latch_p, latch_reset | the StrongARM latch |
 | out_n, out_p, clk_n, clk_p, enable_n, enable_p, nor_p | output inverters, clock buffer, tail enable logic |
+| delay_n, delay_p | the slow-rising gate of the switch across ap and an |
 
 The netlist is written by `anofit netlist comparator` from the topology in anofit/comparator.py and the sizes in designs/comparator/sizes.toml.
 
