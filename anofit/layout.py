@@ -282,15 +282,18 @@ class Layout:
         self.columns = {}
         self.rails = defaultdict(list)
 
+    def key_of(self, name):
+        group = self.groups[self.devices[name].group]
+        nf = fingers(group)
+        return cell_key(group.device, group.w / nf, group.l, nf, True)
+
     # Cells needed
     def keys(self):
         keys = set()
         for band, rows in BANDS:
             for kind, segments in rows:
                 for name in (n for _, *rest in segments for n in rest[-1]):
-                    group = self.groups[self.devices[name].group]
-                    nf = fingers(group)
-                    keys.add(cell_key(kind, group.w / nf, group.l, nf, True))
+                    keys.add(self.key_of(name))
         for group_name in ("input_n", "input_p"):
             group = self.groups[group_name]
             for top in (True, False):
@@ -310,9 +313,9 @@ class Layout:
     # Rows of devices above tap rails; the rows of one band share its tracks
     def place_row(self, band, kind, segments, y0, cells, centers, aligned_x0):
         def cell_of(name):
-            group = self.groups[self.devices[name].group]
-            nf = fingers(group)
-            return cells[cell_key(kind, group.w / nf, group.l, nf, True)]
+            if self.devices[name].kind != kind:
+                raise AnofitError(f"{name} is not a {kind} and cannot stand in a {kind} row")
+            return cells[self.key_of(name)]
 
         def height(cell):
             return cell.diff[1] - cell.diff[0]
@@ -584,18 +587,16 @@ def draw(groups, out_dir, block="comparator"):
     else:
         raise AnofitError("the gate channels did not settle in 8 routing passes")
     script = write_script(layout, plan, out_dir, block)
-    for stale in (out_dir / f"{block}.mag", out_dir / f"{block}.gds"):
-        stale.unlink(missing_ok=True)
     print(f"layout: drawing {block} with Magic ({len(layout.drawing.shapes)} shapes, "
           f"{len(layout.drawing.instances)} devices)")
     text = run_magic(script, out_dir, f"{block}.log")
     match = re.search(r"ANOFIT DRC (\d+)", text)
-    errors = int(match.group(1)) if match else -1
-    bbox = re.search(r"ANOFIT BBOX (\S+) (\S+) (\S+) (\S+)", text)
-    if bbox:
-        x0, y0, x1, y1 = (int(v) / UNIT for v in bbox.groups())
-        print(f"layout: {x1 - x0:.2f} x {y1 - y0:.2f} um = {(x1 - x0) * (y1 - y0):.0f} um2")
-    print(f"layout: Magic DRC count {errors} (signoff's DRC is the judge)")
+    bbox = re.search(r"ANOFIT BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text)
+    if not match or not bbox:
+        raise AnofitError(f"magic's log {out_dir / (block + '.log')} has no DRC count or bounding box")
+    x0, y0, x1, y1 = (int(v) / UNIT for v in bbox.groups())
+    print(f"layout: {x1 - x0:.2f} x {y1 - y0:.2f} um = {(x1 - x0) * (y1 - y0):.0f} um2")
+    print(f"layout: Magic DRC count {match.group(1)} (signoff's DRC is the judge)")
     for path in (out_dir / f"{block}.gds", out_dir / f"{block}.mag"):
         if not path.exists():
             raise AnofitError(f"magic wrote no {path}")
@@ -620,12 +621,7 @@ def build(layout, cells, reserve=None):
     # Shared pitch of the digital devices at the left end of the latch rows
     aligned = [n for band, rows in BANDS for kind, segments in rows for mode, *rest in segments
                if mode == "aligned" for n in rest[-1]]
-    widths = []
-    for name in aligned:
-        group = groups[layout.devices[name].group]
-        nf = fingers(group)
-        widths.append(cells[cell_key(group.device, group.w / nf, group.l, nf, True)].width)
-    pitch = max(widths) + DEV_SPACE
+    pitch = max(cells[layout.key_of(name)].width for name in aligned) + DEV_SPACE
     aligned_x0 = (pitch, ROW_MARGIN)
 
     # Move the NMOS pair right until the rows that share a band keep the well spacing between them
@@ -682,6 +678,14 @@ def build(layout, cells, reserve=None):
                           "blocks": {"pn": nblock, "pp": pblock}, "x0": -NWELL_MARGIN, "x1": nblock["x1"]}
         y = bands["pairs"]["top"] + WELL_GAP
     layout.bands = bands
+
+    # Every transistor of the topology stands in the floorplan exactly once
+    names = [p.name for p in layout.placed if "_dummy_" not in p.name]
+    missing = sorted(set(layout.devices) - set(names))
+    twice = sorted({n for n in names if names.count(n) > 1})
+    if missing or twice:
+        raise AnofitError(f"the floorplan misses {', '.join(missing) or 'nothing'} and repeats "
+                          f"{', '.join(twice) or 'nothing'}")
     x_min = min(b["x0"] for b in bands.values())
     x_max = max(b["x1"] for b in bands.values())
     choose_columns(layout, bands, x_min, x_max)

@@ -99,3 +99,22 @@ def test_one_finger_cell_reads():
     assert cell.strips[0][0] < cell.strips[1][0]
     assert len(cell.gates) == 1
     assert cell.gates[0][1] > cell.diff[1]
+
+
+def test_floorplan_without_a_device_fails(tmp_path, monkeypatch):
+    print("layout: a transistor of the topology left out of the floorplan")
+    from anofit import layout as layout_module, sizes
+
+    groups = sizes.load(ROOT / "designs/comparator/sizes.toml")
+    probe = layout_module.Layout(groups)
+    cells = layout_module.generate_cells(probe.keys(), tmp_path)
+    shortened = []
+    for band, rows in layout_module.BANDS:
+        new_rows = []
+        for kind, segments in rows:
+            new_rows.append((kind, tuple((mode, *rest[:-1], tuple(n for n in rest[-1] if n != "mn_eqd"))
+                                         for mode, *rest in segments)))
+        shortened.append((band, tuple(new_rows)))
+    monkeypatch.setattr(layout_module, "BANDS", tuple(shortened))
+    with pytest.raises(AnofitError, match="misses mn_eqd"):
+        layout_module.build(layout_module.Layout(groups), cells)
