@@ -1,0 +1,196 @@
+# ngspice runner
+
+import concurrent.futures
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import AnofitError
+
+LIMITS = Path("signoff/comparator.limits.toml")
+RUNS = Path("build/runs")
+DEFAULT_KIT_ROOT = "/opt/pdk"
+LIBRARY = "libs.tech/combined/sky130.lib.spice"
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$")
+
+# ngspice lines that void a run
+FAILURE = re.compile(r"^\s*(error|fatal)\b|\berror:|\bfatal error\b|\bsingular matrix\b|timestep too small", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Run:
+    """One ngspice process: a deck with anofit's header, in a folder of its own."""
+
+    name: str
+    deck: str
+    folder: Path
+    figures: tuple = ()
+    result: dict = field(default_factory=dict)
+    seconds: float = 0.0
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT") or DEFAULT_KIT_ROOT
+    pdk = os.environ.get("PDK") or "sky130A"
+    library = Path(root) / pdk / LIBRARY
+    if not library.is_file():
+        raise AnofitError(f"no kit model library at {library} (PDK_ROOT is {os.environ.get('PDK_ROOT', 'unset')})")
+    return library
+
+
+def load_corners(path=LIMITS):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise AnofitError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise AnofitError(f"{path}: not valid TOML ({error})") from None
+    corners = {}
+    for entry in data.get("corner", []):
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise AnofitError(f"{path}: a corner has no {missing[0]}")
+        corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+    if not corners:
+        raise AnofitError(f"{path}: no [[corner]] tables")
+    return corners
+
+
+def row_points(name, path=LIMITS):
+    """The common modes at which a row of the specification is judged."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise AnofitError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise AnofitError(f"{path}: not valid TOML ({error})") from None
+    for row in data.get("spec", []):
+        if row.get("name") == name:
+            points = row.get("at", {}).get("vcm")
+            if not points or not all(isinstance(value, (int, float)) for value in points):
+                raise AnofitError(f"{path}: row {name} lists no vcm points")
+            return [float(value) for value in points]
+    raise AnofitError(f"{path}: no row {name}")
+
+
+def _is_model_line(line):
+    words = line.split()
+    return bool(words) and words[0].lower() in (".lib", ".include", ".inc")
+
+
+def prepare(deck_text, netlist, corner, params, seed, mismatch=False, source="deck"):
+    """The deck with its own .lib and .include lines replaced by anofit's header."""
+    lines = deck_text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise AnofitError(f"{source}: the first line is not a title line")
+    if not any(line.strip().lower() == ".end" for line in lines):
+        raise AnofitError(f"{source}: no .end line")
+    body = [line for line in lines[1:] if not _is_model_line(line) and line.strip().lower() != ".end"]
+
+    # Set the seed in every run, because without it each reset draws a new mismatch sample
+    header = [
+        lines[0],
+        f"* anofit header: {corner.name}, section {corner.process}, {corner.vdd} V, {corner.temp} C, seed {seed}",
+        f".lib {kit_library()} {corner.process}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temp}",
+        f".options seed={seed}",
+    ]
+    settings = {"vdd": corner.vdd, **params}
+    if mismatch:
+        settings["MC_MM_SWITCH"] = 1
+    footer = [".param " + " ".join(f"{key}={value}" for key, value in settings.items()), ".end", ""]
+    return "\n".join(header + body + footer)
+
+
+def parse_figures(text, names, source="log"):
+    """Read 'name = number' lines for the names asked; a missing or garbled one stops with an error."""
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise AnofitError(f"{source}: ngspice reported: {line.strip()}")
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        words = value.split()
+        if not words or not NUMBER.fullmatch(words[0]):
+            raise AnofitError(f"{source}: {name} = {value.strip()!r} is not a number")
+        number = float(words[0])
+        if not math.isfinite(number):
+            raise AnofitError(f"{source}: {name} is {number}")
+        if name in found:
+            raise AnofitError(f"{source}: {name} is printed more than once")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise AnofitError(f"{source}: no line '{missing[0]} = number'")
+    return found
+
+
+def _simulate(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    with open(folder / "run.log", "w") as log:
+        completed = subprocess.run(
+            ["ngspice", "-b", "run.sp"],
+            cwd=folder,
+            stdin=subprocess.DEVNULL,
+            stdout=log,
+            stderr=subprocess.STDOUT,
+            env=environment,
+        )
+    return completed.returncode, time.monotonic() - start
+
+
+def run_all(runs, label="runs", workers=None):
+    """Run every deck, one worker a core and one thread a run, and read its figures."""
+    if shutil.which("ngspice") is None:
+        raise AnofitError("ngspice is not on PATH")
+    workers = workers or os.cpu_count() or 1
+    for run in runs:
+        if run.folder.exists():
+            shutil.rmtree(run.folder)
+    print(f"{label}: {len(runs)} ngspice runs, {workers} workers", flush=True)
+    start = time.monotonic()
+    failures = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(_simulate, run.folder, run.deck): run for run in runs}
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            run = futures[future]
+            code, run.seconds = future.result()
+            log_path = run.folder / "run.log"
+            try:
+                if code:
+                    raise AnofitError(f"{log_path}: ngspice exited {code}")
+                run.result = parse_figures(log_path.read_text(errors="replace"), run.figures, str(log_path))
+                status = " ".join(f"{name}={value:.6g}" for name, value in run.result.items())
+            except AnofitError as error:
+                failures.append(str(error))
+                status = "failed"
+            print(f"{label}: {done}/{len(runs)} {run.name} {status} ({run.seconds:.1f} s)", flush=True)
+    print(f"{label}: done in {time.monotonic() - start:.1f} s", flush=True)
+    if failures:
+        raise AnofitError(f"{len(failures)} of {len(runs)} runs failed; first: {failures[0]}")
+    return runs

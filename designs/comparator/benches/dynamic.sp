@@ -1,0 +1,170 @@
+* Comparator decision time, energy and kickback at 1 mV overdrive
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../comparator.spice
+
+.param vdd=3.3
+.param vcm=1.6
+.options klu
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* clock from a fixed inverter on its own supply, so the clk pin's load is paid for in energy_pj
+vddck vddck 0 {vdd}
+vckin ckin 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
+
+* each input from its own source through 1 kOhm
+vinp inp_src 0 pwl(0 {vcm} 1u {vcm} 2u {vcm} 3u {vcm} 4u {vcm} 5u {vcm} 6u {vcm} 7u {vcm} 8u {vcm} 9u {vcm} 10u {vcm} 11u {vcm} 12u {vcm} 13u {vcm} 14u {vcm} 15u {vcm} 16u {vcm} 17u {vcm} 18u {vcm} 19u {vcm} 20u {vcm})
+vinn inn_src 0 pwl(0 {vcm} 1u {vcm} 2u {vcm} 3u {vcm} 4u {vcm} 5u {vcm} 6u {vcm} 7u {vcm} 8u {vcm} 9u {vcm} 10u {vcm} 11u {vcm} 12u {vcm} 13u {vcm} 14u {vcm} 15u {vcm} 16u {vcm} 17u {vcm} 18u {vcm} 19u {vcm} 20u {vcm})
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+xdut inp inn clk outp outn vdd vss comparator
+xckn clk ckin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+xckp clk ckin vddck vddck sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+
+.control
+set num_threads=1
+let vc = @vinp[pwl][1]
+let half = @vdd[dc] / 2
+let points = length(@vinp[pwl])
+let ncycles = 10
+
+* trip point: binary search over -100 to +100 mV, decision of the second cycle
+let lo = -0.1
+let hi = 0.1
+let step = 0
+while step < 16
+  let mid = (lo + hi) / 2
+  let wave = @vinp[pwl]
+  let wave[1] = vc + mid / 2
+  let index = 3
+  while index < points
+    let wave[index] = wave[1]
+    let index = index + 2
+  end
+  alter @vinp[pwl] = wave
+  let wave = 2 * vc - wave
+  let index = 0
+  while index < points
+    let wave[index] = @vinp[pwl][index]
+    let index = index + 2
+  end
+  alter @vinn[pwl] = wave
+  tran 0.1n 200n 0 0.5n
+  let last = length(time) - 1
+  if v(outp)[last] > half
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+let trip = (lo + hi) / 2
+let offset_mv = 1000 * trip
+
+* no bracket: print the end that never moved, and run the cycles about 0 V
+if hi > 0.0999
+  let offset_mv = 100
+  let trip = 0
+end
+if lo < -0.0999
+  let offset_mv = -100
+  let trip = 0
+end
+echo "offset_mv = $&offset_mv"
+
+* input of cycle k: trip +1 mV when k is odd, -1 mV when even, set 5 ns after the last evaluation ends
+let wave = @vinp[pwl]
+let wave[0] = 0
+let wave[1] = vc + (trip + 1m) / 2
+let k = 2
+let index = 2
+while k <= ncycles
+  let sign = 1 - 2 * (k % 2 = 0)
+  let wave[index] = (k - 1) * 100n + 5n
+  let wave[index + 1] = wave[index - 1]
+  let wave[index + 2] = (k - 1) * 100n + 6n
+  let wave[index + 3] = vc + (trip + sign * 1m) / 2
+  let index = index + 4
+  let k = k + 1
+end
+while index < points
+  let wave[index] = wave[index - 2] + 1u
+  let wave[index + 1] = wave[index - 1]
+  let index = index + 2
+end
+alter @vinp[pwl] = wave
+let wave = 2 * vc - wave
+let index = 0
+while index < points
+  let wave[index] = @vinp[pwl][index]
+  let index = index + 2
+end
+alter @vinn[pwl] = wave
+tran 0.1n 1010n 0 0.5n
+
+* decision time of each cycle after the 2 warm-up cycles
+let t_p = 0
+let t_n = 0
+let wrong = 0
+let k = 3
+while k <= ncycles
+  meas tran edge when v(clk)=$&half rise=$&k
+  meas tran edge_end when v(clk)=$&half fall=$&k
+  meas tran p_start find v(outp) at=$&edge
+  meas tran n_start find v(outn) at=$&edge
+  meas tran p_max max v(outp) from=$&edge to=$&edge_end
+  meas tran n_max max v(outn) from=$&edge to=$&edge_end
+  let t = 50n
+  if k % 2 = 1
+    if p_start < half & n_start < half & p_max > half & n_max < half
+      meas tran rise_at when v(outp)=$&half rise=1 from=$&edge
+      let t = rise_at - edge
+    end
+    if t > t_p
+      let t_p = t
+    end
+  else
+    if p_start < half & n_start < half & n_max > half & p_max < half
+      meas tran rise_at when v(outn)=$&half rise=1 from=$&edge
+      let t = rise_at - edge
+    end
+    if t > t_n
+      let t_n = t
+    end
+  end
+  let wrong = wrong + (t >= 50n)
+  let k = k + 1
+end
+let t_dec_p_ns = 1e9 * t_p
+let t_dec_n_ns = 1e9 * t_n
+let t_dec_ns = t_dec_p_ns
+if t_dec_n_ns > t_dec_p_ns
+  let t_dec_ns = t_dec_n_ns
+end
+echo "t_dec_p_ns = $&t_dec_p_ns"
+echo "t_dec_n_ns = $&t_dec_n_ns"
+echo "t_dec_ns = $&t_dec_ns"
+echo "undecided_cycles = $&wrong"
+
+* energy over the 8 cycles after warm-up, both supplies
+let power = -(v(vdd) * i(vdd) + v(vddck) * i(vddck))
+meas tran energy integ power from=200n to=1000n
+let energy_pj = 1e12 * energy / 8
+echo "energy_pj = $&energy_pj"
+
+* kickback: largest deviation of either input pin from its source
+let kick_p = abs(v(inp) - v(inp_src))
+let kick_n = abs(v(inn) - v(inn_src))
+meas tran kick_p_max max kick_p from=200n to=1000n
+meas tran kick_n_max max kick_n from=200n to=1000n
+let kickback_mv = 1000 * kick_p_max
+if kick_n_max > kick_p_max
+  let kickback_mv = 1000 * kick_n_max
+end
+echo "kickback_mv = $&kickback_mv"
+.endc
+
+.end
