@@ -31,6 +31,27 @@ def cmd_layout(args):
     layout.draw(groups, out, args.block)
 
 
+def cmd_montecarlo(args):
+    from . import montecarlo
+
+    netlist = args.netlist or montecarlo.SCHEMATIC
+    command = f"anofit montecarlo {args.block} --samples {args.samples} --seed {args.seed}"
+    if args.netlist:
+        command += f" --netlist {args.netlist}"
+    montecarlo.run(netlist, args.corner, args.samples, args.seed, args.out or montecarlo.REPORT, command)
+
+
+def cmd_check(args):
+    from . import checks
+
+    problems = checks.offset_ramp(args.netlist, args.seed)
+    for problem in problems:
+        print(f"offset_ramp: FAIL {problem}")
+    if problems:
+        raise AnofitError(f"the slow-ramp check failed ({len(problems)} problems)")
+    print("offset_ramp: PASS")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="anofit", description="sizes analog blocks on sky130")
     commands = top.add_subparsers(dest="command", required=True)
@@ -46,6 +67,22 @@ def parser():
     draw.add_argument("--sizes", help="size file (default designs/BLOCK/sizes.toml)")
     draw.add_argument("--out", help="layout folder (default build/layout)")
     draw.set_defaults(run=cmd_layout)
+
+    sample = commands.add_parser("montecarlo", help="run offset samples and write their spread per common mode")
+    sample.add_argument("block", choices=BLOCKS)
+    sample.add_argument("--samples", type=int, required=True, help="mismatch samples at each common mode")
+    sample.add_argument("--seed", type=int, required=True, help="seed of the first sample; the next ones count up")
+    sample.add_argument("--corner", default="tt", help="corner of the specification (default tt)")
+    sample.add_argument("--netlist", help="netlist to sample (default the schematic netlist under build/)")
+    sample.add_argument("--out", help="report to write (default build/reports/montecarlo.md)")
+    sample.set_defaults(run=cmd_montecarlo)
+
+    check = commands.add_parser("check", help="compare a bench's figure with a second method")
+    check.add_argument("name", choices=("offset-ramp",))
+    check.add_argument("block", choices=BLOCKS)
+    check.add_argument("--netlist", default="build/extracted/comparator.spice", help="netlist to check")
+    check.add_argument("--seed", type=int, default=7, help="mismatch sample (default 7)")
+    check.set_defaults(run=cmd_check)
     return top
 
 

@@ -22,7 +22,10 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$")
 
 # ngspice lines that void a run
-FAILURE = re.compile(r"^\s*(error|fatal)\b|\berror:|\bfatal error\b|\bsingular matrix\b|timestep too small", re.IGNORECASE)
+FAILURE = re.compile(
+    r"^\s*(error|fatal)\b|\berror:|\bfatal error\b|singular matrix|timestep too small|warning from checkvalid",
+    re.IGNORECASE,
+)
 
 
 @dataclass(frozen=True)

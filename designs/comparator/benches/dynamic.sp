@@ -108,7 +108,7 @@ tran 0.1n 1010n 0 0.5n
 * decision time of each cycle after the 2 warm-up cycles
 let t_p = 0
 let t_n = 0
-let wrong = 0
+let failed = 0
 let k = 3
 while k <= ncycles
   meas tran edge when v(clk)=$&half rise=$&k
@@ -135,7 +135,7 @@ while k <= ncycles
       let t_n = t
     end
   end
-  let wrong = wrong + (t >= 50n)
+  let failed = failed + (t ge 50n)
   let k = k + 1
 end
 let t_dec_p_ns = 1e9 * t_p
@@ -147,7 +147,7 @@ end
 echo "t_dec_p_ns = $&t_dec_p_ns"
 echo "t_dec_n_ns = $&t_dec_n_ns"
 echo "t_dec_ns = $&t_dec_ns"
-echo "undecided_cycles = $&wrong"
+echo "failed_cycles = $&failed"
 
 * energy over the 8 cycles after warm-up, both supplies
 let power = -(v(vdd) * i(vdd) + v(vddck) * i(vddck))

@@ -41,6 +41,7 @@ let stop_at = ncycles * 100n
 tran 0.1n $&stop_at 0 0.5n
 
 * decision of cycle k near the end of its evaluation, input at its rising edge
+* The first cycle after the operating point is left out, as in the offset bench.
 while k <= ncycles
   let at = k * 100n - 1n
   meas tran outp_late find v(outp) at=$&at
@@ -49,9 +50,10 @@ while k <= ncycles
     let decision = 1
   end
   let input = from + (to - from) * (k - 1) / ncycles
-  if k = 1
+  if k = 2
     let first = decision
-  else
+  end
+  if k > 2
     if decision <> previous
       let flips = flips + 1
       let last_flip = input - (to - from) / ncycles / 2

@@ -1,0 +1,124 @@
+# Checks of the benches against a second method
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import AnofitError, runner
+from .montecarlo import BENCH as OFFSET_BENCH
+
+RAMP_DECK = Path("designs/comparator/checks/ramp.sp")
+RAMP_CORNER = "tt"
+RAMP_VCM = 1.6
+PLANT_MV = 5.0
+TOLERANCE_MV = 0.2
+RAMP_HALF_SPAN_MV = 0.6
+RAMP_CYCLES = 60
+
+
+@dataclass(frozen=True)
+class Ramp:
+    trip_mv: float
+    flip_span_mv: float
+    flips: int
+    first_decision: int
+
+
+def plant(deck_text, millivolts, source="deck"):
+    """Put a series source of the given voltage between inp's source and the inp pin."""
+    lines = deck_text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == "vinp" and words[1].lower() == "inp":
+            # Under KLU two sources in series with nothing else on the node between them stalled the time step
+            # on the schematic netlist, so 1 Ohm separates them
+            lines[index:index + 1] = [
+                " ".join([words[0], "inp_source"] + words[2:]),
+                "rplant inp_source inp_drive 1",
+                f"vplant inp inp_drive dc {millivolts}m",
+            ]
+            return "\n".join(lines) + "\n"
+    raise AnofitError(f"{source}: no source line 'vinp inp ...' to plant a series source on")
+
+
+def judge_ramp(bisection_mv, planted_mv, up, down, plant_mv=PLANT_MV, tolerance_mv=TOLERANCE_MV):
+    """Lines that describe every way the check fails; empty when it passes."""
+    problems = []
+    shift = planted_mv - bisection_mv
+    if abs(shift + plant_mv) > tolerance_mv:
+        problems.append(
+            f"the planted +{plant_mv} mV moved the binary-search offset by {shift:+.3f} mV, not {-plant_mv:+.1f} mV "
+            f"within {tolerance_mv} mV"
+        )
+    for name, ramp, first in (("rising", up, 0), ("falling", down, 1)):
+        if ramp.flips < 1:
+            problems.append(f"the {name} ramp never changed its decision")
+            continue
+        if ramp.first_decision != first:
+            wanted = "outn" if first == 0 else "outp"
+            problems.append(f"the {name} ramp started with the wrong decision (wanted {wanted} first)")
+        if ramp.flip_span_mv > tolerance_mv:
+            problems.append(f"the {name} ramp changed its decision over {ramp.flip_span_mv:.3f} mV, wider than {tolerance_mv} mV")
+    if not problems:
+        ramp_mv = (up.trip_mv + down.trip_mv) / 2
+        if abs(ramp_mv - planted_mv) > tolerance_mv:
+            problems.append(
+                f"the ramps give {ramp_mv:+.3f} mV and the binary search {planted_mv:+.3f} mV, "
+                f"{abs(ramp_mv - planted_mv):.3f} mV apart (at most {tolerance_mv} mV)"
+            )
+    return problems
+
+
+def _ramp(result):
+    return Ramp(result["trip_mv"], result["flip_span_mv"], int(round(result["flips"])), int(round(result["first_decision"])))
+
+
+def offset_ramp(netlist, seed):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise AnofitError(f"{netlist}: no such netlist (run 'make extract')")
+    corners = runner.load_corners()
+    if RAMP_CORNER not in corners:
+        raise AnofitError(f"{runner.LIMITS}: no corner {RAMP_CORNER}")
+    corner = corners[RAMP_CORNER]
+    try:
+        bench = OFFSET_BENCH.read_text()
+        ramp_deck = RAMP_DECK.read_text()
+    except FileNotFoundError as error:
+        raise AnofitError(f"{error.filename}: no such file") from None
+    folder = runner.RUNS / "offset_ramp"
+
+    # binary search with and without the planted source
+    def offset_run(name, text):
+        deck = runner.prepare(text, netlist, corner, {"vcm": RAMP_VCM}, seed, mismatch=True, source=str(OFFSET_BENCH))
+        return runner.Run(name, deck, folder / name, ("offset_mv",))
+
+    searches = runner.run_all(
+        [offset_run("search", bench), offset_run("search_planted", plant(bench, PLANT_MV, str(OFFSET_BENCH)))],
+        "offset_ramp",
+    )
+    bisection_mv, planted_mv = (run.result["offset_mv"] for run in searches)
+
+    # slow ramps both ways about the planted trip point
+    def ramp_run(name, start_mv, end_mv):
+        params = {
+            "vcm": RAMP_VCM,
+            "ramp_from": f"{start_mv:.6f}m",
+            "ramp_to": f"{end_mv:.6f}m",
+            "ramp_cycles": RAMP_CYCLES,
+        }
+        text = plant(ramp_deck, PLANT_MV, str(RAMP_DECK))
+        deck = runner.prepare(text, netlist, corner, params, seed, mismatch=True, source=str(RAMP_DECK))
+        return runner.Run(name, deck, folder / name, ("trip_mv", "flip_span_mv", "flips", "first_decision"))
+
+    low, high = planted_mv - RAMP_HALF_SPAN_MV, planted_mv + RAMP_HALF_SPAN_MV
+    ramps = runner.run_all([ramp_run("ramp_rising", low, high), ramp_run("ramp_falling", high, low)], "offset_ramp")
+    up, down = (_ramp(run.result) for run in ramps)
+
+    print(f"offset_ramp: {netlist}, corner {corner.name}, vcm {RAMP_VCM} V, mismatch seed {seed}")
+    print(f"offset_ramp: binary search {bisection_mv:+.4f} mV, with +{PLANT_MV} mV planted on inp {planted_mv:+.4f} mV")
+    print(
+        f"offset_ramp: rising ramp {up.trip_mv:+.4f} mV ({up.flips} flips over {up.flip_span_mv:.3f} mV), "
+        f"falling ramp {down.trip_mv:+.4f} mV ({down.flips} flips over {down.flip_span_mv:.3f} mV), "
+        f"mean {(up.trip_mv + down.trip_mv) / 2:+.4f} mV"
+    )
+    return judge_ramp(bisection_mv, planted_mv, up, down)

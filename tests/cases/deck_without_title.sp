@@ -1,0 +1,3 @@
+.include ../comparator.spice
+vdd vdd 0 3.3
+.end

@@ -1,0 +1,9 @@
+# Limits with a corner and no offset rows
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27

@@ -1,0 +1,175 @@
+# Bench measurement tests
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from anofit import AnofitError, checks, runner
+
+ROOT = Path(__file__).resolve().parents[1]
+OFFSET = ROOT / "designs" / "comparator" / "benches" / "offset.sp"
+DYNAMIC = ROOT / "designs" / "comparator" / "benches" / "dynamic.sp"
+STANDIN = ROOT / "tests" / "cases" / "standin_comparator.spice"
+SCHEMATIC = ROOT / "build" / "designs" / "comparator" / "comparator.spice"
+RUNS = ROOT / "build" / "runs" / "tests"
+
+DYNAMIC_FIGURES = ("offset_mv", "t_dec_ns", "t_dec_p_ns", "t_dec_n_ns", "failed_cycles", "energy_pj", "kickback_mv")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def project_root():
+    previous = Path.cwd()
+    os.chdir(ROOT)
+    yield
+    os.chdir(previous)
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return runner.load_corners()["tt"]
+
+
+@pytest.fixture(scope="module")
+def schematic():
+    print("benches: writing the schematic netlist", flush=True)
+    subprocess.run([sys.executable, "-m", "anofit", "netlist", "comparator"], cwd=ROOT, check=True)
+    return SCHEMATIC
+
+
+def standin(folder, **values):
+    """A copy of the stand-in comparator with other defaults on its .subckt line."""
+    text = STANDIN.read_text()
+    for key, value in values.items():
+        text, count = _set_default(text, key, value)
+        assert count == 1, f"stand-in has no parameter {key}"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "standin.spice"
+    path.write_text(text)
+    return path
+
+
+def _set_default(text, key, value):
+    lines = text.splitlines()
+    count = 0
+    for index, line in enumerate(lines):
+        if line.startswith(".subckt"):
+            words = line.split()
+            for position, word in enumerate(words):
+                if word.startswith(f"{key}="):
+                    words[position] = f"{key}={value}"
+                    count += 1
+            lines[index] = " ".join(words)
+    return "\n".join(lines) + "\n", count
+
+
+def run_decks(jobs, corner, label):
+    """jobs: name -> (deck text, netlist, figures, seed, mismatch)"""
+    runs = []
+    for name, (deck, netlist, figures, seed, mismatch) in jobs.items():
+        text = runner.prepare(deck, netlist, corner, {"vcm": 1.6}, seed, mismatch=mismatch)
+        runs.append(runner.Run(name, text, RUNS / label / name, figures))
+    return {run.name: run.result for run in runner.run_all(runs, label)}
+
+
+# search range of the offset bench, on the stand-in
+@pytest.fixture(scope="module")
+def range_results(corner):
+    jobs = {}
+    for offset in ("-101m", "-99m", "99m", "101m"):
+        netlist = standin(RUNS / "range" / f"netlist_{offset}", offset=offset)
+        jobs[f"offset_{offset}"] = (OFFSET.read_text(), netlist, ("offset_mv",), 1, False)
+    return run_decks(jobs, corner, "range")
+
+
+@pytest.mark.parametrize("offset, printed", [("101m", 100.0), ("-101m", -100.0)])
+def test_offset_past_range_prints_end(range_results, offset, printed):
+    assert range_results[f"offset_{offset}"]["offset_mv"] == printed
+
+
+@pytest.mark.parametrize("offset, printed", [("99m", 99.0), ("-99m", -99.0)])
+def test_offset_inside_range_is_found(range_results, offset, printed):
+    assert range_results[f"offset_{offset}"]["offset_mv"] == pytest.approx(printed, abs=0.01)
+
+
+# dynamic bench measurements, on the stand-in
+@pytest.fixture(scope="module")
+def dynamic_results(corner):
+    cases = {
+        "outn_slower": dict(rise_p="3n", rise_n="6n"),
+        "outp_slower": dict(rise_p="6n", rise_n="3n"),
+        "never": dict(sense=0),
+        "wrong": dict(sense=-1),
+        "both": dict(sense=2),
+        "past_range": dict(offset="101m"),
+    }
+    jobs = {}
+    for name, values in cases.items():
+        netlist = standin(RUNS / "dynamic" / f"netlist_{name}", **values)
+        jobs[name] = (DYNAMIC.read_text(), netlist, DYNAMIC_FIGURES, 1, False)
+    return run_decks(jobs, corner, "dynamic")
+
+
+@pytest.mark.parametrize("case, outp, outn", [("outn_slower", 3.0, 6.0), ("outp_slower", 6.0, 3.0)])
+def test_worse_polarity_is_printed(dynamic_results, case, outp, outn):
+    figures = dynamic_results[case]
+    assert figures["t_dec_p_ns"] == pytest.approx(outp, abs=0.05)
+    assert figures["t_dec_n_ns"] == pytest.approx(outn, abs=0.05)
+    assert figures["t_dec_ns"] == pytest.approx(6.0, abs=0.05)
+    assert figures["failed_cycles"] == 0
+
+
+@pytest.mark.parametrize("case", ["never", "wrong", "both", "past_range"])
+def test_failed_decision_reads_50_ns(dynamic_results, case):
+    figures = dynamic_results[case]
+    assert figures["t_dec_ns"] == 50
+    assert figures["failed_cycles"] >= 4
+
+
+def test_no_bracket_prints_end(dynamic_results):
+    assert dynamic_results["never"]["offset_mv"] == 100
+    assert dynamic_results["past_range"]["offset_mv"] == 100
+
+
+def test_energy_against_hand_calculation(dynamic_results):
+    # 10 uA from 3.3 V for a 100 ns cycle is 3.3 pJ; the clock inverter adds a little
+    energy = dynamic_results["outn_slower"]["energy_pj"]
+    assert 3.3 <= energy <= 3.3 * 1.03
+
+
+def test_kickback_against_hand_calculation(dynamic_results):
+    # 5 uA through the 1 kOhm source resistor is 5 mV
+    assert dynamic_results["outn_slower"]["kickback_mv"] == pytest.approx(5.0, rel=0.02)
+
+
+# mismatch seeds on the comparator
+@pytest.fixture(scope="module")
+def seeded(corner, schematic):
+    deck = OFFSET.read_text()
+    jobs = {
+        "seed_3_first": (deck, schematic, ("offset_mv",), 3, True),
+        "seed_3_again": (deck, schematic, ("offset_mv",), 3, True),
+        "seed_4": (deck, schematic, ("offset_mv",), 4, True),
+    }
+    return run_decks(jobs, corner, "seeds")
+
+
+def test_same_seed_same_offset(seeded):
+    assert seeded["seed_3_first"]["offset_mv"] == seeded["seed_3_again"]["offset_mv"]
+
+
+def test_other_seed_other_offset(seeded):
+    assert abs(seeded["seed_3_first"]["offset_mv"] - seeded["seed_4"]["offset_mv"]) > 0.01
+
+
+# the slow-ramp check on the schematic netlist
+def test_offset_ramp_on_schematic(schematic):
+    problems = checks.offset_ramp(schematic, 7)
+    assert not problems, "\n".join(problems)
+
+
+def test_offset_ramp_needs_a_netlist(tmp_path):
+    with pytest.raises(AnofitError, match="no such netlist"):
+        checks.offset_ramp(tmp_path / "missing.spice", 7)
