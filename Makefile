@@ -5,7 +5,7 @@ VENV = .venv
 ANOFIT = $(VENV)/bin/anofit
 CONFIG = signoff/comparator.toml
 
-.PHONY: venv netlist layout views extract signoff run test promote clean
+.PHONY: venv netlist layout views extract signoff check-ramp montecarlo-report run test promote clean
 
 venv: $(VENV)/installed
 
@@ -23,8 +23,16 @@ layout: venv
 
 views: netlist layout
 
-extract:
+extract: views
 	signoff extract $(CONFIG) comparator
+
+# Second method for the offset bench, on the extracted netlist
+check-ramp: extract
+	$(ANOFIT) check offset-ramp comparator
+
+# The committed Monte Carlo report
+montecarlo-report: extract
+	$(ANOFIT) montecarlo comparator --samples 60 --seed 1 --netlist build/extracted/comparator.spice --out reports/montecarlo.md
 
 signoff:
 	signoff run $(CONFIG)

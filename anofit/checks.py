@@ -76,10 +76,7 @@ def offset_ramp(netlist, seed):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise AnofitError(f"{netlist}: no such netlist (run 'make extract')")
-    corners = runner.load_corners()
-    if RAMP_CORNER not in corners:
-        raise AnofitError(f"{runner.LIMITS}: no corner {RAMP_CORNER}")
-    corner = corners[RAMP_CORNER]
+    corner = runner.corner(RAMP_CORNER)
     try:
         bench = OFFSET_BENCH.read_text()
         ramp_deck = RAMP_DECK.read_text()

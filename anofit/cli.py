@@ -42,13 +42,20 @@ def cmd_montecarlo(args):
 
 
 def cmd_check(args):
-    from . import checks
+    from . import checks, pending
 
+    key = "checks:offset_ramp"
     problems = checks.offset_ramp(args.netlist, args.seed)
     for problem in problems:
         print(f"offset_ramp: FAIL {problem}")
-    if problems:
+    listed = pending.reason(key)
+    if problems and listed is None:
         raise AnofitError(f"the slow-ramp check failed ({len(problems)} problems)")
+    if problems:
+        print(f"offset_ramp: listed miss, {key} in {pending.PENDING}: {listed}")
+        return
+    if listed is not None:
+        raise AnofitError(f"the slow-ramp check passes: remove the row {key} from {pending.PENDING}")
     print("offset_ramp: PASS")
 
 

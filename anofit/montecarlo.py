@@ -2,7 +2,6 @@
 
 import hashlib
 import math
-import tomllib
 from pathlib import Path
 
 from . import AnofitError, runner
@@ -35,13 +34,7 @@ def worst(rows):
 
 def limits(path=runner.LIMITS):
     """The sigma limit and the 3-sigma bounds of the offset rows."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise AnofitError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise AnofitError(f"{path}: not valid TOML ({error})") from None
+    data = runner.load_toml(path)
     rows = {row.get("name"): row for row in data.get("spec", [])}
     try:
         return rows["offset_sigma"]["max"], rows["offset_3sigma"]["min"], rows["offset_3sigma"]["max"]
@@ -103,10 +96,7 @@ def run(netlist, corner_name, samples, seed, out, command):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise AnofitError(f"{netlist}: no such netlist (run 'anofit netlist comparator' or 'make extract')")
-    corners = runner.load_corners()
-    if corner_name not in corners:
-        raise AnofitError(f"{runner.LIMITS}: no corner {corner_name}")
-    corner = corners[corner_name]
+    corner = runner.corner(corner_name)
     vcms = runner.row_points("offset_sigma")
     limit_sigma, low, high = limits()
     seeds = list(range(seed, seed + samples))

@@ -57,14 +57,18 @@ def kit_library():
     return library
 
 
-def load_corners(path=LIMITS):
+def load_toml(path):
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise AnofitError(f"{path}: no such file") from None
     except tomllib.TOMLDecodeError as error:
         raise AnofitError(f"{path}: not valid TOML ({error})") from None
+
+
+def load_corners(path=LIMITS):
+    data = load_toml(path)
     corners = {}
     for entry in data.get("corner", []):
         missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
@@ -76,15 +80,16 @@ def load_corners(path=LIMITS):
     return corners
 
 
+def corner(name, path=LIMITS):
+    corners = load_corners(path)
+    if name not in corners:
+        raise AnofitError(f"{path}: no corner {name}")
+    return corners[name]
+
+
 def row_points(name, path=LIMITS):
     """The common modes at which a row of the specification is judged."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise AnofitError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise AnofitError(f"{path}: not valid TOML ({error})") from None
+    data = load_toml(path)
     for row in data.get("spec", []):
         if row.get("name") == name:
             points = row.get("at", {}).get("vcm")

@@ -18,8 +18,12 @@ A slow ramp of the differential input from -4 mV to +4 mV in 0.4 mV steps (``doc
 V, ss_hot and sf_cold at 0.8 V, fs_cold at 2.4 V) found no cycle in which both outputs rose above 0 V during
 evaluation. The decisions flipped once, between +0.2 and +0.6 mV at tt and at sf_cold, between -0.2 and +0.2 mV
 at fs_cold, and between +1.8 and +2.2 mV at ss_hot. The ss_hot figure is a systematic offset that the offset
-rows, whose samples run at tt, do not see. The dynamic bench is not built yet. The rule stands in the reason of
-the pending row ``comparator:spec:decision_time``.
+rows, whose samples run at tt, do not see.
+
+The dynamic bench (``designs/comparator/benches/dynamic.sp``) now times the output that each cycle's input asks
+for, and counts a cycle as 50 ns when that output does not rise before the clock falls, when the other output
+passes vdd/2, or when either output was not low at the clock edge. ``tests/test_benches.py`` runs the bench on a
+behavioural stand-in that decides the wrong way, raises both outputs or never decides, and each reads 50 ns.
 
 A small input after a large one
 -------------------------------

@@ -2,7 +2,7 @@
 
 import pytest
 
-from anofit import AnofitError, checks
+from anofit import AnofitError, checks, pending
 from anofit.checks import Ramp
 
 GOOD_UP = Ramp(trip_mv=-4.05, flip_span_mv=0.1, flips=1, first_decision=0)
@@ -58,3 +58,23 @@ def test_plant_puts_source_in_series():
     text = checks.plant("* deck\nvinp inp 0 dc {vcm}\n.end\n", 5.0)
     assert "vinp inp_source 0 dc {vcm}" in text
     assert "vplant inp inp_drive dc 5.0m" in text
+
+
+# rows of the pending list
+def test_pending_row_found(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("checks:offset_ramp   the ramps disagree\nviews:lef   not written\n")
+    assert pending.reason("checks:offset_ramp", path) == "the ramps disagree"
+    assert pending.reason("checks:noise_erf", path) is None
+
+
+def test_pending_row_without_reason_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("checks:offset_ramp\n")
+    with pytest.raises(AnofitError, match="has no reason"):
+        pending.reason("checks:offset_ramp", path)
+
+
+def test_pending_list_missing_fails(tmp_path):
+    with pytest.raises(AnofitError, match="no such file"):
+        pending.reason("checks:offset_ramp", tmp_path / "pending")

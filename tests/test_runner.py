@@ -133,3 +133,18 @@ def test_offset_limits_from_specification():
 def test_offset_limits_missing_fail():
     with pytest.raises(AnofitError, match="offset rows lack"):
         montecarlo.limits(CASES / "limits_no_offset_rows.toml")
+
+
+def test_montecarlo_needs_two_samples(tmp_path):
+    with pytest.raises(AnofitError, match="at least 2"):
+        montecarlo.run(tmp_path / "netlist.spice", "tt", 1, 1, tmp_path / "report.md", "test")
+
+
+def test_montecarlo_needs_a_netlist(tmp_path):
+    with pytest.raises(AnofitError, match="no such netlist"):
+        montecarlo.run(tmp_path / "missing.spice", "tt", 30, 1, tmp_path / "report.md", "test")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(AnofitError, match="no corner nocorner"):
+        runner.corner("nocorner", LIMITS)

@@ -2,7 +2,7 @@
 
 anofit sizes analog blocks on the sky130 process and carries each one from its specification to a signed-off layout. Every size it writes carries a record of the method that chose it.
 
-The first block is the comparator of the 3.3 V SAR converters. For now its sizes come from a hand calculation, and anofit writes the schematic netlist and the layout from them. The seed, the refinement and the benches are not built yet.
+The first block is the comparator of the 3.3 V SAR converters. For now its sizes come from a hand calculation, and anofit writes the schematic netlist and the layout from them. The offset and dynamic benches measure the extracted layout through signoff. The seed, the refinement and the noise bench are not built yet.
 
 ## The comparator
 
@@ -45,6 +45,39 @@ Above the pair band are the NMOS and PMOS rows of the latch, centred on the NMOS
 Inside each ring the routing is mirror-symmetric about the pair's centre line: the gate stubs, the tail and drain tracks, and the columns that join the two rows each have a mirror image on the same net. The input tracks run straight across both pairs. The two nets of each mirrored pair (ap and an, fp and fn, lp and ln, xp and xn, outp and outn) leave the pair or the latch through columns placed as mirror images of each other, while the tails tn and tp leave through one column each. In the gate channels over the mirrored groups, the nets of each mirrored pair nest around a net that serves the whole group (the clock over the latch), so that each runs beside the mirror image of its partner's neighbour. Ports are labelled on metal in the top cell: clk, outp, outn and vdd on metal3 at the top edge, vss on metal3 at the bottom left, and inp and inn on metal2 at the left edge.
 
 Signoff judges the layout. The Magic DRC count that anofit prints is only a quick look.
+
+## Benches
+
+Each bench is a plain ngspice deck in designs/comparator/benches. It instantiates the comparator by name, feeds it from the parameters vdd and vcm, and prints its figures as "name = number". signoff runs the decks on the extracted netlist at every corner and common mode of the specification, drops their .lib and .include lines and supplies its own models, temperature and mismatch seed. anofit runs the same decks with a header of its own (anofit/runner.py). In both benches the clock comes from a fixed inverter of kit devices (W/L 1/0.5 and 2/0.5 um) on its own supply, so the bench sees a real clock edge.
+
+| Bench | Figure | Row |
+|---|---|---|
+| offset | offset_mv | offset_sigma, offset_3sigma |
+| dynamic | t_dec_ns | decision_time |
+| dynamic | energy_pj | energy |
+| dynamic | kickback_mv | kickback (stretch) |
+| dynamic | offset_mv, t_dec_p_ns, t_dec_n_ns, failed_cycles | none, printed for diagnosis |
+
+offset_mv is the differential input (inp minus inn) at which the decision changes, so a positive offset means that inp must exceed inn by that much for outp to rise. A binary search runs 16 steps between -100 and +100 mV, which resolves 3 uV. Each step starts a transient from the operating point with the input applied and reads outp at the end of the second evaluation phase. An end of the range that the search never left means that the decision did not change inside the range, and the bench prints that end (100 or -100 mV), which fails both offset rows.
+
+The dynamic bench drives each input from its own source through 1 kOhm and searches the trip point in the same way. It then runs 10 clock cycles at the trip point plus 1 mV in odd cycles and minus 1 mV in even ones, with the input changed 5 ns after each evaluation ends, and judges the last 8.
+
+| Figure | Definition |
+|---|---|
+| t_dec_ns | the worse of t_dec_p_ns and t_dec_n_ns |
+| t_dec_p_ns, t_dec_n_ns | the longest time, over the cycles that ask for outp (or outn), from clk rising through vdd/2 to that output rising through vdd/2. A cycle counts as 50 ns when the asked output does not rise before clk falls, when the other output passes vdd/2, or when either output was not low at the clock edge. |
+| failed_cycles | the number of cycles that counted as 50 ns |
+| energy_pj | the energy drawn from vdd and from the clock inverter's supply over the 8 cycles, divided by 8 |
+| kickback_mv | the largest deviation of inp or inn from its source over the 8 cycles |
+
+When the search does not bracket a trip point, the cycles run about 0 V. To run a bench alone, on the netlist that its .include line names (the committed schematic netlist), call ngspice from the bench's folder with PDK_ROOT set, because the decks find the kit's model library through it:
+
+```
+cd designs/comparator/benches
+PDK_ROOT=/opt/pdk ngspice -b dynamic.sp
+```
+
+To run a bench through signoff at one corner, use `signoff sim signoff/comparator.toml dynamic --corner ff_cold` (add `--schematic` for the schematic netlist).
 
 ## Tools
 

@@ -7,13 +7,13 @@ Each finding of the design review of the plan (DR1 to DR9) is answered by a test
 | DR1, refinement needs an extraction that CI lacks | CI reproduces sizes.toml under [[rebuilt]], a unit test of the wiring model, a test that two refinements with one seed write identical files | not built yet, comes with step 5 |
 | DR2, generators wrote into committed paths | the netlist's [[rebuilt]] entry in signoff/comparator.toml, and test_committed_equals_built in tests/test_netlist.py | answered for the netlist, see below |
 | DR2, views read signoff's output before signoff ran | a fault-style test that edits a committed view and sees [[rebuilt]] fail, and the datasheet step after signoff in .ci/run | not built yet, the fault test comes with step 6 and the datasheet with step 7 |
-| DR3, open-tail fault voided the run | `signoff run signoff/comparator.toml --only faults` with open_tail and narrowed_input failing their rows | not built yet, the benches come with step 2 and the faults with step 6 |
+| DR3, open-tail fault voided the run | the benches print a failing figure instead of nothing: test_offset_past_range_prints_end, test_no_bracket_prints_end and test_failed_decision_reads_50_ns in tests/test_benches.py (a stand-in comparator that never decides, decides the wrong way, raises both outputs or trips outside the range); `signoff run signoff/comparator.toml --only faults` with open_tail and narrowed_input | bench side answered, see below; the faults come with step 6 |
 | DR4, noise fit collapsed and input sources too loud | tests of the fit, the static-case check, the erf check, reports/noise-scatter.md | not built yet, comes with step 4 |
 | DR5, too few corners screened, skew corners mislabelled | a test that the refinement's points equal the specification's, a test that a winner failing one point is rejected | not built yet, comes with step 5 |
 | DR6, drift bench read every trip point at 27 C | a bench test with a planted temperature coefficient | not built yet, comes with step 8 |
-| DR7, 4 mV offset budget cannot close | the Monte Carlo report per common mode, the seed-offset check | not built yet, the seed comes with step 3 and the Monte Carlo with step 5 |
+| DR7, 4 mV offset budget cannot close | the Monte Carlo report per common mode (reports/montecarlo.md, from `make montecarlo-report`), the seed-offset check | report in place, see below; the seed-offset check comes with step 3 |
 | DR8, CI budget did not fit 60 minutes | the stage lines that .ci/run prints, the cut-down model deck's agreement test | stage lines in place, measured times below; the cut-down deck comes with step 3 |
-| DR9, searches did not repeat without a seed | a test that one seed gives one offset twice and another seed a different one | not built yet, comes with step 2 |
+| DR9, searches did not repeat without a seed | test_same_seed_same_offset and test_other_seed_other_offset in tests/test_benches.py, through anofit's header, which sets .options seed in every run | answered |
 
 ## DR2 for the netlist
 
@@ -33,3 +33,12 @@ The smoke test does simulate the extracted netlist, and its times give a first f
 | tests, with the layout, extraction and 15 smoke runs | 63 s |
 | netlist and layout | 3 s |
 | signoff run | 5 s |
+
+## DR3 for the benches
+
+A search that does not bracket a trip point prints the end of its range (offset_mv = 100 or -100 mV), and the dynamic bench then runs its cycles about 0 V, where a block that never decides, or decides the wrong way, reads 50 ns. Every measure that could fail is guarded in the deck: the search reads outp from the last point of each transient, and the crossing time of an output is measured only after its maximum over the evaluation phase has shown that it crosses. The benches therefore list nothing in may_fail. The tests run the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice). The faults themselves (open_tail, narrowed_input) are not planted yet.
+
+## DR9 for the benches
+
+anofit's header (anofit/runner.py) sets `.options seed=S` in every run, and a mismatch run also sets MC_MM_SWITCH=1. Each Monte Carlo sample is one ngspice process with its own seed. The tests run the offset bench on the schematic netlist with seed 3 twice and with seed 4, and require the same offset from seed 3 and another from seed 4.
+
