@@ -1,8 +1,6 @@
 # Bench measurement tests
 
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -13,7 +11,6 @@ ROOT = Path(__file__).resolve().parents[1]
 OFFSET = ROOT / "designs" / "comparator" / "benches" / "offset.sp"
 DYNAMIC = ROOT / "designs" / "comparator" / "benches" / "dynamic.sp"
 STANDIN = ROOT / "tests" / "cases" / "standin_comparator.spice"
-SCHEMATIC = ROOT / "build" / "designs" / "comparator" / "comparator.spice"
 RUNS = ROOT / "build" / "runs" / "tests"
 
 DYNAMIC_FIGURES = ("offset_mv", "t_dec_ns", "t_dec_p_ns", "t_dec_n_ns", "failed_cycles", "energy_pj", "kickback_mv")
@@ -30,13 +27,6 @@ def project_root():
 @pytest.fixture(scope="module")
 def corner():
     return runner.load_corners()["tt"]
-
-
-@pytest.fixture(scope="module")
-def schematic():
-    print("benches: writing the schematic netlist", flush=True)
-    subprocess.run([sys.executable, "-m", "anofit", "netlist", "comparator"], cwd=ROOT, check=True)
-    return SCHEMATIC
 
 
 def standin(folder, **values):
@@ -146,12 +136,12 @@ def test_kickback_against_hand_calculation(dynamic_results):
 
 # mismatch seeds on the comparator
 @pytest.fixture(scope="module")
-def seeded(corner, schematic):
+def seeded(corner, schematic_netlist):
     deck = OFFSET.read_text()
     jobs = {
-        "seed_3_first": (deck, schematic, ("offset_mv",), 3, True),
-        "seed_3_again": (deck, schematic, ("offset_mv",), 3, True),
-        "seed_4": (deck, schematic, ("offset_mv",), 4, True),
+        "seed_3_first": (deck, schematic_netlist, ("offset_mv",), 3, True),
+        "seed_3_again": (deck, schematic_netlist, ("offset_mv",), 3, True),
+        "seed_4": (deck, schematic_netlist, ("offset_mv",), 4, True),
     }
     return run_decks(jobs, corner, "seeds")
 
@@ -165,11 +155,40 @@ def test_other_seed_other_offset(seeded):
 
 
 # the slow-ramp check on the schematic netlist
-def test_offset_ramp_on_schematic(schematic):
-    problems = checks.offset_ramp(schematic, 7)
+def test_offset_ramp_on_schematic(schematic_netlist):
+    problems = checks.offset_ramp(schematic_netlist, 7)
     assert not problems, "\n".join(problems)
 
 
 def test_offset_ramp_needs_a_netlist(tmp_path):
     with pytest.raises(AnofitError, match="no such netlist"):
         checks.offset_ramp(tmp_path / "missing.spice", 7)
+
+
+# the benches' largest time steps against a fifth of them, on the extracted netlist
+def test_time_step_against_finer_step(corner, extracted_netlist):
+    offset, dynamic = OFFSET.read_text(), DYNAMIC.read_text()
+    assert offset.count(" 0 0.25n") == 1, "the offset bench's search no longer sets a 0.25 ns largest step"
+    assert dynamic.count(" 0 0.25n") == 1, "the dynamic bench's search no longer sets a 0.25 ns largest step"
+    assert dynamic.count(" 0 0.1n") == 1, "the dynamic bench's cycles no longer set a 0.1 ns largest step"
+    jobs = {
+        "offset_coarse": (offset, extracted_netlist, ("offset_mv",), 1, False),
+        "offset_fine": (offset.replace(" 0 0.25n", " 0 0.05n"), extracted_netlist, ("offset_mv",), 1, False),
+        "dynamic_coarse": (dynamic, extracted_netlist, DYNAMIC_FIGURES, 1, False),
+        "dynamic_fine": (
+            dynamic.replace(" 0 0.25n", " 0 0.05n").replace(" 0 0.1n", " 0 0.02n"),
+            extracted_netlist,
+            DYNAMIC_FIGURES,
+            1,
+            False,
+        ),
+    }
+    results = run_decks(jobs, corner, "step")
+    for name in ("offset", "dynamic"):
+        print(f"benches: {name} {results[name + '_coarse']} against {results[name + '_fine']}", flush=True)
+    assert results["offset_coarse"]["offset_mv"] == pytest.approx(results["offset_fine"]["offset_mv"], abs=0.03)
+    coarse, fine = results["dynamic_coarse"], results["dynamic_fine"]
+    assert coarse["offset_mv"] == pytest.approx(fine["offset_mv"], abs=0.03)
+    assert coarse["t_dec_ns"] == pytest.approx(fine["t_dec_ns"], rel=0.02)
+    assert coarse["energy_pj"] == pytest.approx(fine["energy_pj"], rel=0.01)
+    assert coarse["kickback_mv"] == pytest.approx(fine["kickback_mv"], rel=0.05)

@@ -4,7 +4,6 @@ import concurrent.futures
 import os
 import re
 import subprocess
-import sys
 import time
 import tomllib
 from pathlib import Path
@@ -14,9 +13,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "smoke.sp"
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
-SIGNOFF_CONFIG = "signoff/comparator.toml"
-SCHEMATIC = ROOT / "build" / "designs" / "comparator" / "comparator.spice"
-EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
 RUNS = ROOT / "build" / "runs" / "smoke"
 
 COMMON_MODES = (0.8, 1.6, 2.4)
@@ -161,33 +157,11 @@ def simulate(folder, deck_text):
     return result.returncode, time.monotonic() - start
 
 
-# build the netlist
-def build(command):
-    print(f"smoke: running {' '.join(command)}", flush=True)
-    result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    if result.returncode:
-        pytest.fail(
-            f"{' '.join(command)} failed with exit {result.returncode}:\n{log_tail(result.stdout + result.stderr)}",
-            pytrace=False,
-        )
-
-
-def netlist_for_test():
+def netlist_for_test(request):
     choice = os.environ.get("ANOFIT_SMOKE_NETLIST", "extracted")
     if choice not in ("extracted", "schematic"):
         pytest.fail(f"ANOFIT_SMOKE_NETLIST={choice!r} is neither extracted nor schematic", pytrace=False)
-
-    # Build afresh, so a netlist left from an older layout is never judged
-    build([sys.executable, "-m", "anofit", "netlist", "comparator"])
-    if choice == "schematic":
-        return SCHEMATIC
-
-    EXTRACTED.unlink(missing_ok=True)
-    build([sys.executable, "-m", "anofit", "layout", "comparator"])
-    build(["signoff", "extract", SIGNOFF_CONFIG, "comparator"])
-    if not EXTRACTED.exists():
-        pytest.fail(f"signoff extract ended without writing {EXTRACTED}", pytrace=False)
-    return EXTRACTED
+    return request.getfixturevalue(f"{choice}_netlist")
 
 
 # print past pytest's capture
@@ -203,7 +177,7 @@ def progress(request, message):
 @pytest.fixture(scope="module")
 def smoke_runs(request):
     """Run every corner and common mode once, and return {(corner, vcm): (exit code, log text)}."""
-    netlist = netlist_for_test()
+    netlist = netlist_for_test(request)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         pytest.fail("PDK_ROOT is not set", pytrace=False)

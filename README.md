@@ -79,6 +79,14 @@ PDK_ROOT=/opt/pdk ngspice -b dynamic.sp
 
 To run a bench through signoff at one corner, use `signoff sim signoff/comparator.toml dynamic --corner ff_cold` (add `--schematic` for the schematic netlist).
 
+### Offset Monte Carlo
+
+`anofit montecarlo comparator --samples N --seed S` runs the offset bench N times at each common mode of the offset rows, at the typical corner, with the mismatch samples drawn by seeds S to S+N-1. Every sample is an ngspice process of its own, so it parses the models anew. The command writes the mean, the sigma and the 3-sigma bounds per common mode, against the 2.9 mV design target, into build/reports/montecarlo.md. It samples the schematic netlist unless you give `--netlist`. `make montecarlo-report` writes the committed reports/montecarlo.md from 60 samples of the extracted netlist.
+
+### Slow-ramp check
+
+`make check-ramp` (`anofit check offset-ramp comparator`) compares the binary search with a second method on the extracted netlist at tt and 1.6 V, on the mismatch sample of seed 7. The offset bench runs twice, plain and with a +5 mV source in series with inp. Then the deck designs/comparator/checks/ramp.sp ramps the differential input through the planted trip point at 0.02 mV a cycle, once rising and once falling, and takes the middle of the inputs at which the decision changed. The check passes when the planted source moves the binary search by -5 mV within 0.2 mV, when the mean of the two ramps lies within 0.2 mV of the planted binary search, and when each ramp starts with the decision that its side of the trip point asks for (outn for the rising ramp). A swapped input or output sense therefore fails it. While the row checks:offset_ramp stands in signoff/pending, a failure is printed as a listed miss and the command exits 0. A pass with the row still listed is an error, so the row must then be removed.
+
 ## Tools
 
 You need Python 3.11 or newer with its venv module, make, the sky130A kit under $PDK_ROOT, and these tools on your PATH:
@@ -104,7 +112,7 @@ make test
 
 `make run` creates the virtual environment .venv, installs anofit into it, writes the netlist and the layout, and runs signoff over the whole configuration. `make test` runs the tests. The Makefile calls .venv/bin/anofit, so you do not have to activate the environment.
 
-The tests check the size file's errors, the netlist, the layout command's errors, and the decisions of the extracted netlist. That smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) draws the layout, extracts it with `signoff extract`, and simulates four clock cycles of +10 mV and -10 mV at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench, and it applies no wiring corner: every corner simulates the one extracted netlist with its process section, temperature and supply. Set ANOFIT_SMOKE_NETLIST=schematic to run it on the schematic netlist instead.
+The tests check the size file's errors, the netlist, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation, and it runs the slow-ramp check once on the schematic netlist. That smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) draws the layout, extracts it with `signoff extract`, and simulates four clock cycles of +10 mV and -10 mV at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench, and it applies no wiring corner: every corner simulates the one extracted netlist with its process section, temperature and supply. Set ANOFIT_SMOKE_NETLIST=schematic to run it on the schematic netlist instead.
 
 | Target | Does |
 |---|---|
@@ -114,6 +122,8 @@ The tests check the size file's errors, the netlist, the layout command's errors
 | views | builds every view (the netlist and the layout for now) |
 | extract | extracts the layout with signoff into build/extracted/comparator.spice |
 | signoff | runs `signoff run signoff/comparator.toml` |
+| check-ramp | extracts the layout and runs the slow-ramp check of the offset bench |
+| montecarlo-report | extracts the layout and writes reports/montecarlo.md from 60 offset samples |
 | run | venv, then views, then signoff |
 | test | venv, then the unit tests in tests/ |
 | promote | rebuilds the netlist and copies it into designs/comparator |
@@ -129,6 +139,8 @@ Everything generated goes under build/, which is never committed.
 | layout | build/layout/comparator.gds and comparator.mag |
 | extracted netlist | build/extracted/comparator.spice |
 | sign-off report | build/signoff/comparator/report.json |
+| anofit's ngspice runs, a folder each with run.sp and run.log | build/runs |
+| Monte Carlo report | build/reports/montecarlo.md |
 
 The committed views in designs/comparator are copies. `make promote` copies the generated views there, and you commit them with the change that made them. The [[rebuilt]] entry of signoff/comparator.toml compares each committed view with the one just built, so a view that the generator no longer reproduces fails sign-off.
 
