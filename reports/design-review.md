@@ -44,5 +44,5 @@ anofit's header (anofit/runner.py) sets `.options seed=S` in every run, and a mi
 
 ## DR8 for the benches
 
-The benches set a largest time step apart from the print step, and tests/test_benches.py (test_time_step_against_finer_step) compares each with a run at a fifth of it on the extracted netlist at tt and 1.6 V. A 0.5 ns step was too coarse for the binary search: it read 0.566 mV, against 0.362 mV at 0.25 ns, 0.352 mV at 0.1 ns and 0.349 mV at 0.05 and 0.02 ns (one run each, nominal models, build/runs/oprobe). The searches of both benches and the slow ramp therefore use 0.25 ns. The dynamic bench's cycles use 0.1 ns, because at 0.5 ns the kickback peak read 15.1 mV against 16.9 mV at 0.02 ns and the decision time 6 % low. In the test, the 0.25 ns search reads 0.362 mV against 0.349 mV at 0.05 ns, and the cycles at 0.1 ns give a decision time within 0.1 %, energy within 0.3 % and kickback within 0.7 % of the run at 0.02 ns.
+The benches set a largest time step apart from the print step, and tests/test_benches.py (test_time_step_against_finer_step) compares each with a run at a fifth of it on the extracted netlist at tt and 1.6 V. A 0.5 ns step was too coarse for the binary search: it read 0.566 mV, against 0.362 mV at 0.25 ns, 0.352 mV at 0.1 ns and 0.349 mV at 0.05 and 0.02 ns (one run each, nominal models, build/runs/oprobe). The searches of both benches and the slow ramp therefore use 0.25 ns. At 0.5 ns the slow-ramp check had also failed on the extracted netlist (tt, 1.6 V, seed 7): each ramp changed its decision 5 times over 0.34 to 0.38 mV, and the planted +5 mV moved the binary search by -4.64 mV. At 0.25 ns each ramp changes its decision once, the planted source moves the search by -4.996 mV, and the ramps lie 0.01 mV from the search (`make check-ramp`). The dynamic bench's cycles use 0.1 ns, because at 0.5 ns the kickback peak read 15.1 mV against 16.9 mV at 0.02 ns and the decision time 6 % low. In the test, the 0.25 ns search reads 0.362 mV against 0.349 mV at 0.05 ns, and the cycles at 0.1 ns give a decision time within 0.1 %, energy within 0.3 % and kickback within 0.7 % of the run at 0.02 ns.
 
