@@ -266,6 +266,12 @@ def read_cell(key, name, path):
 
 
 # Floorplan
+def spacing(left, right):
+    # The thick-oxide marker leaves a notch between neighbours of unequal width
+    same = left.diff[1] - left.diff[0] == right.diff[1] - right.diff[0]
+    return DEV_SPACE if same else STEP_SPACE
+
+
 def fingers(group):
     if group.name in ("input_n", "input_p"):
         return 2
@@ -280,6 +286,7 @@ class Layout:
         self.placed = []
         self.tracks = []
         self.columns = {}
+        self.ties = defaultdict(list)
         self.rails = defaultdict(list)
 
     def key_of(self, name):
@@ -317,13 +324,8 @@ class Layout:
                 raise AnofitError(f"{name} is not a {kind} and cannot stand in a {kind} row")
             return cells[self.key_of(name)]
 
-        def height(cell):
-            return cell.diff[1] - cell.diff[0]
-
         def gaps(cells_in_order):
-            # The thick-oxide marker leaves a notch between neighbours of unequal width
-            return [STEP_SPACE if height(a) != height(b) else DEV_SPACE
-                    for a, b in zip(cells_in_order, cells_in_order[1:])]
+            return [spacing(a, b) for a, b in zip(cells_in_order, cells_in_order[1:])]
 
         y_diff = y0 + RAIL_H + TAP_GAP
         row = []
@@ -333,8 +335,8 @@ class Layout:
             names = rest[-1]
             items = [(name, cell_of(name)) for name in names]
             if mode == "center":
-                spacing = gaps([c for _, c in items])
-                width = sum(c.width for _, c in items) + sum(spacing)
+                spaces = gaps([c for _, c in items])
+                width = sum(c.width for _, c in items) + sum(spaces)
                 left = centers[rest[0]] - width // 2
                 if x is not None and left < x:
                     raise AnofitError(f"the centred group of {band} overlaps the devices before it")
@@ -345,7 +347,7 @@ class Layout:
                     if index >= len(items) - half:
                         placed.swapped = not placed.swapped
                     row.append(placed)
-                    left = placed.right + (spacing[index] if index < len(spacing) else 0)
+                    left = placed.right + (spaces[index] if index < len(spaces) else 0)
                 x = row[-1].right
                 span = (row[-len(items)].left, row[-1].right)
             elif mode == "next":
@@ -609,6 +611,28 @@ class ChannelFull(Exception):
     pass
 
 
+def lead_end(layout, cells):
+    """Where the shared pitch starts: past the devices placed before it in either row."""
+    start = ROW_MARGIN
+    for band, rows in BANDS:
+        for kind, segments in rows:
+            if not any(mode == "aligned" for mode, *_ in segments):
+                continue
+            x, previous = None, None
+            for mode, *rest in segments:
+                if mode == "aligned":
+                    if x is not None:
+                        start = max(start, x + STEP_SPACE)
+                    break
+                if mode != "next":
+                    raise AnofitError(f"a {mode} segment of {band} stands before the shared pitch")
+                for name in rest[-1]:
+                    cell = cells[layout.key_of(name)]
+                    x = (x + spacing(previous, cell) if x is not None else 0) + cell.width
+                    previous = cell
+    return start
+
+
 def build(layout, cells, reserve=None):
     groups = layout.groups
 
@@ -622,7 +646,25 @@ def build(layout, cells, reserve=None):
     aligned = [n for band, rows in BANDS for kind, segments in rows for mode, *rest in segments
                if mode == "aligned" for n in rest[-1]]
     pitch = max(cells[layout.key_of(name)].width for name in aligned) + DEV_SPACE
-    aligned_x0 = (pitch, ROW_MARGIN)
+    aligned_x0 = (pitch, lead_end(layout, cells))
+
+    # Move both pairs right until the left ends of the latch rows fit before their centred groups
+    shift = 0
+    for band, rows_spec in BANDS:
+        for kind, segments in rows_spec:
+            modes = [mode for mode, *_ in segments]
+            if "center" not in modes or modes.index("center") == 0:
+                continue
+            lead = Layout(groups).place_row(band, kind, segments[:modes.index("center")], 0, cells, centers,
+                                            aligned_x0)
+            _, block, names = segments[modes.index("center")]
+            items = [cells[layout.key_of(name)] for name in names]
+            width = sum(c.width for c in items) + sum(spacing(a, b) for a, b in zip(items, items[1:]))
+            end = max(p.right for p in lead["row"]) + STEP_SPACE
+            shift = max(shift, end - (centers[block] - width // 2))
+    p_x0 = shift
+    n_x0 += shift
+    centers = {name: x + shift for name, x in centers.items()}
 
     # Move the NMOS pair right until the rows that share a band keep the well spacing between them
     for attempt in range(4):
@@ -665,7 +707,7 @@ def build(layout, cells, reserve=None):
                        layout.pair_channel(PMOS, groups["input_p"], y, cells))
         nblock = layout.pair("pn", NMOS, groups["input_n"], n_x0, y, cells, ("inp", "inn"), ("an", "ap"), "tn",
                              channel0)
-        pblock = layout.pair("pp", PMOS, groups["input_p"], 0, y, cells, ("inp", "inn"), ("fp", "fn"), "tp",
+        pblock = layout.pair("pp", PMOS, groups["input_p"], p_x0, y, cells, ("inp", "inn"), ("fp", "fn"), "tp",
                              channel0)
         layout.pair_routes(nblock)
         slot_of = layout.pair_routes(pblock)
@@ -675,7 +717,7 @@ def build(layout, cells, reserve=None):
             layout.tracks.append(Track(net, "pairs.inputs", y=yy, x0=-u(0.2), x1=nblock["x1"] - RING_W // 2,
                                        fixed=True, points=[]))
         bands["pairs"] = {"top": max(nblock["y1"], pblock["y1"]) + NWELL_MARGIN, "bottom": y - NWELL_MARGIN,
-                          "blocks": {"pn": nblock, "pp": pblock}, "x0": -NWELL_MARGIN, "x1": nblock["x1"]}
+                          "blocks": {"pn": nblock, "pp": pblock}, "x0": p_x0 - NWELL_MARGIN, "x1": nblock["x1"]}
         y = bands["pairs"]["top"] + WELL_GAP
     layout.bands = bands
 
@@ -812,6 +854,15 @@ def choose_columns(layout, bands, x_min, x_max):
                         track.columns.append(column)
             done.update({net, partner})
 
+    # Gates on a supply: their channel tracks run to that supply's column at the left edge
+    for net in ("vdd", "vss"):
+        for track in tracks[net]:
+            if not track.group.endswith(".channel"):
+                raise AnofitError(f"a {net} track in {track.group} has no way to its supply")
+            column = [layout.supply_x[net][0], None, None]
+            track.columns.append(column)
+            layout.ties[net].append(column)
+
     # Every other net on more than one track, and every port
     for net in sorted(tracks):
         if net in ("inp", "inn", "vdd", "vss") or net in done:
@@ -823,10 +874,8 @@ def choose_columns(layout, bands, x_min, x_max):
                                                                if partner else set()))
         y0, y1 = extent(names, net)
         axis = bands["pairs"]["blocks"][axis_block]["center"] if partner else None
-        # A net that serves a mirrored group starts its search over its pins there
-        inside = [p for t in tracks[net] for p in t.points
-                  if any(a <= p[1] <= b for band in bands.values() for a, b in band.get("spans", ()))]
-        start = median(inside) if inside and not partner else median([p for t in tracks[net] for p in t.points])
+        # The search starts over the net's drivers, so that a net serving a mirrored group crosses it in the channel
+        start = median([p for t in tracks[net] for p in t.points])
         x, mirror = search(start, y0, y1, x_min + u(1.2), x_max - u(1.2), axis)
         if x is None:
             raise AnofitError(f"no free metal3 column for net {net}")
@@ -906,8 +955,9 @@ def fill_mirrored_channel(tracks, spans, group):
     """Channel over mirrored groups: every neighbour and crossing of a mirrored pair has its mirror image.
 
     Over each group the pairs nest around one net that serves the whole group (the clock where there is one), so
-    each net of a pair runs beside the mirror of its partner's neighbour. The other nets that serve the whole group follow above an empty slot, and tracks that
-    merely pass go on top above one more."""
+    each net of a pair runs beside the mirror of its partner's neighbour. An empty slot on either side of that net
+    keeps its swing off the pairs. The other nets that serve the whole group follow above two empty slots, and tracks
+    that merely pass go on top above one more."""
     slots = list(tracks[0].slots) if tracks else []
     used = defaultdict(list)
     placed = set()
@@ -923,11 +973,12 @@ def fill_mirrored_channel(tracks, spans, group):
             if partner in names and track.net < partner:
                 pairs.append((track, next(t for t in inside if t.net == partner)))
         center = single[:1]
-        order = [a for a, _ in pairs] + center + [b for _, b in reversed(pairs)]
+        middle = [None] + center + [None] if center and pairs else center
+        order = [a for a, _ in pairs] + middle + [b for _, b in reversed(pairs)]
         others = [t for t in single if t not in center]
         # Stack this group's tiers from the lowest slot where all of them fit
-        plan = [(track, offset) for offset, track in enumerate(order)]
-        gap = 1 if order and others else 0
+        plan = [(track, offset) for offset, track in enumerate(order) if track]
+        gap = 2 if order and others else 0
         plan += [(track, len(order) + gap + offset) for offset, track in enumerate(others)]
         for base in range(len(slots)):
             if base + len(order) + gap + len(others) > len(slots):
@@ -1008,6 +1059,8 @@ def draw_routes(layout, bands, x_min, x_max):
                 sides[(net, side)].append(ym)
             if len(options) == 2:
                 joined.add(net)
+    for net, ties in layout.ties.items():
+        sides[(net, 0)] += [y for _, y, _ in ties]
     for net in ("vss", "vdd"):
         for side in (0, 1):
             ys = sides.get((net, side))
