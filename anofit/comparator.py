@@ -12,8 +12,8 @@ PORTS = ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")
 GROUPS = {
     "input_n": (NMOS, "preamplifier NMOS input pair, one unit of each side"),
     "input_p": (PMOS, "preamplifier PMOS input pair, one unit of each side"),
-    "tail_n": (NMOS, "NMOS pair tail switch, sized as a long device"),
-    "tail_p": (PMOS, "PMOS pair tail switch, sized as a long device"),
+    "tail_n": (NMOS, "NMOS pair tail limiter, a long device with its gate on vdd"),
+    "tail_p": (PMOS, "PMOS pair tail limiter, a long device with its gate on vss"),
     "fold_n": (NMOS, "diodes and mirrors that fold the PMOS pair current"),
     "load_p": (PMOS, "diode loads of the preamplifier outputs"),
     "equalize_p": (PMOS, "switch that shorts the preamplifier outputs while the preamplifier is off"),
@@ -27,8 +27,8 @@ GROUPS = {
     "out_p": (PMOS, "output inverters"),
     "clk_n": (NMOS, "clock buffer, both stages"),
     "clk_p": (PMOS, "clock buffer, both stages"),
-    "enable_n": (NMOS, "NOR of the outputs and its inverter, which gate the tails"),
-    "enable_p": (PMOS, "inverter of the tail enable"),
+    "enable_n": (NMOS, "NOR of the outputs, its inverter and the NMOS tail switch"),
+    "enable_p": (PMOS, "inverter of the tail enable and the PMOS tail switch"),
     "nor_p": (PMOS, "NOR pull-up"),
     "delay_p": (PMOS, "weak pull-up that opens the output equalizer only after the latch has reset"),
     "delay_n": (NMOS, "pull-down that closes the output equalizer at a decision"),
@@ -65,12 +65,17 @@ def devices(counts):
     # preamplifier: NMOS pair into the PMOS diode loads
     add("mn_inp", "input_n", "an", "inp", "tn", "vss")
     add("mn_inn", "input_n", "ap", "inn", "tn", "vss")
-    add("mn_tail", "tail_n", "tn", "en", "vss", "vss")
+    # Each tail is a long limiter at the supply with its gate on a supply, and a short switch to the pair, so that
+    # the enable nets charge only the switch gates. The NMOS switch follows the slow-rising eqd, because a switch
+    # that closes at once onto the limiter's discharged node kicks tn, and through the pair both inputs.
+    add("mn_tail", "tail_n", "tn_limiter", "vdd", "vss", "vss")
+    add("mn_tail_switch", "enable_n", "tn", "eqd", "tn_limiter", "vss")
 
     # preamplifier: PMOS pair folded onto the same outputs
     add("mp_inp", "input_p", "fp", "inp", "tp", "vdd")
     add("mp_inn", "input_p", "fn", "inn", "tp", "vdd")
-    add("mp_tail", "tail_p", "tp", "enb", "vdd", "vdd")
+    add("mp_tail", "tail_p", "tp_limiter", "vss", "vdd", "vdd")
+    add("mp_tail_switch", "enable_p", "tp", "enb", "tp_limiter", "vdd")
     add("mn_fold_dp", "fold_n", "fp", "fp", "vss", "vss")
     add("mn_fold_mp", "fold_n", "ap", "fp", "vss", "vss")
     add("mn_fold_dn", "fold_n", "fn", "fn", "vss", "vss")

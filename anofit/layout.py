@@ -43,17 +43,18 @@ TAP = {NMOS: ("mvpsd", "mvpsc"), PMOS: ("mvnsd", "mvnsc")}
 GENERATOR = {NMOS: "sky130::sky130_fd_pr__nfet_g5v0d10v5", PMOS: "sky130::sky130_fd_pr__pfet_g5v0d10v5"}
 
 # Floorplan: bands from bottom to top. Each row has segments: a group centered over a pair block (its right half
-# drawn mirrored), devices placed next along the row, or devices on the pitch shared by the two latch rows.
+# drawn mirrored), devices placed next along the row, or devices on the pitch shared by the two latch rows. The long
+# devices stand at the left end, so that the clock buffer and the enable logic sit next to the latch.
 BANDS = (
     ("edge", ((NMOS, (("center", "pp", ("mn_fold_dp", "mn_fold_mp", "mn_eq", "mn_fold_mn", "mn_fold_dn")),)),
               (PMOS, (("center", "pn", ("mp_load_p", "mp_load_n")),)))),
     ("pairs", ()),
-    ("latch_n", ((NMOS, (("aligned", ("mn_ckb", "mn_ck", "mn_enb", "mn_nor_a", "mn_nor_b", "mn_eqd")),
-                         ("next", ("mn_tail",)),
+    ("latch_n", ((NMOS, (("next", ("mn_tail", "mn_tail_switch")),
+                         ("aligned", ("mn_enb", "mn_nor_a", "mn_nor_b", "mn_ckb", "mn_ck", "mn_eqd")),
                          ("center", "pn", ("mn_outp", "mn_lx_p", "mn_lin_p", "mn_ltail", "mn_lin_n", "mn_lx_n",
                                            "mn_outn")))),)),
-    ("latch_p", ((PMOS, (("aligned", ("mp_ckb", "mp_ck", "mp_enb")),
-                         ("next", ("mp_nor_a", "mp_nor_b", "mp_tail", "mp_eqd")),
+    ("latch_p", ((PMOS, (("next", ("mp_tail", "mp_tail_switch", "mp_eqd")),
+                         ("aligned", ("mp_enb", "mp_nor_a", "mp_nor_b", "mp_ckb", "mp_ck")),
                          ("center", "pn", ("mp_outp", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_eq", "mp_lx_n",
                                            "mp_rst_ln", "mp_rst_xn", "mp_outn")))),)),
 )
@@ -642,7 +643,7 @@ def build(layout, cells, reserve=None):
     n_width = layout.pair_width(NMOS, groups["input_n"], cells)
     centers = {"pn": n_x0 + n_width // 2, "pp": p_width // 2}
 
-    # Shared pitch of the digital devices at the left end of the latch rows
+    # Shared pitch of the digital devices next to the latch
     aligned = [n for band, rows in BANDS for kind, segments in rows for mode, *rest in segments
                if mode == "aligned" for n in rest[-1]]
     pitch = max(cells[layout.key_of(name)].width for name in aligned) + DEV_SPACE
