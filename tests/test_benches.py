@@ -168,15 +168,16 @@ def test_offset_ramp_needs_a_netlist(tmp_path):
 # the benches' largest time steps against a fifth of them, on the extracted netlist
 def test_time_step_against_finer_step(corner, extracted_netlist):
     offset, dynamic = OFFSET.read_text(), DYNAMIC.read_text()
-    assert offset.count(" 0 0.25n") == 1, "the offset bench's search no longer sets a 0.25 ns largest step"
-    assert dynamic.count(" 0 0.25n") == 1, "the dynamic bench's search no longer sets a 0.25 ns largest step"
-    assert dynamic.count(" 0 0.1n") == 1, "the dynamic bench's cycles no longer set a 0.1 ns largest step"
+    search, cycles = "200n 0 0.1n", "1010n 0 0.05n"
+    assert offset.count(search) == 1, "the offset bench's search no longer sets a 0.1 ns largest step"
+    assert dynamic.count(search) == 1, "the dynamic bench's search no longer sets a 0.1 ns largest step"
+    assert dynamic.count(cycles) == 1, "the dynamic bench's cycles no longer set a 0.05 ns largest step"
     jobs = {
         "offset_coarse": (offset, extracted_netlist, ("offset_mv",), 1, False),
-        "offset_fine": (offset.replace(" 0 0.25n", " 0 0.05n"), extracted_netlist, ("offset_mv",), 1, False),
+        "offset_fine": (offset.replace(search, "200n 0 0.02n"), extracted_netlist, ("offset_mv",), 1, False),
         "dynamic_coarse": (dynamic, extracted_netlist, DYNAMIC_FIGURES, 1, False),
         "dynamic_fine": (
-            dynamic.replace(" 0 0.25n", " 0 0.05n").replace(" 0 0.1n", " 0 0.02n"),
+            dynamic.replace(search, "200n 0 0.02n").replace(cycles, "1010n 0 0.01n"),
             extracted_netlist,
             DYNAMIC_FIGURES,
             1,

@@ -52,7 +52,7 @@ while step < 16
     let index = index + 2
   end
   alter @vinn[pwl] = wave
-  tran 0.1n 200n 0 0.25n
+  tran 0.1n 200n 0 0.1n
   let last = length(time) - 1
   if v(outp)[last] > half
     let hi = mid
@@ -103,7 +103,7 @@ while index < points
   let index = index + 2
 end
 alter @vinn[pwl] = wave
-tran 0.1n 1010n 0 0.1n
+tran 0.1n 1010n 0 0.05n
 
 * decision time of each cycle after the 2 warm-up cycles
 let t_p = 0

@@ -32,7 +32,7 @@ while step < 16
   let mid = (lo + hi) / 2
   alter vinp dc = vc + mid / 2
   alter vinn dc = vc - mid / 2
-  tran 0.1n 200n 0 0.25n
+  tran 0.1n 200n 0 0.1n
   let last = length(time) - 1
   if v(outp)[last] > half
     let hi = mid

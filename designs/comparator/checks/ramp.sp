@@ -38,7 +38,7 @@ let input = 0
 let first_flip = to
 let last_flip = to
 let stop_at = ncycles * 100n
-tran 0.1n $&stop_at 0 0.25n
+tran 0.1n $&stop_at 0 0.1n
 
 * decision of cycle k near the end of its evaluation, input at its rising edge
 * The first cycle after the operating point is left out, as in the offset bench.

@@ -20,18 +20,18 @@ The specification is signoff/comparator.limits.toml. It is a locked copy and mus
 
 ### Circuit
 
-The preamplifier has an NMOS pair and a PMOS pair in parallel, so that one of them has headroom at every common mode from 0.8 V to 2.4 V. The NMOS pair draws its current from diode-connected PMOS loads on the outputs ap and an. The PMOS pair's current is folded onto the same outputs by NMOS diodes and mirrors (nodes fp and fn). Each pair has a long tail device used as a switch, which limits its current as the common mode moves.
+The preamplifier has an NMOS pair and a PMOS pair in parallel, so that one of them has headroom at every common mode from 0.8 V to 2.4 V. The NMOS pair draws its current from diode-connected PMOS loads on the outputs ap and an. The PMOS pair's current is folded onto the same outputs by NMOS diodes and mirrors (nodes fp and fn). Each pair's tail is a long limiter with its gate on a supply, which sets the current as the common mode moves, in series with a short switch next to the pair. The enable nets then charge only the small gates of the switches.
 
-The preamplifier is on during reset and until the latch decides. A NOR of outp and outn switches both tails off once an output rises, and the same signal closes two equalizing switches, one across ap and an and one across fp and fn, so that each reset starts from a balanced preamplifier rather than from the last decision's kickback. The switch across ap and an is driven through an inverter with a weak pull-up, so it opens a few nanoseconds into reset, after the latch has recharged its nodes and kicked the preamplifier outputs, while the tails turn on at once. The StrongARM latch takes ap and an on its input pair, and its two nodes lp and ln drive the output inverters. clk drives only the first inverter of a two-stage clock buffer.
+The preamplifier is on during reset and until the latch decides. A NOR of outp and outn opens both tail switches once an output rises, and the same signal closes two equalizing switches, one across ap and an and one across fp and fn, so that each reset starts from a balanced preamplifier rather than from the last decision's kickback. The switch across ap and an is driven through an inverter with a weak pull-up, so it opens a few nanoseconds into reset, after the latch has recharged its nodes and kicked the preamplifier outputs. The PMOS tail switch closes at once. The NMOS tail switch follows the same slow gate, because a switch that closed at once onto the limiter's discharged node would kick tn, and through the pair both inputs. The StrongARM latch takes ap and an on its input pair, and its two nodes lp and ln drive the output inverters. clk drives only the first inverter of a two-stage clock buffer.
 
 | Group | Devices |
 |---|---|
 | input_n, input_p | the input pairs, each side repeated as four units |
-| tail_n, tail_p | the pairs' tail switches |
+| tail_n, tail_p | the pairs' tail limiters |
 | fold_n, load_p | folding diodes and mirrors, diode loads |
 | equalize_p, equalize_n | the switches across ap and an, and across fp and fn |
 | latch_tail, latch_in, latch_n, latch_p, latch_reset | the StrongARM latch |
-| out_n, out_p, clk_n, clk_p, enable_n, enable_p, nor_p | output inverters, clock buffer, tail enable logic |
+| out_n, out_p, clk_n, clk_p, enable_n, enable_p, nor_p | output inverters, clock buffer, tail enable logic and the tail switches |
 | delay_n, delay_p | the slow-rising gate of the switch across ap and an |
 
 The netlist is written by `anofit netlist comparator` from the topology in anofit/comparator.py and the sizes in designs/comparator/sizes.toml.
@@ -40,7 +40,7 @@ The netlist is written by `anofit netlist comparator` from the topology in anofi
 
 `anofit layout comparator` writes a Magic script, build/layout/comparator.tcl, and Magic draws every transistor with the kit's own device generator. The pair band sits in the middle of the floorplan. The PMOS input pair is at the left in an n-tap ring on vdd inside its n-well, and the NMOS pair at the right in a p-tap ring on vss. Each pair has two rows of unit devices, ABBA in the lower row and BAAB in the upper one, with a dummy at both ends of every row tied to its ring. The gates of both rows face a shared channel that carries inp and inn across both pairs.
 
-Above the pair band are the NMOS and PMOS rows of the latch, centred on the NMOS pair and drawn as mirror images about its centre line, with the output inverters at their ends. The clock buffer, the enable logic and the two tail switches sit to their left. The bottom band holds the folding diodes, mirrors and their equalizer centred under the PMOS pair, and the diode loads centred under the NMOS pair. Each row stands on a tap rail, and each rail or ring reaches a vss or vdd column at the left or right edge. Sources and drains connect to metal2 tracks over the devices, gates to metal2 tracks in a channel above the row, and metal3 columns join the rows.
+Above the pair band are the NMOS and PMOS rows of the latch, centred on the NMOS pair and drawn as mirror images about its centre line, with the output inverters at their ends. The two tail limiters and their switches stand at the left end of these rows, and the clock buffer and the enable logic sit between them and the latch. The bottom band holds the folding diodes, mirrors and their equalizer centred under the PMOS pair, and the diode loads centred under the NMOS pair. Each row stands on a tap rail, and each rail or ring reaches a vss or vdd column at the left or right edge. Sources and drains connect to metal2 tracks over the devices, gates to metal2 tracks in a channel above the row, and metal3 columns join the rows.
 
 Inside each ring the routing is mirror-symmetric about the pair's centre line: the gate stubs, the tail and drain tracks, and the columns that join the two rows each have a mirror image on the same net. The input tracks run straight across both pairs. The two nets of each mirrored pair (ap and an, fp and fn, lp and ln, xp and xn, outp and outn) leave the pair or the latch through columns placed as mirror images of each other, while the tails tn and tp leave through one column each. In the gate channels over the mirrored groups, the nets of each mirrored pair nest around a net that serves the whole group (the clock over the latch), so that each runs beside the mirror image of its partner's neighbour. Ports are labelled on metal in the top cell: clk, outp, outn and vdd on metal3 at the top edge, vss on metal3 at the bottom left, and inp and inn on metal2 at the left edge.
 
@@ -70,7 +70,7 @@ The dynamic bench drives each input from its own source through 1 kOhm and searc
 | energy_pj | the energy drawn from vdd and from the clock inverter's supply over the 8 cycles, divided by 8 |
 | kickback_mv | the largest deviation of inp or inn from its source over the 8 cycles |
 
-When the search does not bracket a trip point, the cycles run about 0 V. To run a bench alone, on the netlist that its .include line names (the committed schematic netlist), call ngspice from the bench's folder with PDK_ROOT set, because the decks find the kit's model library through it:
+When the search does not bracket a trip point, the cycles run about 0 V. The searches run with a largest time step of 0.1 ns and the cycles with 0.05 ns, and a test compares both with a fifth of that step, because a 0.5 ns step misplaced the trip point by up to 1 mV. To run a bench alone, on the netlist that its .include line names (the committed schematic netlist), call ngspice from the bench's folder with PDK_ROOT set, because the decks find the kit's model library through it:
 
 ```
 cd designs/comparator/benches

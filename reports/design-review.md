@@ -44,5 +44,6 @@ anofit's header (anofit/runner.py) sets `.options seed=S` in every run, and a mi
 
 ## DR8 for the benches
 
-The benches set a largest time step apart from the print step, and tests/test_benches.py (test_time_step_against_finer_step) compares each with a run at a fifth of it on the extracted netlist at tt and 1.6 V. A 0.5 ns step was too coarse for the binary search: it read 0.566 mV, against 0.362 mV at 0.25 ns, 0.352 mV at 0.1 ns and 0.349 mV at 0.05 and 0.02 ns (one run each, nominal models, build/runs/oprobe). The searches of both benches and the slow ramp therefore use 0.25 ns. At 0.5 ns the slow-ramp check had also failed on the extracted netlist (tt, 1.6 V, seed 7): each ramp changed its decision 5 times over 0.34 to 0.38 mV, and the planted +5 mV moved the binary search by -4.64 mV. At 0.25 ns each ramp changes its decision once, the planted source moves the search by -4.996 mV, and the ramps lie 0.01 mV from the search (`make check-ramp`). The dynamic bench's cycles use 0.1 ns, because at 0.5 ns the kickback peak read 15.1 mV against 16.9 mV at 0.02 ns and the decision time 6 % low. In the test, the 0.25 ns search reads 0.362 mV against 0.349 mV at 0.05 ns, and the cycles at 0.1 ns give a decision time within 0.1 %, energy within 0.3 % and kickback within 0.7 % of the run at 0.02 ns.
+Each bench sets its largest time step in its .tran line, and tests/test_benches.py (test_time_step_against_finer_step) compares each with a run at a fifth of it on the extracted netlist at tt and 1.6 V. The plan's 0.5 ns was too coarse for the binary search: on the first circuit it read 0.566 mV, against 0.362 mV at 0.25 ns, 0.352 mV at 0.1 ns and 0.349 mV at 0.05 and 0.02 ns (one run each, nominal models, build/runs/oprobe). At 0.5 ns the slow-ramp check failed on the extracted netlist (each ramp changed its decision 5 times over 0.34 to 0.38 mV, and the planted +5 mV moved the search by -4.64 mV), and the dynamic bench read 50 ns at fs_cold, 0.8 and 1.2 V, because its trip point was misplaced by about 1 mV. After the tail change, 0.25 ns was still too coarse on the schematic netlist, whose edges are sharper: a falling ramp changed its decision 9 times over 0.28 mV at 0.25 ns and once at 0.1 ns, and the search read -2.541 mV at 0.25 ns against -2.605 mV at 0.05 ns. On the extracted netlist the kickback peak read 11.8 mV with a 0.1 ns step against 13.0 mV at 0.01 ns. The searches of both benches and the slow ramp therefore use 0.1 ns, and the dynamic bench's cycles 0.05 ns.
 
+The dynamic bench was also run once at fs_cold, 0.8 and 1.2 V, on the extracted netlist of the final circuit with reltol 1e-5 and a fifth of each largest step then in use (0.25 and 0.1 ns, build/runs/tight). The trip point moved by 0.024 and 0.003 mV, the decision time by 0.6 % and 0.2 %, the energy by under 0.1 % and the kickback by 3.7 % and 5.1 %.
