@@ -6,8 +6,8 @@ The offset bench (designs/comparator/benches/offset.sp) ran on build/extracted/c
 
 | vcm (V) | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | sigma against the 2.9 mV target |
 |---|---|---|---|---|---|
-| 0.8 | +0.765 | 2.554 | -6.897 | +8.427 | met |
-| 1.6 | +0.351 | 1.598 | -4.443 | +5.144 | met |
-| 2.4 | +0.036 | 1.752 | -5.221 | +5.293 | met |
+| 0.8 | +0.736 | 2.552 | -6.921 | +8.393 | met |
+| 1.6 | +0.333 | 1.604 | -4.480 | +5.146 | met |
+| 2.4 | +0.037 | 1.758 | -5.238 | +5.311 | met |
 
-The largest sigma is 2.554 mV, at 0.8 V. A sigma from 60 samples has a standard error of about 9 %. A winner of the refinement needs 3.0 mV or less at every common mode. The specification's limits are a sigma of at most 4 mV and mean plus and minus 3 sigma within -12 to 12 mV, judged by signoff on 30 samples.
+The largest sigma is 2.552 mV, at 0.8 V. A sigma from 60 samples has a standard error of about 9 %. A winner of the refinement needs 3.0 mV or less at every common mode. The specification's limits are a sigma of at most 4 mV and mean plus and minus 3 sigma within -12 to 12 mV, judged by signoff on 30 samples.
