@@ -25,14 +25,17 @@ Each finding of the design review of the plan (DR1 to DR9) is answered by a test
 
 The smoke test does simulate the extracted netlist, and its times give a first figure for the benches. In the .ci/run of a fresh clone, each ngspice process of the smoke test spent 22.1 s of analysis on 0.4 us of transient at a 0.1 ns step at tt and 1.6 V, about 55 s per simulated microsecond (build/runs/smoke/tt_1.6/smoke.log, "Total analysis time"). The same deck on the schematic netlist spent 1.3 s, about 3.3 s per microsecond, so the parasitics make each run about 17 times slower. At that rate the 90 offset samples of 3.2 us each would take about 33 minutes on 8 cores, so the offset bench must shorten its search before the budget can close. This stays open under DR8 until the benches exist.
 
-| Stage of .ci/run | Time on a fresh clone, 8 cores |
-|---|---|
-| system packages | 4 s |
-| virtual environment | 11 s |
-| tools on PATH | 0 s |
-| tests, with the layout, extraction and 15 smoke runs | 63 s |
-| netlist and layout | 3 s |
-| signoff run | 5 s |
+| Stage of .ci/run | Time on a fresh clone, 8 cores, before the benches | Time with the offset and dynamic benches |
+|---|---|---|
+| system packages | 4 s | 3 s |
+| virtual environment | 11 s | 10 s |
+| tools on PATH | 0 s | 0 s |
+| tests, with the layout, extraction, 15 smoke runs and the bench tests | 63 s | 571 s |
+| netlist and layout | 3 s | 2 s |
+| signoff run | 5 s | 934 s |
+| slow-ramp check | | 169 s |
+
+The second column is the .ci/run of a fresh clone of main with the final circuit and the 0.1 ns search step, with no other load on the machine. The offset samples dominate the signoff run: 90 searches of 16 transients of 200 ns each on the extracted netlist, about 60 s a run. In the tests, test_time_step_against_finer_step takes about 6 minutes, because its reference runs use a fifth of each step.
 
 ## DR3 for the benches
 
