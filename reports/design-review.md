@@ -21,9 +21,9 @@ Each finding of the design review of the plan (DR1 to DR9) is answered by a test
 
 ## DR8 stage times
 
-.ci/run prints a line "stage NAME: N s" for each of its steps. No stage runs a specification bench yet, because signoff/comparator.toml has no bench decks. The budget table of the plan is therefore not yet updated from measured times, and the cut-down model deck and its 1 % agreement test come with step 3.
+.ci/run prints a line "stage NAME: N s" for each of its steps. The table below gives the measured times. The plan's budget table is not rewritten from them yet, and the cut-down model deck and its 1 % agreement test come with step 3.
 
-The smoke test does simulate the extracted netlist, and its times give a first figure for the benches. In the .ci/run of a fresh clone, each ngspice process of the smoke test spent 22.1 s of analysis on 0.4 us of transient at a 0.1 ns step at tt and 1.6 V, about 55 s per simulated microsecond (build/runs/smoke/tt_1.6/smoke.log, "Total analysis time"). The same deck on the schematic netlist spent 1.3 s, about 3.3 s per microsecond, so the parasitics make each run about 17 times slower. At that rate the 90 offset samples of 3.2 us each would take about 33 minutes on 8 cores, so the offset bench must shorten its search before the budget can close. This stays open under DR8 until the benches exist.
+The smoke test does simulate the extracted netlist, and its times give a first figure for the benches. In the .ci/run of a fresh clone, each ngspice process of the smoke test spent 22.1 s of analysis on 0.4 us of transient at a 0.1 ns step at tt and 1.6 V, about 55 s per simulated microsecond (build/runs/smoke/tt_1.6/smoke.log, "Total analysis time"). The same deck on the schematic netlist spent 1.3 s, about 3.3 s per microsecond, so the parasitics make each run about 17 times slower. The smoke deck sets neither .options klu nor a largest step. The benches set both, and on the extracted netlist an offset search of 3.2 us takes about 60 s with its 0.1 ns step, so the whole CI run took about 28 minutes of its 60.
 
 | Stage of .ci/run | Time on a fresh clone, 8 cores, before the benches | Time with the offset and dynamic benches |
 |---|---|---|
