@@ -5,7 +5,10 @@ VENV = .venv
 ANOFIT = $(VENV)/bin/anofit
 CONFIG = signoff/comparator.toml
 
-.PHONY: venv netlist layout views extract signoff check-ramp montecarlo-report run test promote clean
+# Give signoff the kit root that anofit finds, and stop with anofit's error when the kit is missing
+KIT = PDK_ROOT="$$($(ANOFIT) kit)" && export PDK_ROOT &&
+
+.PHONY: venv kit netlist layout views extract signoff check-ramp montecarlo-report run test promote clean
 
 venv: $(VENV)/installed
 
@@ -14,6 +17,9 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -e '.[test]'
 	touch $@
+
+kit: venv
+	$(ANOFIT) kit
 
 netlist: venv
 	$(ANOFIT) netlist comparator
@@ -24,7 +30,7 @@ layout: venv
 views: netlist layout
 
 extract: views
-	signoff extract $(CONFIG) comparator
+	$(KIT) signoff extract $(CONFIG) comparator
 
 # Second method for the offset bench, on the extracted netlist
 check-ramp: extract
@@ -34,11 +40,12 @@ check-ramp: extract
 montecarlo-report: extract
 	$(ANOFIT) montecarlo comparator --samples 60 --seed 1 --netlist build/extracted/comparator.spice --out reports/montecarlo.md
 
-signoff:
-	signoff run $(CONFIG)
+signoff: venv
+	$(KIT) signoff run $(CONFIG)
 
 # Run the steps in order, also under make -j
 run: venv
+	$(MAKE) kit
 	$(MAKE) views
 	$(MAKE) signoff
 

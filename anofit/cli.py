@@ -31,6 +31,12 @@ def cmd_layout(args):
     layout.draw(groups, out, args.block)
 
 
+def cmd_kit(args):
+    from . import kit
+
+    print(kit.root())
+
+
 def cmd_montecarlo(args):
     from . import montecarlo
 
@@ -74,6 +80,9 @@ def parser():
     draw.add_argument("--sizes", help="size file (default designs/BLOCK/sizes.toml)")
     draw.add_argument("--out", help="layout folder (default build/layout)")
     draw.set_defaults(run=cmd_layout)
+
+    where = commands.add_parser("kit", help="print the kit root that every tool gets, or stop when the kit is missing")
+    where.set_defaults(run=cmd_kit)
 
     sample = commands.add_parser("montecarlo", help="run offset samples and write their spread per common mode")
     sample.add_argument("block", choices=BLOCKS)

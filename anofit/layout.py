@@ -1,6 +1,5 @@
 # Comparator layout
 
-import os
 import re
 import shutil
 import subprocess
@@ -8,7 +7,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import AnofitError
+from . import AnofitError, kit
 from .comparator import NMOS, PMOS, devices
 
 UNIT = 200  # Magic internal units per um (sky130A, magscale 1 2)
@@ -161,21 +160,13 @@ class Drawing:
         self.rect("via2", x - half, y - half, x + half, y + half)
 
 
-def _magic_env():
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/magic"
-    rcfile = rc / f"{os.environ.get('PDK', 'sky130A')}.magicrc"
-    if not rcfile.exists():
-        raise AnofitError(f"the kit's Magic start-up file {rcfile} is missing (is PDK_ROOT set?)")
-    return rcfile
-
-
 def run_magic(script, folder, log_name):
-    rcfile = _magic_env()
+    rcfile = kit.magicrc()
     log = folder / log_name
     try:
         result = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
-            cwd=folder, capture_output=True, text=True, timeout=900, stdin=subprocess.DEVNULL,
+            cwd=folder, capture_output=True, text=True, timeout=900, stdin=subprocess.DEVNULL, env=kit.environment(),
         )
     except FileNotFoundError:
         raise AnofitError("magic is not on PATH") from None
@@ -561,6 +552,7 @@ class Layout:
 
 
 def draw(groups, out_dir, block="comparator"):
+    print(f"layout: kit {kit.root() / kit.NAME}")
     out_dir = Path(out_dir)
     for stale in (out_dir / f"{block}.mag", out_dir / f"{block}.gds"):
         stale.unlink(missing_ok=True)

@@ -11,12 +11,10 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import AnofitError
+from . import AnofitError, kit
 
 LIMITS = Path("signoff/comparator.limits.toml")
 RUNS = Path("build/runs")
-DEFAULT_KIT_ROOT = "/opt/pdk"
-LIBRARY = "libs.tech/combined/sky130.lib.spice"
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$")
@@ -46,15 +44,6 @@ class Run:
     figures: tuple = ()
     result: dict = field(default_factory=dict)
     seconds: float = 0.0
-
-
-def kit_library():
-    root = os.environ.get("PDK_ROOT") or DEFAULT_KIT_ROOT
-    pdk = os.environ.get("PDK") or "sky130A"
-    library = Path(root) / pdk / LIBRARY
-    if not library.is_file():
-        raise AnofitError(f"no kit model library at {library} (PDK_ROOT is {os.environ.get('PDK_ROOT', 'unset')})")
-    return library
 
 
 def load_toml(path):
@@ -117,7 +106,7 @@ def prepare(deck_text, netlist, corner, params, seed, mismatch=False, source="de
     header = [
         lines[0],
         f"* anofit header: {corner.name}, section {corner.process}, {corner.vdd} V, {corner.temp} C, seed {seed}",
-        f".lib {kit_library()} {corner.process}",
+        f".lib {kit.library()} {corner.process}",
         f".include {Path(netlist).resolve()}",
         f".temp {corner.temp}",
         f".options seed={seed}",
@@ -158,7 +147,7 @@ def parse_figures(text, names, source="log"):
 def _simulate(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = kit.environment(OMP_NUM_THREADS="1")
     start = time.monotonic()
     with open(folder / "run.log", "w") as log:
         completed = subprocess.run(

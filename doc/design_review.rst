@@ -1,66 +1,177 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-These cases came from a second reading of the plan and the specification. Each one that held for the plan is
-kept below with the rule that answers it and where that rule lives. The simulations named here ran on the
-extracted netlist of the layout (``signoff extract signoff/comparator.toml comparator``) with the kit's combined
-model library, one run per corner and common mode, through ``doc/probes/run.sh``.
+This is the project's review table. It holds the findings DR1 to DR9 of the design review of the plan and the
+cases of the second review (SR1 to SR5), each with its failing case, its severity, the fix or the reason for
+none, the test or run that covers it, and its status on main today. Severity is high when the failure signs off
+a block that does not meet its specification or stops CI from reproducing what is committed, and medium when it
+costs time or hides a figure without passing a bad block. The notes under the table give the measured figures.
 
-Decision time must time the expected output
--------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 24 20
 
-The plan times ``t_dec_ns`` to the first rise of either output. A wrong decision, or both outputs passing vdd/2
-while the latch nodes fall together, would then read as a fast and valid decision. The dynamic bench must time
-the rise of the output that the input asks for and print 50 ns when the other output crosses vdd/2 during the
-evaluation phase.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - DR1
+     - The refinement added wiring capacitance from an extraction that a fresh CI checkout does not have, so CI
+       could not reproduce the committed sizes.
+     - high
+     - A wiring load model in the layout module, batched trials told back in order, deterministic benches only,
+       pinned packages, a record without times.
+     - CI reproduces sizes.toml under [[rebuilt]]; a test of the wiring model against signoff's extracted
+       wiring; two refinements with one seed write identical files.
+     - Not built yet. No test is written.
+   * - DR2
+     - Generators wrote into committed paths, so [[rebuilt]] compared a file with itself. Views read signoff's
+       output before signoff ran.
+     - high
+     - Every generator writes under build/, ``make promote`` copies into designs/, and [[rebuilt]] compares the
+       two. The datasheet is written after signoff.
+     - The netlist's [[rebuilt]] entry in signoff/comparator.toml and ``test_committed_equals_built``
+       (tests/test_netlist.py); for the other views a fault-style test that edits a committed view.
+     - Answered for the netlist. The other views and their fault test are not built yet.
+   * - DR3
+     - With the latch tail open the search never brackets, and a run that stopped there voided the fault
+       instead of failing a row.
+     - high
+     - A search that does not bracket prints its range end (+-100 mV), and the dynamic bench then runs its
+       cycles about 0 V and prints 50 ns. The tail is opened at its drain.
+     - ``test_offset_past_range_prints_end``, ``test_no_bracket_prints_end`` and
+       ``test_failed_decision_reads_50_ns`` (tests/test_benches.py); ``signoff run --only faults`` with
+       open_tail and narrowed_input.
+     - Bench side answered. The faults are not planted yet (pending rows faults:open_tail,
+       faults:narrowed_input).
+   * - DR4
+     - The three-level probit collapsed to about zero for a quiet comparator, and each input source carried the
+       full differential density.
+     - high
+     - Five levels at the trip point and +-1 and +-2 predicted sigmas, 60 cycles each, 9.99 for a fit that
+       cannot be made, each source at the density divided by sqrt(2).
+     - Tests of the fit; the static-case check (10 %); the erf check (0.6 to 1.6); reports/noise-scatter.md.
+     - Not built yet. No test is written (pending rows comparator:spec:noise, checks:noise_static,
+       checks:noise_erf).
+   * - DR5
+     - The refinement screened three points while the rows hold at five corners and five common modes, and the
+       skew corners were mislabelled.
+     - high
+     - The refinement reads its points from the specification and accepts a winner only after it meets every
+       design target at every point.
+     - A test that the refinement's points equal the specification's; a test that a winner failing one point
+       is rejected.
+     - Not built yet. No test is written (pending rows anofit:refine, anofit:corners).
+   * - DR6
+     - The drift bench read every trip point at 27 C, because a reset restores the deck's temperature.
+     - medium
+     - A deck macro sets the temperature again after every reset, and the bench prints the three trip points.
+     - A bench test with a planted input of known temperature coefficient.
+     - Not built yet. No test is written (pending row study:drift).
+   * - DR7
+     - A 4 mV sigma budget fails a 30-sample judgement in most runs.
+     - high
+     - A design target of 2.9 mV true sigma at every common mode, and 60 samples of 3.0 mV or less for a winner.
+     - reports/montecarlo.md from ``make montecarlo-report``; the seed's offset against the Monte Carlo sigma.
+     - Report in place, target met at every common mode (note below). The seed check is not written yet
+       (pending row checks:seed_equations).
+   * - DR8
+     - The plan's run counts did not fit the 60 minutes of CI.
+     - high
+     - The locked counts stay and each run is made cheaper: a cut-down model deck, a trnoise step from the
+       bandwidth, the long studies outside CI, and stage times printed by CI.
+     - The "stage NAME: N s" lines of .ci/run; ``test_time_step_against_finer_step`` for each bench's largest
+       step; the cut-down deck's 1 % agreement test.
+     - Stage lines in place, CI takes about 28 minutes (note below). The cut-down deck and its test are not
+       written yet.
+   * - DR9
+     - Without a seed in the header each reset drew a new mismatch sample, so a search chased a moving offset.
+     - high
+     - anofit's header sets ``.options seed`` in every run, and each Monte Carlo sample is its own process.
+     - ``test_same_seed_same_offset`` and ``test_other_seed_other_offset`` (tests/test_benches.py).
+     - Answered.
+   * - SR1
+     - t_dec_ns stopped at the first rise of either output, so a wrong decision or both outputs rising read as a
+       fast decision.
+     - high
+     - The dynamic bench times the output that the input asks for and counts 50 ns when it does not rise before
+       clk falls, when the other output passes vdd/2, or when an output was not low at the clock edge.
+     - ``test_failed_decision_reads_50_ns`` on a stand-in that decides the wrong way, raises both outputs or
+       never decides (tests/test_benches.py); the ramp probe (doc/probes/ramp.sp).
+     - Answered. The probe found no cycle with both outputs high.
+   * - SR2
+     - No bench applied a small input after a large one, the normal SAR sequence, so a preamplifier that
+       remembers the last input passed decision_time.
+     - high
+     - Dynamic-bench cycles with a large input of each sign followed by the trip point +-1 mV of the other sign,
+       a wrong decision counted as 50 ns, and the circuit fixed at the cause.
+     - The probe doc/probes/large_small.sp; the cycles after large inputs in the dynamic bench (issue 11).
+     - Open. The probe failed at ss_hot and 0.8 V after -1 V. The bench cycles and their tests are not written
+       yet.
+   * - SR3
+     - The noise row judged only what .noise sees with the latch in reset, so a comparator above 0.6 mV could
+       pass.
+     - high
+     - noise_mv is the root sum of squares of the fitted noise and the latch's input-referred share, and the
+       refinement scores the same sum.
+     - The noise bench's noise_latch_mv and its second method (checks:noise_latch).
+     - Not built yet. The rule stands in the reason of comparator:spec:noise.
+   * - SR4
+     - The budget counted offset samples at one corner while the rows seemed to hold at five.
+     - medium
+     - None, the case is wrong as written. A probe configuration with a 30-sample row gave 90 runs, all at tt.
+       The budget risk stands for another reason (extracted runs are slower) and is handled under DR8.
+     - The probe configuration's run count; the CI stage times under DR8.
+     - Closed, wrong as written.
+   * - SR5
+     - A 16-trial study in CI is all random draws under TPE while the record names TPE.
+     - medium
+     - The full study runs outside CI and its trial record is committed. CI reruns the last batch with the
+       fixed seed and must arrive at the committed sizes.
+     - The refinement's reproduction in CI under [[rebuilt]].
+     - Not built yet. The rule stands in the reason of anofit:refine.
 
-A slow ramp of the differential input from -4 mV to +4 mV in 0.4 mV steps (``doc/probes/ramp.sp`` at tt and 1.6
-V, ss_hot and sf_cold at 0.8 V, fs_cold at 2.4 V) found no cycle in which both outputs rose above 0 V during
-evaluation. The decisions flipped once, between +0.2 and +0.6 mV at tt and at sf_cold, between -0.2 and +0.2 mV
-at fs_cold, and between +1.8 and +2.2 mV at ss_hot. The ss_hot figure is a systematic offset that the offset
-rows, whose samples run at tt, do not see.
+Notes
+-----
 
-The dynamic bench (``designs/comparator/benches/dynamic.sp``) now times the output that each cycle's input asks
-for, and counts a cycle as 50 ns when that output does not rise before the clock falls, when the other output
-passes vdd/2, or when either output was not low at the clock edge. ``tests/test_benches.py`` runs the bench on a
-behavioural stand-in that decides the wrong way, raises both outputs or never decides, and each reads 50 ns.
+DR2
+  ``anofit netlist comparator`` writes only build/designs/comparator/comparator.spice, and ``make promote``
+  copies it to designs/comparator/comparator.spice. ``test_committed_equals_built`` fails while the committed
+  netlist differs from a fresh build, so you must run ``make promote`` and commit its result with every change
+  of sizes.toml or of the generator.
 
-A small input after a large one
--------------------------------
+DR7
+  ``make montecarlo-report`` ran 60 samples (seeds 1 to 60) of the extracted netlist at tt and gave a sigma of
+  2.55, 1.60 and 1.76 mV at 0.8, 1.6 and 2.4 V (reports/montecarlo.md). In the .ci/run of a fresh clone of main
+  (stop 12) signoff's 30 samples gave offset_sigma 2.01 to 2.49 mV and offset_3sigma -6.62 to +8.50 mV.
 
-A SAR conversion can follow a full-scale comparison with one of 1 mV of the other sign. No bench of the plan
-does this, and a slow preamplifier would carry the large input into the next decision.
+DR8
+  The stage times of that .ci/run were: system packages 3 s, virtual environment 10 s, tests 571 s (with the
+  layout, extraction, 15 smoke runs and the bench tests), netlist and layout 2 s, signoff run 934 s, slow-ramp
+  check 169 s, about 28 minutes in all on 8 cores. The offset samples dominate the signoff run: 90 searches of
+  16 transients of 200 ns on the extracted netlist, about 60 s each. An extracted run costs about 17 times a
+  schematic run (22.1 s against 1.3 s for the smoke deck's 0.4 us).
 
-The shortest run (``doc/probes/large_small.sp``: +1 V, trip point -1 mV, -1 V, trip point +1 mV, twice) first
-failed at sf_cold and 0.8 V and at tt and 1.6 V. Probes of the preamplifier outputs showed why. When the latch
-recharges its nodes at the start of reset, the side that decided last rises later and kicks ap and an apart by
-30 to 45 mV. The equalizing switch across ap and an opened about 1 ns into reset, before that kick had decayed,
-and the preamplifier then needed most of the reset phase to remove it. The switch across ap and an now takes its
-gate from an inverter with a weak pull-up (groups delay_n and delay_p), so it opens only about 3 ns into reset,
-after the latch has recharged, while the tails turn on at once. With that change the same run decided all eight
-cycles correctly at tt (1.6 V), sf_cold (0.8 V) and fs_cold (2.4 V), with the trip points of the ramp above. At
-ss_hot and 0.8 V it still fails: after -1 V, an input 1 mV above the trip point decided for outn in both
-repeats, while the cycles after +1 V decided correctly. There the PMOS pair alone drives the outputs through the
-folding mirrors, and the common mode of ap and an is still about 0.3 V from its operating point at the end of
-reset, so the preamplifier has not recovered. This case stays open as a listed miss for the sizing steps. The
-dynamic bench must include such cycles in both polarities and count a wrong decision as 50 ns. The dynamic bench
-now counts a wrong decision as 50 ns, but its cycles after a large input are not built yet. With the cycles it has,
-the decision_time row is met at every corner and common mode, so signoff requires its pending row to be removed,
-and this case stays open outside signoff/pending until the bench holds those cycles. The circuit has changed since
-these probes (tail limiters behind switches), and they have not been run again on it.
+  The plan's 0.5 ns step was too coarse for the binary search. On the first circuit the search read 0.566 mV
+  at 0.5 ns, 0.362 mV at 0.25 ns and 0.349 mV at 0.05 and 0.02 ns. At 0.5 ns the slow-ramp check failed and the
+  dynamic bench read 50 ns at fs_cold, because the trip point was misplaced by about 1 mV. The searches and the
+  slow ramp therefore use 0.1 ns and the dynamic bench's cycles 0.05 ns. A run at fs_cold, 0.8 and 1.2 V with
+  reltol 1e-5 and a fifth of each step moved the trip point by 0.024 and 0.003 mV, the decision time by 0.6 %
+  and 0.2 %, the energy by under 0.1 % and the kickback by 3.7 % and 5.1 %.
 
-Latch noise in the noise figure
--------------------------------
+SR1
+  A slow ramp of the differential input from -4 to +4 mV in 0.4 mV steps (doc/probes/ramp.sp on the extracted
+  netlist of stop 5, at tt and 1.6 V, ss_hot and sf_cold at 0.8 V, fs_cold at 2.4 V) found no cycle in which
+  both outputs rose during evaluation. The decisions flipped once, near +0.4 mV at tt and sf_cold, near 0 mV at
+  fs_cold and near +2.0 mV at ss_hot.
 
-The plan's trnoise sources carry only what ``.noise`` sees with the latch in reset, so the latch's own noise
-divided by the preamplifier gain is printed but not judged. The noise figure must add the latch's input-referred
-noise at each corner and common mode as a root sum of squares, and the refinement must score the same sum. The
-noise bench is not built yet, and the rule stands in the reason of ``comparator:spec:noise``.
-
-Trials that are all random draws
---------------------------------
-
-Optuna's TPE sampler draws at random until ten trials have finished, so a study of two batches of eight asks
-every trial at random, while the record would name TPE as the method. CI must reproduce the signed-off sizes
-from a committed trial record of a full study by rerunning its last batch with the fixed seed. The refinement is
-not built yet, and the rule stands in the reason of the pending row ``anofit:refine``.
+SR2
+  The probe doc/probes/large_small.sp (+1 V, trip point -1 mV, -1 V, trip point +1 mV, twice) first failed at
+  sf_cold and 0.8 V and at tt and 1.6 V. When the latch recharged its nodes, the side that decided last kicked
+  ap and an apart by 30 to 45 mV after the equalizing switch had already opened. That switch now takes its gate
+  from an inverter with a weak pull-up (groups delay_n and delay_p), so it opens about 3 ns into reset. The
+  probe then passed at tt, sf_cold and fs_cold, and still failed at ss_hot and 0.8 V after -1 V, where the PMOS
+  pair alone drives ap and an and their common mode was still about 0.3 V from its operating point at the end
+  of reset. These probes ran before the tail limiters were added and have not been run on today's circuit.

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from anofit import kit
+
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "build" / "designs" / "comparator" / "comparator.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
@@ -14,7 +16,9 @@ LOG_TAIL = 20
 
 def build(command):
     print(f"tests: running {' '.join(command)}", flush=True)
-    result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    result = subprocess.run(
+        command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, env=kit.environment()
+    )
     if result.returncode:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-LOG_TAIL:])
         pytest.fail(f"{' '.join(command)} failed with exit {result.returncode}:\n{tail}", pytrace=False)

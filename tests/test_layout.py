@@ -69,16 +69,6 @@ def test_missing_magic_fails(tmp_path):
     assert "magic is not on PATH" in result.stderr
 
 
-def test_wrong_kit_fails(tmp_path):
-    print("layout: a kit name that is not installed")
-    env = dict(os.environ)
-    env["PDK"] = "nokit"
-    result = layout(tmp_path / "layout", env)
-
-    assert result.returncode == 2
-    assert "nokit" in result.stderr
-
-
 def test_garbled_device_cell_fails():
     print("layout: a device cell without its gate layer")
     with pytest.raises(AnofitError, match="no mvnmos gate"):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from anofit import AnofitError, montecarlo, runner
+from anofit import AnofitError, kit, montecarlo, runner
 
 CASES = Path(__file__).resolve().parent / "cases"
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "comparator.limits.toml"
@@ -42,7 +42,7 @@ def test_header_replaces_model_lines():
     text = runner.prepare(deck, "netlist.spice", TT, {"vcm": 0.8}, 11, mismatch=True)
     lines = text.splitlines()
     assert lines[0] == deck.splitlines()[0]
-    assert [line for line in lines if line.startswith(".lib")] == [f".lib {runner.kit_library()} tt"]
+    assert [line for line in lines if line.startswith(".lib")] == [f".lib {kit.library()} tt"]
     includes = [line for line in lines if line.startswith(".include")]
     assert len(includes) == 1 and includes[0].endswith("netlist.spice")
     assert ".options seed=11" in lines
@@ -61,12 +61,6 @@ def test_header_without_mismatch():
 def test_bad_deck_fails(case, message):
     with pytest.raises(AnofitError, match=message):
         runner.prepare((CASES / case).read_text(), "netlist.spice", TT, {}, 1)
-
-
-def test_kit_not_found(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(CASES / "nokit"))
-    with pytest.raises(AnofitError, match="no kit model library"):
-        runner.kit_library()
 
 
 # a run that ngspice cannot finish

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from anofit import AnofitError, kit
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "smoke.sp"
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
@@ -152,7 +154,8 @@ def simulate(folder, deck_text):
     start = time.monotonic()
     with open(folder / "smoke.log", "w") as log:
         result = subprocess.run(
-            ["ngspice", "-b", "smoke.sp"], cwd=folder, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT
+            ["ngspice", "-b", "smoke.sp"],
+            cwd=folder, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, env=kit.environment(),
         )
     return result.returncode, time.monotonic() - start
 
@@ -178,12 +181,10 @@ def progress(request, message):
 def smoke_runs(request):
     """Run every corner and common mode once, and return {(corner, vcm): (exit code, log text)}."""
     netlist = netlist_for_test(request)
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set", pytrace=False)
-    library = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.exists():
-        pytest.fail(f"no kit model library at {library}", pytrace=False)
+    try:
+        library = kit.library()
+    except AnofitError as error:
+        pytest.fail(str(error), pytrace=False)
     deck = DECK.read_text()
 
     # Note that the res and cap of a wiring corner are not applied here. Every corner simulates the one

@@ -1,5 +1,5 @@
 * Large input followed by a small one of the other sign
-.lib LIBRARY SECTION
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice SECTION
 .include ../../build/extracted/comparator.spice
 .temp TEMP
 vdd vdd 0 3.3

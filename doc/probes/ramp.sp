@@ -1,5 +1,5 @@
 * Slow ramp through the trip point with a check for both outputs high
-.lib LIBRARY SECTION
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice SECTION
 .include ../../build/extracted/comparator.spice
 .temp TEMP
 vdd vdd 0 3.3

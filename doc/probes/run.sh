@@ -6,8 +6,11 @@ cd "$(dirname "$0")"
 deck=$1 section=$2 temp=$3 vcm=$4 low=${5:-0} high=${6:-0}
 name=${deck%.sp}_${section}_${temp}_${vcm}
 mkdir -p ../../build/runs/probes
-sed -e "s#LIBRARY#${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.tech/combined/sky130.lib.spice#" \
-    -e "s/SECTION/$section/; s/TEMP/$temp/; s/VCM/$vcm/; s/LOW/$low/g; s/HIGH/$high/g" \
+
+# Take the kit root that anofit finds, so the decks' .lib lines expand to it
+PDK_ROOT=$(../../.venv/bin/anofit kit)
+export PDK_ROOT
+sed -e "s/SECTION/$section/; s/TEMP/$temp/; s/VCM/$vcm/; s/LOW/$low/g; s/HIGH/$high/g" \
     -e "s#../../build/extracted#$(cd ../.. && pwd)/build/extracted#" "$deck" > "../../build/runs/probes/$name.sp"
 cd ../../build/runs/probes
 ngspice -b "$name.sp" > "$name.log" 2>&1

@@ -1,6 +1,6 @@
 * Comparator smoke test at +10 mV and -10 mV
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/designs/comparator/comparator.spice
 
 .param vdd=3.3

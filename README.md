@@ -70,11 +70,11 @@ The dynamic bench drives each input from its own source through 1 kOhm and searc
 | energy_pj | the energy drawn from vdd and from the clock inverter's supply over the 8 cycles, divided by 8 |
 | kickback_mv | the largest deviation of inp or inn from its source over the 8 cycles |
 
-When the search does not bracket a trip point, the cycles run about 0 V. The searches run with a largest time step of 0.1 ns and the cycles with 0.05 ns, and a test compares both with a fifth of that step, because a 0.5 ns step misplaced the trip point by up to 1 mV. To run a bench alone, on the netlist that its .include line names (the committed schematic netlist), call ngspice from the bench's folder with PDK_ROOT set, because the decks find the kit's model library through it:
+When the search does not bracket a trip point, the cycles run about 0 V. The searches run with a largest time step of 0.1 ns and the cycles with 0.05 ns, and a test compares both with a fifth of that step, because a 0.5 ns step misplaced the trip point by up to 1 mV. To run a bench alone, on the netlist that its .include line names (the committed schematic netlist), call ngspice from the bench's folder with PDK_ROOT exported. Every committed deck names the kit's model library as `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which ngspice expands from the environment, and `anofit kit` prints the root that anofit would use (see [The process kit](#the-process-kit)):
 
 ```
 cd designs/comparator/benches
-PDK_ROOT=/opt/pdk ngspice -b dynamic.sp
+PDK_ROOT=$(../../../.venv/bin/anofit kit) ngspice -b dynamic.sp
 ```
 
 To run a bench through signoff at one corner, use `signoff sim signoff/comparator.toml dynamic --corner ff_cold` (add `--schematic` for the schematic netlist).
@@ -89,7 +89,7 @@ To run a bench through signoff at one corner, use `signoff sim signoff/comparato
 
 ## Tools
 
-You need Python 3.11 or newer with its venv module, make, the sky130A kit under $PDK_ROOT, and these tools on your PATH:
+You need Python 3.11 or newer with its venv module, make, the sky130A kit, and these tools on your PATH:
 
 | Tool | Used for |
 |---|---|
@@ -98,6 +98,16 @@ You need Python 3.11 or newer with its venv module, make, the sky130A kit under 
 | Netgen | LVS |
 | KLayout | DRC with the kit's deck |
 | signoff | the sign-off command |
+
+### The process kit
+
+anofit looks for the sky130A kit in the folder that PDK_ROOT names, or in /opt/pdk when PDK_ROOT is unset. `anofit kit` prints that folder. Every tool that anofit or the Makefile starts (Magic, ngspice and signoff) is given the same PDK_ROOT. When the folder holds no sky130A/libs.tech/combined/sky130.lib.spice or no sky130A/libs.tech/magic/sky130A.magicrc, the command stops before any tool runs, with an error that names PDK_ROOT and the path that was tried:
+
+```
+anofit: the sky130A kit is not found: no /home/me/kits/sky130A/libs.tech/combined/sky130.lib.spice (PDK_ROOT is /home/me/kits; set PDK_ROOT to the folder that holds sky130A)
+```
+
+### signoff
 
 signoff judges what the project has built and builds nothing itself. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, so the block is not signed off yet.
 
@@ -112,11 +122,12 @@ make test
 
 `make run` creates the virtual environment .venv, installs anofit into it, writes the netlist and the layout, and runs signoff over the whole configuration. `make test` runs the tests. The Makefile calls .venv/bin/anofit, so you do not have to activate the environment.
 
-The tests check the size file's errors, the netlist, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation, and it runs the slow-ramp check once on the schematic netlist. That smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) draws the layout, extracts it with `signoff extract`, and simulates four clock cycles of +10 mV and -10 mV at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench, and it applies no wiring corner: every corner simulates the one extracted netlist with its process section, temperature and supply. Set ANOFIT_SMOKE_NETLIST=schematic to run it on the schematic netlist instead.
+The tests check the size file's errors, the netlist, the kit root and its errors, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation, and it runs the slow-ramp check once on the schematic netlist. That smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) draws the layout, extracts it with `signoff extract`, and simulates four clock cycles of +10 mV and -10 mV at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench, and it applies no wiring corner: every corner simulates the one extracted netlist with its process section, temperature and supply. Set ANOFIT_SMOKE_NETLIST=schematic to run it on the schematic netlist instead.
 
 | Target | Does |
 |---|---|
 | venv | creates .venv and installs anofit with its test extra, again whenever pyproject.toml changes |
+| kit | prints the kit root, or stops when the kit is missing |
 | netlist | writes the schematic netlist from designs/comparator/sizes.toml |
 | layout | draws the layout with Magic |
 | views | builds every view (the netlist and the layout for now) |
@@ -124,7 +135,7 @@ The tests check the size file's errors, the netlist, the layout command's errors
 | signoff | runs `signoff run signoff/comparator.toml` |
 | check-ramp | extracts the layout and runs the slow-ramp check of the offset bench |
 | montecarlo-report | extracts the layout and writes reports/montecarlo.md from 60 offset samples |
-| run | venv, then views, then signoff |
+| run | venv, then kit, views and signoff |
 | test | venv, then the unit tests in tests/ |
 | promote | rebuilds the netlist and copies it into designs/comparator |
 | clean | removes build/ |
@@ -160,3 +171,7 @@ The sizes are in designs/comparator/sizes.toml, one table [group.NAME] for each 
 The netlist repeats an instance count times and never uses m=, because ngspice can drop m= on a subcircuit without a warning. A file with a missing key, an unknown device or group, a size off the grid or below the minimum, or broken TOML stops anofit with one line that starts with "anofit: " and exit code 2.
 
 After an edit, run `make promote`, then `make run` and `make test`, and commit sizes.toml together with the promoted netlist. To try a size file elsewhere, run `.venv/bin/anofit netlist comparator --sizes FILE --out NETLIST`.
+
+## Design review
+
+doc/design_review.rst is the project's review table. Each finding of the plan's design review and each case of the second review has a row there with its failing case, its severity, the fix, the test or run that covers it and its status, and the notes under the table give the measured figures behind them.
