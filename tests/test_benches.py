@@ -1,6 +1,7 @@
 # Bench measurement tests
 
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -13,7 +14,10 @@ DYNAMIC = ROOT / "designs" / "comparator" / "benches" / "dynamic.sp"
 STANDIN = ROOT / "tests" / "cases" / "standin_comparator.spice"
 RUNS = ROOT / "build" / "runs" / "tests"
 
-DYNAMIC_FIGURES = ("offset_mv", "t_dec_ns", "t_dec_p_ns", "t_dec_n_ns", "failed_cycles", "energy_pj", "kickback_mv")
+DYNAMIC_FIGURES = (
+    "offset_mv", "t_dec_ns", "t_dec_p_ns", "t_dec_n_ns", "t_dec_after_large_ns", "failed_cycles", "failed_after_large",
+    "missing_cycles", "energy_pj", "kickback_mv",
+)
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -94,6 +98,9 @@ def dynamic_results(corner):
         "wrong": dict(sense=-1),
         "both": dict(sense=2),
         "past_range": dict(offset="101m"),
+        "memory": dict(memory=0.02),
+        "late_slow": dict(lag=20),
+        "early_slow": dict(early=1),
     }
     jobs = {}
     for name, values in cases.items():
@@ -116,6 +123,47 @@ def test_failed_decision_reads_50_ns(dynamic_results, case):
     figures = dynamic_results[case]
     assert figures["t_dec_ns"] == 50
     assert figures["failed_cycles"] >= 4
+
+
+# cycles after large inputs
+def test_wrong_decision_after_large_input_reads_50_ns(dynamic_results):
+    # 2 % of the 100 ns low-pass of the input, about 0.4 of the large input by the next evaluation, biases the next
+    # decision by 8 and 2 mV after 1 V and 0.25 V, past the 1 mV input, and by 0.5 and 0.12 mV after 60 and 15 mV
+    figures = dynamic_results["memory"]
+    assert figures["t_dec_ns"] == 50
+    assert figures["t_dec_after_large_ns"] == 50
+    assert figures["failed_after_large"] == 4
+    assert figures["failed_cycles"] == 4
+
+
+def test_worst_cycle_late(dynamic_results):
+    figures = dynamic_results["late_slow"]
+    assert figures["failed_cycles"] == 0
+    assert figures["t_dec_ns"] == figures["t_dec_after_large_ns"]
+    assert figures["t_dec_ns"] > 20
+
+
+def test_worst_cycle_early(dynamic_results):
+    # rise times doubled before 1.05 us: 12 ns in the alternating cycles, 6 ns after the large inputs
+    figures = dynamic_results["early_slow"]
+    assert figures["failed_cycles"] == 0
+    assert figures["t_dec_ns"] == pytest.approx(12.0, abs=0.05)
+    assert figures["t_dec_after_large_ns"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_missing_cycle_fails(corner):
+    netlist = standin(RUNS / "dynamic" / "netlist_stop", stop=1)
+    text = runner.prepare(DYNAMIC.read_text(), netlist, corner, {"vcm": 1.6}, 1)
+    run = runner.Run("stop", text, RUNS / "dynamic_stop" / "stop", DYNAMIC_FIGURES)
+    with pytest.raises(AnofitError, match="1 of 1 runs failed"):
+        runner.run_all([run], "dynamic_stop")
+
+    # signoff reads the figures, and they fail the row: clk stuck low from 1.5 us leaves cycles 16 to 26 without edges
+    log = (RUNS / "dynamic_stop" / "stop" / "run.log").read_text()
+    assert "Error: measure" in log
+    printed = dict(re.findall(r"^(t_dec_ns|missing_cycles) = (\S+)$", log, re.M))
+    assert float(printed["t_dec_ns"]) == 50
+    assert float(printed["missing_cycles"]) == 11
 
 
 def test_no_bracket_prints_end(dynamic_results):
@@ -168,7 +216,7 @@ def test_offset_ramp_needs_a_netlist(tmp_path):
 # the benches' largest time steps against a fifth of them, on the extracted netlist
 def test_time_step_against_finer_step(corner, extracted_netlist):
     offset, dynamic = OFFSET.read_text(), DYNAMIC.read_text()
-    search, cycles = "200n 0 0.1n", "1010n 0 0.05n"
+    search, cycles = "200n 0 0.1n", "2610n 0 0.05n"
     assert offset.count(search) == 1, "the offset bench's search no longer sets a 0.1 ns largest step"
     assert dynamic.count(search) == 1, "the dynamic bench's search no longer sets a 0.1 ns largest step"
     assert dynamic.count(cycles) == 1, "the dynamic bench's cycles no longer set a 0.05 ns largest step"
@@ -177,7 +225,7 @@ def test_time_step_against_finer_step(corner, extracted_netlist):
         "offset_fine": (offset.replace(search, "200n 0 0.02n"), extracted_netlist, ("offset_mv",), 1, False),
         "dynamic_coarse": (dynamic, extracted_netlist, DYNAMIC_FIGURES, 1, False),
         "dynamic_fine": (
-            dynamic.replace(search, "200n 0 0.02n").replace(cycles, "1010n 0 0.01n"),
+            dynamic.replace(search, "200n 0 0.02n").replace(cycles, "2610n 0 0.01n"),
             extracted_netlist,
             DYNAMIC_FIGURES,
             1,

@@ -1,4 +1,4 @@
-* Comparator decision time, energy and kickback at 1 mV overdrive
+* Comparator decision time, energy and kickback at 1 mV overdrive, also after large inputs
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../comparator.spice
@@ -15,8 +15,14 @@ vddck vddck 0 {vdd}
 vckin ckin 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 
 * each input from its own source through 1 kOhm
-vinp inp_src 0 pwl(0 {vcm} 1u {vcm} 2u {vcm} 3u {vcm} 4u {vcm} 5u {vcm} 6u {vcm} 7u {vcm} 8u {vcm} 9u {vcm} 10u {vcm} 11u {vcm} 12u {vcm} 13u {vcm} 14u {vcm} 15u {vcm} 16u {vcm} 17u {vcm} 18u {vcm} 19u {vcm} 20u {vcm})
-vinn inn_src 0 pwl(0 {vcm} 1u {vcm} 2u {vcm} 3u {vcm} 4u {vcm} 5u {vcm} 6u {vcm} 7u {vcm} 8u {vcm} 9u {vcm} 10u {vcm} 11u {vcm} 12u {vcm} 13u {vcm} 14u {vcm} 15u {vcm} 16u {vcm} 17u {vcm} 18u {vcm} 19u {vcm} 20u {vcm})
+vinp inp_src 0 pwl(0 {vcm} 1u {vcm} 2u {vcm} 3u {vcm} 4u {vcm} 5u {vcm} 6u {vcm} 7u {vcm} 8u {vcm} 9u {vcm} 10u {vcm} 11u {vcm} 12u {vcm} 13u {vcm}
++ 14u {vcm} 15u {vcm} 16u {vcm} 17u {vcm} 18u {vcm} 19u {vcm} 20u {vcm} 21u {vcm} 22u {vcm} 23u {vcm} 24u {vcm} 25u {vcm} 26u {vcm} 27u {vcm}
++ 28u {vcm} 29u {vcm} 30u {vcm} 31u {vcm} 32u {vcm} 33u {vcm} 34u {vcm} 35u {vcm} 36u {vcm} 37u {vcm} 38u {vcm} 39u {vcm} 40u {vcm} 41u {vcm}
++ 42u {vcm} 43u {vcm} 44u {vcm} 45u {vcm} 46u {vcm} 47u {vcm} 48u {vcm} 49u {vcm} 50u {vcm} 51u {vcm} 52u {vcm} 53u {vcm} 54u {vcm} 55u {vcm})
+vinn inn_src 0 pwl(0 {vcm} 1u {vcm} 2u {vcm} 3u {vcm} 4u {vcm} 5u {vcm} 6u {vcm} 7u {vcm} 8u {vcm} 9u {vcm} 10u {vcm} 11u {vcm} 12u {vcm} 13u {vcm}
++ 14u {vcm} 15u {vcm} 16u {vcm} 17u {vcm} 18u {vcm} 19u {vcm} 20u {vcm} 21u {vcm} 22u {vcm} 23u {vcm} 24u {vcm} 25u {vcm} 26u {vcm} 27u {vcm}
++ 28u {vcm} 29u {vcm} 30u {vcm} 31u {vcm} 32u {vcm} 33u {vcm} 34u {vcm} 35u {vcm} 36u {vcm} 37u {vcm} 38u {vcm} 39u {vcm} 40u {vcm} 41u {vcm}
++ 42u {vcm} 43u {vcm} 44u {vcm} 45u {vcm} 46u {vcm} 47u {vcm} 48u {vcm} 49u {vcm} 50u {vcm} 51u {vcm} 52u {vcm} 53u {vcm} 54u {vcm} 55u {vcm})
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
@@ -29,7 +35,29 @@ set num_threads=1
 let vc = @vinp[pwl][1]
 let half = @vdd[dc] / 2
 let points = length(@vinp[pwl])
-let ncycles = 10
+let ncycles = 26
+
+* input of each cycle about the trip point: 2 of warm-up and 8 alternating at 1 mV, then each large input of
+* each sign followed by 1 mV of the other sign
+let level = vector(ncycles + 1)
+let k = 1
+while k <= 10
+  let level[k] = 1m - 2m * (k % 2 = 0)
+  let k = k + 1
+end
+let large = vector(4)
+let large[0] = 1
+let large[1] = 250m
+let large[2] = 60m
+let large[3] = 15m
+let j = 0
+while j < 4
+  let level[11 + 4 * j] = large[j]
+  let level[12 + 4 * j] = -1m
+  let level[13 + 4 * j] = -large[j]
+  let level[14 + 4 * j] = 1m
+  let j = j + 1
+end
 
 * trip point: binary search over -100 to +100 mV, decision of the second cycle
 let lo = -0.1
@@ -75,18 +103,17 @@ if lo < -0.0999
 end
 echo "offset_mv = $&offset_mv"
 
-* input of cycle k: trip +1 mV when k is odd, -1 mV when even, set 5 ns after the last evaluation ends
+* input of cycle k set 5 ns after the evaluation of cycle k - 1 ends
 let wave = @vinp[pwl]
 let wave[0] = 0
-let wave[1] = vc + (trip + 1m) / 2
+let wave[1] = vc + (trip + level[1]) / 2
 let k = 2
 let index = 2
 while k <= ncycles
-  let sign = 1 - 2 * (k % 2 = 0)
   let wave[index] = (k - 1) * 100n + 5n
   let wave[index + 1] = wave[index - 1]
   let wave[index + 2] = (k - 1) * 100n + 6n
-  let wave[index + 3] = vc + (trip + sign * 1m) / 2
+  let wave[index + 3] = vc + (trip + level[k]) / 2
   let index = index + 4
   let k = k + 1
 end
@@ -103,39 +130,64 @@ while index < points
   let index = index + 2
 end
 alter @vinn[pwl] = wave
-tran 0.1n 1010n 0 0.05n
+tran 0.1n 2610n 0 0.05n
 
-* decision time of each cycle after the 2 warm-up cycles
+* decision time of each cycle after the 2 warm-up cycles. A cycle at 1 mV is timed, and a large input is only
+* judged. A cycle counts as 50 ns when the asked output does not rise before clk falls, when the other output
+* passes vdd/2, when either output was not low at the edge, or when its clock edges are missing.
 let t_p = 0
 let t_n = 0
+let t_after = 0
 let failed = 0
+let failed_after = 0
+let missing = 0
 let k = 3
 while k <= ncycles
+  let t = 50n
+  let edge = -1
+  let edge_end = -1
   meas tran edge when v(clk)=$&half rise=$&k
   meas tran edge_end when v(clk)=$&half fall=$&k
-  meas tran p_start find v(outp) at=$&edge
-  meas tran n_start find v(outn) at=$&edge
-  meas tran p_max max v(outp) from=$&edge to=$&edge_end
-  meas tran n_max max v(outn) from=$&edge to=$&edge_end
-  let t = 50n
-  if k % 2 = 1
-    if p_start < half & n_start < half & p_max > half & n_max < half
-      meas tran rise_at when v(outp)=$&half rise=1 from=$&edge
-      let t = rise_at - edge
+  if edge < 0 | edge_end < edge
+    let missing = missing + 1
+  else
+    meas tran p_start find v(outp) at=$&edge
+    meas tran n_start find v(outn) at=$&edge
+    meas tran p_max max v(outp) from=$&edge to=$&edge_end
+    meas tran n_max max v(outn) from=$&edge to=$&edge_end
+    let low = (p_start lt half) & (n_start lt half)
+    if level[k] > 0
+      if low & p_max > half & n_max < half
+        meas tran rise_at when v(outp)=$&half rise=1 from=$&edge
+        let t = rise_at - edge
+      end
+    else
+      if low & n_max > half & p_max < half
+        meas tran rise_at when v(outn)=$&half rise=1 from=$&edge
+        let t = rise_at - edge
+      end
     end
+  end
+  let small = abs(level[k]) lt 1.5m
+  if small = 0 & t lt 50n
+    let t = 0
+  end
+  if level[k] > 0
     if t > t_p
       let t_p = t
     end
   else
-    if p_start < half & n_start < half & n_max > half & p_max < half
-      meas tran rise_at when v(outn)=$&half rise=1 from=$&edge
-      let t = rise_at - edge
-    end
     if t > t_n
       let t_n = t
     end
   end
   let failed = failed + (t ge 50n)
+  if k > 10
+    let failed_after = failed_after + (t ge 50n)
+    if t > t_after
+      let t_after = t
+    end
+  end
   let k = k + 1
 end
 let t_dec_p_ns = 1e9 * t_p
@@ -144,10 +196,14 @@ let t_dec_ns = t_dec_p_ns
 if t_dec_n_ns > t_dec_p_ns
   let t_dec_ns = t_dec_n_ns
 end
+let t_dec_after_large_ns = 1e9 * t_after
 echo "t_dec_p_ns = $&t_dec_p_ns"
 echo "t_dec_n_ns = $&t_dec_n_ns"
 echo "t_dec_ns = $&t_dec_ns"
+echo "t_dec_after_large_ns = $&t_dec_after_large_ns"
 echo "failed_cycles = $&failed"
+echo "failed_after_large = $&failed_after"
+echo "missing_cycles = $&missing"
 
 * energy over the 8 cycles after warm-up, both supplies
 let power = -(v(vdd) * i(vdd) + v(vddck) * i(vddck))

@@ -60,15 +60,18 @@ Each bench is a plain ngspice deck in designs/comparator/benches. It instantiate
 
 offset_mv is the differential input (inp minus inn) at which the decision changes, so a positive offset means that inp must exceed inn by that much for outp to rise. A binary search runs 16 steps between -100 and +100 mV, which resolves 3 uV. Each step starts a transient from the operating point with the input applied and reads outp at the end of the second evaluation phase. An end of the range that the search never left means that the decision did not change inside the range, and the bench prints that end (100 or -100 mV), which fails both offset rows.
 
-The dynamic bench drives each input from its own source through 1 kOhm and searches the trip point in the same way. It then runs 10 clock cycles at the trip point plus 1 mV in odd cycles and minus 1 mV in even ones, with the input changed 5 ns after each evaluation ends, and judges the last 8.
+The dynamic bench drives each input from its own source through 1 kOhm and searches the trip point in the same way. It then runs 26 clock cycles, with the input of each cycle set 5 ns after the previous evaluation ends. The first 10 alternate between the trip point plus 1 mV and minus 1 mV, and the first 2 of them are warm-up. The other 16 follow each large input of each sign (1 V, 0.25 V, 60 mV and 15 mV from the trip point) with the trip point plus or minus 1 mV of the other sign, the sequence of a SAR conversion after a large residue. All 24 cycles after the warm-up are judged. The cycles at 1 mV are timed, and a large input is only judged for its decision.
 
 | Figure | Definition |
 |---|---|
 | t_dec_ns | the worse of t_dec_p_ns and t_dec_n_ns |
-| t_dec_p_ns, t_dec_n_ns | the longest time, over the cycles that ask for outp (or outn), from clk rising through vdd/2 to that output rising through vdd/2. A cycle counts as 50 ns when the asked output does not rise before clk falls, when the other output passes vdd/2, or when either output was not low at the clock edge. |
+| t_dec_p_ns, t_dec_n_ns | the longest time, over the cycles that ask for outp (or outn), from clk rising through vdd/2 to that output rising through vdd/2. A cycle counts as 50 ns when the asked output does not rise before clk falls, when the other output passes vdd/2, when either output was not low at the clock edge, or when the cycle's clock edges are missing. |
+| t_dec_after_large_ns | the same over the 16 cycles from the first large input on |
 | failed_cycles | the number of cycles that counted as 50 ns |
-| energy_pj | the energy drawn from vdd and from the clock inverter's supply over the 8 cycles, divided by 8 |
-| kickback_mv | the largest deviation of inp or inn from its source over the 8 cycles |
+| failed_after_large | the number of those from the first large input on |
+| missing_cycles | the number of cycles whose clock edges are missing |
+| energy_pj | the energy drawn from vdd and from the clock inverter's supply over the 8 alternating cycles after warm-up, divided by 8 |
+| kickback_mv | the largest deviation of inp or inn from its source over the same 8 cycles |
 
 When the search does not bracket a trip point, the cycles run about 0 V. The searches run with a largest time step of 0.1 ns and the cycles with 0.05 ns, and a test compares both with a fifth of that step, because a 0.5 ns step misplaced the trip point by up to 1 mV. To run a bench alone, on the netlist that its .include line names (the committed schematic netlist), call ngspice from the bench's folder with PDK_ROOT exported. Every committed deck names the kit's model library as `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which ngspice expands from the environment, and `anofit kit` prints the root that anofit would use (see [The process kit](#the-process-kit)):
 
@@ -122,7 +125,7 @@ make test
 
 `make run` creates the virtual environment .venv, installs anofit into it, writes the netlist and the layout, and runs signoff over the whole configuration. `make test` runs the tests. The Makefile calls .venv/bin/anofit, so you do not have to activate the environment.
 
-The tests check the size file's errors, the netlist, the kit root and its errors, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation, and it runs the slow-ramp check once on the schematic netlist. That smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) draws the layout, extracts it with `signoff extract`, and simulates four clock cycles of +10 mV and -10 mV at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench, and it applies no wiring corner: every corner simulates the one extracted netlist with its process section, temperature and supply. Set ANOFIT_SMOKE_NETLIST=schematic to run it on the schematic netlist instead.
+The tests check the size file's errors, the netlist, the kit root and its errors, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation. Parameters of the stand-in give it a memory of the last inputs, rise times that differ between the early and the late cycles, or a clock that stops, so that the bench's cycles after large inputs are tested too. The file also runs the slow-ramp check once on the schematic netlist. The smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) draws the layout, extracts it with `signoff extract`, and simulates four clock cycles of +10 mV and -10 mV at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench, and it applies no wiring corner: every corner simulates the one extracted netlist with its process section, temperature and supply. Set ANOFIT_SMOKE_NETLIST=schematic to run it on the schematic netlist instead.
 
 | Target | Does |
 |---|---|
