@@ -107,9 +107,13 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - high
      - Dynamic-bench cycles with a large input of each sign followed by the trip point +-1 mV of the other sign,
        a wrong decision counted as 50 ns, and the circuit fixed at the cause.
-     - The probe doc/probes/large_small.sp; the cycles after large inputs in the dynamic bench (issue 11).
-     - Open. The probe failed at ss_hot and 0.8 V after -1 V. The bench cycles and their tests are not written
-       yet.
+     - The dynamic bench's 16 cycles after inputs of 1 V, 0.25 V, 60 mV and 15 mV of each sign, through
+       signoff at every corner and common mode; ``test_wrong_decision_after_large_input_reads_50_ns``,
+       ``test_worst_cycle_late``, ``test_worst_cycle_early`` and ``test_missing_cycle_fails``
+       (tests/test_benches.py); the probe doc/probes/memory.sh.
+     - Open. The bench and its tests are in place, and decision_time reads 50 ns (pending row
+       comparator:spec:decision_time). The cause is found (note below). Three circuit fixes were tried, and none
+       is in the design yet.
    * - SR3
      - The noise row judged only what .noise sees with the latch in reset, so a comparator above 0.6 mV could
        pass.
@@ -171,7 +175,62 @@ SR2
   The probe doc/probes/large_small.sp (+1 V, trip point -1 mV, -1 V, trip point +1 mV, twice) first failed at
   sf_cold and 0.8 V and at tt and 1.6 V. When the latch recharged its nodes, the side that decided last kicked
   ap and an apart by 30 to 45 mV after the equalizing switch had already opened. That switch now takes its gate
-  from an inverter with a weak pull-up (groups delay_n and delay_p), so it opens about 3 ns into reset. The
-  probe then passed at tt, sf_cold and fs_cold, and still failed at ss_hot and 0.8 V after -1 V, where the PMOS
-  pair alone drives ap and an and their common mode was still about 0.3 V from its operating point at the end
-  of reset. These probes ran before the tail limiters were added and have not been run on today's circuit.
+  from an inverter with a weak pull-up (groups delay_n and delay_p), so it opens about 3 ns into reset.
+
+  The dynamic bench now changes its input 5 ns into each reset, as a SAR DAC switched at the clock edge would,
+  and follows each large input with 1 mV of the other sign. On the extracted netlist at tt
+  (``signoff sim signoff/comparator.toml dynamic --corner tt``) 4 to 7 of the 16 cycles after large inputs
+  decided for the previous input at every common mode from 0.8 to 2.4 V, so t_dec_ns reads 50 ns.
+
+  ``doc/probes/memory.sh`` searches the trip point of the cycle after a large input and probes the nodes just
+  before the input changes and at the end of that cycle's reset. On the extracted netlist at tt and 0.8 V the
+  trip point after 0 V was +1.17 mV, and after -1, -0.25, -0.06 and -0.015 V it was above +20 (the end of the
+  probe's range), +14.9, +4.84 and +2.10 mV, and after +0.015 to +1 V +0.20 to below -20 mV. The memory is about
+  5 % of the previous input, so it is linear in the input step. At ss_hot, sf_cold, fs_cold and ff_cold the
+  trip points after -0.25 and +0.25 V lay 10 to over 20 mV apart as well.
+
+  The memory is carried by the folding nodes fp and fn and by the preamplifier outputs ap and an, and it enters
+  at the input step itself. At tt and 0.8 V, 0.1 ns before the input changed from -0.25 V to 0 V, fp - fn was
+  -5.6 mV and ap - an -0.5 mV. 1 ns later fp - fn was +51 mV and ap - an -38 mV, and at the end of the reset
+  they were +12 mV and -57 mV, against +2.3 mV and +4.2 mV after 0 V. The tails and the latch held no
+  differential: tp, tn and their limiter nodes moved by at most 23 mV and the latch tail tl by up to 0.12 V
+  after 1 V of either sign, the same for both signs, and xp - xn stayed within 0.2 mV. The
+  step couples through the gate-drain capacitance of the input pairs onto fp, fn, ap and an, and nothing
+  removes it in the reset phase, because these nodes float. In the first nanoseconds of reset fp and fn fall to
+  about 0.75 V, below the point where the folding diodes conduct, and ap and an rise to about 2.25 V, where the
+  diode loads are nearly off. Then the PMOS pair's 2.2 uA must first recharge the
+  folding nodes, which took the whole reset phase (their common mode was 1.04 V at its end), so the kick only
+  decays as the diodes slowly turn on. The equalizing switches cannot help, because both are already open when
+  the input changes (the one across fp and fn opens at the start of reset, the one across ap and an about 3 ns
+  in). An input that changes while they are closed leaves no memory: with the step at 199 ns, during the
+  evaluation phase, the trip points after 0, -0.25 and -1 V agreed within 0.01 mV (schematic netlist, tt).
+
+  Three fixes were tried on the schematic netlist at 0.8 V, each keeping both equalizers closed until the
+  input of the cycle has settled:
+
+  1. A slower eqd (pull-up 0.42 x 12 to 14 um) and two inverters that give both equalizers sharp gates. The
+     trip points after -1, -0.25 and 0 V agreed within 0.05 mV at tt, ss_hot and ff_cold. The longer pull-up
+     and the two inverters, whose 0.42 x 4 um devices limit the current through them while eqd ramps, need
+     about 15 um more in the PMOS latch row, so by that estimate the block would exceed the 2500 um^2 area
+     limit. It was not drawn.
+  2. PMOS tail limiter gated by a slow hold signal, so the PMOS pair carries no current until the equalizers
+     open (the NMOS tail limiter's gate on eqd as well). The memory vanished at tt, but after -1 V the trip
+     point reached the probe's -20 mV range end at ss_hot and +17 mV at sf_cold. The pair then starts so late
+     that the common mode has not settled at the clock edge.
+  3. The NMOS tail limiter's gate (8.4 um^2) on eqd as the ramp's timing capacitor, and four small transistors
+     that derive the equalizer gates from eqd without a path from vdd to vss while it ramps. On the schematic
+     netlist with an 8 um eqd pull-up, the trip point after -1 V lay within 0.1 mV of 0 at tt, ff_cold,
+     sf_cold and fs_cold (ss_hot was not run), and the energy at tt and 0.8 V rose by 0.36 pJ. It was drawn at
+     2488 um^2 (PMOS tail limiter shortened to 10 um, NMOS to 18.5 um, eqd pull-up 7.5 um), and signoff's DRC,
+     LVS and extraction passed. On the extracted netlist the trip points after -0.25 and +0.25 V agreed within
+     0.04 mV at tt, ff_cold, sf_cold and fs_cold and within 0.38 mV at ss_hot, so the memory was gone, but the
+     trip point itself moved to +6.7 mV at tt, +2.4 to +3.7 mV at the cold corners and +16.4 mV at ss_hot,
+     against +1.17 and +3.9 mV before at tt and ss_hot. The equalizers open about 9 to 19 ns into reset, and at
+     the end of reset at tt ap and an were still at 2.02 V and 16 mV apart with 0 V at the input. A capacitance
+     imbalance between ap and an (36.1 against 34.8 fF in the first layout's extraction) would turn that late
+     slew into such a differential; this was not probed further. With the 2.5 mV sigma at tt and 0.8 V, the
+     offset_3sigma row would then be exceeded, so the fix was not taken.
+
+  The fix therefore has to keep the folding nodes and the outputs at their operating common mode while the
+  preamplifier is off, so that their diodes conduct from the start of reset, or hold both equalizers closed
+  across the input step without leaving the common mode to slew at the clock edge. Neither is built yet.

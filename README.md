@@ -34,6 +34,8 @@ The preamplifier is on during reset and until the latch decides. A NOR of outp a
 | out_n, out_p, clk_n, clk_p, enable_n, enable_p, nor_p | output inverters, clock buffer, tail enable logic and the tail switches |
 | delay_n, delay_p | the slow-rising gate of the switch across ap and an |
 
+The comparator does not yet meet its decision_time row. When the input changes in the reset phase, as it does 5 ns into reset in the dynamic bench, the step couples through the input pairs onto the folding nodes and the preamplifier outputs, which float at that time, and about 5 % of the previous input is still there at the next clock edge. A 1 mV input after a large one of the other sign then decides for the previous input. An input that changes before the clock falls, while the equalizing switches are closed, leaves no such memory. The measurements, the cause and the fixes tried are in doc/design_review.rst (case SR2).
+
 The netlist is written by `anofit netlist comparator` from the topology in anofit/comparator.py and the sizes in designs/comparator/sizes.toml.
 
 ### Layout
