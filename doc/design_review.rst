@@ -112,8 +112,10 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        ``test_worst_cycle_late``, ``test_worst_cycle_early`` and ``test_missing_cycle_fails``
        (tests/test_benches.py); the probe doc/probes/memory.sh.
      - Open. The bench and its tests are in place, and decision_time reads 50 ns (pending row
-       comparator:spec:decision_time). The cause is found (note below). Three circuit fixes were tried, and none
-       is in the design yet.
+       comparator:spec:decision_time). The cause is found (note below). Three circuit fixes were tried, and a
+       fourth round of variants (``doc/probes/hold.sh``) found a hold of both equalizers with no wrong cycle at 8
+       of the 10 schematic points run; the other two need a weaker pull-up, and the block about 600 um^2 more
+       by estimate, so none is in the design yet.
    * - SR3
      - The noise row judged only what .noise sees with the latch in reset, so a comparator above 0.6 mV could
        pass.
@@ -231,6 +233,38 @@ SR2
      slew into such a differential; this was not probed further. With the 2.5 mV sigma at tt and 0.8 V, the
      offset_3sigma row would then be exceeded, so the fix was not taken.
 
-  The fix therefore has to keep the folding nodes and the outputs at their operating common mode while the
-  preamplifier is off, so that their diodes conduct from the start of reset, or hold both equalizers closed
-  across the input step without leaving the common mode to slew at the clock edge. Neither is built yet.
+  A fourth round tried both directions on the schematic netlist with ``doc/probes/hold.sh VARIANT CORNER VCM``,
+  which edits a copy of designs/comparator/comparator.spice and runs the dynamic bench on it. Before it, at tt
+  and 0.8 V, the committed netlist itself gave 6 wrong cycles after large inputs and 1.82 pJ, the output equalizer
+  opening 2.2 ns into reset (eqd above 0.75 V). Figures below are from those runs, 6 wrong cycles unless stated.
+
+  * ``sources``, a source switch under the folding diodes and one over the diode loads, opened with the tails so
+    that the nodes keep their charge while the preamplifier is off: 4 wrong cycles at tt and 0.8 V. The nodes
+    did not keep their common mode: the pairs' common sources emptied into them, and fp rose to 1.40 V and ap
+    fell to 1.19 V before the reset.
+  * ``on``, both tails always on: 6 wrong cycles at tt and 0.8 V, and 2.56 against 1.82 pJ there (3.30 against
+    2.19 pJ at ff_cold and 1.6 V). With the common mode right, the step's kick still decays too slowly: 270 mV
+    on ap - an after a 0.25 V step, decaying with about 13 ns, left 24 mV at the clock edge.
+  * Holding only the output equalizer (a folding-node equalizer that opens at the start of reset): 6 wrong
+    cycles. Both equalizers must be closed across the step.
+  * ``hold_inv``, eqd pull-up 0.42 x 12 um and the folding-node equalizer on an inverter of eqd (0.42 x 4 um
+    devices): no wrong cycle at tt, ss_hot and fs_cold at 0.8 and 2.4 V, and at ff_cold and sf_cold at 2.4 V,
+    +0.18 pJ at tt and 0.8 V, kickback 10.2 to 17.6 mV. At ff_cold and sf_cold and 0.8 V 2 and 4 cycles
+    failed: the equalizers opened 4.6 to 5.4 ns and 8.7 to 9.8 ns into reset, before the step at 5 to 6 ns had
+    settled. These two corners need a still weaker pull-up, about 0.42 x 16 um by the run's scaling.
+  * ``hold_2t``, the same hold from two 0.42 x 0.5 um devices (a pull-up on en and a pull-down on eqd, so that
+    no current flows while eqd ramps) and an eqd pull-up of 0.42 x 18 um: the equalizers opened 4.1 and 5.1 ns
+    into reset, too early, because the smaller gate load makes eqd faster and the pull-down switches at the
+    NMOS threshold.
+  * ``starve``, the eqd pull-up fed from the PMOS tail limiter's node, so that the tail current sets the ramp:
+    no wrong cycle at tt and 0.8 V, with 1.67 pJ, but 2 at 1.6 and at 2.4 V, where the PMOS pair is off, the
+    limiter's node sits near vdd, and the equalizers opened 4.4 and 2.9 ns into reset.
+
+  So the hold works, and its cost is the delay: the equalizers must stay closed for about 8 ns at the fastest
+  corner. With the devices of hold_inv and a 16 um pull-up the PMOS latch row's left end, now about 22 um long
+  (PMOS tail limiter, its switch and the 6 um pull-up), grows by about 14 um. The block's width follows that
+  row, so at its 42.85 um height that is some 600 um^2 more than the 2383 um^2 of main, past the 2500 um^2 area
+  limit. This is an
+  estimate from device lengths, not a drawn layout. The fix needs a floorplan that takes the long devices (the
+  two tail limiters and the eqd pull-up) out of the latch rows, or a delay with a cost that does not grow with
+  its length. Neither is built yet.
