@@ -31,6 +31,18 @@ def cmd_layout(args):
     layout.draw(groups, out, args.block)
 
 
+def cmd_seed(args):
+    from . import seed
+
+    out = Path(args.out or Path("build/designs") / args.block / "seed.toml")
+    print(f"seed: tables from {args.tables}, carried sizes from {_sizes_path(args.block)}")
+    record = seed.seed(tables_folder=args.tables, sizes_path=_sizes_path(args.block))
+    for name, figure in record.figures.items():
+        print(f"seed: {name} = {figure['value']:.4g} {figure['unit']}")
+    print(f"seed: preamplifier {record.topology['preamplifier']}")
+    print(f"seed: wrote {seed.write(record, out)}")
+
+
 def cmd_kit(args):
     from . import kit
 
@@ -80,6 +92,12 @@ def parser():
     draw.add_argument("--sizes", help="size file (default designs/BLOCK/sizes.toml)")
     draw.add_argument("--out", help="layout folder (default build/layout)")
     draw.set_defaults(run=cmd_layout)
+
+    first = commands.add_parser("seed", help="write the equation-based seed sizes and their equations")
+    first.add_argument("block", choices=BLOCKS)
+    first.add_argument("--tables", default="build/tables", help="gm/ID tables (default build/tables)")
+    first.add_argument("--out", help="record to write (default build/designs/BLOCK/seed.toml)")
+    first.set_defaults(run=cmd_seed)
 
     where = commands.add_parser("kit", help="print the kit root that every tool gets, or stop when the kit is missing")
     where.set_defaults(run=cmd_kit)

@@ -47,6 +47,22 @@ def _length(path, name, key, value, least):
     return round(float(value), 2)
 
 
+def _size_records(path, name, records):
+    """Check the optional record of each size: the method and the equation that chose it."""
+    if not isinstance(records, dict):
+        raise AnofitError(f"{path}: group {name}: size is not a table")
+    for key, record in records.items():
+        where = f"{path}: group {name}: size.{key}"
+        if key not in ("w", "l", "count"):
+            raise AnofitError(f"{where} is not a size of the group")
+        if not isinstance(record, dict) or sorted(record) != ["equation", "method"]:
+            raise AnofitError(f"{where} must hold exactly method and equation")
+        if record["method"] not in METHODS:
+            raise AnofitError(f"{where}: method {record['method']!r} is not one of {', '.join(METHODS)}")
+        if not isinstance(record["equation"], str) or not record["equation"].strip():
+            raise AnofitError(f"{where}: equation is empty")
+
+
 def parse(text, path="sizes.toml"):
     try:
         data = tomllib.loads(text)
@@ -71,7 +87,7 @@ def parse(text, path="sizes.toml"):
         for key in KEYS:
             if key not in entry:
                 raise AnofitError(f"{path}: group {name}: key {key} is missing")
-        extra = sorted(set(entry) - set(KEYS))
+        extra = sorted(set(entry) - set(KEYS) - {"size"})
         if extra:
             raise AnofitError(f"{path}: group {name}: unknown key {extra[0]}")
 
@@ -91,6 +107,7 @@ def parse(text, path="sizes.toml"):
         calculation = entry["calculation"]
         if not isinstance(calculation, str) or not calculation.strip():
             raise AnofitError(f"{path}: group {name}: calculation is empty")
+        _size_records(path, name, entry.get("size", {}))
         groups[name] = Group(name, device, w, l, count, method, calculation)
     return groups
 

@@ -1,0 +1,69 @@
+# Seed equations
+
+import sympy
+
+# Symbols
+A_vt, sigma, W, L, WL = sympy.symbols("A_vt sigma W L WL", positive=True)
+gm_in, gm_load, gm_fold, gm_dev = sympy.symbols("g_m_in g_m_load g_m_fold g_m_dev", positive=True)
+A_v, C, gm_latch, V_dd, V_in = sympy.symbols("A_v C g_m_latch V_dd V_in", positive=True)
+I, T, E, k_B, T_k, gamma, C_out = sympy.symbols("I T E k_B T_K gamma C_out", positive=True)
+gm_id, delta_v, count = sympy.symbols("gm_id Delta_V count", positive=True)
+sigma_pair, sigma_fold, sigma_load, sigma_latch = sympy.symbols(
+    "sigma_pair sigma_fold sigma_load sigma_latch", positive=True)
+
+# Pelgrom spread of a pair and the area that meets a spread
+PAIR_SIGMA = sympy.Eq(sigma, sympy.sqrt(2) * A_vt / sympy.sqrt(WL))
+PAIR_AREA = sympy.Eq(WL, sympy.solve(PAIR_SIGMA, WL)[0])
+
+# Unit width of a pair split into count units of length L
+UNIT_WIDTH = sympy.Eq(W, WL / (count * L))
+
+# Gain of the folded preamplifier at the low end, PMOS pair alone
+GAIN = sympy.Eq(A_v, gm_in / gm_load)
+
+# Pair of mirror or load devices referred to the input through their g_m ratio
+REFERRED = sympy.Eq(sigma, sympy.sqrt(2) * A_vt / sympy.sqrt(WL) * gm_dev / gm_in)
+
+# Latch input pair referred through the preamplifier gain
+LATCH_REFERRED = sympy.Eq(sigma, sympy.sqrt(2) * A_vt / sympy.sqrt(WL) / A_v)
+
+# Offset of the whole block
+TOTAL_OFFSET = sympy.Eq(sigma, sympy.sqrt(sigma_pair**2 + sigma_fold**2 + sigma_load**2 + sigma_latch**2))
+
+# Thermal noise at the input over the output pole's noise bandwidth g_m_load / (4 C_out)
+NOISE = sympy.Eq(sigma, sympy.sqrt(8 * k_B * T_k * gamma / gm_in * (1 + (gm_load + gm_fold) / gm_in)
+                                   * gm_load / (4 * C_out)))
+
+# Regeneration time constant, and the time for A_v V_in to grow to half the supply
+TAU = sympy.Eq(T, C / gm_latch)
+DECISION = sympy.Eq(T, C / gm_latch * sympy.log(V_dd / 2 / (A_v * V_in)))
+
+# Supply energy of a preamplifier on for T, and of switched capacitance
+ENERGY = sympy.Eq(E, I * V_dd * T + C * V_dd**2)
+
+# Dynamic integrating preamplifier at the same noise: C from 4 k T gamma / (gm_id C Delta_V) = sigma^2,
+# both outputs discharged by Delta_V and recharged from vdd
+DYNAMIC_CAPACITANCE = sympy.Eq(C, 4 * k_B * T_k * gamma / (gm_id * delta_v * sigma**2))
+DYNAMIC_ENERGY = sympy.Eq(E, 2 * C * delta_v * V_dd)
+DYNAMIC_GAIN = sympy.Eq(A_v, gm_id * delta_v / 2)
+
+
+def solve(equation, unknown, **values):
+    """Solve an equation for one symbol and evaluate it; returns the number and the printed form."""
+    symbols = {symbol.name: symbol for symbol in equation.free_symbols}
+    missing = sorted(name for name in symbols if name != unknown.name and name not in values)
+    if missing:
+        raise ValueError(f"no value for {missing[0]} in {equation}")
+    extra = sorted(name for name in values if name not in symbols)
+    if extra:
+        raise ValueError(f"{extra[0]} is not a symbol of {equation}")
+    if equation.lhs == unknown:
+        expression = equation.rhs
+    else:
+        solutions = sympy.solve(equation, unknown)
+        if len(solutions) != 1:
+            raise ValueError(f"{equation} has {len(solutions)} solutions for {unknown}")
+        expression = solutions[0]
+    number = float(expression.subs({symbols[name]: value for name, value in values.items()}))
+    numbers = ", ".join(f"{name} = {value:.4g}" for name, value in sorted(values.items()))
+    return number, f"{unknown} = {sympy.sstr(expression)} with {numbers}"

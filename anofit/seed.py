@@ -1,0 +1,255 @@
+# Equation-based seed
+
+import hashlib
+import math
+from pathlib import Path
+
+from . import AnofitError, equations as eq, runner, sizes
+from .comparator import GROUPS, NMOS, PMOS
+
+# Design targets of the plan, tighter than the limits so that sampled figures keep a margin
+TARGET_SIGMA = 2.9e-3
+TARGET_PAIR_SIGMA = 2.05e-3
+TARGET_NOISE = 0.42e-3
+TARGET_ENERGY = 3.2e-12
+TARGET_GAIN = 5.0
+
+# Threshold spread per um of the kit's mismatch model (sw_mm_vth0), V um
+A_VT = {NMOS: 8.2e-3, PMOS: 12e-3}
+
+BOLTZMANN = 1.380649e-23
+GAMMA = 1.0
+OVERDRIVE = 1e-3
+PAIR_UNITS = 4
+MAX_UNIT_WIDTH = 9.0
+LENGTH_STEP = 0.5
+PREAMP_ON = 50e-9
+
+# Gate capacitance times this gives the switched capacitance with drains and wiring
+SWITCHED_FACTOR = 2.0
+
+# Groups that switch rail to rail once a cycle
+SWITCHED = ("latch_tail", "latch_n", "latch_p", "latch_reset", "out_n", "out_p", "clk_n", "clk_p", "enable_n",
+            "enable_p", "nor_p", "delay_n", "delay_p", "equalize_p", "equalize_n")
+SEEDED = ("input_n", "input_p", "load_p", "fold_n", "latch_in")
+
+COMMAND = "anofit seed comparator"
+
+
+def _digest(path):
+    try:
+        return "sha256:" + hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except FileNotFoundError:
+        raise AnofitError(f"{path}: no such file") from None
+
+
+def _ceil(value, step):
+    return round(math.ceil(value / step - 1e-9) * step, 2)
+
+
+class Record:
+    """Sizes with the equation and numbers that chose each one."""
+
+    def __init__(self):
+        self.groups = {}
+        self.figures = {}
+
+    def size(self, group, key, value, method, equation):
+        self.groups.setdefault(group, {})[key] = {"value": value, "method": method, "equation": equation}
+
+    def figure(self, name, value, unit, equation):
+        self.figures[name] = {"value": value, "unit": unit, "equation": equation}
+
+
+def _at_density(table, length, vds, id_w):
+    """Operating point of a device at a current density, from the gate-voltage sweep."""
+    points = [table.at_vgs(length, vds, vgs) for vgs in table.vgs if vgs > 0]
+    densities = [point["id_w"] for point in points]
+    if not densities or id_w < min(densities) or id_w > max(densities):
+        raise AnofitError(f"{id_w:.3g} A/um at L = {length} um lies outside the table")
+    for low, high in zip(points, points[1:]):
+        if low["id_w"] <= id_w <= high["id_w"]:
+            share = (math.log(id_w) - math.log(low["id_w"])) / (math.log(high["id_w"]) - math.log(low["id_w"]))
+            return {key: low[key] + share * (high[key] - low[key]) for key in low}
+    raise AnofitError(f"the current density of the table does not rise with the gate voltage at L = {length} um")
+
+
+def _pair(record, group, device, table):
+    sigma_device = A_VT[device]
+    area, form = eq.solve(eq.PAIR_AREA, eq.WL, A_vt=sigma_device, sigma=TARGET_PAIR_SIGMA)
+    record.size(group, "count", PAIR_UNITS, "seed",
+                "4 units a side, the common-centroid pattern of the pair block")
+    length = _ceil(area / (PAIR_UNITS * MAX_UNIT_WIDTH), LENGTH_STEP)
+    record.size(group, "l", length, "rounding",
+                f"L = WL / (count x {MAX_UNIT_WIDTH} um) rounded up to {LENGTH_STEP} um, where {form} um^2")
+    width, form = eq.solve(eq.UNIT_WIDTH, eq.W, WL=area, count=PAIR_UNITS, L=length)
+    record.size(group, "w", _ceil(width, sizes.GRID_UM), "seed", form + f", rounded up to {sizes.GRID_UM} um")
+    return PAIR_UNITS * _ceil(width, sizes.GRID_UM), length
+
+
+def _mirror(record, group, device, table, current, gm_target, gm_in, share, vds):
+    """Smallest length whose device, at the g_m asked, stays inside its share of the offset."""
+    gm_id = gm_target / current
+    for length in (value for value in table.lengths if value >= sizes.MIN_L_UM):
+        point = table.at_gm_id(length, vds, gm_id)
+        width = _ceil(current / point["id_w"], sizes.GRID_UM)
+        if width < sizes.MIN_W_UM:
+            continue
+        sigma, form = eq.solve(eq.REFERRED, eq.sigma, A_vt=A_VT[device], WL=width * length, g_m_dev=gm_target,
+                               g_m_in=gm_in)
+        if sigma <= share:
+            record.size(group, "count", 1, "seed", "one device a side")
+            record.size(group, "l", float(length), "seed",
+                        f"shortest table length with {form} within the {share * 1e3:.3g} mV share")
+            record.size(group, "w", width, "seed",
+                        f"W = I / (I_D/W) = {current:.4g} A / {point['id_w']:.4g} A/um at g_m/I_D = {gm_id:.4g} 1/V")
+            return width, float(length), sigma, point
+    raise AnofitError(f"no table length keeps {group} within its {share * 1e3:.3g} mV share of the offset")
+
+
+def seed(limits=runner.LIMITS, tables_folder="build/tables", sizes_path="designs/comparator/sizes.toml",
+         load_table=None):
+    """Seed sizes and figures at the typical corner; returns the record."""
+    if load_table is None:
+        from . import tables
+        load_table = lambda device, corner: tables.load(device, corner, folder=tables_folder)
+    corner = runner.corner("tt", limits)
+    carried = sizes.load(sizes_path)
+    nmos, pmos = load_table(NMOS, corner.name), load_table(PMOS, corner.name)
+    vdd = corner.vdd
+    temp_k = corner.temp + 273.15
+    record = Record()
+
+    # Input pairs from their offset shares
+    width_n, length_n = _pair(record, "input_n", NMOS, nmos)
+    width_p, length_p = _pair(record, "input_p", PMOS, pmos)
+
+    # Switched capacitance of the latch and logic, from gate capacitance at vdd
+    gate = 0.0
+    for name in SWITCHED:
+        group = carried[name]
+        table = nmos if group.device == NMOS else pmos
+        length = min(max(group.l, float(table.lengths[0])), float(table.lengths[-1]))
+        gate += table.at_vgs(length, vdd / 2, vdd)["cgg_w"] * group.w * group.count
+    switched = SWITCHED_FACTOR * gate
+    record.figure("switched_capacitance_ff", switched * 1e15, "fF",
+                  f"C = {SWITCHED_FACTOR} x sum of gate capacitance of the groups {', '.join(SWITCHED)}")
+
+    # Preamplifier current from what the energy target leaves
+    energy_switch, _ = eq.solve(eq.ENERGY, eq.E, I=0, V_dd=vdd, T=PREAMP_ON, C=switched)
+    current, form = eq.solve(eq.ENERGY, eq.I, E=TARGET_ENERGY, V_dd=vdd, T=PREAMP_ON, C=switched)
+    if current <= 0:
+        raise AnofitError(f"the switched capacitance alone uses {energy_switch * 1e12:.3g} pJ of the "
+                          f"{TARGET_ENERGY * 1e12:.3g} pJ target")
+    record.figure("preamp_current_ua", current * 1e6, "uA", form)
+
+    # PMOS tail carries a quarter: its current is folded, so it costs twice
+    side = current / 4 / 2
+    point_p = _at_density(pmos, length_p, 1.0, side / width_p)
+    gm_in = point_p["gm_id"] * side
+    record.figure("gm_id_input_p", point_p["gm_id"], "1/V", f"table, I_D/W = {side / width_p:.4g} A/um")
+
+    # Load and folding mirror from the gain target and the rest of the offset
+    share = math.sqrt((TARGET_SIGMA**2 - TARGET_PAIR_SIGMA**2) / 3)
+    gm_load = gm_in / TARGET_GAIN
+    width_load, length_load, sigma_load, point_load = _mirror(
+        record, "load_p", PMOS, pmos, side, gm_load, gm_in, share, 1.3)
+    width_fold, length_fold, sigma_fold, point_fold = _mirror(
+        record, "fold_n", NMOS, nmos, side, gm_load, gm_in, share, 1.0)
+    gain, form = eq.solve(eq.GAIN, eq.A_v, g_m_in=gm_in, g_m_load=point_load["gm_id"] * side)
+    record.figure("gain", gain, "", form)
+
+    # Latch input pair behind the gain
+    area, form = eq.solve(eq.LATCH_REFERRED, eq.WL, A_vt=A_VT[NMOS], sigma=share, A_v=gain)
+    length_latch = 1.0
+    record.size("latch_in", "count", 1, "seed", "one device a side")
+    record.size("latch_in", "l", length_latch, "seed", "twice the least length, so the pair is not short-channel")
+    width_latch = _ceil(area / length_latch, sizes.GRID_UM)
+    record.size("latch_in", "w", width_latch, "seed", f"W = WL / L with {form}")
+    sigma_latch, _ = eq.solve(eq.LATCH_REFERRED, eq.sigma, A_vt=A_VT[NMOS], WL=width_latch * length_latch, A_v=gain)
+
+    # Offset at the low end, where the PMOS pair works alone
+    sigma_pair, _ = eq.solve(eq.PAIR_SIGMA, eq.sigma, A_vt=A_VT[PMOS], WL=width_p * length_p)
+    total, form = eq.solve(eq.TOTAL_OFFSET, eq.sigma, sigma_pair=sigma_pair, sigma_fold=sigma_fold,
+                           sigma_load=sigma_load, sigma_latch=sigma_latch)
+    record.figure("offset_sigma_mv", total * 1e3, "mV", form)
+
+    # Noise over the output pole
+    c_out = (point_load["cgg_w"] * width_load + nmos.at_vgs(length_latch, vdd / 2, 1.8)["cgg_w"] * width_latch)
+    noise, form = eq.solve(eq.NOISE, eq.sigma, k_B=BOLTZMANN, T_K=temp_k, gamma=GAMMA, g_m_in=gm_in,
+                           g_m_load=gm_load, g_m_fold=point_fold["gm_id"] * side, C_out=c_out)
+    record.figure("noise_mv", noise * 1e3, "mV rms", form)
+
+    # Regeneration of the cross-coupled pair at half the supply
+    cross_n, cross_p = carried["latch_n"], carried["latch_p"]
+    point_n = nmos.at_vgs(cross_n.l, vdd / 2, vdd / 2)
+    point_c = pmos.at_vgs(cross_p.l, vdd / 2, vdd / 2)
+    gm_latch = (point_n["gm_id"] * point_n["id_w"] * cross_n.w + point_c["gm_id"] * point_c["id_w"] * cross_p.w)
+    c_node = SWITCHED_FACTOR * (point_n["cgg_w"] * cross_n.w + point_c["cgg_w"] * cross_p.w)
+    tau, form = eq.solve(eq.TAU, eq.T, C=c_node, g_m_latch=gm_latch)
+    record.figure("regeneration_tau_ns", tau * 1e9, "ns", form)
+    decision, form = eq.solve(eq.DECISION, eq.T, C=c_node, g_m_latch=gm_latch, V_dd=vdd, A_v=gain, V_in=OVERDRIVE)
+    record.figure("decision_time_ns", decision * 1e9, "ns", form)
+
+    # Energy, and the dynamic preamplifier at the same noise
+    energy, form = eq.solve(eq.ENERGY, eq.E, I=current, V_dd=vdd, T=PREAMP_ON, C=switched)
+    record.figure("energy_pj", energy * 1e12, "pJ", form)
+    swing = 2 * TARGET_GAIN / point_p["gm_id"]
+    capacitance, form_c = eq.solve(eq.DYNAMIC_CAPACITANCE, eq.C, k_B=BOLTZMANN, T_K=temp_k, gamma=GAMMA,
+                                   gm_id=point_p["gm_id"], Delta_V=swing, sigma=TARGET_NOISE)
+    dynamic, form = eq.solve(eq.DYNAMIC_ENERGY, eq.E, C=capacitance, Delta_V=swing, V_dd=vdd)
+    record.figure("dynamic_preamp_energy_pj", dynamic * 1e12, "pJ", f"{form}, where {form_c}")
+    record.topology = {
+        "preamplifier": "static",
+        "reason": (f"the static preamplifier meets the {TARGET_ENERGY * 1e12:.3g} pJ target at "
+                   f"{energy * 1e12:.3g} pJ, so it is kept. The dynamic integrator would need "
+                   f"{(energy_switch + dynamic) * 1e12:.3g} pJ, but its outputs swing by {swing:.3g} V during "
+                   "evaluation, so the latch sees a moving common mode, and it is the alternative only when the "
+                   "energy target cannot be met"),
+    }
+
+    # Carry the rest with their own records
+    for name, group in carried.items():
+        if name in SEEDED:
+            continue
+        for key in ("w", "l", "count"):
+            record.size(name, key, getattr(group, key), group.method, group.calculation)
+    record.inputs = {"limits": _digest(limits), "sizes": _digest(sizes_path),
+                     "tables": _digest(Path(tables_folder) / "manifest.toml")}
+    return record
+
+
+def _quote(text):
+    return '"' + str(text).replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def _number(value):
+    return repr(round(float(value), 6)) if not isinstance(value, int) else str(value)
+
+
+def write(record, path):
+    """Write the record as TOML that the size reader accepts."""
+    lines = [f"# Generated by '{COMMAND}'; edit the equations in anofit/seed.py, not this file", ""]
+    lines += ["[record]", f"command = {_quote(COMMAND)}", "", "[record.inputs]"]
+    lines += [f"{_quote(name)} = {_quote(digest)}" for name, digest in sorted(record.inputs.items())]
+    lines += ["", "[topology]"] + [f"{key} = {_quote(value)}" for key, value in record.topology.items()]
+    for name, figure in record.figures.items():
+        lines += ["", f"[figure.{name}]", f"value = {_number(figure['value'])}", f"unit = {_quote(figure['unit'])}",
+                  f"equation = {_quote(figure['equation'])}"]
+    for name in GROUPS:
+        if name not in record.groups:
+            raise AnofitError(f"the seed has no sizes for group {name}")
+        entry = record.groups[name]
+        device = GROUPS[name][0]
+        methods = sorted({entry[key]["method"] for key in ("w", "l", "count")})
+        method = "seed" if "seed" in methods else methods[0]
+        lines += ["", f"[group.{name}]", f"device = {_quote(device)}"]
+        lines += [f"{key} = {_number(entry[key]['value'])}" for key in ("w", "l", "count")]
+        reasons = list(dict.fromkeys(entry[key]["equation"] for key in ("w", "l", "count")))
+        lines += [f"method = {_quote(method)}", f"calculation = {_quote('; '.join(reasons))}"]
+        for key in ("w", "l", "count"):
+            lines += ["", f"[group.{name}.size.{key}]", f"method = {_quote(entry[key]['method'])}",
+                      f"equation = {_quote(entry[key]['equation'])}"]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path

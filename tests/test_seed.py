@@ -1,0 +1,222 @@
+# Seed equations and the seed record
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from anofit import AnofitError, equations as eq, seed, sizes
+
+ROOT = Path(__file__).resolve().parents[1]
+K = 1.380649e-23
+
+
+class ModelTable:
+    """A device table from a closed-form model (EKV interpolation), so each point has a hand value."""
+
+    def __init__(self, specific=0.1e-6, threshold=0.8, slope=1.3, cox=3e-15, early=10.0):
+        self.width = 5.0
+        self.lengths = np.array([0.5, 1.0, 2.0, 4.0, 6.0, 8.0, 12.0, 20.0])
+        self.vds = np.array([0.1, 1.0, 1.65, 3.3])
+        self.vgs = np.arange(0.0, 3.3001, 0.025)
+        self.specific, self.threshold, self.slope, self.cox, self.early = specific, threshold, slope, cox, early
+
+    def at_vgs(self, length, vds, vgs):
+        if not self.lengths[0] <= length <= self.lengths[-1]:
+            raise AnofitError(f"L = {length} um is outside the table")
+        thermal = 0.02585
+        x = (vgs - self.threshold) / (2 * self.slope * thermal)
+        soft = math.log1p(math.exp(x)) if x < 40 else x
+        id_w = self.specific / length * soft**2
+        logistic = 1 / (1 + math.exp(-x)) if x > -40 else math.exp(x)
+        gm_w = self.specific / length * 2 * soft * logistic / (2 * self.slope * thermal)
+        cgg_w = self.cox * length
+        return {"gm_id": gm_w / id_w, "id_w": id_w, "gds_id": 1 / (self.early * length), "cgg_w": cgg_w,
+                "vgs": vgs, "ft": gm_w / (2 * math.pi * cgg_w)}
+
+    def at_gm_id(self, length, vds, gm_id):
+        low, high = -1.0, 3.3
+        if not self.at_vgs(length, vds, high)["gm_id"] <= gm_id <= self.at_vgs(length, vds, low)["gm_id"]:
+            raise AnofitError(f"gm/ID = {gm_id} is outside the table")
+        for _ in range(80):
+            middle = (low + high) / 2
+            if self.at_vgs(length, vds, middle)["gm_id"] > gm_id:
+                low = middle
+            else:
+                high = middle
+        return self.at_vgs(length, vds, (low + high) / 2)
+
+
+def _tables(tmp_path):
+    folder = tmp_path / "tables"
+    folder.mkdir(parents=True)
+    (folder / "manifest.toml").write_text("# stand-in manifest\n")
+    return folder
+
+
+def _seed(tmp_path, **extra):
+    table = ModelTable()
+    return seed.seed(limits=ROOT / "signoff/comparator.limits.toml", tables_folder=_tables(tmp_path),
+                     sizes_path=ROOT / "designs/comparator/sizes.toml", load_table=lambda device, corner: table,
+                     **extra)
+
+
+# Equations against hand calculations
+def test_pair_area_by_hand():
+    area, form = eq.solve(eq.PAIR_AREA, eq.WL, A_vt=8.2e-3, sigma=2.05e-3)
+    print(form)
+    assert area == pytest.approx(2 * 8.2**2 / 2.05**2, rel=1e-9)
+    assert area == pytest.approx(32.0, rel=1e-3)
+
+
+def test_unit_width_by_hand():
+    width, _ = eq.solve(eq.UNIT_WIDTH, eq.W, WL=36.0, count=4, L=1.0)
+    assert width == pytest.approx(9.0)
+
+
+def test_referred_offsets_by_hand():
+    # 2 x 6 um NMOS mirror behind a g_m ratio of 7.78 / 20.2: sqrt(2) x 8.2 / sqrt(12) x 0.385 = 1.29 mV
+    sigma, _ = eq.solve(eq.REFERRED, eq.sigma, A_vt=8.2e-3, WL=12.0, g_m_dev=7.78e-6, g_m_in=20.2e-6)
+    assert sigma == pytest.approx(1.289e-3, rel=2e-3)
+    sigma, _ = eq.solve(eq.LATCH_REFERRED, eq.sigma, A_vt=8.2e-3, WL=4.0, A_v=4.2)
+    assert sigma == pytest.approx(math.sqrt(2) * 8.2e-3 / 2 / 4.2, rel=1e-9)
+
+
+def test_total_offset_both_orders():
+    first, _ = eq.solve(eq.TOTAL_OFFSET, eq.sigma, sigma_pair=2e-3, sigma_fold=1e-3, sigma_load=0.5e-3,
+                        sigma_latch=0.1e-3)
+    second, _ = eq.solve(eq.TOTAL_OFFSET, eq.sigma, sigma_pair=0.1e-3, sigma_fold=0.5e-3, sigma_load=1e-3,
+                         sigma_latch=2e-3)
+    assert first == pytest.approx(second)
+    assert first == pytest.approx(math.sqrt(4 + 1 + 0.25 + 0.01) * 1e-3)
+
+
+def test_decision_time_by_hand():
+    # 12 fF over 0.3 mS is 40 ps, and 5 mV grows to 1.65 V in ln(330) x 40 ps = 0.232 ns
+    time, _ = eq.solve(eq.DECISION, eq.T, C=12e-15, g_m_latch=0.3e-3, V_dd=3.3, A_v=5, V_in=1e-3)
+    assert time == pytest.approx(40e-12 * math.log(330), rel=1e-9)
+    tau, _ = eq.solve(eq.TAU, eq.T, C=12e-15, g_m_latch=0.3e-3)
+    assert tau == pytest.approx(40e-12)
+
+
+def test_noise_by_hand():
+    # 8 kT / 20 uS x (1 + 12.6 / 20) x 4.8 uS / (4 x 60 fF)
+    sigma, _ = eq.solve(eq.NOISE, eq.sigma, k_B=K, T_K=300, gamma=1, g_m_in=20e-6, g_m_load=4.8e-6,
+                        g_m_fold=7.8e-6, C_out=60e-15)
+    hand = math.sqrt(8 * K * 300 / 20e-6 * (1 + 12.6 / 20) * 4.8e-6 / 240e-15)
+    assert sigma == pytest.approx(hand, rel=1e-9)
+    assert sigma == pytest.approx(0.2324e-3, rel=1e-3)
+
+
+def test_energy_by_hand():
+    # 5 uA x 3.3 V x 50 ns + 100 fF x 3.3 V^2 = 0.825 + 1.089 pJ
+    energy, _ = eq.solve(eq.ENERGY, eq.E, I=5e-6, V_dd=3.3, T=50e-9, C=100e-15)
+    assert energy == pytest.approx(1.914e-12, rel=1e-9)
+
+
+def test_dynamic_preamp_by_hand():
+    capacitance, _ = eq.solve(eq.DYNAMIC_CAPACITANCE, eq.C, k_B=K, T_K=300, gamma=1, gm_id=20, Delta_V=0.5,
+                              sigma=0.42e-3)
+    assert capacitance == pytest.approx(4 * K * 300 / (20 * 0.5 * 0.42e-3**2), rel=1e-9)
+    assert capacitance == pytest.approx(9.39e-15, rel=1e-3)
+    energy, _ = eq.solve(eq.DYNAMIC_ENERGY, eq.E, C=capacitance, Delta_V=0.5, V_dd=3.3)
+    assert energy == pytest.approx(2 * capacitance * 0.5 * 3.3)
+
+
+def test_solve_needs_every_value():
+    with pytest.raises(ValueError, match="no value for sigma"):
+        eq.solve(eq.PAIR_AREA, eq.WL, A_vt=8.2e-3)
+    with pytest.raises(ValueError, match="not a symbol"):
+        eq.solve(eq.PAIR_AREA, eq.WL, A_vt=8.2e-3, sigma=2e-3, L=1.0)
+
+
+# Seed and record
+def test_seed_writes_a_size_file(tmp_path):
+    record = _seed(tmp_path)
+    path = seed.write(record, tmp_path / "seed.toml")
+    groups = sizes.load(path)
+    print(path.read_text()[:2000])
+    assert groups["input_n"].count == 4 and groups["input_n"].l == 1.0
+    assert groups["input_n"].w == pytest.approx(8.0)
+    # 2 x 12^2 / 2.05^2 = 68.53 um^2 over 4 units of 2 um is 8.566 um, rounded up to 8.57
+    assert groups["input_p"].l == 2.0 and groups["input_p"].w == pytest.approx(8.57)
+    for name, group in groups.items():
+        assert group.method in sizes.METHODS, name
+    text = path.read_text()
+    assert "WL = 2*A_vt**2/sigma**2" in text
+    assert "[topology]" in text and "sha256:" in text
+
+
+def test_seed_twice_is_identical(tmp_path):
+    first = seed.write(_seed(tmp_path / "a"), tmp_path / "first.toml")
+    second = seed.write(_seed(tmp_path / "b"), tmp_path / "second.toml")
+    assert first.read_bytes() == second.read_bytes()
+
+
+def test_seed_has_no_time(tmp_path):
+    text = seed.write(_seed(tmp_path), tmp_path / "seed.toml").read_text()
+    assert "2026" not in text and "time =" not in text
+
+
+def test_density_just_outside_the_table_fails():
+    table = ModelTable()
+    top = table.at_vgs(1.0, 1.0, float(table.vgs[-1]))["id_w"]
+    seed._at_density(table, 1.0, 1.0, top * 0.999)
+    with pytest.raises(AnofitError, match="outside the table"):
+        seed._at_density(table, 1.0, 1.0, top * 1.001)
+    bottom = table.at_vgs(1.0, 1.0, float(table.vgs[1]))["id_w"]
+    with pytest.raises(AnofitError, match="outside the table"):
+        seed._at_density(table, 1.0, 1.0, bottom * 0.999)
+
+
+def test_no_length_within_the_share_fails():
+    table = ModelTable()
+    record = seed.Record()
+    with pytest.raises(AnofitError, match="no table length"):
+        seed._mirror(record, "load_p", "pfet_g5v0d10v5", table, 1e-6, 4e-6, 20e-6, 1e-6, 1.3)
+
+
+def test_energy_used_up_by_switching_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(seed, "SWITCHED_FACTOR", 1e4)
+    with pytest.raises(AnofitError, match="switched capacitance alone"):
+        _seed(tmp_path)
+
+
+def test_missing_inputs_fail(tmp_path):
+    table = ModelTable()
+    with pytest.raises(AnofitError, match="no such file"):
+        seed.seed(limits=tmp_path / "none.toml", tables_folder=_tables(tmp_path),
+                  load_table=lambda device, corner: table)
+    with pytest.raises(AnofitError, match="manifest.toml: no such file"):
+        seed.seed(limits=ROOT / "signoff/comparator.limits.toml", tables_folder=tmp_path / "empty",
+                  sizes_path=ROOT / "designs/comparator/sizes.toml", load_table=lambda device, corner: table)
+    garbled = tmp_path / "sizes.toml"
+    garbled.write_text("[group.input_n\n")
+    with pytest.raises(AnofitError, match="not valid TOML"):
+        seed.seed(limits=ROOT / "signoff/comparator.limits.toml", tables_folder=_tables(tmp_path / "t"),
+                  sizes_path=garbled, load_table=lambda device, corner: table)
+
+
+def test_limits_without_tt_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "only"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n')
+    with pytest.raises(AnofitError, match="no corner tt"):
+        seed.seed(limits=limits, tables_folder=_tables(tmp_path), load_table=lambda device, corner: ModelTable())
+
+
+def test_size_record_is_checked(tmp_path):
+    source = (ROOT / "designs/comparator/sizes.toml").read_text()
+    good = source + '\n[group.delay_n.size.w]\nmethod = "seed"\nequation = "W = 1 um"\n'
+    sizes.parse(good)
+    bad_method = source + '\n[group.delay_n.size.w]\nmethod = "guess"\nequation = "W = 1 um"\n'
+    with pytest.raises(AnofitError, match="method 'guess'"):
+        sizes.parse(bad_method)
+    bad_key = source + '\n[group.delay_n.size.vt]\nmethod = "seed"\nequation = "x"\n'
+    with pytest.raises(AnofitError, match="not a size"):
+        sizes.parse(bad_key)
+    empty = source + '\n[group.delay_n.size.l]\nmethod = "seed"\nequation = " "\n'
+    with pytest.raises(AnofitError, match="equation is empty"):
+        sizes.parse(empty)
+    shutil.rmtree(tmp_path)
