@@ -119,3 +119,76 @@ def offset_ramp(netlist, seed):
         f"mean {(up.trip_mv + down.trip_mv) / 2:+.4f} mV"
     )
     return judge_ramp(bisection_mv, planted_mv, up, down)
+
+
+# Seed figures against a finished signoff run, at one point
+SEED_POINT = "tt vcm=1.6"
+SEED_CHECKS = (
+    # name, figure of the seed, row of spec/values.csv or figure of report.json, kind, bound
+    ("offset", "offset_sigma_mv", ("row", "offset_sigma"), "relative", 0.3),
+    ("decision", "decision_time_ns", ("row", "decision_time"), "factor", 1.5),
+    ("energy", "energy_pj", ("row", "energy"), "relative", 0.3),
+    ("area", "area_um2", ("figure", "comparator.area_um2"), "relative", 0.3),
+    ("wiring", "wiring_ff", ("figure", "comparator.wiring_fF"), "factor", 1.5),
+)
+
+
+def judge_seed(estimate, measured, kind, bound):
+    """Whether an estimate agrees with its measured figure; returns (agrees, ratio)."""
+    for value in (estimate, measured):
+        if not isinstance(value, (int, float)) or not value > 0 or value != value or value == float("inf"):
+            raise AnofitError(f"{value!r} is not a positive figure")
+    ratio = estimate / measured
+    if kind == "relative":
+        return abs(ratio - 1) <= bound, ratio
+    if kind == "factor":
+        return 1 / bound <= ratio <= bound, ratio
+    raise AnofitError(f"no kind of bound {kind!r}")
+
+
+def signoff_row(report_dir, row, point=SEED_POINT):
+    """One row's value at one point from a signoff run's spec/values.csv."""
+    import csv
+
+    path = Path(report_dir) / "spec" / "values.csv"
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise AnofitError(f"{path}: no such file") from None
+    reader = csv.DictReader(lines)
+    if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise AnofitError(f"{path}: no row, where and value columns")
+    found = [entry for entry in reader if entry["row"] == row and entry["where"].split(",")[0].strip() == point]
+    if len(found) != 1:
+        raise AnofitError(f"{path}: {len(found)} values of {row} at {point}")
+    try:
+        return float(found[0]["value"])
+    except ValueError:
+        raise AnofitError(f"{path}: {row} at {point} is {found[0]['value']!r}") from None
+
+
+def signoff_figure(report_dir, name):
+    import json
+
+    path = Path(report_dir) / "report.json"
+    try:
+        figures = json.loads(path.read_text())["figures"]
+    except FileNotFoundError:
+        raise AnofitError(f"{path}: no such file") from None
+    except (ValueError, KeyError, TypeError):
+        raise AnofitError(f"{path}: no figures") from None
+    if name not in figures:
+        raise AnofitError(f"{path}: no figure {name}")
+    return float(figures[name])
+
+
+def seed_against_signoff(report_dir, estimates):
+    """Each seed figure beside the signoff run's; returns rows (name, estimate, measured, ratio, agrees)."""
+    rows = []
+    for name, figure, (source, key), kind, bound in SEED_CHECKS:
+        if figure not in estimates:
+            raise AnofitError(f"the seed has no figure {figure}")
+        measured = signoff_row(report_dir, key) if source == "row" else signoff_figure(report_dir, key)
+        agrees, ratio = judge_seed(estimates[figure], measured, kind, bound)
+        rows.append((name, estimates[figure], measured, ratio, agrees, kind, bound))
+    return rows

@@ -60,6 +60,8 @@ def cmd_montecarlo(args):
 
 
 def cmd_check(args):
+    if args.name == "seed":
+        return cmd_check_seed(args)
     from . import checks, pending
 
     key = "checks:offset_ramp"
@@ -75,6 +77,36 @@ def cmd_check(args):
     if listed is not None:
         raise AnofitError(f"the slow-ramp check passes: remove the row {key} from {pending.PENDING}")
     print("offset_ramp: PASS")
+
+
+def cmd_check_seed(args):
+    from . import checks, pending, runner, seed, tables
+
+    corner = runner.corner("tt")
+    groups = sizes.load(_sizes_path(args.block))
+    nmos = tables.load("nfet_g5v0d10v5", corner.name, folder=args.tables)
+    pmos = tables.load("pfet_g5v0d10v5", corner.name, folder=args.tables)
+    estimates = seed.evaluate(groups, nmos, pmos, corner.vdd, 1.6)
+    estimates.update(seed.placement(groups, Path("build/seed/cells")))
+    for name, value in estimates.items():
+        print(f"seed_check: equations at the signed-off sizes, {checks.SEED_POINT}: {name} = {value:.4g}")
+    unlisted = []
+    for name, estimate, measured, ratio, agrees, kind, bound in checks.seed_against_signoff(args.report, estimates):
+        key = f"checks:seed_{name}"
+        bound_text = f"within {bound:.0%}" if kind == "relative" else f"within a factor of {bound}"
+        text = f"{name}: seed {estimate:.4g}, signoff {measured:.4g}, ratio {ratio:.3f}, {bound_text}"
+        listed = pending.reason(key)
+        if agrees and listed is not None:
+            raise AnofitError(f"{text} agrees: remove the row {key} from {pending.PENDING}")
+        if agrees:
+            print(f"seed_check: PASS {text}")
+        elif listed is not None:
+            print(f"seed_check: listed miss {text} ({key} in {pending.PENDING})")
+        else:
+            print(f"seed_check: FAIL {text}")
+            unlisted.append(name)
+    if unlisted:
+        raise AnofitError(f"the seed disagrees with signoff on {', '.join(unlisted)}")
 
 
 def parser():
@@ -112,10 +144,12 @@ def parser():
     sample.set_defaults(run=cmd_montecarlo)
 
     check = commands.add_parser("check", help="compare a bench's figure with a second method")
-    check.add_argument("name", choices=("offset-ramp",))
+    check.add_argument("name", choices=("offset-ramp", "seed"))
     check.add_argument("block", choices=BLOCKS)
     check.add_argument("--netlist", default="build/extracted/comparator.spice", help="netlist to check")
     check.add_argument("--seed", type=int, default=7, help="mismatch sample (default 7)")
+    check.add_argument("--report", default="build/signoff/comparator", help="finished signoff run (seed check)")
+    check.add_argument("--tables", default="build/tables", help="gm/ID tables (seed check)")
     check.set_defaults(run=cmd_check)
     return top
 

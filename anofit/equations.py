@@ -21,6 +21,12 @@ UNIT_WIDTH = sympy.Eq(W, WL / (count * L))
 # Gain of the folded preamplifier at the low end, PMOS pair alone
 GAIN = sympy.Eq(A_v, gm_in / gm_load)
 
+# Both pairs working, in the middle of the common-mode range
+gm_n, gm_p, s_n, s_p, s_fold, s_load = sympy.symbols("g_m_n g_m_p s_n s_p s_fold s_load", positive=True)
+GAIN_BOTH = sympy.Eq(A_v, (gm_n + gm_p) / gm_load)
+OFFSET_BOTH = sympy.Eq(sigma, sympy.sqrt(((s_n * gm_n)**2 + (s_p * gm_p)**2 + (s_fold * gm_fold)**2
+                                          + (s_load * gm_load)**2) / (gm_n + gm_p)**2 + sigma_latch**2))
+
 # Pair of mirror or load devices referred to the input through their g_m ratio
 REFERRED = sympy.Eq(sigma, sympy.sqrt(2) * A_vt / sympy.sqrt(WL) * gm_dev / gm_in)
 

@@ -551,20 +551,8 @@ class Layout:
         return slot_of
 
 
-def draw(groups, out_dir, block="comparator"):
-    print(f"layout: kit {kit.root() / kit.NAME}")
-    out_dir = Path(out_dir)
-    for stale in (out_dir / f"{block}.mag", out_dir / f"{block}.gds"):
-        stale.unlink(missing_ok=True)
-    cells_dir = out_dir / "cells"
-    if cells_dir.exists():
-        shutil.rmtree(cells_dir)
-    cells_dir.mkdir(parents=True)
-    layout = Layout(groups)
-    print(f"layout: generating {len(layout.keys())} device cells with the kit's generators")
-    cells = generate_cells(layout.keys(), cells_dir)
-
-    # Shrink each gate channel to the slots that the routing used, in a few passes
+def place(groups, cells):
+    """Place and route in a few passes, shrinking each gate channel to the slots that the routing used."""
     reserve = None
     for attempt in range(8):
         layout = Layout(groups)
@@ -581,6 +569,29 @@ def draw(groups, out_dir, block="comparator"):
         reserve = used
     else:
         raise AnofitError("the gate channels did not settle in 8 routing passes")
+    return layout, plan
+
+
+def extent(plan):
+    """Width and height of the placement in um, before Magic draws it."""
+    bands = plan["bands"].values()
+    return ((plan["x_max"] - plan["x_min"]) / UNIT,
+            (max(band["top"] for band in bands) - min(band["bottom"] for band in bands)) / UNIT)
+
+
+def draw(groups, out_dir, block="comparator"):
+    print(f"layout: kit {kit.root() / kit.NAME}")
+    out_dir = Path(out_dir)
+    for stale in (out_dir / f"{block}.mag", out_dir / f"{block}.gds"):
+        stale.unlink(missing_ok=True)
+    cells_dir = out_dir / "cells"
+    if cells_dir.exists():
+        shutil.rmtree(cells_dir)
+    cells_dir.mkdir(parents=True)
+    layout = Layout(groups)
+    print(f"layout: generating {len(layout.keys())} device cells with the kit's generators")
+    cells = generate_cells(layout.keys(), cells_dir)
+    layout, plan = place(groups, cells)
     script = write_script(layout, plan, out_dir, block)
     print(f"layout: drawing {block} with Magic ({len(layout.drawing.shapes)} shapes, "
           f"{len(layout.drawing.instances)} devices)")

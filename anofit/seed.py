@@ -253,3 +253,152 @@ def write(record, path):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     return path
+
+
+def _bisect(function, low, high, steps=60):
+    """Root of a function that changes sign between low and high."""
+    f_low = function(low)
+    if f_low * function(high) > 0:
+        return None
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if function(middle) * f_low > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def _tail(pair_table, pair, tail_table, tail, vcm, vdd, kind):
+    """Tail current and the pair's operating point, the tail limiter having its gate on the far rail."""
+    width = pair.w * pair.count
+    vds_pair = 1.0
+
+    def current(node):
+        vds = node if kind == NMOS else vdd - node
+        return tail_table.at_vgs(tail.l, max(vds, float(tail_table.vds[0])), vdd)["id_w"] * tail.w
+
+    def mismatch(node):
+        gate = vcm - node if kind == NMOS else node - vcm
+        try:
+            point = _at_density(pair_table, pair.l, vds_pair, current(node) / 2 / width)
+        except AnofitError:
+            return 1.0 if current(node) / 2 / width < 1e-15 else -1.0
+        return gate - point["vgs"]
+
+    span = (float(tail_table.vds[0]), vcm - 0.05) if kind == NMOS else (vcm + 0.05, vdd - float(tail_table.vds[0]))
+    node = _bisect(mismatch, *span)
+    if node is None:
+        return 0.0, None
+    total = current(node)
+    return total, _at_density(pair_table, pair.l, vds_pair, total / 2 / width)
+
+
+def evaluate(groups, nmos, pmos, vdd, vcm):
+    """The seed's equations at given sizes and common mode; figures in the units of the benches."""
+    figures = {}
+    tail_n, point_n = _tail(nmos, groups["input_n"], nmos, groups["tail_n"], vcm, vdd, NMOS)
+    tail_p, point_p = _tail(pmos, groups["input_p"], pmos, groups["tail_p"], vcm, vdd, PMOS)
+    gm_n = point_n["gm_id"] * tail_n / 2 if point_n else 0.0
+    gm_p = point_p["gm_id"] * tail_p / 2 if point_p else 0.0
+    if gm_n + gm_p <= 0:
+        raise AnofitError(f"neither pair conducts at {vcm} V common mode")
+    figures["tail_n_ua"], figures["tail_p_ua"] = tail_n * 1e6, tail_p * 1e6
+
+    # Folding mirror and loads at their currents
+    load, fold = groups["load_p"], groups["fold_n"]
+    load_current = tail_n / 2 + tail_p / 2
+    gm_load = _at_density(pmos, load.l, 1.5, load_current / load.w)["gm_id"] * load_current
+    gm_fold = _at_density(nmos, fold.l, 1.0, tail_p / 2 / fold.w)["gm_id"] * tail_p / 2 if tail_p > 0 else 0.0
+    gain, _ = eq.solve(eq.GAIN_BOTH, eq.A_v, g_m_n=gm_n, g_m_p=gm_p, g_m_load=gm_load)
+    figures["gain"] = gain
+
+    # Offset of the block
+    def spread(group):
+        return math.sqrt(2) * A_VT[group.device] / math.sqrt(group.w * group.l * group.count)
+
+    latch = groups["latch_in"]
+    sigma_latch, _ = eq.solve(eq.LATCH_REFERRED, eq.sigma, A_vt=A_VT[NMOS], WL=latch.w * latch.l * latch.count,
+                              A_v=gain)
+    sigma, form = eq.solve(eq.OFFSET_BOTH, eq.sigma, s_n=spread(groups["input_n"]), s_p=spread(groups["input_p"]),
+                           s_fold=spread(fold), s_load=spread(load), g_m_n=gm_n, g_m_p=gm_p, g_m_fold=gm_fold,
+                           g_m_load=gm_load, sigma_latch=sigma_latch)
+    figures["offset_sigma_mv"] = sigma * 1e3
+
+    # Switched capacitance and energy
+    gate = 0.0
+    for name in SWITCHED:
+        group = groups[name]
+        table = nmos if group.device == NMOS else pmos
+        length = min(max(group.l, float(table.lengths[0])), float(table.lengths[-1]))
+        gate += table.at_vgs(length, vdd / 2, vdd)["cgg_w"] * group.w * group.count
+    energy, _ = eq.solve(eq.ENERGY, eq.E, I=tail_n + 2 * tail_p, V_dd=vdd, T=PREAMP_ON, C=SWITCHED_FACTOR * gate)
+    figures["energy_pj"] = energy * 1e12
+
+    # Regeneration from the cross-coupled pair at half the supply
+    cross_n, cross_p = groups["latch_n"], groups["latch_p"]
+    at_n = nmos.at_vgs(cross_n.l, vdd / 2, vdd / 2)
+    at_p = pmos.at_vgs(cross_p.l, vdd / 2, vdd / 2)
+    gm_latch = at_n["gm_id"] * at_n["id_w"] * cross_n.w + at_p["gm_id"] * at_p["id_w"] * cross_p.w
+    c_node = SWITCHED_FACTOR * (at_n["cgg_w"] * cross_n.w + at_p["cgg_w"] * cross_p.w)
+    decision, _ = eq.solve(eq.DECISION, eq.T, C=c_node, g_m_latch=gm_latch, V_dd=vdd, A_v=gain, V_in=OVERDRIVE)
+    figures["decision_time_ns"] = decision * 1e9
+    return figures
+
+
+def placement(groups, cells_dir):
+    """Area and wiring capacitance from the layout module's placement, before Magic draws it."""
+    from . import layout
+
+    cells_dir = Path(cells_dir)
+    cells_dir.mkdir(parents=True, exist_ok=True)
+    cells = layout.generate_cells(layout.Layout(groups).keys(), cells_dir)
+    drawn, plan = layout.place(groups, cells)
+    width, height = layout.extent(plan)
+    capacitance = wiring_capacitance(drawn.drawing.shapes, layout.UNIT)
+    return {"area_um2": width * height, "wiring_ff": capacitance * 1e15}
+
+
+# Routing layers and their names in the kit's Magic extraction rules
+WIRING_LAYERS = {"li": "locali", "m1": "metal1", "m2": "metal2", "m3": "metal3"}
+
+
+def layer_capacitance(tech=None):
+    """Area (aF/um^2) and perimeter (aF/um) capacitance of each routing layer to substrate, the first
+    (nominal) extraction style of the kit's Magic technology file."""
+    from . import kit
+
+    path = Path(tech) if tech else kit.root() / kit.NAME / "libs.tech/magic/sky130A.tech"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise AnofitError(f"{path}: no such file") from None
+    values = {}
+    for layer, name in WIRING_LAYERS.items():
+        found = {}
+        for kind in ("defaultareacap", "defaultperimeter"):
+            for line in text.splitlines():
+                words = line.split()
+                if len(words) == 4 and words[0] == kind and words[2] == name:
+                    try:
+                        found[kind] = float(words[3])
+                    except ValueError:
+                        raise AnofitError(f"{path}: {line.strip()!r} has no number") from None
+                    break
+            else:
+                raise AnofitError(f"{path}: no {kind} line for {name}")
+        values[layer] = (found["defaultareacap"], found["defaultperimeter"])
+    return values
+
+
+def wiring_capacitance(shapes, unit, tech=None):
+    """Capacitance to substrate of the routing shapes, in F; overlaps are counted twice."""
+    values = layer_capacitance(tech)
+    total = 0.0
+    for shape in shapes:
+        if shape.layer not in values:
+            continue
+        width, height = (shape.x1 - shape.x0) / unit, (shape.y1 - shape.y0) / unit
+        area, perimeter = values[shape.layer]
+        total += (width * height * area + 2 * (width + height) * perimeter) * 1e-18
+    return total

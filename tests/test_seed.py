@@ -220,3 +220,93 @@ def test_size_record_is_checked(tmp_path):
     with pytest.raises(AnofitError, match="equation is empty"):
         sizes.parse(empty)
     shutil.rmtree(tmp_path)
+
+
+# Checks of the seed against a signoff run
+def test_judge_relative_just_past_each_side():
+    from anofit import checks
+    assert checks.judge_seed(1.29, 1.0, "relative", 0.3)[0]
+    assert not checks.judge_seed(1.31, 1.0, "relative", 0.3)[0]
+    assert checks.judge_seed(0.71, 1.0, "relative", 0.3)[0]
+    assert not checks.judge_seed(0.69, 1.0, "relative", 0.3)[0]
+
+
+def test_judge_factor_both_orders():
+    from anofit import checks
+    assert checks.judge_seed(1.49, 1.0, "factor", 1.5)[0]
+    assert not checks.judge_seed(1.51, 1.0, "factor", 1.5)[0]
+    assert checks.judge_seed(1.0, 1.49, "factor", 1.5)[0]
+    assert not checks.judge_seed(1.0, 1.51, "factor", 1.5)[0]
+
+
+def test_judge_garbled_figures_fail():
+    from anofit import checks
+    for bad in (0.0, -1.0, float("nan"), "1.0", None):
+        with pytest.raises(AnofitError, match="not a positive figure"):
+            checks.judge_seed(bad, 1.0, "relative", 0.3)
+        with pytest.raises(AnofitError, match="not a positive figure"):
+            checks.judge_seed(1.0, bad, "relative", 0.3)
+
+
+def _report(folder, rows, figures='{"figures": {"comparator.area_um2": 2382.7, "comparator.wiring_fF": 356.2}}'):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + rows)
+    (folder / "report.json").write_text(figures)
+    return folder
+
+
+def test_signoff_values_are_read_strictly(tmp_path):
+    from anofit import checks
+    rows = ("offset_sigma,\"tt vcm=1.6, sigma of 30 samples\",2.01,mV,layout\n"
+            "offset_sigma,\"tt vcm=0.8, sigma of 30 samples\",2.49,mV,layout\n"
+            "energy,tt vcm=1.6,3.1,pJ,layout\n")
+    report = _report(tmp_path / "good", rows)
+    assert checks.signoff_row(report, "offset_sigma") == 2.01
+    assert checks.signoff_row(report, "energy") == 3.1
+    assert checks.signoff_figure(report, "comparator.area_um2") == 2382.7
+    with pytest.raises(AnofitError, match="0 values of decision_time"):
+        checks.signoff_row(report, "decision_time")
+    with pytest.raises(AnofitError, match="no figure comparator.nothing"):
+        checks.signoff_figure(report, "comparator.nothing")
+    twice = _report(tmp_path / "twice", rows + "energy,tt vcm=1.6,3.2,pJ,layout\n")
+    with pytest.raises(AnofitError, match="2 values of energy"):
+        checks.signoff_row(twice, "energy")
+    garbled = _report(tmp_path / "garbled", "energy,tt vcm=1.6,fast,pJ,layout\n", figures="{")
+    with pytest.raises(AnofitError, match="is 'fast'"):
+        checks.signoff_row(garbled, "energy")
+    with pytest.raises(AnofitError, match="no figures"):
+        checks.signoff_figure(garbled, "comparator.area_um2")
+    with pytest.raises(AnofitError, match="no such file"):
+        checks.signoff_row(tmp_path / "none", "energy")
+
+
+def test_wiring_capacitance_by_hand(tmp_path):
+    from anofit.layout import Shape
+    tech = tmp_path / "test.tech"
+    tech.write_text("".join(f" defaultareacap all{n} {name} {a}\n defaultperimeter all{n} {name} {p}\n"
+                            for n, name, a, p in (("li", "locali", 37.0, 40.7), ("m1", "metal1", 25.78, 40.57),
+                                                  ("m2", "metal2", 17.5, 37.76), ("m3", "metal3", 12.37, 40.99))))
+    # 10 x 0.14 um of metal2: 1.4 um^2 x 17.5 + 20.28 um x 37.76 = 790.3 aF; the nwell shape is not wiring
+    shapes = [Shape("m2", 0, 0, 2000, 28), Shape("nwell", 0, 0, 2000, 2000)]
+    assert seed.wiring_capacitance(shapes, 200, tech) == pytest.approx(790.3e-18, rel=1e-3)
+    tech.write_text(" defaultareacap allm1 metal1 25.78\n")
+    with pytest.raises(AnofitError, match="no defaultareacap line for locali"):
+        seed.wiring_capacitance(shapes, 200, tech)
+    with pytest.raises(AnofitError, match="no such file"):
+        seed.wiring_capacitance(shapes, 200, tmp_path / "none.tech")
+
+
+def test_layer_capacitance_from_the_kit():
+    values = seed.layer_capacitance()
+    assert values["m1"] == (25.78, 40.57)
+    assert values["m2"] == (17.5, 37.76)
+
+
+def test_evaluate_at_the_committed_sizes():
+    groups = sizes.load(ROOT / "designs/comparator/sizes.toml")
+    table = ModelTable()
+    figures = seed.evaluate(groups, table, table, 3.3, 1.6)
+    print(figures)
+    assert figures["tail_n_ua"] > 0 and figures["tail_p_ua"] > 0
+    for name in ("offset_sigma_mv", "energy_pj", "decision_time_ns", "gain"):
+        assert figures[name] > 0, name
