@@ -65,6 +65,12 @@ def cmd_check(args):
     print("offset_ramp: PASS")
 
 
+def cmd_tables(args):
+    from . import tables
+
+    tables.build(args.limits, args.out, command=f"anofit tables --limits {args.limits} --out {args.out}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="anofit", description="sizes analog blocks on sky130")
     commands = top.add_subparsers(dest="command", required=True)
@@ -99,6 +105,11 @@ def parser():
     check.add_argument("--netlist", default="build/extracted/comparator.spice", help="netlist to check")
     check.add_argument("--seed", type=int, default=7, help="mismatch sample (default 7)")
     check.set_defaults(run=cmd_check)
+
+    sweep = commands.add_parser("tables", help="sweep both devices at every corner and write the gm/ID tables")
+    sweep.add_argument("--limits", default="signoff/comparator.limits.toml", help="specification whose corners are swept")
+    sweep.add_argument("--out", default="build/tables", help="table folder (default build/tables)")
+    sweep.set_defaults(run=cmd_tables)
     return top
 
 

@@ -1,0 +1,424 @@
+# gm/ID tables
+
+import hashlib
+import io
+import math
+import os
+import tomllib
+import zipfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import AnofitError, kit, runner
+from .comparator import KIT_PREFIX, NMOS, PMOS
+
+OUT = Path("build/tables")
+RUNS = runner.RUNS / "tables"
+MANIFEST = "manifest.toml"
+DEVICES = {NMOS: 1.0, PMOS: -1.0}
+QUANTITIES = ("id", "gm", "gds", "cgg", "vth")
+STORED = ("cgg", "corner", "device", "gds", "gm", "id", "lengths", "vds", "vgs", "vth", "width")
+
+# Fixed dates and modes in the archive, so that two runs write the same bytes
+ZIP_DATE = (1980, 1, 1, 0, 0, 0)
+
+
+@dataclass(frozen=True)
+class Grid:
+    width: float
+    lengths: tuple
+    vds: tuple
+    vgs_step: float
+    vgs_max: float
+
+    @property
+    def vgs(self):
+        steps = round(self.vgs_max / self.vgs_step)
+        return np.round(np.arange(steps + 1) * self.vgs_step, 6)
+
+
+# The width sits inside the kit's 7 to 15 um bin, next to the 9 um input pairs
+GRID = Grid(
+    width=10.0,
+    lengths=(0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 11.5, 12.0,
+             14.0, 16.0, 20.0),
+    vds=(0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.25, 1.65, 2.0, 2.5, 3.0, 3.3),
+    vgs_step=0.005,
+    vgs_max=3.3,
+)
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+# model files
+
+
+def _include_target(words, source):
+    target = words[1].strip("\"'")
+    return Path(os.path.normpath(Path(source).parent / target))
+
+
+def _visit(path, section, seen):
+    """Every file that ngspice reads for one section of the library, with the includes of includes."""
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except FileNotFoundError:
+        raise AnofitError(f"{path}: the kit's model file is missing") from None
+    seen.add(path)
+
+    inside = section is None
+    found = section is None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if section is not None and keyword == ".lib" and len(words) == 2:
+            inside = words[1].lower() == section.lower()
+            found = found or inside
+            continue
+        if section is not None and keyword == ".endl":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if keyword in (".include", ".inc") and len(words) >= 2:
+            target = _include_target(words, path)
+            if target not in seen:
+                _visit(target, None, seen)
+        elif keyword == ".lib" and len(words) >= 3:
+            _visit(_include_target(words, path), words[2], seen)
+    if not found:
+        raise AnofitError(f"{path}: no section {section}")
+
+
+def model_files(processes):
+    """sha256 of each model file that the sections read, keyed by its path under the kit root."""
+    root = kit.root()
+    seen = set()
+    for process in sorted(set(processes)):
+        _visit(kit.library(), process, seen)
+    return {os.path.relpath(path, root): digest(path) for path in sorted(seen, key=str)}
+
+
+# sweep decks
+
+
+def vector(device, index, quantity):
+    # ngspice flattens the kit's subcircuit instance to m.<x instance>.<inner M line>, and the inner line is
+    # named after the subcircuit (models_fet.spice); the name was confirmed by saving it in a trial deck
+    return f"@m.x{index}.m{KIT_PREFIX}{device}[{quantity}]"
+
+
+def columns(device, grid):
+    return [vector(device, index, quantity) for index in range(len(grid.lengths)) for quantity in QUANTITIES]
+
+
+def deck(device, corner, grid):
+    sign = DEVICES[device]
+    lines = [
+        f"* gm/ID sweep of {device} at {corner.name}",
+        f"* anofit header: {corner.name}, section {corner.process}, {corner.vdd} V, {corner.temp} C",
+        f".lib {kit.library()} {corner.process}",
+        f".temp {corner.temp}",
+        "vg g 0 0",
+        "vd d 0 0",
+    ]
+    for index, length in enumerate(grid.lengths):
+        lines.append(f"x{index} d g 0 0 {KIT_PREFIX}{device} w={_number(grid.width)} l={_number(length)}")
+
+    saved = " ".join(columns(device, grid))
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}"]
+    for index, vds in enumerate(grid.vds):
+        lines += [
+            f"alter vd dc = {_number(sign * vds)}",
+            f"dc vg 0 {_number(sign * grid.vgs_max)} {_number(sign * grid.vgs_step)}",
+            f"wrdata vds{index}.txt {saved}",
+        ]
+    lines += [f'echo "sweeps = {len(grid.vds)}"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_sweep(path, device, grid):
+    """One wrdata file: the gate voltage column, then one column per length and quantity, every field a number."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise AnofitError(f"{path}: ngspice wrote no sweep file") from None
+    expected = ["v-sweep", *columns(device, grid)]
+    if not lines or lines[0].split() != expected:
+        raise AnofitError(f"{path}: the header does not name the gate sweep and the {len(expected) - 1} device vectors")
+
+    vgs = grid.vgs
+    rows = lines[1:]
+    if len(rows) != len(vgs):
+        raise AnofitError(f"{path}: {len(rows)} rows, the sweep has {len(vgs)} gate voltages")
+    values = np.empty((len(rows), len(expected)))
+    for number, line in enumerate(rows, 2):
+        fields = line.split()
+        if len(fields) != len(expected) or not all(runner.NUMBER.fullmatch(field) for field in fields):
+            raise AnofitError(f"{path}:{number}: not {len(expected)} numbers")
+        values[number - 2] = [float(field) for field in fields]
+    if not np.all(np.isfinite(values)):
+        raise AnofitError(f"{path}: a value is not finite")
+    if np.max(np.abs(values[:, 0] - DEVICES[device] * vgs)) > 1e-6:
+        raise AnofitError(f"{path}: the gate voltages are not the grid's")
+    return values[:, 1:].reshape(len(rows), len(grid.lengths), len(QUANTITIES))
+
+
+def collect(folder, device, grid):
+    """Arrays shaped (lengths, vds, vgs) of each quantity, as magnitudes."""
+    shape = (len(grid.lengths), len(grid.vds), len(grid.vgs))
+    arrays = {quantity: np.empty(shape) for quantity in QUANTITIES}
+    for index in range(len(grid.vds)):
+        sweep = parse_sweep(folder / f"vds{index}.txt", device, grid)
+        for position, quantity in enumerate(QUANTITIES):
+            arrays[quantity][:, index, :] = sweep[:, :, position].T
+
+    # BSIM4 reports id, gm, gds and vth of a PMOS as positive magnitudes too, so a sign here means a wrong device
+    for quantity in ("id", "cgg"):
+        if not np.all(arrays[quantity] > 0):
+            raise AnofitError(f"{folder}: {quantity} of {device} is not positive at every point")
+    return arrays
+
+
+# archive
+
+
+def _write_npz(path, arrays):
+    with zipfile.ZipFile(path, "w", compression=zipfile.ZIP_DEFLATED) as archive:
+        for key in sorted(arrays):
+            buffer = io.BytesIO()
+            np.lib.format.write_array(buffer, np.asarray(arrays[key]), allow_pickle=False)
+            info = zipfile.ZipInfo(f"{key}.npy", date_time=ZIP_DATE)
+            info.compress_type = zipfile.ZIP_DEFLATED
+            info.external_attr = 0o644 << 16
+            archive.writestr(info, buffer.getvalue())
+
+
+def _toml_list(values):
+    return "[" + ", ".join(_number(value) for value in values) + "]"
+
+
+def _toml_string(text):
+    return '"' + str(text).replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def manifest(command, limits, corners, grid, tables, models):
+    lines = [
+        "# gm/ID tables",
+        "# Written by anofit tables; run the command again rather than editing",
+        f"command = {_toml_string(command)}",
+        f"limits = {_toml_string(limits)}",
+        f"limits_sha256 = {_toml_string(digest(limits))}",
+        f"devices = [{', '.join(_toml_string(device) for device in DEVICES)}]",
+        f"width = {_number(grid.width)}",
+        f"lengths = {_toml_list(grid.lengths)}",
+        f"vds = {_toml_list(grid.vds)}",
+        f"vgs_step = {_number(grid.vgs_step)}",
+        f"vgs_max = {_number(grid.vgs_max)}",
+        "vsb = 0",
+        "",
+    ]
+    for corner in corners.values():
+        lines += [
+            "[[corner]]",
+            f"name = {_toml_string(corner.name)}",
+            f"process = {_toml_string(corner.process)}",
+            f"vdd = {_number(corner.vdd)}",
+            f"temp = {_number(corner.temp)}",
+            "",
+        ]
+    for (device, corner), path in tables.items():
+        lines += [
+            "[[table]]",
+            f"device = {_toml_string(device)}",
+            f"corner = {_toml_string(corner)}",
+            f"file = {_toml_string(path.name)}",
+            f"sha256 = {_toml_string(digest(path))}",
+            "",
+        ]
+    lines.append("[models]")
+    lines += [f"{_toml_string(name)} = {_toml_string(value)}" for name, value in models.items()]
+    return "\n".join(lines) + "\n"
+
+
+def build(limits=runner.LIMITS, out=OUT, grid=GRID, runs=RUNS, command=None):
+    limits, out, runs = Path(limits), Path(out), Path(runs)
+    corners = runner.load_corners(limits)
+    kit.library()
+
+    # Check that the grid covers each corner's supply
+    for corner in corners.values():
+        if corner.vdd > min(grid.vgs_max, max(grid.vds)) + 1e-9:
+            raise AnofitError(f"{limits}: corner {corner.name} has vdd {corner.vdd} V, above the "
+                              f"{min(grid.vgs_max, max(grid.vds))} V that the tables sweep")
+    models = model_files(corner.process for corner in corners.values())
+
+    # Sweep each device at each corner
+    jobs = []
+    for corner in corners.values():
+        for device in DEVICES:
+            name = f"{device}_{corner.name}"
+            jobs.append(((device, corner), runner.Run(name, deck(device, corner, grid), runs / name, ("sweeps",))))
+    runner.run_all([run for _, run in jobs], "tables")
+
+    # Write one archive per device and corner, then the manifest
+    out.mkdir(parents=True, exist_ok=True)
+    tables = {}
+    for (device, corner), run in jobs:
+        if run.result["sweeps"] != len(grid.vds):
+            raise AnofitError(f"{run.folder / 'run.log'}: sweeps = {run.result['sweeps']:g}, expected {len(grid.vds)}")
+        arrays = collect(run.folder, device, grid)
+        arrays.update(
+            device=np.array(device), corner=np.array(corner.name), width=np.array(grid.width),
+            lengths=np.array(grid.lengths, dtype=float), vds=np.array(grid.vds, dtype=float), vgs=grid.vgs,
+        )
+        path = out / f"{device}_{corner.name}.npz"
+        _write_npz(path, arrays)
+        tables[(device, corner.name)] = path
+        print(f"tables: wrote {path}", flush=True)
+
+    command = command or f"anofit tables --limits {limits} --out {out}"
+    (out / MANIFEST).write_text(manifest(command, limits, corners, grid, tables, models))
+    print(f"tables: wrote {out / MANIFEST} ({len(tables)} tables, {len(models)} model files)", flush=True)
+    return tables
+
+
+# lookup
+
+
+def _bracket(axis, value, name, unit):
+    if not math.isfinite(value) or value < axis[0] - 1e-9 or value > axis[-1] + 1e-9:
+        raise AnofitError(f"{name} {value} {unit} is outside the table ({axis[0]:g} to {axis[-1]:g} {unit})")
+    index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+    weight = (value - axis[index]) / (axis[index + 1] - axis[index])
+    return index, float(np.clip(weight, 0.0, 1.0))
+
+
+@dataclass(frozen=True)
+class Table:
+    device: str
+    corner: str
+    width: float
+    lengths: np.ndarray
+    vds: np.ndarray
+    vgs: np.ndarray
+    id: np.ndarray
+    gm: np.ndarray
+    gds: np.ndarray
+    cgg: np.ndarray
+    vth: np.ndarray
+
+    def curves(self, length, vds):
+        """Each quantity against the gate voltage, interpolated linearly in length and drain voltage."""
+        i, s = _bracket(self.lengths, length, "length", "um")
+        j, t = _bracket(self.vds, vds, "vds", "V")
+        result = {}
+        for quantity in ("id", "gm", "gds", "cgg"):
+            values = getattr(self, quantity)
+            result[quantity] = (
+                (1 - s) * (1 - t) * values[i, j] + s * (1 - t) * values[i + 1, j]
+                + (1 - s) * t * values[i, j + 1] + s * t * values[i + 1, j + 1]
+            )
+        return result
+
+    def _point(self, curves, vgs):
+        values = {quantity: float(np.interp(vgs, self.vgs, curve)) for quantity, curve in curves.items()}
+        return {
+            "gm_id": values["gm"] / values["id"],
+            "id_w": values["id"] / self.width,
+            "gds_id": values["gds"] / values["id"],
+            "cgg_w": values["cgg"] / self.width,
+            "vgs": float(vgs),
+            "ft": values["gm"] / (2 * math.pi * values["cgg"]),
+        }
+
+    def at_vgs(self, length, vds, vgs):
+        curves = self.curves(length, vds)
+        _bracket(self.vgs, vgs, "vgs", "V")
+        return self._point(curves, min(max(vgs, self.vgs[0]), self.vgs[-1]))
+
+    def at_gm_id(self, length, vds, gm_id):
+        """The point at gm/ID on the branch where gm/ID falls monotonically up to the top of the gate sweep."""
+        curves = self.curves(length, vds)
+        ratio = curves["gm"] / curves["id"]
+
+        # Walk down from the top of the sweep while gm/ID still rises. The global peak is not used, because at
+        # gate voltages near 0 V leakage gives the NMOS a gm/ID above its weak-inversion plateau at some lengths.
+        peak = len(ratio) - 1
+        while peak > 0 and ratio[peak - 1] > ratio[peak]:
+            peak -= 1
+        low, high = ratio[-1], ratio[peak]
+        if not math.isfinite(gm_id) or gm_id < low or gm_id > high:
+            raise AnofitError(
+                f"gm/ID {gm_id} 1/V is outside the table of {self.device} at {self.corner}, L {length} um, "
+                f"vds {vds} V ({low:.4g} to {high:.4g} 1/V)"
+            )
+        vgs = float(np.interp(gm_id, ratio[peak:][::-1], self.vgs[peak:][::-1]))
+        return self._point(curves, vgs)
+
+
+def _read_manifest(folder):
+    path = folder / MANIFEST
+    data = runner.load_toml(path)
+    try:
+        corners = [entry["name"] for entry in data["corner"]]
+        entries = {(entry["device"], entry["corner"]): entry for entry in data["table"]}
+        for entry in entries.values():
+            entry["file"], entry["sha256"]
+    except (KeyError, TypeError):
+        raise AnofitError(f"{path}: not a tables manifest (run anofit tables)") from None
+    return corners, entries
+
+
+def load(device, corner, folder=OUT):
+    folder = Path(folder)
+    if device not in DEVICES:
+        raise AnofitError(f"no tables for device {device}: the swept devices are {', '.join(DEVICES)}")
+    corners, entries = _read_manifest(folder)
+    if (device, corner) not in entries:
+        raise AnofitError(f"{folder / MANIFEST}: corner {corner} was not swept for {device} "
+                          f"(swept: {', '.join(corners)})")
+
+    entry = entries[(device, corner)]
+    path = folder / entry["file"]
+    if not path.is_file():
+        raise AnofitError(f"{path}: no such table (run anofit tables)")
+    if digest(path) != entry["sha256"]:
+        raise AnofitError(f"{path}: its sha256 differs from {folder / MANIFEST} (run anofit tables)")
+
+    try:
+        with np.load(path, allow_pickle=False) as archive:
+            if sorted(archive.files) != sorted(STORED):
+                raise AnofitError(f"{path}: holds {', '.join(sorted(archive.files))}, not the table's arrays")
+            arrays = {key: archive[key] for key in STORED}
+    except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
+        raise AnofitError(f"{path}: not a table archive ({error})") from None
+
+    if str(arrays["device"]) != device or str(arrays["corner"]) != corner:
+        raise AnofitError(f"{path}: holds {arrays['device']} at {arrays['corner']}, not {device} at {corner}")
+    shape = (len(arrays["lengths"]), len(arrays["vds"]), len(arrays["vgs"]))
+    for quantity in QUANTITIES:
+        values = arrays[quantity]
+        if values.shape != shape or not np.all(np.isfinite(values)):
+            raise AnofitError(f"{path}: {quantity} is not a finite array shaped {shape}")
+    for quantity in ("id", "cgg"):
+        if not np.all(arrays[quantity] > 0):
+            raise AnofitError(f"{path}: {quantity} is not positive at every point")
+    for axis in ("lengths", "vds", "vgs"):
+        if arrays[axis].ndim != 1 or len(arrays[axis]) < 2 or not np.all(np.diff(arrays[axis]) > 0):
+            raise AnofitError(f"{path}: {axis} is not a rising axis of two or more points")
+
+    return Table(
+        device=device, corner=corner, width=float(arrays["width"]),
+        **{key: arrays[key] for key in ("lengths", "vds", "vgs", *QUANTITIES)},
+    )
