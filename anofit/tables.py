@@ -347,16 +347,26 @@ class Table:
         _bracket(self.vgs, vgs, "vgs", "V")
         return self._point(curves, min(max(vgs, self.vgs[0]), self.vgs[-1]))
 
-    def at_gm_id(self, length, vds, gm_id):
-        """The point at gm/ID on the branch where gm/ID falls monotonically up to the top of the gate sweep."""
-        curves = self.curves(length, vds)
-        ratio = curves["gm"] / curves["id"]
-
+    @staticmethod
+    def _branch(ratio):
         # Walk down from the top of the sweep while gm/ID still rises. The global peak is not used, because at
         # gate voltages near 0 V leakage gives the NMOS a gm/ID above its weak-inversion plateau at some lengths.
         peak = len(ratio) - 1
         while peak > 0 and ratio[peak - 1] > ratio[peak]:
             peak -= 1
+        return peak
+
+    def gm_id_range(self, length, vds):
+        """The least and the largest gm/ID that at_gm_id accepts at this length and drain voltage."""
+        curves = self.curves(length, vds)
+        ratio = curves["gm"] / curves["id"]
+        return float(ratio[-1]), float(ratio[self._branch(ratio)])
+
+    def at_gm_id(self, length, vds, gm_id):
+        """The point at gm/ID on the branch where gm/ID falls monotonically up to the top of the gate sweep."""
+        curves = self.curves(length, vds)
+        ratio = curves["gm"] / curves["id"]
+        peak = self._branch(ratio)
         low, high = ratio[-1], ratio[peak]
         if not math.isfinite(gm_id) or gm_id < low or gm_id > high:
             raise AnofitError(
