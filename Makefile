@@ -8,7 +8,7 @@ CONFIG = signoff/comparator.toml
 # Give signoff the kit root that anofit finds, and stop with anofit's error when the kit is missing
 KIT = PDK_ROOT="$$($(ANOFIT) kit)" && export PDK_ROOT &&
 
-.PHONY: venv kit netlist layout views extract signoff check-ramp montecarlo-report run test promote clean
+.PHONY: venv kit tables netlist layout views extract signoff check-ramp montecarlo-report run test promote clean
 
 venv: $(VENV)/installed
 
@@ -20,6 +20,9 @@ $(VENV)/installed: pyproject.toml
 
 kit: venv
 	$(ANOFIT) kit
+
+tables: venv
+	$(ANOFIT) tables
 
 netlist: venv
 	$(ANOFIT) netlist comparator

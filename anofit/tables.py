@@ -349,8 +349,8 @@ class Table:
 
     @staticmethod
     def _branch(ratio):
-        # Walk down from the top of the sweep while gm/ID still rises. The global peak is not used, because at
-        # gate voltages near 0 V leakage gives the NMOS a gm/ID above its weak-inversion plateau at some lengths.
+        # Walk down from the top of the sweep while gm/ID still rises. The global peak is not used, because the
+        # NMOS from 2 um up has a shallow gm/ID dip below about 0.7 V, so one gm/ID there has several gate voltages.
         peak = len(ratio) - 1
         while peak > 0 and ratio[peak - 1] > ratio[peak]:
             peak -= 1

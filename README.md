@@ -92,6 +92,51 @@ To run a bench through signoff at one corner, use `signoff sim signoff/comparato
 
 `make check-ramp` (`anofit check offset-ramp comparator`) compares the binary search with a second method on the extracted netlist at tt and 1.6 V, on the mismatch sample of seed 7. The offset bench runs twice, plain and with a +5 mV source in series with inp. Then the deck designs/comparator/checks/ramp.sp ramps the differential input through the planted trip point at 0.02 mV a cycle, once rising and once falling, and takes the middle of the inputs at which the decision changed. The check passes when the planted source moves the binary search by -5 mV within 0.2 mV, when the mean of the two ramps lies within 0.2 mV of the planted binary search, and when each ramp starts with the decision that its side of the trip point asks for (outn for the rising ramp). A swapped input or output sense therefore fails it. While the row checks:offset_ramp stands in signoff/pending, a failure is printed as a listed miss and the command exits 0. A pass with the row still listed is an error, so the row must then be removed.
 
+## gm/ID tables
+
+The seed sizes devices from gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5. `make tables` (`anofit tables`) sweeps both devices in DC at every corner of signoff/comparator.limits.toml, with the corner's process section of the kit's library and its temperature, and writes one table per device and corner into build/tables (nfet_g5v0d10v5_tt.npz and so on). Each device and corner is one ngspice run in build/runs/tables, in which every length is its own instance of the kit's subcircuit on a shared gate source and drain source. id, gm, gds, cgg and vth are read from the BSIM4 device inside the subcircuit. `--limits` takes the corners from another specification and `--out` writes to another folder.
+
+| Axis | Values |
+|---|---|
+| width | 10 um |
+| length | 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.25, 1.5, 2, 2.5, 3, 4, 5, 6, 7, 8, 10, 11.5, 12, 14, 16 and 20 um |
+| \|V_DS\| | 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1, 1.25, 1.65, 2, 2.5, 3 and 3.3 V |
+| \|V_GS\| | 0 to 3.3 V in 5 mV steps |
+| V_SB | 0 |
+
+The PMOS is swept with the same magnitudes, and every table holds magnitudes. The width lies inside the kit's 7 to 15 um model bin, next to the 9 um units of the input pairs, and away from the narrow-width terms of the subcircuit. A device much narrower than 10 um is computed from another model bin, so its current and capacitance per um can differ from the table's. The lengths include every length of designs/comparator/sizes.toml and 20 um, the longest bin of the kit's models.
+
+Body effect is not in the tables. The source and the body are tied in every sweep, so a device whose source sits above its body, such as the input pairs on their tails, has a higher threshold than the table gives.
+
+build/tables/manifest.toml lists the grid, the corners, the width, the command, and the sha256 of the limits file, of every model file that the corners' library sections read and of every table. A table whose digest no longer matches is refused. Two runs of the same command write the same bytes.
+
+### Looking up a point
+
+```python
+from anofit import tables
+
+table = tables.load("nfet_g5v0d10v5", "tt")
+point = table.at_gm_id(1.0, 1.65, 10.0)   # length in um, |V_DS| in V, gm/ID in 1/V
+point = table.at_vgs(1.0, 1.65, 0.97)     # |V_GS| in V
+```
+
+table.lengths, table.vds and table.vgs are the axes, and table.id, table.gm, table.gds and table.cgg are arrays shaped (lengths, vds, vgs) in A, S, S and F at table.width. Both lookups return the same figures.
+
+| Key | Unit | Meaning |
+|---|---|---|
+| gm_id | 1/V | gm / id |
+| id_w | A/um | drain current per um of width |
+| gds_id | 1/V | gds / id |
+| cgg_w | F/um | gate capacitance per um of width |
+| vgs | V | \|V_GS\| |
+| ft | Hz | gm / (2 pi cgg) |
+
+The quantities are interpolated linearly between grid lengths and drain voltages, and then linearly in the gate voltage. gds changes slope at the kit's length bins, so between grid lengths its error is larger than that of the current. at_gm_id uses the branch on which gm/ID falls monotonically as the gate voltage rises to 3.3 V, found by walking down from 3.3 V while gm/ID still rises. `table.gm_id_range(length, vds)` gives the least and the largest gm/ID of that branch. At tt and 1.65 V the branch runs from 0.56 to 18.7 1/V for the NMOS and from 0.61 to 22.4 1/V for the PMOS at L 1 um, and up to 18.3 and 21.7 1/V at L 20 um (`make tables`, then `gm_id_range`). The NMOS branch ends at a bump near 0.74 V. From 2 um up, the NMOS model reaches 27 to 33 1/V towards 0 V, but gm/ID dips slightly below the bump on the way (17.9 1/V at 0.64 V against 18.2 1/V at 0.72 V for L 20 um), so a gm/ID above the bump is refused for the NMOS at every length.
+
+A length, drain voltage, gate voltage or gm/ID outside the table, a missing or garbled table or manifest, and a device or corner that was not swept stop with an AnofitError that names the cause.
+
+anofit does not use pygmid. Its Lookup class reads .mat files from the MATLAB starter kit or pickles from pygmid's own characterisation script, whose documentation says that the sweep is still in flux and undocumented. A pickle can run code when it is loaded, and that sweep would bypass anofit's corners, kit root and run folders. The lookup that the seed needs is a short interpolation over numpy arrays.
+
 ## Tools
 
 You need Python 3.11 or newer with its venv module, make, the sky130A kit, and these tools on your PATH:
@@ -127,12 +172,13 @@ make test
 
 `make run` creates the virtual environment .venv, installs anofit into it, writes the netlist and the layout, and runs signoff over the whole configuration. `make test` runs the tests. The Makefile calls .venv/bin/anofit, so you do not have to activate the environment.
 
-The tests check the size file's errors, the netlist, the kit root and its errors, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation. Parameters of the stand-in give it a memory of the last inputs, rise times that differ between the early and the late cycles, or a clock that stops, so that the bench's cycles after large inputs are tested too. The file also runs the slow-ramp check once on the schematic netlist. The smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) draws the layout, extracts it with `signoff extract`, and simulates four clock cycles of +10 mV and -10 mV at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench, and it applies no wiring corner: every corner simulates the one extracted netlist with its process section, temperature and supply. Set ANOFIT_SMOKE_NETLIST=schematic to run it on the schematic netlist instead.
+The tests check the size file's errors, the netlist, the kit root and its errors, the gm/ID tables, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation. Parameters of the stand-in give it a memory of the last inputs, rise times that differ between the early and the late cycles, or a clock that stops, so that the bench's cycles after large inputs are tested too. The file also runs the slow-ramp check once on the schematic netlist. tests/test_tables.py sweeps both devices on a short grid at a single corner and compares a lookup at gm/ID 10 with a separate operating point of each device, whose gm comes from the current at plus and minus 2 mV. The smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) draws the layout, extracts it with `signoff extract`, and simulates four clock cycles of +10 mV and -10 mV at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench, and it applies no wiring corner: every corner simulates the one extracted netlist with its process section, temperature and supply. Set ANOFIT_SMOKE_NETLIST=schematic to run it on the schematic netlist instead.
 
 | Target | Does |
 |---|---|
 | venv | creates .venv and installs anofit with its test extra, again whenever pyproject.toml changes |
 | kit | prints the kit root, or stops when the kit is missing |
+| tables | sweeps both devices at every corner and writes the gm/ID tables to build/tables |
 | netlist | writes the schematic netlist from designs/comparator/sizes.toml |
 | layout | draws the layout with Magic |
 | views | builds every view (the netlist and the layout for now) |
@@ -156,6 +202,7 @@ Everything generated goes under build/, which is never committed.
 | extracted netlist | build/extracted/comparator.spice |
 | sign-off report | build/signoff/comparator/report.json |
 | anofit's ngspice runs, a folder each with run.sp and run.log | build/runs |
+| gm/ID tables and their manifest | build/tables |
 | Monte Carlo report | build/reports/montecarlo.md |
 
 The committed views in designs/comparator are copies. `make promote` copies the generated views there, and you commit them with the change that made them. The [[rebuilt]] entry of signoff/comparator.toml compares each committed view with the one just built, so a view that the generator no longer reproduces fails sign-off.
