@@ -109,6 +109,12 @@ def cmd_check_seed(args):
         raise AnofitError(f"the seed disagrees with signoff on {', '.join(unlisted)}")
 
 
+def cmd_tables(args):
+    from . import tables
+
+    tables.build(args.limits, args.out, command=f"anofit tables --limits {args.limits} --out {args.out}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="anofit", description="sizes analog blocks on sky130")
     commands = top.add_subparsers(dest="command", required=True)
@@ -151,6 +157,11 @@ def parser():
     check.add_argument("--report", default="build/signoff/comparator", help="finished signoff run (seed check)")
     check.add_argument("--tables", default="build/tables", help="gm/ID tables (seed check)")
     check.set_defaults(run=cmd_check)
+
+    sweep = commands.add_parser("tables", help="sweep both devices at every corner and write the gm/ID tables")
+    sweep.add_argument("--limits", default="signoff/comparator.limits.toml", help="specification whose corners are swept")
+    sweep.add_argument("--out", default="build/tables", help="table folder (default build/tables)")
+    sweep.set_defaults(run=cmd_tables)
     return top
 
 
