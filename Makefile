@@ -8,7 +8,7 @@ CONFIG = signoff/comparator.toml
 # Give signoff the kit root that anofit finds, and stop with anofit's error when the kit is missing
 KIT = PDK_ROOT="$$($(ANOFIT) kit)" && export PDK_ROOT &&
 
-.PHONY: venv kit tables netlist layout views extract signoff check-ramp montecarlo-report run test promote clean
+.PHONY: venv kit tables seed netlist layout views extract signoff check-ramp check-seed montecarlo-report run test promote clean
 
 venv: $(VENV)/installed
 
@@ -24,13 +24,16 @@ kit: venv
 tables: venv
 	$(ANOFIT) tables
 
+seed: tables
+	$(ANOFIT) seed comparator
+
 netlist: venv
 	$(ANOFIT) netlist comparator
 
 layout: venv
 	$(ANOFIT) layout comparator
 
-views: netlist layout
+views: netlist layout seed
 
 extract: views
 	$(KIT) signoff extract $(CONFIG) comparator
@@ -40,6 +43,10 @@ check-ramp: extract
 	$(ANOFIT) check offset-ramp comparator
 
 # The committed Monte Carlo report
+# The seed's equations at the signed-off sizes against a finished signoff run
+check-seed: venv
+	$(ANOFIT) check seed comparator
+
 montecarlo-report: extract
 	$(ANOFIT) montecarlo comparator --samples 60 --seed 1 --netlist build/extracted/comparator.spice --out reports/montecarlo.md
 
@@ -55,8 +62,9 @@ run: venv
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-promote: netlist
+promote: netlist seed
 	cp build/designs/comparator/comparator.spice designs/comparator/comparator.spice
+	cp build/designs/comparator/seed.toml designs/comparator/seed.toml
 
 clean:
 	rm -rf build

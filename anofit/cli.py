@@ -37,6 +37,21 @@ def cmd_seed(args):
     out = Path(args.out or Path("build/designs") / args.block / "seed.toml")
     print(f"seed: tables from {args.tables}, carried sizes from {_sizes_path(args.block)}")
     record = seed.seed(tables_folder=args.tables, sizes_path=_sizes_path(args.block))
+
+    # Place the seed's sizes for their area and wiring; a placement that fails is written down, not dropped
+    seed.write(record, out)
+    try:
+        placed = seed.placement(sizes.load(out), Path("build/seed/cells"))
+        placed.pop("nets")
+    except AnofitError as error:
+        record.placement = f"failed: {error}"
+        print(f"seed: the layout module cannot place the seed's sizes, so area and wiring are not known ({error})")
+    else:
+        record.placement = "placed"
+        record.figure("area_um2", placed["area_um2"], "um2", "width x height of the layout module's placement")
+        record.figure("wiring_ff", placed["wiring_ff"], "fF",
+                      "area and perimeter capacitance of the placement's li, m1, m2 and m3 shapes, from the kit's "
+                      "Magic extraction rules")
     for name, figure in record.figures.items():
         print(f"seed: {name} = {figure['value']:.4g} {figure['unit']}")
     print(f"seed: preamplifier {record.topology['preamplifier']}")
@@ -86,27 +101,26 @@ def cmd_check_seed(args):
     groups = sizes.load(_sizes_path(args.block))
     nmos = tables.load("nfet_g5v0d10v5", corner.name, folder=args.tables)
     pmos = tables.load("pfet_g5v0d10v5", corner.name, folder=args.tables)
-    estimates = seed.evaluate(groups, nmos, pmos, corner.vdd, 1.6)
-    estimates.update(seed.placement(groups, Path("build/seed/cells")))
+    placed = seed.placement(groups, Path("build/seed/cells"))
+    estimates = seed.evaluate(groups, nmos, pmos, corner.vdd, 1.6, wiring=placed.pop("nets"))
+    estimates.update(placed)
     for name, value in estimates.items():
         print(f"seed_check: equations at the signed-off sizes, {checks.SEED_POINT}: {name} = {value:.4g}")
-    unlisted = []
+    key = "checks:seed_equations"
+    listed = pending.reason(key)
+    misses = []
     for name, estimate, measured, ratio, agrees, kind, bound in checks.seed_against_signoff(args.report, estimates):
-        key = f"checks:seed_{name}"
         bound_text = f"within {bound:.0%}" if kind == "relative" else f"within a factor of {bound}"
-        text = f"{name}: seed {estimate:.4g}, signoff {measured:.4g}, ratio {ratio:.3f}, {bound_text}"
-        listed = pending.reason(key)
-        if agrees and listed is not None:
-            raise AnofitError(f"{text} agrees: remove the row {key} from {pending.PENDING}")
-        if agrees:
-            print(f"seed_check: PASS {text}")
-        elif listed is not None:
-            print(f"seed_check: listed miss {text} ({key} in {pending.PENDING})")
-        else:
-            print(f"seed_check: FAIL {text}")
-            unlisted.append(name)
-    if unlisted:
-        raise AnofitError(f"the seed disagrees with signoff on {', '.join(unlisted)}")
+        print(f"seed_check: {'PASS' if agrees else 'FAIL'} {name}: seed {estimate:.4g}, signoff {measured:.4g}, "
+              f"ratio {ratio:.3f}, {bound_text}")
+        if not agrees:
+            misses.append(name)
+    if misses and listed is None:
+        raise AnofitError(f"the seed disagrees with signoff on {', '.join(misses)}")
+    if misses:
+        print(f"seed_check: listed miss, {key} in {pending.PENDING}: {listed}")
+    elif listed is not None:
+        raise AnofitError(f"every seed figure agrees: remove the row {key} from {pending.PENDING}")
 
 
 def cmd_tables(args):

@@ -81,7 +81,7 @@ def _pair(record, group, device, table):
                 "4 units a side, the common-centroid pattern of the pair block")
     length = _ceil(area / (PAIR_UNITS * MAX_UNIT_WIDTH), LENGTH_STEP)
     record.size(group, "l", length, "rounding",
-                f"L = WL / (count x {MAX_UNIT_WIDTH} um) rounded up to {LENGTH_STEP} um, where {form} um^2")
+                f"L = WL / (count x {MAX_UNIT_WIDTH} um) rounded up to {LENGTH_STEP} um, where {form} (um^2, A_vt in V um)")
     width, form = eq.solve(eq.UNIT_WIDTH, eq.W, WL=area, count=PAIR_UNITS, L=length)
     record.size(group, "w", _ceil(width, sizes.GRID_UM), "seed", form + f", rounded up to {sizes.GRID_UM} um")
     return PAIR_UNITS * _ceil(width, sizes.GRID_UM), length
@@ -233,6 +233,8 @@ def write(record, path):
     lines += ["[record]", f"command = {_quote(COMMAND)}", "", "[record.inputs]"]
     lines += [f"{_quote(name)} = {_quote(digest)}" for name, digest in sorted(record.inputs.items())]
     lines += ["", "[topology]"] + [f"{key} = {_quote(value)}" for key, value in record.topology.items()]
+    if getattr(record, "placement", None):
+        lines += ["", "[placement]", f"status = {_quote(record.placement)}"]
     for name, figure in record.figures.items():
         lines += ["", f"[figure.{name}]", f"value = {_number(figure['value'])}", f"unit = {_quote(figure['unit'])}",
                   f"equation = {_quote(figure['equation'])}"]
@@ -294,8 +296,13 @@ def _tail(pair_table, pair, tail_table, tail, vcm, vdd, kind):
     return total, _at_density(pair_table, pair.l, vds_pair, total / 2 / width)
 
 
-def evaluate(groups, nmos, pmos, vdd, vcm):
-    """The seed's equations at given sizes and common mode; figures in the units of the benches."""
+# Nets that swing rail to rail once a cycle
+SWITCHED_NETS = ("clk", "ckb", "ck", "tl", "xp", "xn", "lp", "ln", "outp", "outn", "en1", "en", "enb", "eqd")
+
+
+def evaluate(groups, nmos, pmos, vdd, vcm, wiring=None):
+    """The seed's equations at given sizes and common mode; figures in the units of the benches. wiring maps
+    a net to its wiring capacitance; the switched nets' share is added to the switched capacitance."""
     figures = {}
     tail_n, point_n = _tail(nmos, groups["input_n"], nmos, groups["tail_n"], vcm, vdd, NMOS)
     tail_p, point_p = _tail(pmos, groups["input_p"], pmos, groups["tail_p"], vcm, vdd, PMOS)
@@ -332,7 +339,9 @@ def evaluate(groups, nmos, pmos, vdd, vcm):
         table = nmos if group.device == NMOS else pmos
         length = min(max(group.l, float(table.lengths[0])), float(table.lengths[-1]))
         gate += table.at_vgs(length, vdd / 2, vdd)["cgg_w"] * group.w * group.count
-    energy, _ = eq.solve(eq.ENERGY, eq.E, I=tail_n + 2 * tail_p, V_dd=vdd, T=PREAMP_ON, C=SWITCHED_FACTOR * gate)
+    switched = SWITCHED_FACTOR * gate + sum((wiring or {}).get(net, 0.0) for net in SWITCHED_NETS)
+    figures["switched_capacitance_ff"] = switched * 1e15
+    energy, _ = eq.solve(eq.ENERGY, eq.E, I=tail_n + 2 * tail_p, V_dd=vdd, T=PREAMP_ON, C=switched)
     figures["energy_pj"] = energy * 1e12
 
     # Regeneration from the cross-coupled pair at half the supply
@@ -350,13 +359,37 @@ def placement(groups, cells_dir):
     """Area and wiring capacitance from the layout module's placement, before Magic draws it."""
     from . import layout
 
+    import shutil
+
+    # Start from an empty folder, because the generator's script names every cell afresh
     cells_dir = Path(cells_dir)
-    cells_dir.mkdir(parents=True, exist_ok=True)
+    if cells_dir.exists():
+        shutil.rmtree(cells_dir)
+    cells_dir.mkdir(parents=True)
     cells = layout.generate_cells(layout.Layout(groups).keys(), cells_dir)
     drawn, plan = layout.place(groups, cells)
     width, height = layout.extent(plan)
     capacitance = wiring_capacitance(drawn.drawing.shapes, layout.UNIT)
-    return {"area_um2": width * height, "wiring_ff": capacitance * 1e15}
+    return {"area_um2": width * height, "wiring_ff": capacitance * 1e15,
+            "nets": net_wiring(drawn, layout.UNIT, layout.TRACK_W, layout.M3_W)}
+
+
+def net_wiring(drawn, unit, track_width, column_width, tech=None):
+    """Capacitance of each net's metal2 tracks and metal3 columns, in F; stubs and cells are left out."""
+    values = layer_capacitance(tech)
+    nets = {}
+    for track in drawn.tracks:
+        length = (track.x1 - track.x0) / unit
+        area, perimeter = values["m2"]
+        nets[track.net] = nets.get(track.net, 0.0) + (length * track_width / unit * area + 2 * length * perimeter) * 1e-18
+    for net, columns in drawn.columns.items():
+        for x, y0, y1 in columns:
+            if y0 is None or y1 is None:
+                continue
+            length = (y1 - y0) / unit
+            area, perimeter = values["m3"]
+            nets[net] = nets.get(net, 0.0) + (length * column_width / unit * area + 2 * length * perimeter) * 1e-18
+    return nets
 
 
 # Routing layers and their names in the kit's Magic extraction rules

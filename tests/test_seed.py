@@ -310,3 +310,26 @@ def test_evaluate_at_the_committed_sizes():
     assert figures["tail_n_ua"] > 0 and figures["tail_p_ua"] > 0
     for name in ("offset_sigma_mv", "energy_pj", "decision_time_ns", "gain"):
         assert figures[name] > 0, name
+
+
+def test_net_wiring_by_hand(tmp_path):
+    from types import SimpleNamespace
+    tech = tmp_path / "test.tech"
+    tech.write_text("".join(f" defaultareacap all{n} {name} {a}\n defaultperimeter all{n} {name} {p}\n"
+                            for n, name, a, p in (("li", "locali", 37.0, 40.7), ("m1", "metal1", 25.78, 40.57),
+                                                  ("m2", "metal2", 17.5, 37.76), ("m3", "metal3", 12.37, 40.99))))
+    # 20 um of 0.26 um metal2 on lp: 5.2 x 17.5 + 40 x 37.76 = 1601.4 aF;
+    # 10 um of 0.4 um metal3 on ck: 4 x 12.37 + 20 x 40.99 = 869.3 aF
+    drawn = SimpleNamespace(tracks=[SimpleNamespace(net="lp", x0=0, x1=4000)], columns={"ck": [[0, 0, 2000]]})
+    nets = seed.net_wiring(drawn, 200, 52, 80, tech)
+    assert nets["lp"] == pytest.approx(1601.4e-18, rel=1e-4)
+    assert nets["ck"] == pytest.approx(869.3e-18, rel=1e-4)
+
+
+def test_switched_wiring_adds_its_energy():
+    groups = sizes.load(ROOT / "designs/comparator/sizes.toml")
+    table = ModelTable()
+    bare = seed.evaluate(groups, table, table, 3.3, 1.6)
+    # 100 fF on a switched net costs 100 fF x 3.3 V^2 = 1.089 pJ more; a static net costs nothing
+    loaded = seed.evaluate(groups, table, table, 3.3, 1.6, wiring={"ck": 100e-15, "ap": 100e-15})
+    assert loaded["energy_pj"] - bare["energy_pj"] == pytest.approx(1.089, rel=1e-6)
