@@ -101,11 +101,23 @@ def _visit(path, section, seen):
 
 
 def model_files(processes):
-    """sha256 of each model file that the sections read, keyed by its path under the kit root."""
+    """sha256 of each model file that ngspice opens for the library, keyed by its path under the kit root."""
     root = kit.root()
-    seen = set()
+    library = kit.library()
+
+    # Check each corner's section first, so that a wrong process stops before ngspice starts
+    sections = set()
+    for line in library.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            sections.add(words[1].lower())
     for process in sorted(set(processes)):
-        _visit(kit.library(), process, seen)
+        if process.lower() not in sections:
+            raise AnofitError(f"{library}: no section {process}")
+
+    # Walk every section, because ngspice opens the includes of all of them (checked with strace on a tt deck)
+    seen = set()
+    _visit(library, None, seen)
     return {os.path.relpath(path, root): digest(path) for path in sorted(seen, key=str)}
 
 

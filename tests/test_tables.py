@@ -68,7 +68,8 @@ def test_only_listed_corner_is_swept(swept):
     assert [corner["name"] for corner in manifest["corner"]] == ["only"]
     assert manifest["lengths"] == [0.5, 1, 2]
     assert manifest["vsb"] == 0
-    assert kit.LIBRARY.replace("libs.tech", "sky130A/libs.tech") in manifest["models"]
+    assert f"{kit.NAME}/{kit.LIBRARY}" in manifest["models"]
+    assert f"{kit.NAME}/libs.tech/combined/continuous/models_fet.spice" in manifest["models"]
 
 
 @pytest.mark.parametrize(
@@ -77,8 +78,9 @@ def test_only_listed_corner_is_swept(swept):
         (CASES / "limits_no_corners.toml", "no \\[\\[corner\\]\\] tables"),
         (CASES / "no_such_limits.toml", "no such file"),
         (CASES / "limits_garbled.toml", "not valid TOML"),
+        (CASES / "limits_high_vdd.toml", "corner tt_high has vdd 3.6 V, above the 3.3 V that the tables sweep"),
     ],
-    ids=["no corners", "missing", "garbled"],
+    ids=["no corners", "missing", "garbled", "vdd above the sweep"],
 )
 def test_bad_limits_fail(tmp_path, limits, message):
     print(f"tables: anofit tables --limits {limits.name}")
