@@ -195,7 +195,7 @@ def collect(folder, device, grid):
         for position, quantity in enumerate(QUANTITIES):
             arrays[quantity][:, index, :] = sweep[:, :, position].T
 
-    # BSIM4 reports id, gm, gds and vth of a PMOS as positive magnitudes too, so a sign here means a wrong device
+    # Refuse a sign, because BSIM4 reports the PMOS current as a magnitude too and cgg is never negative
     for quantity in ("id", "cgg"):
         if not np.all(arrays[quantity] > 0):
             raise AnofitError(f"{folder}: {quantity} of {device} is not positive at every point")
