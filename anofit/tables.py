@@ -101,11 +101,23 @@ def _visit(path, section, seen):
 
 
 def model_files(processes):
-    """sha256 of each model file that the sections read, keyed by its path under the kit root."""
+    """sha256 of each model file that ngspice opens for the library, keyed by its path under the kit root."""
     root = kit.root()
-    seen = set()
+    library = kit.library()
+
+    # Check each corner's section first, so that a wrong process stops before ngspice starts
+    sections = set()
+    for line in library.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            sections.add(words[1].lower())
     for process in sorted(set(processes)):
-        _visit(kit.library(), process, seen)
+        if process.lower() not in sections:
+            raise AnofitError(f"{library}: no section {process}")
+
+    # Walk every section, because ngspice opens the includes of all of them (checked with strace on a tt deck)
+    seen = set()
+    _visit(library, None, seen)
     return {os.path.relpath(path, root): digest(path) for path in sorted(seen, key=str)}
 
 
@@ -183,7 +195,7 @@ def collect(folder, device, grid):
         for position, quantity in enumerate(QUANTITIES):
             arrays[quantity][:, index, :] = sweep[:, :, position].T
 
-    # BSIM4 reports id, gm, gds and vth of a PMOS as positive magnitudes too, so a sign here means a wrong device
+    # Refuse a sign, because BSIM4 reports the PMOS current as a magnitude too and cgg is never negative
     for quantity in ("id", "cgg"):
         if not np.all(arrays[quantity] > 0):
             raise AnofitError(f"{folder}: {quantity} of {device} is not positive at every point")
