@@ -8,7 +8,7 @@ CONFIG = signoff/comparator.toml
 # Give signoff the kit root that anofit finds, and stop with anofit's error when the kit is missing
 KIT = PDK_ROOT="$$($(ANOFIT) kit)" && export PDK_ROOT &&
 
-.PHONY: venv kit netlist layout views extract signoff check-ramp montecarlo-report run test promote clean
+.PHONY: venv kit netlist layout views extract signoff check-ramp montecarlo-report bench run test promote clean
 
 venv: $(VENV)/installed
 
@@ -39,6 +39,10 @@ check-ramp: extract
 # The committed Monte Carlo report
 montecarlo-report: extract
 	$(ANOFIT) montecarlo comparator --samples 60 --seed 1 --netlist build/extracted/comparator.spice --out reports/montecarlo.md
+
+# Load times of the full model library and of the cut-down deck
+bench: venv
+	$(ANOFIT) models --section tt --bench 3
 
 signoff: venv
 	$(KIT) signoff run $(CONFIG)

@@ -37,6 +37,17 @@ def cmd_kit(args):
     print(kit.root())
 
 
+def cmd_models(args):
+    from . import models
+
+    if args.bench:
+        from . import bench
+
+        bench.load_times(args.section, args.bench)
+        return
+    print(models.deck(args.section))
+
+
 def cmd_montecarlo(args):
     from . import montecarlo
 
@@ -83,6 +94,11 @@ def parser():
 
     where = commands.add_parser("kit", help="print the kit root that every tool gets, or stop when the kit is missing")
     where.set_defaults(run=cmd_kit)
+
+    cut = commands.add_parser("models", help="print the path of the cut-down model deck of the two 5 V devices")
+    cut.add_argument("--section", default="tt", help="section of the kit's library (default tt)")
+    cut.add_argument("--bench", type=int, metavar="RUNS", help="time RUNS loads of the full library and of the deck")
+    cut.set_defaults(run=cmd_models)
 
     sample = commands.add_parser("montecarlo", help="run offset samples and write their spread per common mode")
     sample.add_argument("block", choices=BLOCKS)

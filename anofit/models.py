@@ -75,11 +75,14 @@ def cache_root():
 
 
 def deck(section="tt", library=None):
-    """The path of a deck that defines nfet_g5v0d10v5 and pfet_g5v0d10v5 as the library's section does.
+    """The path of a model deck that defines nfet_g5v0d10v5 and pfet_g5v0d10v5 as the library's section does.
 
-    Use it with `.include <path>` in place of `.lib <library> <section>`. The deck is written once into a folder
-    of the cache named by a digest of every kit file that the section reads, and is reused while those files
-    are unchanged. library defaults to the kit's combined library (anofit.kit.library()).
+    Put `.include <path>` where a deck has `.lib <library> <section>`. The deck holds the section's options, the
+    parameters that the two subcircuits reach (with MC_MM_SWITCH=0 and the mismatch constants, so that a later
+    `.param MC_MM_SWITCH=1` turns mismatch on), the parameters that draw random numbers where they are set, and
+    the two subcircuits as the kit writes them. It is written once into a cache folder named by a digest of every
+    kit file that the section reads, and reused while those files are unchanged. library defaults to the kit's
+    combined library (anofit.kit.library()).
     """
     library = Path(library) if library else kit.library()
     read = Library()
@@ -92,10 +95,15 @@ def deck(section="tt", library=None):
 
     _collect(statements, read, texts)
     text = _write(library, section, read, digest)
-    path.parent.mkdir(parents=True, exist_ok=True)
+
+    # Write beside the deck and rename, so that a parallel run never reads half a deck
     partial = path.with_name(f".{path.name}.{os.getpid()}")
-    partial.write_text(text, errors="surrogateescape")
-    os.replace(partial, path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial.write_text(text, encoding="utf-8", errors="surrogateescape")
+        os.replace(partial, path)
+    except OSError as error:
+        raise AnofitError(f"{path}: cannot write the model deck, {error.strerror}") from None
     return path
 
 
@@ -135,6 +143,8 @@ def _statements(path, data):
 def _strip_comment(line):
     if line.lstrip().startswith("*"):
         return ""
+    if ";" not in line and "$" not in line and "//" not in line:
+        return line
     depth = 0
     quoted = False
     for index, char in enumerate(line):

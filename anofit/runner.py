@@ -93,8 +93,11 @@ def _is_model_line(line):
     return bool(words) and words[0].lower() in (".lib", ".include", ".inc")
 
 
-def prepare(deck_text, netlist, corner, params, seed, mismatch=False, source="deck"):
-    """The deck with its own .lib and .include lines replaced by anofit's header."""
+def prepare(deck_text, netlist, corner, params, seed, mismatch=False, source="deck", models=None):
+    """The deck with its own .lib and .include lines replaced by anofit's header.
+
+    models is a deck from anofit.models.deck(corner.process) to include in place of the kit's library.
+    """
     lines = deck_text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise AnofitError(f"{source}: the first line is not a title line")
@@ -106,7 +109,7 @@ def prepare(deck_text, netlist, corner, params, seed, mismatch=False, source="de
     header = [
         lines[0],
         f"* anofit header: {corner.name}, section {corner.process}, {corner.vdd} V, {corner.temp} C, seed {seed}",
-        f".lib {kit.library()} {corner.process}",
+        f".include {Path(models).resolve()}" if models else f".lib {kit.library()} {corner.process}",
         f".include {Path(netlist).resolve()}",
         f".temp {corner.temp}",
         f".options seed={seed}",
