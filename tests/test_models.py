@@ -1,0 +1,266 @@
+# Cut-down model deck
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from anofit import AnofitError, kit, models, runner
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCHEMATIC = ROOT / "designs" / "comparator" / "comparator.spice"
+OFFSET = ROOT / "designs" / "comparator" / "benches" / "offset.sp"
+DYNAMIC = ROOT / "designs" / "comparator" / "benches" / "dynamic.sp"
+TWO_DEVICES = CASES / "two_devices.sp"
+RUNS = ROOT / "build" / "runs" / "tests" / "models"
+
+DYNAMIC_FIGURES = (
+    "offset_mv", "t_dec_ns", "t_dec_p_ns", "t_dec_n_ns", "t_dec_after_large_ns", "failed_cycles", "failed_after_large",
+    "missing_cycles", "energy_pj", "kickback_mv",
+)
+CURRENTS = ("id_n", "id_p")
+
+# The binary search of both benches resolves 200 mV / 2**16, about 3.1 uV. The schematic offset without mismatch is
+# tens of uV, so 1 % of it is below what the bench can tell apart, and one search step is allowed instead.
+OFFSET_STEP_MV = 200 / 2**16
+
+RELATIVE = 0.01
+SEED = 3
+WORKERS = 3
+
+
+@pytest.fixture(scope="module", autouse=True)
+def project_root():
+    previous = Path.cwd()
+    os.chdir(ROOT)
+    yield
+    os.chdir(previous)
+
+
+# Write the decks into a cache of the tests' own, so that each session generates them afresh
+@pytest.fixture(scope="module", autouse=True)
+def cache(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cache")
+    previous = os.environ.get("XDG_CACHE_HOME")
+    os.environ["XDG_CACHE_HOME"] = str(folder)
+    yield folder / "anofit"
+    if previous is None:
+        del os.environ["XDG_CACHE_HOME"]
+    else:
+        os.environ["XDG_CACHE_HOME"] = previous
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return runner.load_corners()
+
+
+@pytest.fixture(scope="module")
+def results(corners):
+    """Every ngspice run of the agreement tests, in one pool."""
+    tt, ss_hot = corners["tt"], corners["ss_hot"]
+    decks = {"full": {"tt": None, "ss": None}, "cut": {"tt": models.deck("tt"), "ss": models.deck("ss")}}
+    print(f"models: cut-down decks {decks['cut']['tt']} and {decks['cut']['ss']}", flush=True)
+    jobs = {}
+    for kind, deck in decks.items():
+        jobs[f"dynamic_{kind}"] = (DYNAMIC, tt, DYNAMIC_FIGURES, False, deck["tt"])
+        jobs[f"offset_mismatch_{kind}"] = (OFFSET, tt, ("offset_mv",), True, deck["tt"])
+        jobs[f"devices_mismatch_{kind}"] = (TWO_DEVICES, tt, CURRENTS, True, deck["tt"])
+        jobs[f"devices_ss_hot_{kind}"] = (TWO_DEVICES, ss_hot, CURRENTS, False, deck["ss"])
+    jobs["devices_tt_cut"] = (TWO_DEVICES, tt, CURRENTS, False, decks["cut"]["tt"])
+    jobs["offset_cut"] = (OFFSET, tt, ("offset_mv",), False, decks["cut"]["tt"])
+
+    runs = []
+    for name, (bench, corner, figures, mismatch, deck) in jobs.items():
+        text = runner.prepare(bench.read_text(), SCHEMATIC, corner, {"vcm": 1.6}, SEED, mismatch=mismatch, models=deck)
+        runs.append(runner.Run(name, text, RUNS / name, figures))
+    return {run.name: run.result for run in runner.run_all(runs, "models", workers=WORKERS)}
+
+
+def agree(full, cut, names, absolute=None):
+    absolute = absolute or {}
+    for name in names:
+        print(f"models: {name} full {full[name]:.6g}, cut-down {cut[name]:.6g}")
+        assert cut[name] == pytest.approx(full[name], rel=RELATIVE, abs=absolute.get(name, 0)), name
+
+
+# agreement with the full library
+def test_dynamic_bench_agrees(results):
+    agree(results["dynamic_full"], results["dynamic_cut"], DYNAMIC_FIGURES, {"offset_mv": OFFSET_STEP_MV})
+
+
+def test_offset_with_mismatch_agrees(results):
+    full, cut = results["offset_mismatch_full"], results["offset_mismatch_cut"]
+    agree(full, cut, ("offset_mv",))
+
+    # Mismatch must have moved the trip point, or the comparison above proves nothing
+    assert abs(cut["offset_mv"] - results["offset_cut"]["offset_mv"]) > 10 * OFFSET_STEP_MV
+
+
+def test_device_currents_with_mismatch_agree(results):
+    full, cut = results["devices_mismatch_full"], results["devices_mismatch_cut"]
+    agree(full, cut, CURRENTS)
+    for name in CURRENTS:
+        assert cut[name] != pytest.approx(results["devices_tt_cut"][name], rel=1e-3), f"{name} has no mismatch"
+
+
+def test_second_section_agrees(results):
+    full, cut = results["devices_ss_hot_full"], results["devices_ss_hot_cut"]
+    agree(full, cut, CURRENTS)
+
+    # ss at 125 C must differ from tt at 27 C, so that the section and the temperature were applied
+    for name in CURRENTS:
+        assert cut[name] != pytest.approx(results["devices_tt_cut"][name], rel=0.05), f"{name} is as at tt"
+
+
+# the deck itself
+def kit_copy(folder, edits=None):
+    """A kit of links to the real one, with the files named in edits written out changed (None deletes)."""
+    edits = edits or {}
+    real = kit.root() / kit.NAME
+    copy = folder / "pdk" / kit.NAME
+    copy.mkdir(parents=True)
+    (copy / "libs.ref").symlink_to(real / "libs.ref")
+    combined = Path(kit.LIBRARY).parent
+    (copy / combined).mkdir(parents=True)
+    for path in sorted((real / combined).rglob("*")):
+        relative = path.relative_to(real)
+        target = copy / relative
+        if path.is_dir():
+            target.mkdir(parents=True, exist_ok=True)
+            continue
+        key = str(relative.relative_to(combined))
+        if key not in edits:
+            target.symlink_to(path)
+        elif edits[key] is not None:
+            target.write_text(edits[key](path.read_text()))
+    for key in edits:
+        assert (real / combined / key).is_file(), f"the kit has no {key} to edit"
+    return copy / kit.LIBRARY
+
+
+def without_subcircuit(name):
+    def edit(text):
+        lines = text.splitlines(keepends=True)
+        start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
+        end = next(index for index in range(start, len(lines)) if lines[index].split()[:2] == [".ends", name])
+        return "".join(lines[:start] + lines[end + 1:])
+    return edit
+
+
+def without_parameter(name):
+    def edit(text):
+        kept = [line for line in text.splitlines(keepends=True) if not line.lstrip("+ ").startswith(f"{name} ")]
+        assert len(kept) < len(text.splitlines()), f"no line sets {name}"
+        return "".join(kept)
+    return edit
+
+
+def written_decks(cache):
+    return sorted(path for path in cache.rglob("*") if path.is_file()) if cache.exists() else []
+
+
+def test_deck_is_written_once_and_reused(cache):
+    print("models: the tt deck twice from the same kit")
+    first = models.deck("tt")
+    stamp = first.stat().st_mtime_ns, first.stat().st_ino
+    again = models.deck("tt")
+    assert again == first
+    assert (again.stat().st_mtime_ns, again.stat().st_ino) == stamp
+    assert first.is_relative_to(cache)
+    assert not first.is_relative_to(ROOT)
+
+
+def test_deck_is_deterministic(tmp_path, monkeypatch):
+    print("models: the ss deck in two fresh caches")
+    texts = []
+    for name in ("one", "two"):
+        monkeypatch.setenv("XDG_CACHE_HOME", str(tmp_path / name))
+        texts.append(models.deck("ss").read_bytes())
+    assert texts[0] == texts[1]
+
+
+def test_changed_kit_gives_new_deck(tmp_path, monkeypatch):
+    print("models: a kit copy, then the same copy with one parameter file changed")
+    monkeypatch.setenv("XDG_CACHE_HOME", str(tmp_path / "cache"))
+    parameters = "continuous/parameters_fet_tt.spice"
+    library = kit_copy(tmp_path / "before", {parameters: lambda text: text})
+    before = models.deck("tt", library)
+    assert models.deck("tt", library) == before
+
+    changed = kit_copy(tmp_path / "after", {parameters: lambda text: text.replace(
+        ".param sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 = {0.0+", ".param sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 = {0.01+")})
+    after = models.deck("tt", changed)
+    assert after.parent != before.parent
+    assert before.is_file()
+    assert "sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 = {0.01+" in after.read_text()
+
+
+def test_deck_keeps_mismatch_and_section_parameters():
+    print("models: parameters of the tt deck")
+    text = models.deck("tt").read_text()
+    for line in (
+        ".param MC_MM_SWITCH = 0",
+        ".param mismatch_factor = 1",
+        ".param sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 8.200e-03",
+        ".param sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 = 1.200e-02",
+        ".option scale=1.0u",
+    ):
+        assert line in text.splitlines(), line
+    for name in models.DEVICES:
+        assert text.count(f".subckt  {name} ") == 1, name
+
+
+# errors
+def test_nokit_fails(tmp_path, monkeypatch):
+    print("models: PDK_ROOT names a folder called nokit")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(AnofitError, match="the sky130A kit is not found"):
+        models.deck("tt")
+
+
+def test_nokit_fails_on_the_command_line(tmp_path):
+    print("models: anofit models with PDK_ROOT at nokit")
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    result = subprocess.run([sys.executable, "-m", "anofit", "models"], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert result.stderr.startswith("anofit: the sky130A kit is not found")
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("device", models.DEVICES)
+def test_missing_subcircuit_fails(tmp_path, monkeypatch, device):
+    print(f"models: a library without {device}")
+    monkeypatch.setenv("XDG_CACHE_HOME", str(tmp_path / "cache"))
+    library = kit_copy(tmp_path, {"continuous/models_fet.spice": without_subcircuit(device)})
+    with pytest.raises(AnofitError, match=f"defines no subcircuit {device}$"):
+        models.deck("tt", library)
+    assert written_decks(tmp_path / "cache") == []
+
+
+def test_missing_mismatch_parameter_fails(tmp_path, monkeypatch):
+    print("models: a library without the nfet's mismatch constant")
+    monkeypatch.setenv("XDG_CACHE_HOME", str(tmp_path / "cache"))
+    name = "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5"
+    library = kit_copy(tmp_path, {"continuous/models_global.spice": without_parameter(name)})
+    with pytest.raises(AnofitError, match=f"{name} is used but the section does not define it"):
+        models.deck("tt", library)
+    assert written_decks(tmp_path / "cache") == []
+
+
+def test_missing_file_fails(tmp_path, monkeypatch):
+    print("models: a library whose section includes a missing file")
+    monkeypatch.setenv("XDG_CACHE_HOME", str(tmp_path / "cache"))
+    library = kit_copy(tmp_path, {"continuous/parameters_fet_ss.spice": None})
+    with pytest.raises(AnofitError, match=r"parameters_fet_ss.spice: no such file \(included from .*sky130.lib.spice:\d+\)"):
+        models.deck("ss", library)
+    assert models.deck("tt", library).is_file()
+
+
+def test_unknown_section_fails():
+    print("models: a section that the library does not have")
+    with pytest.raises(AnofitError, match="no section nokit$"):
+        models.deck("nokit")
