@@ -21,15 +21,21 @@ DYNAMIC_FIGURES = (
     "offset_mv", "t_dec_ns", "t_dec_p_ns", "t_dec_n_ns", "t_dec_after_large_ns", "failed_cycles", "failed_after_large",
     "missing_cycles", "energy_pj", "kickback_mv",
 )
-CURRENTS = ("id_n", "id_p")
+DEVICE_FIGURES = ("id_n", "id_p", "vth_n", "vth_p")
 
 # The binary search of both benches resolves 200 mV / 2**16, about 3.1 uV. The schematic offset without mismatch is
 # tens of uV, so 1 % of it is below what the bench can tell apart, and one search step is allowed instead.
 OFFSET_STEP_MV = 200 / 2**16
 
+# Mismatch must move each device's threshold by more than this, or the agreement with mismatch proves nothing
+MISMATCH_MV = 0.5
+
 RELATIVE = 0.01
 SEED = 3
 WORKERS = 3
+
+# Seed 3 draws a pfet threshold shift of only 0.05 mV for the two-device deck, so it takes seed 5 (3.4 and 0.9 mV)
+DEVICE_SEED = 5
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -66,16 +72,16 @@ def results(corners):
     print(f"models: cut-down decks {decks['cut']['tt']} and {decks['cut']['ss']}", flush=True)
     jobs = {}
     for kind, deck in decks.items():
-        jobs[f"dynamic_{kind}"] = (DYNAMIC, tt, DYNAMIC_FIGURES, False, deck["tt"])
-        jobs[f"offset_mismatch_{kind}"] = (OFFSET, tt, ("offset_mv",), True, deck["tt"])
-        jobs[f"devices_mismatch_{kind}"] = (TWO_DEVICES, tt, CURRENTS, True, deck["tt"])
-        jobs[f"devices_ss_hot_{kind}"] = (TWO_DEVICES, ss_hot, CURRENTS, False, deck["ss"])
-    jobs["devices_tt_cut"] = (TWO_DEVICES, tt, CURRENTS, False, decks["cut"]["tt"])
-    jobs["offset_cut"] = (OFFSET, tt, ("offset_mv",), False, decks["cut"]["tt"])
+        jobs[f"dynamic_{kind}"] = (DYNAMIC, tt, DYNAMIC_FIGURES, SEED, False, deck["tt"])
+        jobs[f"offset_mismatch_{kind}"] = (OFFSET, tt, ("offset_mv",), SEED, True, deck["tt"])
+        jobs[f"devices_mismatch_{kind}"] = (TWO_DEVICES, tt, DEVICE_FIGURES, DEVICE_SEED, True, deck["tt"])
+        jobs[f"devices_ss_hot_{kind}"] = (TWO_DEVICES, ss_hot, DEVICE_FIGURES, SEED, False, deck["ss"])
+    jobs["devices_tt_cut"] = (TWO_DEVICES, tt, DEVICE_FIGURES, DEVICE_SEED, False, decks["cut"]["tt"])
+    jobs["offset_cut"] = (OFFSET, tt, ("offset_mv",), SEED, False, decks["cut"]["tt"])
 
     runs = []
-    for name, (bench, corner, figures, mismatch, deck) in jobs.items():
-        text = runner.prepare(bench.read_text(), SCHEMATIC, corner, {"vcm": 1.6}, SEED, mismatch=mismatch, models=deck)
+    for name, (bench, corner, figures, seed, mismatch, deck) in jobs.items():
+        text = runner.prepare(bench.read_text(), SCHEMATIC, corner, {"vcm": 1.6}, seed, mismatch=mismatch, models=deck)
         runs.append(runner.Run(name, text, RUNS / name, figures))
     return {run.name: run.result for run in runner.run_all(runs, "models", workers=WORKERS)}
 
@@ -92,6 +98,30 @@ def test_dynamic_bench_agrees(results):
     agree(results["dynamic_full"], results["dynamic_cut"], DYNAMIC_FIGURES, {"offset_mv": OFFSET_STEP_MV})
 
 
+def decision_delays(log):
+    """Delay from the clock edge to the output that rose, by the number of the edge, from the measure lines."""
+    delays = {}
+    edges = []
+    for line in log.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[1] == "=" and words[0] in ("edge", "rise_at"):
+            if words[0] == "edge":
+                edges.append(float(words[2]))
+            else:
+                delays[len(edges)] = float(words[2]) - edges[-1]
+    return delays
+
+
+# t_dec_ns reads the 50 ns of a failed cycle at tt on the schematic, so the cycles' own delays are compared too
+def test_dynamic_cycle_delays_agree(results):
+    full, cut = (decision_delays(RUNS / f"dynamic_{kind}" / "run.log") for kind in ("full", "cut"))
+    print(f"models: {len(full)} cycles decided, {min(full.values()) * 1e9:.3f} to {max(full.values()) * 1e9:.3f} ns")
+    assert len(full) >= 10
+    assert sorted(cut) == sorted(full)
+    for edge, delay in full.items():
+        assert cut[edge] == pytest.approx(delay, rel=RELATIVE), f"edge {edge}"
+
+
 def test_offset_with_mismatch_agrees(results):
     full, cut = results["offset_mismatch_full"], results["offset_mismatch_cut"]
     agree(full, cut, ("offset_mv",))
@@ -100,19 +130,21 @@ def test_offset_with_mismatch_agrees(results):
     assert abs(cut["offset_mv"] - results["offset_cut"]["offset_mv"]) > 10 * OFFSET_STEP_MV
 
 
-def test_device_currents_with_mismatch_agree(results):
+def test_devices_with_mismatch_agree(results):
     full, cut = results["devices_mismatch_full"], results["devices_mismatch_cut"]
-    agree(full, cut, CURRENTS)
-    for name in CURRENTS:
-        assert cut[name] != pytest.approx(results["devices_tt_cut"][name], rel=1e-3), f"{name} has no mismatch"
+    agree(full, cut, DEVICE_FIGURES)
+    for name in ("vth_n", "vth_p"):
+        shift = 1000 * abs(cut[name] - results["devices_tt_cut"][name])
+        print(f"models: mismatch moves {name} by {shift:.3f} mV")
+        assert shift > MISMATCH_MV, f"{name} has no mismatch"
 
 
 def test_second_section_agrees(results):
     full, cut = results["devices_ss_hot_full"], results["devices_ss_hot_cut"]
-    agree(full, cut, CURRENTS)
+    agree(full, cut, DEVICE_FIGURES)
 
     # ss at 125 C must differ from tt at 27 C, so that the section and the temperature were applied
-    for name in CURRENTS:
+    for name in ("id_n", "id_p"):
         assert cut[name] != pytest.approx(results["devices_tt_cut"][name], rel=0.05), f"{name} is as at tt"
 
 

@@ -17,6 +17,10 @@ let id_n = -i(vdn)
 let id_p = i(vdp)
 echo "id_n = $&id_n"
 echo "id_p = $&id_p"
+let vth_n = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let vth_p = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[vth]
+echo "vth_n = $&vth_n"
+echo "vth_p = $&vth_p"
 .endc
 
 .end
