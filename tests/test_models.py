@@ -31,6 +31,7 @@ OFFSET_STEP_MV = 200 / 2**16
 MISMATCH_MV = 0.5
 
 RELATIVE = 0.01
+OTHER_CORNERS = ("ss_hot", "ff_cold", "sf_cold", "fs_cold")
 SEED = 3
 WORKERS = 3
 
@@ -67,15 +68,19 @@ def corners():
 @pytest.fixture(scope="module")
 def results(corners):
     """Every ngspice run of the agreement tests, in one pool."""
-    tt, ss_hot = corners["tt"], corners["ss_hot"]
-    decks = {"full": {"tt": None, "ss": None}, "cut": {"tt": models.deck("tt"), "ss": models.deck("ss")}}
-    print(f"models: cut-down decks {decks['cut']['tt']} and {decks['cut']['ss']}", flush=True)
+    tt = corners["tt"]
+    sections = sorted({corner.process for corner in corners.values()})
+    decks = {"full": dict.fromkeys(sections), "cut": {section: models.deck(section) for section in sections}}
+    for section, path in decks["cut"].items():
+        print(f"models: cut-down deck {section} {path}", flush=True)
     jobs = {}
     for kind, deck in decks.items():
         jobs[f"dynamic_{kind}"] = (DYNAMIC, tt, DYNAMIC_FIGURES, SEED, False, deck["tt"])
         jobs[f"offset_mismatch_{kind}"] = (OFFSET, tt, ("offset_mv",), SEED, True, deck["tt"])
         jobs[f"devices_mismatch_{kind}"] = (TWO_DEVICES, tt, DEVICE_FIGURES, DEVICE_SEED, True, deck["tt"])
-        jobs[f"devices_ss_hot_{kind}"] = (TWO_DEVICES, ss_hot, DEVICE_FIGURES, SEED, False, deck["ss"])
+        for name in OTHER_CORNERS:
+            corner = corners[name]
+            jobs[f"devices_{name}_{kind}"] = (TWO_DEVICES, corner, DEVICE_FIGURES, SEED, False, deck[corner.process])
     jobs["devices_tt_cut"] = (TWO_DEVICES, tt, DEVICE_FIGURES, DEVICE_SEED, False, decks["cut"]["tt"])
     jobs["offset_cut"] = (OFFSET, tt, ("offset_mv",), SEED, False, decks["cut"]["tt"])
 
@@ -139,13 +144,14 @@ def test_devices_with_mismatch_agree(results):
         assert shift > MISMATCH_MV, f"{name} has no mismatch"
 
 
-def test_second_section_agrees(results):
-    full, cut = results["devices_ss_hot_full"], results["devices_ss_hot_cut"]
+@pytest.mark.parametrize("name", OTHER_CORNERS)
+def test_other_sections_agree(results, name):
+    full, cut = results[f"devices_{name}_full"], results[f"devices_{name}_cut"]
     agree(full, cut, DEVICE_FIGURES)
 
-    # ss at 125 C must differ from tt at 27 C, so that the section and the temperature were applied
-    for name in ("id_n", "id_p"):
-        assert cut[name] != pytest.approx(results["devices_tt_cut"][name], rel=0.05), f"{name} is as at tt"
+    # Each corner must differ from tt at 27 C, so that its section and temperature were applied
+    for figure in ("id_n", "id_p"):
+        assert cut[figure] != pytest.approx(results["devices_tt_cut"][figure], rel=0.05), f"{figure} is as at tt"
 
 
 # the deck itself
@@ -296,3 +302,16 @@ def test_unknown_section_fails():
     print("models: a section that the library does not have")
     with pytest.raises(AnofitError, match="no section nokit$"):
         models.deck("nokit")
+
+
+# anofit's header
+def test_header_names_the_deck_only_when_asked(corners):
+    print("models: anofit's header with and without a model deck")
+    deck = models.deck("tt")
+    default = runner.prepare(OFFSET.read_text(), SCHEMATIC, corners["tt"], {"vcm": 1.6}, SEED).splitlines()
+    assert f".lib {kit.library()} tt" in default
+    assert not any(line.startswith(".include") and "anofit" in line for line in default)
+
+    chosen = runner.prepare(OFFSET.read_text(), SCHEMATIC, corners["tt"], {"vcm": 1.6}, SEED, models=deck).splitlines()
+    assert f".include {deck}" in chosen
+    assert not any(line.lower().startswith(".lib") for line in chosen)
