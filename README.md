@@ -112,6 +112,27 @@ anofit looks for the sky130A kit in the folder that PDK_ROOT names, or in /opt/p
 anofit: the sky130A kit is not found: no /home/me/kits/sky130A/libs.tech/combined/sky130.lib.spice (PDK_ROOT is /home/me/kits; set PDK_ROOT to the folder that holds sky130A)
 ```
 
+### Cut-down model deck
+
+ngspice spends several seconds of every run parsing the kit's combined library (see the `make bench` figures below), although anofit's circuits use only two of its devices, sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5. `anofit models --section tt` writes a model deck that holds only what these two need from that section, and prints its path. You use it with `.include <path>` in place of the line `.lib <library> tt`, and `anofit.runner.prepare(..., models=path)` does the same for anofit's header. anofit's own runs, the Monte Carlo and the checks still load the full library.
+
+The deck is generated from the kit each time it is missing. anofit reads the section as ngspice does, following every .include and .lib line, and keeps the following:
+
+| Part | Kept |
+|---|---|
+| options | every .option line of the section (the 1 um scale among them) |
+| parameters | those the two subcircuits reach, directly or through other parameters, in the order the section sets them, with MC_MM_SWITCH=0 and the mismatch constants |
+| drawing parameters | every parameter that draws a random number where it is set (sw_func_nsd_pw_cj, sw_func_rdn and the like) |
+| subcircuits | the two subcircuits, copied line for line with their binned models and temperature coefficients |
+
+The drawing parameters are kept although the two devices do not use them, because ngspice draws a number from the seed's sequence each time such a parameter is set. Without them the same `.options seed` would give another mismatch sample than the full library. A later `.param MC_MM_SWITCH=1` turns mismatch on, as with the full library.
+
+The deck goes into $XDG_CACHE_HOME/anofit, or ~/.cache/anofit when XDG_CACHE_HOME is unset, in a folder named by a digest of every kit file that the section read. A changed kit therefore gives a new folder, and an unchanged kit reuses the deck. The deck lies outside the repository and is never committed. The same kit always gives the same bytes. A kit file that is missing or unreadable, a section that the library lacks, a missing subcircuit, a parameter that is used but not set, or a statement that the generator does not know stops the command with one line that starts with "anofit: ", and no deck is written.
+
+`make bench` runs ngspice on one operating point of each device, three times with the full library and three times with the deck, one process and one thread at a time, and prints both times and their ratio. It prints and does not judge. In one run of `make bench` on the tt section, with the deck already in the cache, the full library took a median of 4.445 s (4.197 to 4.486 s) and the deck 0.049 s (0.042 to 0.067 s), a ratio of 91.2. Both gave the same drain currents (84.9679 uA and 3.49617 uA).
+
+tests/test_models.py compares the deck with the full library on the dynamic bench at tt (every printed figure and every cycle's decision delay, within 1 %), on the offset bench and on both devices with mismatch, and on both devices at every other corner of the specification.
+
 ### signoff
 
 signoff judges what the project has built and builds nothing itself. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, so the block is not signed off yet.
@@ -127,7 +148,7 @@ make test
 
 `make run` creates the virtual environment .venv, installs anofit into it, writes the netlist and the layout, and runs signoff over the whole configuration. `make test` runs the tests. The Makefile calls .venv/bin/anofit, so you do not have to activate the environment.
 
-The tests check the size file's errors, the netlist, the kit root and its errors, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation. Parameters of the stand-in give it a memory of the last inputs, rise times that differ between the early and the late cycles, or a clock that stops, so that the bench's cycles after large inputs are tested too. The file also runs the slow-ramp check once on the schematic netlist. The smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) draws the layout, extracts it with `signoff extract`, and simulates four clock cycles of +10 mV and -10 mV at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench, and it applies no wiring corner: every corner simulates the one extracted netlist with its process section, temperature and supply. Set ANOFIT_SMOKE_NETLIST=schematic to run it on the schematic netlist instead.
+The tests check the size file's errors, the netlist, the kit root and its errors, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement, the cut-down model deck and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation. Parameters of the stand-in give it a memory of the last inputs, rise times that differ between the early and the late cycles, or a clock that stops, so that the bench's cycles after large inputs are tested too. The file also runs the slow-ramp check once on the schematic netlist. The smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) draws the layout, extracts it with `signoff extract`, and simulates four clock cycles of +10 mV and -10 mV at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench, and it applies no wiring corner: every corner simulates the one extracted netlist with its process section, temperature and supply. Set ANOFIT_SMOKE_NETLIST=schematic to run it on the schematic netlist instead.
 
 | Target | Does |
 |---|---|
@@ -140,6 +161,7 @@ The tests check the size file's errors, the netlist, the kit root and its errors
 | signoff | runs `signoff run signoff/comparator.toml` |
 | check-ramp | extracts the layout and runs the slow-ramp check of the offset bench |
 | montecarlo-report | extracts the layout and writes reports/montecarlo.md from 60 offset samples |
+| bench | prints the load times of the full model library and of the cut-down deck, and their ratio |
 | run | venv, then kit, views and signoff |
 | test | venv, then the unit tests in tests/ |
 | promote | rebuilds the netlist and copies it into designs/comparator |
