@@ -11,7 +11,7 @@ from . import AnofitError, kit
 DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 
 # Change this whenever the generator writes different bytes, so that old decks in the cache are not reused
-FORMAT = "anofit models 1"
+FORMAT = "anofit models 2"
 
 DEPTH = 20
 DIGEST_CHARS = 16
@@ -401,19 +401,23 @@ def _needs(read):
     for name, value, statement in read.params:
         globals_.setdefault(name.lower(), []).append((value, statement))
 
+    for name in DEVICES:
+        if name not in read.subcircuits:
+            raise AnofitError(f"{read.files[0]}: the section defines no subcircuit {name}")
+
     subcircuits = []
     models = []
     params = set()
-    pending = [(name, None) for name in DEVICES]
+    pending = list(DEVICES)
 
     # Keep every parameter that draws a random number where it is set, so that a seed gives the same sample.
     # ngspice stores a parameter with a random function as its expression and draws anew wherever it is used.
     drawn = {name for name, definitions in globals_.items() if any(RANDOM.search(value) for value, _ in definitions)}
-    for name, value, statement in read.params:
+    for name, value, _ in read.params:
         if not RANDOM.search(value) and drawn.intersection(_identifiers(value)):
-            pending.append((name.lower(), statement))
+            pending.append(name.lower())
     while pending:
-        name, user = pending.pop()
+        name = pending.pop()
         if name in read.subcircuits:
             if name in (entry.name for entry in subcircuits):
                 continue
@@ -425,24 +429,21 @@ def _needs(read):
             local = _locals(subcircuit)
             for statement in subcircuit.body:
                 _check_defined(statement, _expressions(statement.text), local, globals_, read)
-                for word in set(_identifiers(statement.text)) - local:
-                    pending.append((word, statement))
+                pending.extend(sorted(set(_identifiers(statement.text)) - local))
         elif name in read.models:
             if any(statement in models for statement in read.models[name]):
                 continue
             for statement in read.models[name]:
                 models.append(statement)
                 _check_defined(statement, _expressions(statement.text), set(), globals_, read)
-                pending.extend((word, statement) for word in set(_identifiers(statement.text)))
+                pending.extend(sorted(set(_identifiers(statement.text))))
         elif name in globals_:
             if name in params:
                 continue
             params.add(name)
             for value, statement in globals_[name]:
                 _check_defined(statement, [value], set(), globals_, read)
-                pending.extend((word, statement) for word in set(_identifiers(value)))
-        elif user is None:
-            raise AnofitError(f"{read.files[0]}: the section defines no subcircuit {name}")
+                pending.extend(sorted(set(_identifiers(value))))
     return subcircuits, models, params
 
 
@@ -460,7 +461,7 @@ def _write(library, section, read, digest):
     root = _kit_root(library)
     lines = [
         f"* sky130A models of {' and '.join(DEVICES)}, section {section}",
-        f"* Written by anofit from {library} (digest {digest}); do not edit, anofit writes it again",
+        f"* Written by anofit from {_relative(library, root)} (digest {digest}); do not edit, anofit writes it again",
         "",
         "* Options",
         *read.options,
