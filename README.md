@@ -129,7 +129,7 @@ The drawing parameters are kept although the two devices do not use them, becaus
 
 The deck goes into $XDG_CACHE_HOME/anofit, or ~/.cache/anofit when XDG_CACHE_HOME is unset, in a folder named by a digest of every kit file that the section read. A changed kit therefore gives a new folder, and an unchanged kit reuses the deck. The deck lies outside the repository and is never committed. The same kit always gives the same bytes. A kit file that is missing or unreadable, a section that the library lacks, a missing subcircuit, a parameter that is used but not set, or a statement that the generator does not know stops the command with one line that starts with "anofit: ", and no deck is written.
 
-`make bench` runs ngspice on one operating point of each device, three times with the full library and three times with the deck, one process and one thread at a time, and prints both times and their ratio. It prints and does not judge. In one run of `make bench` on the tt section, with the deck already in the cache, the full library took a median of 4.445 s (4.197 to 4.486 s) and the deck 0.049 s (0.042 to 0.067 s), a ratio of 91.2. Both gave the same drain currents (84.9679 uA and 3.49617 uA).
+`make bench` runs ngspice on one operating point of each device, three times with the full library and three times with the deck, one process and one thread at a time, and prints both times and their ratio. It prints and does not judge. In one run of `make bench` on the tt section, with the deck already in the cache, the full library took a median of 4.698 s (4.199 to 4.916 s) and the deck 0.056 s (0.043 to 0.064 s), a ratio of 84.2. Both gave the same drain currents (84.9679 uA and 3.49617 uA).
 
 tests/test_models.py compares the deck with the full library on the dynamic bench at tt (every printed figure and every cycle's decision delay, within 1 %), on the offset bench and on both devices with mismatch, and on both devices at every other corner of the specification.
 
