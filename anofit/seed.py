@@ -74,6 +74,18 @@ def _at_density(table, length, vds, id_w):
     raise AnofitError(f"the current density of the table does not rise with the gate voltage at L = {length} um")
 
 
+def _gate(groups, nmos, pmos, vdd):
+    """Gate capacitance of the groups that switch rail to rail, at full gate voltage; lengths past the table's
+    ends take its end."""
+    gate = 0.0
+    for name in SWITCHED:
+        group = groups[name]
+        table = nmos if group.device == NMOS else pmos
+        length = min(max(group.l, float(table.lengths[0])), float(table.lengths[-1]))
+        gate += table.at_vgs(length, vdd / 2, vdd)["cgg_w"] * group.w * group.count
+    return gate
+
+
 def _pair(record, group, device, table):
     sigma_device = A_VT[device]
     area, form = eq.solve(eq.PAIR_AREA, eq.WL, A_vt=sigma_device, sigma=TARGET_PAIR_SIGMA)
@@ -125,13 +137,7 @@ def seed(limits=runner.LIMITS, tables_folder="build/tables", sizes_path="designs
     width_p, length_p = _pair(record, "input_p", PMOS, pmos)
 
     # Switched capacitance of the latch and logic, from gate capacitance at vdd
-    gate = 0.0
-    for name in SWITCHED:
-        group = carried[name]
-        table = nmos if group.device == NMOS else pmos
-        length = min(max(group.l, float(table.lengths[0])), float(table.lengths[-1]))
-        gate += table.at_vgs(length, vdd / 2, vdd)["cgg_w"] * group.w * group.count
-    switched = SWITCHED_FACTOR * gate
+    switched = SWITCHED_FACTOR * _gate(carried, nmos, pmos, vdd)
     record.figure("switched_capacitance_ff", switched * 1e15, "fF",
                   f"C = {SWITCHED_FACTOR} x sum of gate capacitance of the groups {', '.join(SWITCHED)}")
 
@@ -333,13 +339,7 @@ def evaluate(groups, nmos, pmos, vdd, vcm, wiring=None):
     figures["offset_sigma_mv"] = sigma * 1e3
 
     # Switched capacitance and energy
-    gate = 0.0
-    for name in SWITCHED:
-        group = groups[name]
-        table = nmos if group.device == NMOS else pmos
-        length = min(max(group.l, float(table.lengths[0])), float(table.lengths[-1]))
-        gate += table.at_vgs(length, vdd / 2, vdd)["cgg_w"] * group.w * group.count
-    switched = SWITCHED_FACTOR * gate + sum((wiring or {}).get(net, 0.0) for net in SWITCHED_NETS)
+    switched = SWITCHED_FACTOR * _gate(groups, nmos, pmos, vdd) + sum((wiring or {}).get(net, 0.0) for net in SWITCHED_NETS)
     figures["switched_capacitance_ff"] = switched * 1e15
     energy, _ = eq.solve(eq.ENERGY, eq.E, I=tail_n + 2 * tail_p, V_dd=vdd, T=PREAMP_ON, C=switched)
     figures["energy_pj"] = energy * 1e12

@@ -24,8 +24,12 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - A wiring load model in the layout module, batched trials told back in order, deterministic benches only,
        pinned packages, a record without times.
      - CI reproduces sizes.toml under [[rebuilt]]; a test of the wiring model against signoff's extracted
-       wiring; two refinements with one seed write identical files.
-     - Not built yet. No test is written.
+       wiring; two refinements with one seed write identical files. So far: seed.toml under [[rebuilt]],
+       ``test_seed_twice_is_identical`` (tests/test_seed.py), and ``make check-seed`` after signoff in CI, which
+       compares the placement's wiring model with signoff's comparator.wiring_fF.
+     - Partly built. The wiring model (``anofit.seed.placement``) exists and CI rebuilds seed.toml from tables
+       and equations. The model gives 228 against 356 fF extracted, outside the factor of 1.5 (pending row
+       checks:seed_equations). The refinement, its trial record and sizes.toml under [[rebuilt]] are not built.
    * - DR2
      - Generators wrote into committed paths, so [[rebuilt]] compared a file with itself. Views read signoff's
        output before signoff ran.
@@ -84,8 +88,10 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        bandwidth, the long studies outside CI, and stage times printed by CI.
      - The "stage NAME: N s" lines of .ci/run; ``test_time_step_against_finer_step`` for each bench's largest
        step; the cut-down deck's 1 % agreement test.
-     - Stage lines in place, CI takes about 28 minutes (note below). The cut-down deck and its test are not
-       written yet.
+     - Stage lines in place, CI takes about 28 minutes (note below). The cut-down deck (``anofit models``)
+       and its agreement tests are built (tests/test_models.py: every figure of the dynamic bench at tt, the
+       offset bench with mismatch, and one operating point at each other corner). ``make bench`` read 4.7 s
+       against 0.056 s of model loading, a ratio of 84. anofit's own runs do not use the deck yet.
    * - DR9
      - Without a seed in the header each reset drew a new mismatch sample, so a search chased a moving offset.
      - high

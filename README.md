@@ -137,6 +137,37 @@ A length, drain voltage, gate voltage or gm/ID outside the table, a missing or g
 
 anofit does not use pygmid. Its Lookup class reads .mat files from the MATLAB starter kit or pickles from pygmid's own characterisation script, whose documentation says that the sweep is still in flux and undocumented. A pickle can run code when it is loaded, and that sweep would bypass anofit's corners, kit root and run folders. The lookup that the seed needs is a short interpolation over numpy arrays.
 
+## Equation-based seed
+
+`make seed` (`anofit seed comparator`) is the first of the tool's two sizing steps. It solves the equations of anofit/equations.py, written in sympy, with numbers from the gm/ID tables at the tt corner, and writes build/designs/comparator/seed.toml. The design targets are tighter than the limits (2.9 mV offset sigma, 0.42 mV noise, 3.2 pJ, a preamplifier gain of 5), so that a figure judged from 30 samples keeps a margin.
+
+| Group | Equation that sets it |
+|---|---|
+| input_n, input_p | Pelgrom area of each pair for 2.05 mV alone, WL = 2 A_vt^2 / sigma^2, in 4 units a side no wider than 9 um, the length rounded up to 0.5 um |
+| load_p | g_m of a fifth of the PMOS pair's, at the pair's current, and the shortest table length whose offset, referred through the g_m ratio, stays within its share |
+| fold_n | the same g_m and share as the loads |
+| latch_in | Pelgrom area for its share behind the gain of 5 |
+
+The share of the loads, the folding mirror and the latch is sqrt((2.9^2 - 2.05^2) / 3) = 1.18 mV each. The preamplifier current is what the energy target leaves after the switched capacitance (twice the gate capacitance of the latch, clock and logic groups) over 50 ns of reset, and a quarter of it goes to the PMOS tail, because the folded branch costs that current twice. The other groups (tails, switches, latch, buffers and logic) are carried from designs/comparator/sizes.toml with their own records. The seed also writes its figures (offset, thermal noise over the output pole, regeneration time constant, decision time, energy) and compares the static preamplifier with a dynamic integrator at the same noise. The static one is kept while it meets the energy target.
+
+seed.toml is a size file that every command reads (`anofit netlist comparator --sizes build/designs/comparator/seed.toml`). Each group has a table [group.NAME.size.w], .l and .count with the method that chose the size (seed, rounding or hand calculation) and the printed sympy equation with its numbers. [record] gives the command and the sha256 of the limits file, of sizes.toml and of the tables' manifest, never a time, so two runs write the same bytes. `make promote` copies it into designs/comparator, and the [[rebuilt]] entry of signoff/comparator.toml compares the committed copy with the one just built. A seed size moves into sizes.toml only when the benches show that the block still meets every row that it met before.
+
+The layout module's placement gives the area and the wiring capacitance of a size file before Magic draws it: the width and height of the placed bands, and the area and perimeter capacitance of the placed li, m1, m2 and m3 shapes, with the values of the kit's Magic extraction rules (nominal style). For the seed's own sizes the router finds no free slot for ap in the edge band, so seed.toml records that failure under [placement] and has no area or wiring figure.
+
+### Seed check
+
+`make check-seed` (`anofit check seed comparator`) evaluates the same equations at the signed-off sizes of sizes.toml, at tt and 1.6 V, and compares each figure with the finished signoff run in build/signoff/comparator (spec/values.csv and report.json). CI runs it after signoff. At this point the pair currents come from the tail limiters in the tables, with the tail node solved so that each pair carries its tail's current, and the switched capacitance adds the modelled wiring of the nets that swing rail to rail.
+
+| Figure | Compared with | Bound |
+|---|---|---|
+| offset_sigma_mv | offset_sigma | within 30 % |
+| decision_time_ns | decision_time | within a factor of 1.5 |
+| energy_pj | energy | within 30 % |
+| area_um2 | comparator.area_um2 | within 30 % |
+| wiring_ff | comparator.wiring_fF | within a factor of 1.5 |
+
+Against the CI run of commit d2a937a the offset (1.83 against 2.01 mV) and the area (2337 against 2383 um^2) agree, and the decision time, the energy (2.07 against 3.16 pJ) and the wiring (228 against 356 fF) do not. These three stand in the pending row checks:seed_equations with the reasons. A check that then passes fails the command until that row is removed.
+
 ## Tools
 
 You need Python 3.11 or newer with its venv module, make, the sky130A kit, and these tools on your PATH:
@@ -200,17 +231,19 @@ The tests check the size file's errors, the netlist, the kit root and its errors
 | venv | creates .venv and installs anofit with its test extra, again whenever pyproject.toml changes |
 | kit | prints the kit root, or stops when the kit is missing |
 | tables | sweeps both devices at every corner and writes the gm/ID tables to build/tables |
+| seed | the tables, then the seed sizes and their record in build/designs/comparator/seed.toml |
 | netlist | writes the schematic netlist from designs/comparator/sizes.toml |
 | layout | draws the layout with Magic |
-| views | builds every view (the netlist and the layout for now) |
+| views | builds every view (the netlist, the layout and the seed for now) |
 | extract | extracts the layout with signoff into build/extracted/comparator.spice |
 | signoff | runs `signoff run signoff/comparator.toml` |
 | check-ramp | extracts the layout and runs the slow-ramp check of the offset bench |
+| check-seed | compares the seed's equations at the signed-off sizes with the finished signoff run |
 | montecarlo-report | extracts the layout and writes reports/montecarlo.md from 60 offset samples |
 | bench | prints the load times of the full model library and of the cut-down deck, and their ratio |
 | run | venv, then kit, views and signoff |
 | test | venv, then the unit tests in tests/ |
-| promote | rebuilds the netlist and copies it into designs/comparator |
+| promote | rebuilds the netlist and the seed and copies both into designs/comparator |
 | clean | removes build/ |
 
 ## Outputs
@@ -225,9 +258,11 @@ Everything generated goes under build/, which is never committed.
 | sign-off report | build/signoff/comparator/report.json |
 | anofit's ngspice runs, a folder each with run.sp and run.log | build/runs |
 | gm/ID tables and their manifest | build/tables |
+| seed sizes and their record | build/designs/comparator/seed.toml |
+| device cells of the seed's placement | build/seed/cells |
 | Monte Carlo report | build/reports/montecarlo.md |
 
-The committed views in designs/comparator are copies. `make promote` copies the generated views there, and you commit them with the change that made them. The [[rebuilt]] entry of signoff/comparator.toml compares each committed view with the one just built, so a view that the generator no longer reproduces fails sign-off.
+The committed views in designs/comparator are copies. `make promote` copies the generated views there, and you commit them with the change that made them. The [[rebuilt]] entries of signoff/comparator.toml compare each committed view (the netlist and seed.toml) with the one just built, so a view that the generator no longer reproduces fails sign-off.
 
 ## Editing sizes
 
@@ -241,6 +276,8 @@ The sizes are in designs/comparator/sizes.toml, one table [group.NAME] for each 
 | count | number of repeated instances |
 | method | how the size was chosen: hand calculation, seed, refinement or rounding |
 | calculation | the calculation or reason behind the size |
+
+A group may also give one of its sizes a record of its own, a table [group.NAME.size.w] (or .l, .count) with exactly a method and an equation, as seed.toml does for every size. Without it, the group's method and calculation stand for all three sizes.
 
 The netlist repeats an instance count times and never uses m=, because ngspice can drop m= on a subcircuit without a warning. A file with a missing key, an unknown device or group, a size off the grid or below the minimum, or broken TOML stops anofit with one line that starts with "anofit: " and exit code 2.
 
