@@ -199,6 +199,13 @@ def test_missing_inputs_fail(tmp_path):
                   sizes_path=garbled, load_table=lambda device, corner: table)
 
 
+def test_garbled_limits_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[corner]\nname = tt\n")
+    with pytest.raises(AnofitError, match="not valid TOML"):
+        seed.seed(limits=limits, tables_folder=_tables(tmp_path), load_table=lambda device, corner: ModelTable())
+
+
 def test_limits_without_tt_fail(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "only"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n')
