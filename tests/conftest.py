@@ -1,5 +1,6 @@
 # Shared test fixtures
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -22,6 +23,15 @@ def build(command):
     if result.returncode:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-LOG_TAIL:])
         pytest.fail(f"{' '.join(command)} failed with exit {result.returncode}:\n{tail}", pytrace=False)
+
+
+# Run from the repository root, where the decks' relative paths hold
+@pytest.fixture(scope="module")
+def project_root():
+    previous = Path.cwd()
+    os.chdir(ROOT)
+    yield
+    os.chdir(previous)
 
 
 # Build afresh, so a netlist left from an older layout is never judged

@@ -1,6 +1,5 @@
 # Bench measurement tests
 
-import os
 import re
 from pathlib import Path
 
@@ -20,12 +19,7 @@ DYNAMIC_FIGURES = (
 )
 
 
-@pytest.fixture(scope="module", autouse=True)
-def project_root():
-    previous = Path.cwd()
-    os.chdir(ROOT)
-    yield
-    os.chdir(previous)
+pytestmark = pytest.mark.usefixtures("project_root")
 
 
 @pytest.fixture(scope="module")

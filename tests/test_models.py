@@ -39,12 +39,7 @@ WORKERS = 3
 DEVICE_SEED = 5
 
 
-@pytest.fixture(scope="module", autouse=True)
-def project_root():
-    previous = Path.cwd()
-    os.chdir(ROOT)
-    yield
-    os.chdir(previous)
+pytestmark = pytest.mark.usefixtures("project_root")
 
 
 # Write the decks into a cache of the tests' own, so that each session generates them afresh
