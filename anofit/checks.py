@@ -192,3 +192,22 @@ def seed_against_signoff(report_dir, estimates):
         agrees, ratio = judge_seed(estimates[figure], measured, kind, bound)
         rows.append((name, estimates[figure], measured, ratio, agrees, kind, bound))
     return rows
+
+
+def seed_verdict(rows, listed, key="checks:seed_equations"):
+    """Lines to print for the seed check and an error, or None: a miss needs the pending row, and an
+    agreement on every figure needs the row gone."""
+    lines, misses = [], []
+    for name, estimate, measured, ratio, agrees, kind, bound in rows:
+        bound_text = f"within {bound:.0%}" if kind == "relative" else f"within a factor of {bound}"
+        lines.append(f"{'PASS' if agrees else 'FAIL'} {name}: seed {estimate:.4g}, signoff {measured:.4g}, "
+                     f"ratio {ratio:.3f}, {bound_text}")
+        if not agrees:
+            misses.append(name)
+    if misses and listed is None:
+        return lines, f"the seed disagrees with signoff on {', '.join(misses)}"
+    if misses:
+        return lines + [f"listed miss, {key} in signoff/pending: {listed}"], None
+    if listed is not None:
+        return lines, f"every seed figure agrees: remove the row {key} from signoff/pending"
+    return lines, None

@@ -117,21 +117,12 @@ def cmd_check_seed(args):
     estimates.update(placed)
     for name, value in estimates.items():
         print(f"seed_check: equations at the signed-off sizes, {checks.SEED_POINT}: {name} = {value:.4g}")
-    key = "checks:seed_equations"
-    listed = pending.reason(key)
-    misses = []
-    for name, estimate, measured, ratio, agrees, kind, bound in checks.seed_against_signoff(args.report, estimates):
-        bound_text = f"within {bound:.0%}" if kind == "relative" else f"within a factor of {bound}"
-        print(f"seed_check: {'PASS' if agrees else 'FAIL'} {name}: seed {estimate:.4g}, signoff {measured:.4g}, "
-              f"ratio {ratio:.3f}, {bound_text}")
-        if not agrees:
-            misses.append(name)
-    if misses and listed is None:
-        raise AnofitError(f"the seed disagrees with signoff on {', '.join(misses)}")
-    if misses:
-        print(f"seed_check: listed miss, {key} in {pending.PENDING}: {listed}")
-    elif listed is not None:
-        raise AnofitError(f"every seed figure agrees: remove the row {key} from {pending.PENDING}")
+    rows = checks.seed_against_signoff(args.report, estimates)
+    lines, error = checks.seed_verdict(rows, pending.reason("checks:seed_equations"))
+    for line in lines:
+        print(f"seed_check: {line}")
+    if error:
+        raise AnofitError(error)
 
 
 def cmd_tables(args):

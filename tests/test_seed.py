@@ -340,3 +340,17 @@ def test_switched_wiring_adds_its_energy():
     # 100 fF on a switched net costs 100 fF x 3.3 V^2 = 1.089 pJ more; a static net costs nothing
     loaded = seed.evaluate(groups, table, table, 3.3, 1.6, wiring={"ck": 100e-15, "ap": 100e-15})
     assert loaded["energy_pj"] - bare["energy_pj"] == pytest.approx(1.089, rel=1e-6)
+
+
+def test_seed_verdict_needs_the_row_for_a_miss_and_its_absence_for_a_pass():
+    from anofit import checks
+    agree = ("offset", 1.8, 2.0, 0.9, True, "relative", 0.3)
+    miss = ("energy", 2.0, 3.2, 0.62, False, "relative", 0.3)
+    lines, error = checks.seed_verdict([agree], None)
+    assert error is None and lines[0].startswith("PASS offset")
+    lines, error = checks.seed_verdict([agree], "a reason")
+    assert "remove the row checks:seed_equations" in error
+    lines, error = checks.seed_verdict([agree, miss], None)
+    assert error == "the seed disagrees with signoff on energy"
+    lines, error = checks.seed_verdict([miss, agree], "a reason")
+    assert error is None and lines[-1].startswith("listed miss") and lines[0].startswith("FAIL energy")
