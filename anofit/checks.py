@@ -122,7 +122,10 @@ def offset_ramp(netlist, seed):
 
 
 # Seed figures against a finished signoff run, at one point
-SEED_POINT = "tt vcm=1.6"
+SEED_CORNER = "tt"
+SEED_VCM = 1.6
+SEED_POINT = f"{SEED_CORNER} vcm={SEED_VCM}"
+SEED_CELLS = Path("build/seed/cells")
 SEED_CHECKS = (
     # name, figure of the seed, row of spec/values.csv or figure of report.json, kind, bound
     ("offset", "offset_sigma_mv", ("row", "offset_sigma"), "relative", 0.3),
@@ -131,6 +134,19 @@ SEED_CHECKS = (
     ("area", "area_um2", ("figure", "comparator.area_um2"), "relative", 0.3),
     ("wiring", "wiring_ff", ("figure", "comparator.wiring_fF"), "factor", 1.5),
 )
+
+
+def seed_estimates(groups, tables_folder):
+    """The seed's equations at given sizes, with the placement's area and wiring, at the check's point."""
+    from . import seed, tables
+
+    corner = runner.corner(SEED_CORNER)
+    nmos = tables.load("nfet_g5v0d10v5", corner.name, folder=tables_folder)
+    pmos = tables.load("pfet_g5v0d10v5", corner.name, folder=tables_folder)
+    placed = seed.placement(groups, SEED_CELLS)
+    estimates = seed.evaluate(groups, nmos, pmos, corner.vdd, SEED_VCM, wiring=placed.pop("nets"))
+    estimates.update(placed)
+    return estimates
 
 
 def judge_seed(estimate, measured, kind, bound):

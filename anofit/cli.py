@@ -38,20 +38,10 @@ def cmd_seed(args):
     print(f"seed: tables from {args.tables}, carried sizes from {_sizes_path(args.block)}")
     record = seed.seed(tables_folder=args.tables, sizes_path=_sizes_path(args.block))
 
-    # Place the seed's sizes for their area and wiring; a placement that fails is written down, not dropped
-    seed.write(record, out)
-    try:
-        placed = seed.placement(sizes.load(out), Path("build/seed/cells"))
-        placed.pop("nets")
-    except AnofitError as error:
-        record.placement = f"failed: {error}"
-        print(f"seed: the layout module cannot place the seed's sizes, so area and wiring are not known ({error})")
-    else:
-        record.placement = "placed"
-        record.figure("area_um2", placed["area_um2"], "um2", "width x height of the layout module's placement")
-        record.figure("wiring_ff", placed["wiring_ff"], "fF",
-                      "area and perimeter capacitance of the placement's li, m1, m2 and m3 shapes, from the kit's "
-                      "Magic extraction rules")
+    # Place the seed's own sizes for their area and wiring
+    if not seed.place(record, Path("build/seed/cells")):
+        print(f"seed: the layout module cannot place the seed's sizes, so area and wiring are not known "
+              f"({record.placement})")
     for name, figure in record.figures.items():
         print(f"seed: {name} = {figure['value']:.4g} {figure['unit']}")
     print(f"seed: preamplifier {record.topology['preamplifier']}")
@@ -106,15 +96,9 @@ def cmd_check(args):
 
 
 def cmd_check_seed(args):
-    from . import checks, pending, runner, seed, tables
+    from . import checks, pending
 
-    corner = runner.corner("tt")
-    groups = sizes.load(_sizes_path(args.block))
-    nmos = tables.load("nfet_g5v0d10v5", corner.name, folder=args.tables)
-    pmos = tables.load("pfet_g5v0d10v5", corner.name, folder=args.tables)
-    placed = seed.placement(groups, Path("build/seed/cells"))
-    estimates = seed.evaluate(groups, nmos, pmos, corner.vdd, 1.6, wiring=placed.pop("nets"))
-    estimates.update(placed)
+    estimates = checks.seed_estimates(sizes.load(_sizes_path(args.block)), args.tables)
     for name, value in estimates.items():
         print(f"seed_check: equations at the signed-off sizes, {checks.SEED_POINT}: {name} = {value:.4g}")
     rows = checks.seed_against_signoff(args.report, estimates)
