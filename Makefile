@@ -4,6 +4,15 @@ PYTHON = python3
 VENV = .venv
 ANOFIT = $(VENV)/bin/anofit
 CONFIG = signoff/comparator.toml
+LIMITS = signoff/comparator.limits.toml
+SIZES = designs/comparator/sizes.toml
+SOURCES = $(wildcard anofit/*.py)
+
+NETLIST = build/designs/comparator/comparator.spice
+LAYOUT = build/layout/comparator.gds
+TABLES = build/tables/manifest.toml
+SEED = build/designs/comparator/seed.toml
+EXTRACTED = build/extracted/comparator.spice
 
 # Give signoff the kit root that anofit finds, and stop with anofit's error when the kit is missing
 KIT = PDK_ROOT="$$($(ANOFIT) kit)" && export PDK_ROOT &&
@@ -21,34 +30,46 @@ $(VENV)/installed: pyproject.toml
 kit: venv
 	$(ANOFIT) kit
 
-tables: venv
+# Each build is a file target, made again only when its inputs are newer, so a later stage or a test takes what
+# an earlier one built
+tables: $(TABLES)
+
+$(TABLES): $(LIMITS) $(SOURCES) | $(VENV)/installed
 	$(ANOFIT) tables
 
-seed: tables
+seed: $(SEED)
+
+$(SEED): $(TABLES) $(SIZES) $(SOURCES) | $(VENV)/installed
 	$(ANOFIT) seed comparator
 
-netlist: venv
+netlist: $(NETLIST)
+
+$(NETLIST): $(SIZES) $(SOURCES) | $(VENV)/installed
 	$(ANOFIT) netlist comparator
 
-layout: venv
+layout: $(LAYOUT)
+
+$(LAYOUT): $(SIZES) $(SOURCES) | $(VENV)/installed
 	$(ANOFIT) layout comparator
 
 views: netlist layout seed
 
-extract: views
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) $(NETLIST) $(CONFIG)
 	$(KIT) signoff extract $(CONFIG) comparator
 
 # Second method for the offset bench, on the extracted netlist
-check-ramp: extract
+check-ramp: $(EXTRACTED)
 	$(ANOFIT) check offset-ramp comparator
 
-# The committed Monte Carlo report
 # The seed's equations at the signed-off sizes against a finished signoff run
-check-seed: venv
+check-seed: $(TABLES)
 	$(ANOFIT) check seed comparator
 
-montecarlo-report: extract
-	$(ANOFIT) montecarlo comparator --samples 60 --seed 1 --netlist build/extracted/comparator.spice --out reports/montecarlo.md
+# The committed Monte Carlo report
+montecarlo-report: $(EXTRACTED)
+	$(ANOFIT) montecarlo comparator --samples 60 --seed 1 --netlist $(EXTRACTED) --out reports/montecarlo.md
 
 # Load times of the full model library and of the cut-down deck
 bench: venv
@@ -63,12 +84,13 @@ run: venv
 	$(MAKE) views
 	$(MAKE) signoff
 
+# One test worker a core, tests that share a module's runs on one worker, and the slowest tests listed
 test: venv
-	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q -n auto --dist loadgroup --durations=15 tests
 
 promote: netlist seed
-	cp build/designs/comparator/comparator.spice designs/comparator/comparator.spice
-	cp build/designs/comparator/seed.toml designs/comparator/seed.toml
+	cp $(NETLIST) designs/comparator/comparator.spice
+	cp $(SEED) designs/comparator/seed.toml
 
 clean:
 	rm -rf build

@@ -164,11 +164,21 @@ def _simulate(folder, deck):
     return completed.returncode, time.monotonic() - start
 
 
+def default_workers():
+    """Runs at a time: ANOFIT_WORKERS when it is set, else the cores that this process may use."""
+    value = os.environ.get("ANOFIT_WORKERS")
+    if value is None:
+        return len(os.sched_getaffinity(0))
+    if not value.isdigit() or int(value) < 1:
+        raise AnofitError(f"ANOFIT_WORKERS={value!r} is not a whole number of at least 1")
+    return int(value)
+
+
 def run_all(runs, label="runs", workers=None):
     """Run every deck, one worker a core and one thread a run, and read its figures."""
     if shutil.which("ngspice") is None:
         raise AnofitError("ngspice is not on PATH")
-    workers = workers or os.cpu_count() or 1
+    workers = workers or default_workers()
     for run in runs:
         if run.folder.exists():
             shutil.rmtree(run.folder)

@@ -1,8 +1,8 @@
 # Shared test fixtures
 
+import fcntl
 import os
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -12,17 +12,29 @@ from anofit import kit
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "build" / "designs" / "comparator" / "comparator.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
+BUILD_LOCK = ROOT / "build" / "tests.lock"
 LOG_TAIL = 20
 
 
-def build(command):
-    print(f"tests: running {' '.join(command)}", flush=True)
-    result = subprocess.run(
-        command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, env=kit.environment()
-    )
+# Each test worker runs one ngspice at a time, so the workers together keep one run a core
+def pytest_configure(config):
+    if os.environ.get("PYTEST_XDIST_WORKER") and "ANOFIT_WORKERS" not in os.environ:
+        os.environ["ANOFIT_WORKERS"] = "1"
+
+
+def make(target):
+    """Make a build target under a lock, so that test workers never write one path twice."""
+    BUILD_LOCK.parent.mkdir(parents=True, exist_ok=True)
+    with open(BUILD_LOCK, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        print(f"tests: make {target}", flush=True)
+        result = subprocess.run(
+            ["make", "-s", target], cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+            env=kit.environment(),
+        )
     if result.returncode:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-LOG_TAIL:])
-        pytest.fail(f"{' '.join(command)} failed with exit {result.returncode}:\n{tail}", pytrace=False)
+        pytest.fail(f"make {target} failed with exit {result.returncode}:\n{tail}", pytrace=False)
 
 
 # Run from the repository root, where the decks' relative paths hold
@@ -34,18 +46,16 @@ def project_root():
     os.chdir(previous)
 
 
-# Build afresh, so a netlist left from an older layout is never judged
+# make builds again whatever is older than its inputs, so a netlist left from an older layout is never judged
 @pytest.fixture(scope="session")
 def schematic_netlist():
-    build([sys.executable, "-m", "anofit", "netlist", "comparator"])
+    make("netlist")
     return SCHEMATIC
 
 
 @pytest.fixture(scope="session")
-def extracted_netlist(schematic_netlist):
-    EXTRACTED.unlink(missing_ok=True)
-    build([sys.executable, "-m", "anofit", "layout", "comparator"])
-    build(["signoff", "extract", "signoff/comparator.toml", "comparator"])
+def extracted_netlist():
+    make("extract")
     if not EXTRACTED.exists():
-        pytest.fail(f"signoff extract ended without writing {EXTRACTED}", pytrace=False)
+        pytest.fail(f"make extract ended without writing {EXTRACTED}", pytrace=False)
     return EXTRACTED

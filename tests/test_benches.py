@@ -21,6 +21,11 @@ DYNAMIC_FIGURES = (
 
 pytestmark = pytest.mark.usefixtures("project_root")
 
+# The tests that share a fixture's runs go to one test worker, which makes the runs once
+RANGE = pytest.mark.xdist_group("benches_range")
+DYNAMIC_STANDIN = pytest.mark.xdist_group("benches_dynamic")
+SEEDS = pytest.mark.xdist_group("benches_seeds")
+
 
 @pytest.fixture(scope="module")
 def corner():
@@ -72,14 +77,17 @@ def range_results(corner):
     return run_decks(jobs, corner, "range")
 
 
+@RANGE
 @pytest.mark.parametrize("offset, printed", [("101m", 100.0), ("-101m", -100.0)])
 def test_offset_past_range_prints_end(range_results, offset, printed):
     assert range_results[f"offset_{offset}"]["offset_mv"] == printed
 
 
+# The search's 13 halvings of 200 mV leave a cell of 24 uV, whose middle lies within 12 uV of the trip point
+@RANGE
 @pytest.mark.parametrize("offset, printed", [("99m", 99.0), ("-99m", -99.0)])
 def test_offset_inside_range_is_found(range_results, offset, printed):
-    assert range_results[f"offset_{offset}"]["offset_mv"] == pytest.approx(printed, abs=0.01)
+    assert range_results[f"offset_{offset}"]["offset_mv"] == pytest.approx(printed, abs=200 / 2**13 / 2)
 
 
 # dynamic bench measurements, on the stand-in
@@ -103,6 +111,7 @@ def dynamic_results(corner):
     return run_decks(jobs, corner, "dynamic")
 
 
+@DYNAMIC_STANDIN
 @pytest.mark.parametrize("case, outp, outn", [("outn_slower", 3.0, 6.0), ("outp_slower", 6.0, 3.0)])
 def test_worse_polarity_is_printed(dynamic_results, case, outp, outn):
     figures = dynamic_results[case]
@@ -112,6 +121,7 @@ def test_worse_polarity_is_printed(dynamic_results, case, outp, outn):
     assert figures["failed_cycles"] == 0
 
 
+@DYNAMIC_STANDIN
 @pytest.mark.parametrize("case", ["never", "wrong", "both", "past_range"])
 def test_failed_decision_reads_50_ns(dynamic_results, case):
     figures = dynamic_results[case]
@@ -120,6 +130,7 @@ def test_failed_decision_reads_50_ns(dynamic_results, case):
 
 
 # cycles after large inputs
+@DYNAMIC_STANDIN
 def test_wrong_decision_after_large_input_reads_50_ns(dynamic_results):
     # 2 % of the 100 ns low-pass of the input, about 0.4 of the large input by the next evaluation, biases the next
     # decision by 8 and 2 mV after 1 V and 0.25 V, past the 1 mV input, and by 0.5 and 0.12 mV after 60 and 15 mV
@@ -130,6 +141,7 @@ def test_wrong_decision_after_large_input_reads_50_ns(dynamic_results):
     assert figures["failed_cycles"] == 4
 
 
+@DYNAMIC_STANDIN
 def test_worst_cycle_late(dynamic_results):
     figures = dynamic_results["late_slow"]
     assert figures["failed_cycles"] == 0
@@ -137,6 +149,7 @@ def test_worst_cycle_late(dynamic_results):
     assert figures["t_dec_ns"] > 20
 
 
+@DYNAMIC_STANDIN
 def test_worst_cycle_early(dynamic_results):
     # rise times doubled before 1.05 us: 12 ns in the alternating cycles, 6 ns after the large inputs
     figures = dynamic_results["early_slow"]
@@ -160,17 +173,20 @@ def test_missing_cycle_fails(corner):
     assert float(printed["missing_cycles"]) == 11
 
 
+@DYNAMIC_STANDIN
 def test_no_bracket_prints_end(dynamic_results):
     assert dynamic_results["never"]["offset_mv"] == 100
     assert dynamic_results["past_range"]["offset_mv"] == 100
 
 
+@DYNAMIC_STANDIN
 def test_energy_against_hand_calculation(dynamic_results):
     # 10 uA from 3.3 V for a 100 ns cycle is 3.3 pJ; the clock inverter adds a little
     energy = dynamic_results["outn_slower"]["energy_pj"]
     assert 3.3 <= energy <= 3.3 * 1.03
 
 
+@DYNAMIC_STANDIN
 def test_kickback_against_hand_calculation(dynamic_results):
     # 5 uA through the 1 kOhm source resistor is 5 mV
     assert dynamic_results["outn_slower"]["kickback_mv"] == pytest.approx(5.0, rel=0.02)
@@ -188,10 +204,12 @@ def seeded(corner, schematic_netlist):
     return run_decks(jobs, corner, "seeds")
 
 
+@SEEDS
 def test_same_seed_same_offset(seeded):
     assert seeded["seed_3_first"]["offset_mv"] == seeded["seed_3_again"]["offset_mv"]
 
 
+@SEEDS
 def test_other_seed_other_offset(seeded):
     assert abs(seeded["seed_3_first"]["offset_mv"] - seeded["seed_4"]["offset_mv"]) > 0.01
 
@@ -208,30 +226,82 @@ def test_offset_ramp_needs_a_netlist(tmp_path):
 
 
 # the benches' largest time steps against a fifth of them, on the extracted netlist
-def test_time_step_against_finer_step(corner, extracted_netlist):
-    offset, dynamic = OFFSET.read_text(), DYNAMIC.read_text()
-    search, cycles = "200n 0 0.1n", "2610n 0 0.05n"
-    assert offset.count(search) == 1, "the offset bench's search no longer sets a 0.1 ns largest step"
-    assert dynamic.count(search) == 1, "the dynamic bench's search no longer sets a 0.1 ns largest step"
-    assert dynamic.count(cycles) == 1, "the dynamic bench's cycles no longer set a 0.05 ns largest step"
+SEARCH = re.compile(r"^while step < (\d+)$(.*?)^  tran 0\.1n (\d+)n 0 0\.1n$", re.M | re.S)
+SEARCH_STEPS, SEARCH_STOP_NS = 13, 155
+OFFSET_CLOCK = "vckin ckin 0 pulse({vdd} 0 5n 0.2n 0.2n 49.8n 100n)"
+DYNAMIC_CLOCK = "let clock[2] = 5n"
+CYCLES = "tran 0.1n 2610n 0 0.05n"
+TEN_CYCLES = "tran 0.1n 1010n 0 0.05n"
+STEP_TOLERANCE = dict(offset_mv=0.03, t_dec_ns=0.02, energy_pj=0.01, kickback_mv=0.05)
+
+
+def edit(text, old, new):
+    assert text.count(old) == 1, f"the bench no longer has exactly one '{old}'"
+    return text.replace(old, new)
+
+
+def search(text, steps=None, stop_ns=None, step="0.1n", low=None, high=None):
+    """The bench with its binary search changed: steps, the end of each transient, its largest step, its range."""
+    match = SEARCH.search(text)
+    assert match, "the bench has no search loop of 0.1 ns transients"
+    steps = match.group(1) if steps is None else steps
+    stop_ns = match.group(3) if stop_ns is None else stop_ns
+    text = text[:match.start()] + f"while step < {steps}{match.group(2)}  tran 0.1n {stop_ns}n 0 {step}" + text[match.end():]
+    if low is not None:
+        text = edit(edit(text, "let lo = -0.1\n", f"let lo = {low:.9f}\n"), "let hi = 0.1\n", f"let hi = {high:.9f}\n")
+    return text
+
+
+def test_searches_as_compared():
+    for bench in (OFFSET, DYNAMIC):
+        match = SEARCH.search(bench.read_text())
+        assert match, f"{bench.name} has no search loop of 0.1 ns transients"
+        assert (int(match.group(1)), int(match.group(3))) == (SEARCH_STEPS, SEARCH_STOP_NS), bench.name
+    assert OFFSET.read_text().count(OFFSET_CLOCK) == 1, "the offset bench's clock no longer rises first at 5 ns"
+    assert DYNAMIC.read_text().count(DYNAMIC_CLOCK) == 1, "the dynamic bench's search no longer moves the clock to 5 ns"
+    assert DYNAMIC.read_text().count(CYCLES) == 1, "the dynamic bench's cycles no longer set a 0.05 ns largest step"
+
+
+# The fine search starts from +-0.1 mV about the coarse trip point and halves it 4 times, so a fine trip point
+# within 0.1 mV is found to 6 uV, and one outside it lands on an end, which fails. The dynamic bench's search runs
+# the same transients, through its 1 kOhm sources, so this comparison stands for both searches.
+def test_offset_search_step_against_finer_step(corner, extracted_netlist):
+    offset = OFFSET.read_text()
+    coarse = run_decks({"coarse": (offset, extracted_netlist, ("offset_mv",), 1, False)}, corner, "step_offset")
+    trip = coarse["coarse"]["offset_mv"] / 1000
+    fine_deck = search(offset, steps=4, step="0.02n", low=trip - 1e-4, high=trip + 1e-4)
+    fine = run_decks({"fine": (fine_deck, extracted_netlist, ("offset_mv",), 1, False)}, corner, "step_offset_fine")
+    print(f"benches: offset {coarse['coarse']['offset_mv']:+.4f} mV at 0.1 ns, {fine['fine']['offset_mv']:+.4f} mV at "
+          f"0.02 ns", flush=True)
+    assert fine["fine"]["offset_mv"] == pytest.approx(coarse["coarse"]["offset_mv"], abs=STEP_TOLERANCE["offset_mv"])
+
+
+# The first ten cycles (warm-up and the eight alternating at 1 mV) make t_dec_ns, energy_pj and kickback_mv. The
+# fine run takes the coarse run's trip point instead of searching again.
+def test_dynamic_cycles_step_against_finer_step(corner, extracted_netlist):
+    ten = edit(edit(DYNAMIC.read_text(), "let ncycles = 26", "let ncycles = 10"), CYCLES, TEN_CYCLES)
+    coarse = run_decks({"coarse": (ten, extracted_netlist, DYNAMIC_FIGURES, 1, False)}, corner, "step_dynamic")["coarse"]
+    trip = coarse["offset_mv"] / 1000
+    fine_deck = edit(search(ten, steps=0, low=trip, high=trip), TEN_CYCLES, "tran 0.1n 1010n 0 0.01n")
+    fine = run_decks({"fine": (fine_deck, extracted_netlist, DYNAMIC_FIGURES, 1, False)}, corner, "step_dynamic_fine")["fine"]
+    print(f"benches: dynamic {coarse} at 0.05 ns against {fine} at 0.01 ns", flush=True)
+    assert fine["offset_mv"] == pytest.approx(coarse["offset_mv"], abs=1e-6)
+    assert fine["failed_cycles"] == coarse["failed_cycles"] == 0
+    for name in ("t_dec_ns", "energy_pj", "kickback_mv"):
+        assert fine[name] == pytest.approx(coarse[name], rel=STEP_TOLERANCE[name]), name
+
+
+# The search of 13 steps of 155 ns against the former 16 steps of 200 ns with the clock's first edge at 50 ns, both
+# reading the second decision at the end of its evaluation phase, on the schematic with the mismatch of seed 3
+def test_search_against_former_search(corner, schematic_netlist):
+    offset = OFFSET.read_text()
+    former = search(edit(offset, OFFSET_CLOCK, OFFSET_CLOCK.replace(" 5n ", " 50n ")), steps=16, stop_ns=200)
     jobs = {
-        "offset_coarse": (offset, extracted_netlist, ("offset_mv",), 1, False),
-        "offset_fine": (offset.replace(search, "200n 0 0.02n"), extracted_netlist, ("offset_mv",), 1, False),
-        "dynamic_coarse": (dynamic, extracted_netlist, DYNAMIC_FIGURES, 1, False),
-        "dynamic_fine": (
-            dynamic.replace(search, "200n 0 0.02n").replace(cycles, "2610n 0 0.01n"),
-            extracted_netlist,
-            DYNAMIC_FIGURES,
-            1,
-            False,
-        ),
+        "search": (offset, schematic_netlist, ("offset_mv",), 3, True),
+        "former": (former, schematic_netlist, ("offset_mv",), 3, True),
     }
-    results = run_decks(jobs, corner, "step")
-    for name in ("offset", "dynamic"):
-        print(f"benches: {name} {results[name + '_coarse']} against {results[name + '_fine']}", flush=True)
-    assert results["offset_coarse"]["offset_mv"] == pytest.approx(results["offset_fine"]["offset_mv"], abs=0.03)
-    coarse, fine = results["dynamic_coarse"], results["dynamic_fine"]
-    assert coarse["offset_mv"] == pytest.approx(fine["offset_mv"], abs=0.03)
-    assert coarse["t_dec_ns"] == pytest.approx(fine["t_dec_ns"], rel=0.02)
-    assert coarse["energy_pj"] == pytest.approx(fine["energy_pj"], rel=0.01)
-    assert coarse["kickback_mv"] == pytest.approx(fine["kickback_mv"], rel=0.05)
+    results = run_decks(jobs, corner, "search_former")
+    resolution = 200 / 2**SEARCH_STEPS
+    print(f"benches: offset {results['search']['offset_mv']:+.4f} mV, former search "
+          f"{results['former']['offset_mv']:+.4f} mV, resolution {resolution:.4f} mV", flush=True)
+    assert results["search"]["offset_mv"] == pytest.approx(results["former"]["offset_mv"], abs=resolution)

@@ -23,9 +23,9 @@ DYNAMIC_FIGURES = (
 )
 DEVICE_FIGURES = ("id_n", "id_p", "vth_n", "vth_p")
 
-# The binary search of both benches resolves 200 mV / 2**16, about 3.1 uV. The schematic offset without mismatch is
+# The binary search of both benches resolves 200 mV / 2**13, about 24 uV. The schematic offset without mismatch is
 # tens of uV, so 1 % of it is below what the bench can tell apart, and one search step is allowed instead.
-OFFSET_STEP_MV = 200 / 2**16
+OFFSET_STEP_MV = 200 / 2**13
 
 # Mismatch must move each device's threshold by more than this, or the agreement with mismatch proves nothing
 MISMATCH_MV = 0.5
@@ -33,13 +33,15 @@ MISMATCH_MV = 0.5
 RELATIVE = 0.01
 OTHER_CORNERS = ("ss_hot", "ff_cold", "sf_cold", "fs_cold")
 SEED = 3
-WORKERS = 3
 
 # Seed 3 draws a pfet threshold shift of only 0.05 mV for the two-device deck, so it takes seed 5 (3.4 and 0.9 mV)
 DEVICE_SEED = 5
 
 
 pytestmark = pytest.mark.usefixtures("project_root")
+
+# The tests that read the one pool of runs go to one test worker, which runs the pool once
+POOL = pytest.mark.xdist_group("models_pool")
 
 
 # Write the decks into a cache of the tests' own, so that each session generates them afresh
@@ -83,7 +85,7 @@ def results(corners):
     for name, (bench, corner, figures, seed, mismatch, deck) in jobs.items():
         text = runner.prepare(bench.read_text(), SCHEMATIC, corner, {"vcm": 1.6}, seed, mismatch=mismatch, models=deck)
         runs.append(runner.Run(name, text, RUNS / name, figures))
-    return {run.name: run.result for run in runner.run_all(runs, "models", workers=WORKERS)}
+    return {run.name: run.result for run in runner.run_all(runs, "models")}
 
 
 def agree(full, cut, names, absolute=None):
@@ -94,6 +96,7 @@ def agree(full, cut, names, absolute=None):
 
 
 # agreement with the full library
+@POOL
 def test_dynamic_bench_agrees(results):
     agree(results["dynamic_full"], results["dynamic_cut"], DYNAMIC_FIGURES, {"offset_mv": OFFSET_STEP_MV})
 
@@ -113,6 +116,7 @@ def decision_delays(log):
 
 
 # t_dec_ns reads the 50 ns of a failed cycle at tt on the schematic, so the cycles' own delays are compared too
+@POOL
 def test_dynamic_cycle_delays_agree(results):
     full, cut = (decision_delays(RUNS / f"dynamic_{kind}" / "run.log") for kind in ("full", "cut"))
     print(f"models: {len(full)} cycles decided, {min(full.values()) * 1e9:.3f} to {max(full.values()) * 1e9:.3f} ns")
@@ -122,6 +126,7 @@ def test_dynamic_cycle_delays_agree(results):
         assert cut[edge] == pytest.approx(delay, rel=RELATIVE), f"edge {edge}"
 
 
+@POOL
 def test_offset_with_mismatch_agrees(results):
     full, cut = results["offset_mismatch_full"], results["offset_mismatch_cut"]
     agree(full, cut, ("offset_mv",))
@@ -130,6 +135,7 @@ def test_offset_with_mismatch_agrees(results):
     assert abs(cut["offset_mv"] - results["offset_cut"]["offset_mv"]) > 10 * OFFSET_STEP_MV
 
 
+@POOL
 def test_devices_with_mismatch_agree(results):
     full, cut = results["devices_mismatch_full"], results["devices_mismatch_cut"]
     agree(full, cut, DEVICE_FIGURES)
@@ -139,6 +145,7 @@ def test_devices_with_mismatch_agree(results):
         assert shift > MISMATCH_MV, f"{name} has no mismatch"
 
 
+@POOL
 @pytest.mark.parametrize("name", OTHER_CORNERS)
 def test_other_sections_agree(results, name):
     full, cut = results[f"devices_{name}_full"], results[f"devices_{name}_cut"]
@@ -300,13 +307,45 @@ def test_unknown_section_fails():
 
 
 # anofit's header
+def header_problems(lines, library, netlist, deck=None):
+    """What is wrong with a prepared deck's model lines: the kit's library at its section without a deck, the deck's
+    own include and no library line with one, and the netlist's include in both cases, each judged by its path."""
+    includes = [line for line in lines if line.lower().startswith(".include")]
+    libraries = [line for line in lines if line.lower().startswith(".lib")]
+    problems = []
+    wanted = [f".include {netlist}"] + ([f".include {deck}"] if deck else [])
+    if sorted(includes) != sorted(wanted):
+        problems.append(f"includes {includes}, not {wanted}")
+    if deck is None and libraries != [f".lib {library} tt"]:
+        problems.append(f"library lines {libraries}, not the kit's at tt")
+    if deck is not None and libraries:
+        problems.append(f"library lines {libraries} beside the deck")
+    return problems
+
+
 def test_header_names_the_deck_only_when_asked(corners):
     print("models: anofit's header with and without a model deck")
     deck = models.deck("tt")
+    netlist = SCHEMATIC.resolve()
     default = runner.prepare(OFFSET.read_text(), SCHEMATIC, corners["tt"], {"vcm": 1.6}, SEED).splitlines()
-    assert f".lib {kit.library()} tt" in default
-    assert not any(line.startswith(".include") and "anofit" in line for line in default)
-
+    assert header_problems(default, kit.library(), netlist) == []
     chosen = runner.prepare(OFFSET.read_text(), SCHEMATIC, corners["tt"], {"vcm": 1.6}, SEED, models=deck).splitlines()
-    assert f".include {deck}" in chosen
-    assert not any(line.lower().startswith(".lib") for line in chosen)
+    assert header_problems(chosen, kit.library(), netlist, deck) == []
+
+
+# A header whose deck include is missing, or whose kit library line stands beside the deck, fails, in a checkout
+# folder whose path holds the word anofit as cloning makes it
+@pytest.mark.parametrize("case", ["deck_missing", "library_beside_deck", "deck_without_asking"])
+def test_wrong_header_fails(case):
+    netlist = Path("/home/user/anofit/build/designs/comparator/comparator.spice")
+    deck = Path("/home/user/.cache/anofit/models/tt.spice")
+    library = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+    lines = {
+        "deck_missing": [f".include {netlist}"],
+        "library_beside_deck": [f".lib {library} tt", f".include {deck}", f".include {netlist}"],
+        "deck_without_asking": [f".lib {library} tt", f".include {deck}", f".include {netlist}"],
+    }[case]
+    asked = None if case == "deck_without_asking" else deck
+    assert header_problems([f".lib {library} tt", f".include {netlist}"], library, netlist) == []
+    assert header_problems([f".include {deck}", f".include {netlist}"], library, netlist, deck) == []
+    assert header_problems(lines, library, netlist, asked) != []

@@ -142,3 +142,22 @@ def test_montecarlo_needs_a_netlist(tmp_path):
 def test_unknown_corner_fails():
     with pytest.raises(AnofitError, match="no corner nocorner"):
         runner.corner("nocorner", LIMITS)
+
+
+# runs at a time
+def test_workers_default_to_the_cores_given(monkeypatch):
+    monkeypatch.delenv("ANOFIT_WORKERS", raising=False)
+    monkeypatch.setattr(runner.os, "sched_getaffinity", lambda pid: {0, 3})
+    assert runner.default_workers() == 2
+
+
+def test_workers_from_environment(monkeypatch):
+    monkeypatch.setenv("ANOFIT_WORKERS", "1")
+    assert runner.default_workers() == 1
+
+
+@pytest.mark.parametrize("value", ["0", "two", "-1", "", "1.5"])
+def test_bad_workers_fail(monkeypatch, value):
+    monkeypatch.setenv("ANOFIT_WORKERS", value)
+    with pytest.raises(AnofitError, match="ANOFIT_WORKERS"):
+        runner.default_workers()

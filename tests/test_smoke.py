@@ -1,6 +1,5 @@
 # Comparator smoke test
 
-import concurrent.futures
 import os
 import re
 import subprocess
@@ -161,64 +160,29 @@ def simulate(folder, deck_text):
 
 
 def netlist_for_test(request):
-    choice = os.environ.get("ANOFIT_SMOKE_NETLIST", "extracted")
+    choice = os.environ.get("ANOFIT_SMOKE_NETLIST", "schematic")
     if choice not in ("extracted", "schematic"):
         pytest.fail(f"ANOFIT_SMOKE_NETLIST={choice!r} is neither extracted nor schematic", pytrace=False)
     return request.getfixturevalue(f"{choice}_netlist")
 
 
-# print past pytest's capture
-def progress(request, message):
-    capture = request.config.pluginmanager.getplugin("capturemanager")
-    if capture is None:
-        print(message, flush=True)
-        return
-    with capture.global_and_fixture_disabled():
-        print(message, flush=True)
-
-
-@pytest.fixture(scope="module")
-def smoke_runs(request):
-    """Run every corner and common mode once, and return {(corner, vcm): (exit code, log text)}."""
+# Each point is a test of its own with one ngspice run, so the test workers share the points. The test checks function
+# on the schematic netlist; signoff's dynamic bench judges the extracted netlist's decisions at the same points.
+@pytest.mark.parametrize("corner_name, vcm", POINTS, ids=[folder_name(*point) for point in POINTS])
+def test_decides(request, corner_name, vcm):
     netlist = netlist_for_test(request)
     try:
         library = kit.library()
     except AnofitError as error:
         pytest.fail(str(error), pytrace=False)
-    deck = DECK.read_text()
+    corner = CORNERS[corner_name]
+    text = fill_deck(DECK.read_text(), library, corner["process"], netlist, corner["vdd"], vcm, corner["temp"])
+    folder = RUNS / folder_name(corner_name, vcm)
+    code, seconds = simulate(folder, text)
+    print(f"smoke: {folder_name(corner_name, vcm)} on {netlist.relative_to(ROOT)} in {seconds:.1f} s", flush=True)
 
-    # Note that the res and cap of a wiring corner are not applied here. Every corner simulates the one
-    # extracted netlist with its process section, temperature and supply.
-    jobs = {}
-    for corner_name, vcm in POINTS:
-        corner = CORNERS[corner_name]
-        text = fill_deck(deck, library, corner["process"], netlist, corner["vdd"], vcm, corner["temp"])
-        jobs[(corner_name, vcm)] = (RUNS / folder_name(corner_name, vcm), text)
-
-    # run the pool
-    progress(request, f"\nsmoke: {len(jobs)} runs on {netlist.relative_to(ROOT)}, {os.cpu_count()} workers")
-    start = time.monotonic()
-    results = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
-        futures = {pool.submit(simulate, folder, text): key for key, (folder, text) in jobs.items()}
-        for future in concurrent.futures.as_completed(futures):
-            key = futures[future]
-            code, seconds = future.result()
-            log = (jobs[key][0] / "smoke.log").read_text(errors="replace")
-            results[key] = (code, log)
-            status = "ran" if code == 0 else f"failed with exit {code}"
-            progress(
-                request,
-                f"smoke: {len(results)}/{len(jobs)} {folder_name(*key)} {status} in {seconds:.1f} s",
-            )
-    progress(request, f"smoke: {len(jobs)} runs in {time.monotonic() - start:.1f} s")
-    return results
-
-
-@pytest.mark.parametrize("corner_name, vcm", POINTS, ids=[folder_name(*point) for point in POINTS])
-def test_decides(smoke_runs, corner_name, vcm):
-    code, log = smoke_runs[(corner_name, vcm)]
-    where = RUNS / folder_name(corner_name, vcm) / "smoke.log"
+    log = (folder / "smoke.log").read_text(errors="replace")
+    where = folder / "smoke.log"
     if code:
         pytest.fail(f"ngspice failed with exit {code}, {where}:\n{log_tail(log)}", pytrace=False)
     try:
@@ -226,5 +190,5 @@ def test_decides(smoke_runs, corner_name, vcm):
     except FigureError as error:
         pytest.fail(f"{error}, {where}:\n{log_tail(log)}", pytrace=False)
 
-    problems = judge(figures, CORNERS[corner_name]["vdd"])
+    problems = judge(figures, corner["vdd"])
     assert not problems, f"{corner_name} at {vcm} V:\n" + "\n".join(problems)

@@ -40,6 +40,10 @@ def sweep(folder, name):
     return out
 
 
+# The tests that read the one short sweep go to one test worker, which sweeps once
+SWEPT = pytest.mark.xdist_group("tables_swept")
+
+
 @pytest.fixture(scope="module")
 def swept_folder(tmp_path_factory):
     print("tables: short sweep of both devices at the corner only")
@@ -60,6 +64,7 @@ def copy(swept, tmp_path):
 
 
 # corners from the specification
+@SWEPT
 def test_only_listed_corner_is_swept(swept):
     print("tables: a limits file with the corner only gives tables for only alone")
     names = sorted(path.name for path in swept.iterdir())
@@ -134,6 +139,7 @@ def operating_point(device, length, vds, vgs, folder):
     return figures["id"], (figures["id_high"] - figures["id_low"]) / 0.004 / figures["id"]
 
 
+@SWEPT
 @pytest.mark.parametrize("device", DEVICES)
 def test_lookup_matches_operating_point(swept, tmp_path, device):
     table = tables.load(device, "only", swept)
@@ -146,6 +152,7 @@ def test_lookup_matches_operating_point(swept, tmp_path, device):
     assert point["gm_id"] == pytest.approx(10.0, rel=1e-3)
 
 
+@SWEPT
 def test_lookup_at_grid_point(swept):
     print("tables: at_vgs on a grid point returns the stored numbers")
     table = tables.load("nfet_g5v0d10v5", "only", swept)
@@ -163,6 +170,7 @@ def test_lookup_at_grid_point(swept):
     [(0.499, 1.65, "length 0.499 um"), (2.001, 1.65, "length 2.001 um"), (1.0, 0.099, "vds 0.099 V"),
      (1.0, 3.301, "vds 3.301 V")],
 )
+@SWEPT
 def test_length_and_vds_outside_fail(swept, length, vds, message):
     print(f"tables: lookup at L {length} um, vds {vds} V")
     table = tables.load("nfet_g5v0d10v5", "only", swept)
@@ -172,6 +180,7 @@ def test_length_and_vds_outside_fail(swept, length, vds, message):
         table.at_vgs(length, vds, 1.0)
 
 
+@SWEPT
 @pytest.mark.parametrize("device", DEVICES)
 def test_gm_id_outside_fails(swept, device):
     table = tables.load(device, "only", swept)
@@ -184,6 +193,7 @@ def test_gm_id_outside_fails(swept, device):
             table.at_gm_id(1.0, 1.65, gm_id)
 
 
+@SWEPT
 def test_vgs_outside_fails(swept):
     print("tables: lookup just past each end of the gate sweep")
     table = tables.load("pfet_g5v0d10v5", "only", swept)
@@ -192,6 +202,7 @@ def test_vgs_outside_fails(swept):
             table.at_vgs(1.0, 1.65, vgs)
 
 
+@SWEPT
 def test_branch_falls_monotonically(swept):
     print("tables: gm/ID falls along vgs from the returned points upward")
     table = tables.load("nfet_g5v0d10v5", "only", swept)
@@ -200,18 +211,21 @@ def test_branch_falls_monotonically(swept):
 
 
 # broken and missing tables
+@SWEPT
 def test_corner_not_swept_fails(swept):
     print("tables: a corner that the folder does not hold")
     with pytest.raises(AnofitError, match="corner tt was not swept"):
         tables.load("nfet_g5v0d10v5", "tt", swept)
 
 
+@SWEPT
 def test_device_not_swept_fails(swept):
     print("tables: a device that is not swept")
     with pytest.raises(AnofitError, match="no tables for device nfet_01v8"):
         tables.load("nfet_01v8", "only", swept)
 
 
+@SWEPT
 def test_missing_table_fails(swept, tmp_path):
     print("tables: a table file that is missing")
     folder = copy(swept, tmp_path)
@@ -220,6 +234,7 @@ def test_missing_table_fails(swept, tmp_path):
         tables.load("pfet_g5v0d10v5", "only", folder)
 
 
+@SWEPT
 def test_garbled_table_fails(swept, tmp_path):
     print("tables: a garbled table file against the manifest's digest")
     folder = copy(swept, tmp_path)
@@ -228,6 +243,7 @@ def test_garbled_table_fails(swept, tmp_path):
         tables.load("nfet_g5v0d10v5", "only", folder)
 
 
+@SWEPT
 def test_garbled_table_with_its_digest_fails(swept, tmp_path):
     print("tables: a garbled table file whose digest the manifest carries")
     folder = copy(swept, tmp_path)
@@ -242,6 +258,7 @@ def test_garbled_table_with_its_digest_fails(swept, tmp_path):
 
 @pytest.mark.parametrize("case, message", [(None, "no such file"), ("limits_garbled.toml", "not valid TOML"),
                                            ("limits_no_corners.toml", "not a tables manifest")])
+@SWEPT
 def test_bad_manifest_fails(swept, tmp_path, case, message):
     print(f"tables: manifest replaced by {case}")
     folder = copy(swept, tmp_path)
@@ -254,6 +271,7 @@ def test_bad_manifest_fails(swept, tmp_path, case, message):
 
 
 # reproducibility
+@SWEPT
 def test_two_runs_write_identical_files(swept_folder, swept):
     print("tables: a second sweep of the same limits file writes the same bytes")
     second = sweep(swept_folder, "second")

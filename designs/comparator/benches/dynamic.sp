@@ -59,11 +59,16 @@ while j < 4
   let j = j + 1
 end
 
-* trip point: binary search over -100 to +100 mV, decision of the second cycle
+* trip point: binary search of 13 steps over -100 to +100 mV (24 uV), as in the offset bench: the clock's first
+* rising edge moves to 5 ns, and each step reads the decision at the end of the second evaluation phase, 155 ns
+let clock = @vckin[pulse]
+let delay = clock[2]
+let clock[2] = 5n
+alter @vckin[pulse] = clock
 let lo = -0.1
 let hi = 0.1
 let step = 0
-while step < 16
+while step < 13
   let mid = (lo + hi) / 2
   let wave = @vinp[pwl]
   let wave[1] = vc + mid / 2
@@ -80,7 +85,7 @@ while step < 16
     let index = index + 2
   end
   alter @vinn[pwl] = wave
-  tran 0.1n 200n 0 0.1n
+  tran 0.1n 155n 0 0.1n
   let last = length(time) - 1
   if v(outp)[last] > half
     let hi = mid
@@ -91,6 +96,8 @@ while step < 16
 end
 let trip = (lo + hi) / 2
 let offset_mv = 1000 * trip
+let clock[2] = delay
+alter @vckin[pulse] = clock
 
 * no bracket: print the end that never moved, and run the cycles about 0 V
 if hi > 0.0999

@@ -10,9 +10,9 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* clock from the same fixed inverter as the dynamic bench
+* clock from the same fixed inverter as the dynamic bench, rising at 5 and 105 ns and falling at 55 and 155 ns
 vddck vddck 0 {vdd}
-vckin ckin 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
+vckin ckin 0 pulse({vdd} 0 5n 0.2n 0.2n 49.8n 100n)
 
 vinp inp 0 dc {vcm}
 vinn inn 0 dc {vcm}
@@ -27,12 +27,14 @@ let vc = @vinp[dc]
 let half = @vdd[dc] / 2
 let lo = -0.1
 let hi = 0.1
+* binary search of 13 steps over -100 to +100 mV, which resolves 24 uV. Each step reads the decision at the end of
+* the second evaluation phase: the first, from the settled operating point, differs from it by up to 1.8 mV.
 let step = 0
-while step < 16
+while step < 13
   let mid = (lo + hi) / 2
   alter vinp dc = vc + mid / 2
   alter vinn dc = vc - mid / 2
-  tran 0.1n 200n 0 0.1n
+  tran 0.1n 155n 0 0.1n
   let last = length(time) - 1
   if v(outp)[last] > half
     let hi = mid

@@ -60,7 +60,7 @@ Each bench is a plain ngspice deck in designs/comparator/benches. It instantiate
 | dynamic | kickback_mv | kickback (stretch) |
 | dynamic | offset_mv, t_dec_p_ns, t_dec_n_ns, failed_cycles | none, printed for diagnosis |
 
-offset_mv is the differential input (inp minus inn) at which the decision changes, so a positive offset means that inp must exceed inn by that much for outp to rise. A binary search runs 16 steps between -100 and +100 mV, which resolves 3 uV. Each step starts a transient from the operating point with the input applied and reads outp at the end of the second evaluation phase. An end of the range that the search never left means that the decision did not change inside the range, and the bench prints that end (100 or -100 mV), which fails both offset rows.
+offset_mv is the differential input (inp minus inn) at which the decision changes, so a positive offset means that inp must exceed inn by that much for outp to rise. A binary search runs 13 steps between -100 and +100 mV, which resolves 24 uV. Each step starts a transient from the operating point with the input applied, the clock rising at 5 and 105 ns, and reads outp at the end of the second evaluation phase, at 155 ns. The first decision, made from the settled operating point, is not used: on the extracted netlist it differed from the second by up to 1.8 mV (ss_hot, 0.8 V). The dynamic bench searches its trip point the same way, with its clock moved to 5 ns for the search only. An end of the range that the search never left means that the decision did not change inside the range, and the bench prints that end (100 or -100 mV), which fails both offset rows.
 
 The dynamic bench drives each input from its own source through 1 kOhm and searches the trip point in the same way. It then runs 26 clock cycles, with the input of each cycle set 5 ns after the previous evaluation ends. The first 10 alternate between the trip point plus 1 mV and minus 1 mV, and the first 2 of them are warm-up. The other 16 follow each large input of each sign (1 V, 0.25 V, 60 mV and 15 mV from the trip point) with the trip point plus or minus 1 mV of the other sign, the sequence of a SAR conversion after a large residue. All 24 cycles after the warm-up are judged. The cycles at 1 mV are timed, and a large input is only judged for its decision.
 
@@ -224,7 +224,11 @@ make test
 
 `make run` creates the virtual environment .venv, installs anofit into it, writes the netlist and the layout, sweeps the gm/ID tables and writes the seed, and runs signoff over the whole configuration. `make test` runs the tests. The Makefile calls .venv/bin/anofit, so you do not have to activate the environment.
 
-The tests check the size file's errors, the netlist, the kit root and its errors, the gm/ID tables, the seed's equations against hand calculations and its record, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement, the cut-down model deck and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation. Parameters of the stand-in give it a memory of the last inputs, rise times that differ between the early and the late cycles, or a clock that stops, so that the bench's cycles after large inputs are tested too. The file also runs the slow-ramp check once on the schematic netlist. tests/test_tables.py sweeps both devices on a short grid at a single corner and compares a lookup at gm/ID 10 with a separate operating point of each device, whose gm comes from the current at plus and minus 2 mV. The smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) draws the layout, extracts it with `signoff extract`, and simulates four clock cycles of +10 mV and -10 mV at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench, and it applies no wiring corner: every corner simulates the one extracted netlist with its process section, temperature and supply. Set ANOFIT_SMOKE_NETLIST=schematic to run it on the schematic netlist instead.
+The tests check the size file's errors, the netlist, the kit root and its errors, the gm/ID tables, the seed's equations against hand calculations and its record, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement, the cut-down model deck and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation. Parameters of the stand-in give it a memory of the last inputs, rise times that differ between the early and the late cycles, or a clock that stops, so that the bench's cycles after large inputs are tested too. The file also runs the slow-ramp check once on the schematic netlist. tests/test_tables.py sweeps both devices on a short grid at a single corner and compares a lookup at gm/ID 10 with a separate operating point of each device, whose gm comes from the current at plus and minus 2 mV. The smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) simulates four clock cycles of +10 mV and -10 mV on the schematic netlist at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode, one test a point. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench. The decisions of the extracted netlist at the same points are judged by signoff's dynamic bench (decision_time, which counts a wrong or missing decision as 50 ns). Set ANOFIT_SMOKE_NETLIST=extracted to run the smoke test on the extracted netlist; it then applies no wiring corner, and every corner simulates the one extracted netlist with its process section, temperature and supply.
+
+`make test` runs pytest with pytest-xdist: one test worker for each core that the process may use, each running one ngspice at a time in its own run folder, and the tests that share a module's runs on one worker (`--dist loadgroup`). It lists the 15 slowest tests. A test that needs the netlist, the layout or the extraction calls make under the lock file build/tests.lock, so each view is built once, by one worker, and a view that is newer than its inputs is taken as it is. anofit's own pools run ANOFIT_WORKERS runs at a time, by default one for each core that the process may use; the test workers set it to 1.
+
+The targets tables, seed, netlist, layout and extract are files: make builds one again only when a file that it reads is newer (the size file, the specification, anofit's sources, the layout or the signoff configuration), so a later stage or a test takes what an earlier one built. A change of PDK_ROOT or of the kit alone rebuilds nothing; run `make clean` after one.
 
 | Target | Does |
 |---|---|
@@ -237,12 +241,12 @@ The tests check the size file's errors, the netlist, the kit root and its errors
 | views | builds every view (the netlist, the layout and the seed for now) |
 | extract | extracts the layout with signoff into build/extracted/comparator.spice |
 | signoff | runs `signoff run signoff/comparator.toml` |
-| check-ramp | extracts the layout and runs the slow-ramp check of the offset bench |
+| check-ramp | extracts the layout unless the extraction is newer than the layout, netlist and configuration, then runs the slow-ramp check of the offset bench |
 | check-seed | compares the seed's equations at the signed-off sizes with the finished signoff run |
-| montecarlo-report | extracts the layout and writes reports/montecarlo.md from 60 offset samples |
+| montecarlo-report | extracts the layout as check-ramp does, then writes reports/montecarlo.md from 60 offset samples |
 | bench | prints the load times of the full model library and of the cut-down deck, and their ratio |
 | run | venv, then kit, views and signoff |
-| test | venv, then the unit tests in tests/ |
+| test | venv, then the tests in tests/ on every core |
 | promote | rebuilds the netlist and the seed and copies both into designs/comparator |
 | clean | removes build/ |
 
