@@ -38,8 +38,10 @@ let points = length(@vinp[pwl])
 let ncycles = 26
 
 * input of each cycle about the trip point: 2 of warm-up and 8 alternating at 1 mV, then each large input of
-* each sign followed by 1 mV of the other sign
-let level = vector(ncycles + 1)
+* each sign followed by 1 mV of the other sign. The vector holds all 26 cycles' levels whatever ncycles runs: with
+* ncycles = 10 the loop below wrote past the vector's end (valgrind: invalid write after a block of 11 doubles), and
+* ngspice aborted with a corrupted heap once in CI.
+let level = vector(27)
 let k = 1
 while k <= 10
   let level[k] = 1m - 2m * (k % 2 = 0)
