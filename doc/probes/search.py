@@ -7,7 +7,9 @@
 # rising edge to DELAY ns. The clock rises at DELAY and DELAY + 100 ns and falls 50 ns after each rise, so with a
 # delay of 50 ns a STOP of 60 reads the first decision 10 ns after its edge and 200 the second at the end of its
 # evaluation phase, and with a delay of 5 ns a STOP of 155 reads the second at the end of its evaluation phase.
-# usage: .venv/bin/python doc/probes/search.py NETLIST STEPS:STOP[:DELAY][,...] [SEED ...]   (from the repository root)
+# STEPS:STOP:DELAY:STEP sets each step's largest time step and print step to STEP ps in place of 100 ps.
+# usage: .venv/bin/python doc/probes/search.py NETLIST STEPS:STOP[:DELAY[:STEP]][,...] [SEED ...]
+#        (from the repository root)
 
 import re
 import sys
@@ -23,9 +25,9 @@ COMMON_MODES = (0.8, 1.6, 2.4)
 CLOCK = re.compile(r"^(vckin ckin 0 pulse\(\{vdd\} 0 )(\d+)n( 0\.2n 0\.2n 49\.8n 100n\))$", re.M)
 
 
-def variant(text, steps, stop_ns, delay_ns=None):
-    """The bench with its search cut to steps, each step's transient ended at stop_ns and the clock delayed by
-    delay_ns."""
+def variant(text, steps, stop_ns, delay_ns=None, step_ps=100):
+    """The bench with its search cut to steps, each step's transient ended at stop_ns with a largest step of
+    step_ps, and the clock delayed by delay_ns."""
     if delay_ns is not None:
         text, count = CLOCK.subn(lambda match: f"{match.group(1)}{delay_ns}n{match.group(3)}", text)
         if count != 1:
@@ -34,18 +36,21 @@ def variant(text, steps, stop_ns, delay_ns=None):
     if not match:
         raise SystemExit(f"search.py: {OFFSET} has no search loop of 0.1 ns transients")
     body = match.group(2)
-    return text[:match.start()] + f"while step < {steps}\n{body}  tran 0.1n {stop_ns}n 0 0.1n\n" + text[match.end():]
+    step = f"{step_ps / 1000:g}n"
+    loop = f"while step < {steps}\n{body}  tran {step} {stop_ns}n 0 {step}\n"
+    return text[:match.start()] + loop + text[match.end():]
 
 
 def main(argv):
     if len(argv) < 3:
-        raise SystemExit("usage: search.py NETLIST STEPS:STOP[:DELAY][,...] [SEED ...]")
+        raise SystemExit("usage: search.py NETLIST STEPS:STOP[:DELAY[:STEP]][,...] [SEED ...]")
     netlist = Path(argv[1])
     bench = OFFSET.read_text()
     decks = {"committed": bench}
     for word in argv[2].split(","):
         numbers = [int(part) for part in word.split(":")]
         name = f"{numbers[0]}_steps_to_{numbers[1]}ns" + (f"_edge_{numbers[2]}ns" if len(numbers) > 2 else "")
+        name += f"_step_{numbers[3]}ps" if len(numbers) > 3 else ""
         decks[name] = variant(bench, *numbers)
     seeds = [int(word) for word in argv[3:]]
     corners = runner.load_corners()

@@ -75,7 +75,7 @@ The dynamic bench drives each input from its own source through 1 kOhm and searc
 | energy_pj | the energy drawn from vdd and from the clock inverter's supply over the 8 alternating cycles after warm-up, divided by 8 |
 | kickback_mv | the largest deviation of inp or inn from its source over the same 8 cycles |
 
-When the search does not bracket a trip point, the cycles run about 0 V. The searches run with a largest time step of 0.1 ns and the cycles with 0.05 ns, and a test compares both with a fifth of that step, because a 0.5 ns step misplaced the trip point by up to 1 mV. To run a bench alone, on the netlist that its .include line names (the committed schematic netlist), call ngspice from the bench's folder with PDK_ROOT exported. Every committed deck names the kit's model library as `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which ngspice expands from the environment, and `anofit kit` prints the root that anofit would use (see [The process kit](#the-process-kit)):
+When the search does not bracket a trip point, the cycles run about 0 V. The searches run with a largest time step of 0.1 ns and the cycles with 0.05 ns, because a 0.5 ns step misplaced the trip point by up to 1 mV. On the extracted netlist at tt and 1.6 V, one test compares the offset search with four further halvings at a fifth of its step about the trip point that it found, and another compares the dynamic bench's first ten cycles with the same cycles at a fifth of their step. To run a bench alone, on the netlist that its .include line names (the committed schematic netlist), call ngspice from the bench's folder with PDK_ROOT exported. Every committed deck names the kit's model library as `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which ngspice expands from the environment, and `anofit kit` prints the root that anofit would use (see [The process kit](#the-process-kit)):
 
 ```
 cd designs/comparator/benches
