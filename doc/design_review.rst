@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's review table. It holds the findings DR1 to DR9 of the design review of the plan and the
+This is the project's review table. It holds the findings DR1 to DR14 of the design review of the plan and the
 cases of the second review (SR1 to SR5), each with its failing case, its severity, the fix or the reason for
 none, the test or run that covers it, and its status on main today. Severity is high when the failure signs off
 a block that does not meet its specification or stops CI from reproducing what is committed, and medium when it
@@ -85,19 +85,67 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - The plan's run counts did not fit the 60 minutes of CI.
      - high
      - The locked counts stay and each run is made cheaper: a cut-down model deck, a trnoise step from the
-       bandwidth, the long studies outside CI, and stage times printed by CI.
-     - The "stage NAME: N s" lines of .ci/run; ``test_time_step_against_finer_step`` for each bench's largest
-       step; the cut-down deck's 1 % agreement test.
-     - Stage lines in place, CI takes about 28 minutes (note below). The cut-down deck (``anofit models``)
-       and its agreement tests are built (tests/test_models.py: every figure of the dynamic bench at tt, the
-       offset bench with mismatch, and one operating point at each other corner). ``make bench`` read 4.7 s
-       against 0.056 s of model loading, a ratio of 84. anofit's own runs do not use the deck yet.
+       bandwidth, searches of 13 steps of 155 ns, the test stage on every core with nothing built twice, the
+       long studies outside CI, and each stage's wall and CPU seconds printed by CI.
+     - The "stage NAME: N s, M CPU-s" lines of .ci/run; ``test_offset_search_step_against_finer_step`` and
+       ``test_dynamic_cycles_step_against_finer_step`` for each bench's largest step;
+       ``test_search_against_former_search`` for the shorter search; the cut-down deck's 1 % agreement test;
+       doc/probes/search.py, doc/probes/cost.py and doc/probes/noise_cycles.sp for the costs.
+     - Open. The test stage runs on every core, the searches simulate 2.0 us in place of 3.2 us, and the cut-down
+       deck (``anofit models``) and its agreement tests are built (tests/test_models.py); anofit's own runs do not
+       use the deck yet. The last .ci/run took 123 minutes on 2 cores and 233 CPU-minutes, and the coming stages
+       are costed at about 1,010 more (note below), against a goal of about 100 for all of CI (pending row
+       anofit:ci_budget).
    * - DR9
      - Without a seed in the header each reset drew a new mismatch sample, so a search chased a moving offset.
      - high
      - anofit's header sets ``.options seed`` in every run, and each Monte Carlo sample is its own process.
      - ``test_same_seed_same_offset`` and ``test_other_seed_other_offset`` (tests/test_benches.py).
      - Answered.
+   * - DR10
+     - The 0.25 mV recovery budget was measured nowhere: a residue of 0.9 mV after 1 V leaves 0.1 mV of
+       overdrive, and the cycle at 1 mV still decides.
+     - high
+     - Four more dynamic-bench cycles after 1 V of each sign with 0.25 mV of the other sign, each wrong decision
+       counted in failed_recovery and held at zero by a project check.
+     - checks:recovery on signoff's report at every corner and common mode; a bench test on a stand-in with a
+       planted 0.5 mV memory.
+     - Not built yet. No test is written (pending row checks:recovery).
+   * - DR11
+     - The hold was tested at one step time only, and a hold set by a weak pull-up is shortest at fast corners.
+     - high
+     - The datasheet states an input window (changes from the falling edge, settled 6 ns into reset), the bench
+       steps at the window's end, and the crossing runs include ff, -40 C and 3.6 V.
+     - The memory probes at 1 ns, 5 ns and during evaluation, and the crossing at ff, -40 C, 3.6 V.
+     - Not built yet. The bench steps at 5 ns; no probe at the window's end and no crossing run (pending rows
+       comparator:spec:decision_time, study:crossings, views:datasheet).
+   * - DR12
+     - signoff samples the offset rows at tt only, so a trip point shifted at a slow corner is judged nowhere.
+     - high
+     - checks:offset_corners adds each corner's shift of the deterministic trip point to tt's sampled mean and
+       3 sigma, and holds the sum within +-12 mV at every corner and common mode.
+     - The check on signoff's report in CI, with a shift just past the limit in each direction and unequal
+       shifts in both orders.
+     - Not built yet. No test is written (pending row checks:offset_corners).
+   * - DR13
+     - The noise stage alone would take the time that CI has left.
+     - high
+     - Time one extracted noise run at the step that its bandwidth sets before the bench is added, book it in
+       the budget, and win the time first: the test stage on every core, the fine-step test on a cheaper case,
+       nothing built or simulated twice.
+     - The budget in CPU-minutes in note DR8, from the stage lines of one .ci/run and one timed run of each
+       coming stage's bench or of the nearest bench that exists.
+     - Open. The budget is in note DR8; the noise run on the extracted netlist could not be timed (note DR8),
+       and CI with the coming stages is costed far over 60 minutes on 2 cores (pending row anofit:ci_budget).
+   * - DR14
+     - A cascode on the input pairs does not meet the recovery budget by itself, because the step's charge
+       still reaches the folding nodes and outputs through it.
+     - high
+     - Only remedies that clear those nodes after the latest settled step (a hold across the window, or nodes
+       driven at low impedance through the reset), each with its cost drawn.
+     - The recovery check (DR10) and the memory probe on the extracted netlist.
+     - Not built yet. No cascode was drawn; the remedies tried are in note SR2 (pending row
+       comparator:spec:decision_time).
    * - SR1
      - t_dec_ns stopped at the first rise of either output, so a wrong decision or both outputs rising read as a
        fast decision.
@@ -160,11 +208,161 @@ DR7
   (stop 12) signoff's 30 samples gave offset_sigma 2.01 to 2.49 mV and offset_3sigma -6.62 to +8.50 mV.
 
 DR8
-  The stage times of that .ci/run were: system packages 3 s, virtual environment 10 s, tests 571 s (with the
-  layout, extraction, 15 smoke runs and the bench tests), netlist and layout 2 s, signoff run 934 s, slow-ramp
-  check 169 s, about 28 minutes in all on 8 cores. The offset samples dominate the signoff run: 90 searches of
-  16 transients of 200 ns on the extracted netlist, about 60 s each. An extracted run costs about 17 times a
-  schematic run (22.1 s against 1.3 s for the smoke deck's 0.4 us).
+  The budget is kept in CPU-minutes, because a session's machine, and so its CI, may have 2 cores or 8. The CPU
+  seconds are those that .ci/run prints for each stage, from the shell's ``times``, which counts every finished
+  child and its children, so they hold the ngspice runs of the tests and of signoff. Two runs of .ci/run on fresh
+  clones of commit 11c9a4f in a folder named anofit, with CI=true and an empty HOME, gave the stage times below.
+  The 6-core run (``taskset -c 2-7``) ran beside an earlier 2-core run for its whole length. The 2-core run
+  (``taskset -c 0,1``) ran beside the test-stage timings and the probes below, which held up to six further
+  cores until its signoff stage had done its offset searches. Both passed the test stage and ended with SIGNOFF
+  OPEN.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Stage
+       - 6 cores, wall s
+       - 6 cores, CPU-s
+       - 2 cores, wall s
+       - 2 cores, CPU-s
+     * - System packages
+       - 6
+       - 5
+       - 8
+       - 8
+     * - Virtual environment
+       - 30
+       - 30
+       - 30
+       - 29
+     * - Netlist, layout, tables, seed
+       - 54
+       - 140
+       - 77
+       - 125
+     * - Tests
+       - 899
+       - 1,731
+       - 930
+       - 1,341
+     * - signoff run
+       - 3,081
+       - 17,127
+       - 5,986
+       - 11,876
+     * - Slow-ramp check
+       - 333
+       - 616
+       - 350
+       - 610
+     * - Seed check
+       - 18
+       - 19
+       - 18
+       - 16
+     * - All of .ci/run
+       - 4,421
+       - 19,668
+       - 7,399
+       - 14,005
+
+  The signoff stage dominates. At the specification's counts it runs 90 offset searches and 25 dynamic runs on
+  the extracted netlist, and one run of each at tt and 1.6 V took 63.2 s and 216.7 s alone on the machine
+  (doc/probes/cost.py), 185 CPU-minutes in all. Side by side the runs slow down (the 8 cores share one 8 MiB
+  cache): two offset searches together took 69.3 and 70.0 s, and eight took about twice their time alone.
+  So the 6-core run's signoff stage spent 285 CPU-minutes and the 2-core run's 198, and the CPU time of one stage
+  depends on how many runs share the machine.
+
+  The test stage was timed twice more, one run after the other, on fresh clones of 11c9a4f with the views built
+  as .ci/run builds them, on cores 2 to 7 while the 2-core run held cores 0 and 1. Serial (``pytest -p
+  no:xdist``, whose runner pools still take one worker a core) it took 1,046 s and 1,378 CPU-s, and under
+  ``make test``, with six xdist workers, 777 s and 1,532 CPU-s. The longest test,
+  ``test_dynamic_cycles_step_against_finer_step`` (the search and ten dynamic cycles at 0.05 ns, then the same
+  cycles at 0.01 ns, on the extracted netlist), took 490 s serial and 540 s under xdist, so more cores cannot
+  bring the stage much below 9 minutes.
+
+  The searches of both benches now run 13 steps of 155 ns in place of 16 steps of 200 ns, with the clock's first
+  rising edge at 5 ns, so each step reads the second decision at the end of its evaluation phase: 2.0 us of
+  simulation in place of 3.2 us, at a resolution of 24 uV. doc/probes/search.py on the extracted netlist of
+  commit 49f1ba6, at all 15 corner and common-mode points and at tt with mismatch seeds 1 to 4 at 0.8, 1.6 and
+  2.4 V, put all 27 trip points within 0.011 mV of the former search, and the runs took 112 to 171 s in place of
+  170 to 241 s (eight side by side). Four other means were tried and rejected:
+
+  1. The first decision, read 10 ns after the first edge from a settled operating point, differed from the
+     second by up to 1.8 mV (ss_hot, 0.8 V: +1.88 against +3.69 mV).
+  2. A read 10 ns after the second edge agreed at the four points that were run, but the specification allows
+     15 ns for a decision, so it could read an undecided latch.
+  3. Eleven steps quantize the trip point to 98 uV, whose half is more than the 0.03 mV of the fine-step test.
+  4. A largest step of 0.2 ns (doc/probes/search.py with 13:155:5:200 on the extracted netlist of 11c9a4f, the
+     same 27 points, six side by side) cut the searches' time by 36 %, 2,234 s against 3,509 s, but moved five
+     trip points by more than 0.03 mV: -0.171 mV at ss_hot and 0.8 V (+3.528 against +3.699 mV), +0.098 mV at
+     tt and 0.8 V with seed 3, and +0.049 mV at three more.
+
+  The stages still to come are costed from one timed run of their bench, or of the nearest bench that exists,
+  times the count in the specification or the plan. The runs took one core each, beside the 2-core .ci/run
+  unless the line says otherwise.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Stage
+       - Count
+       - Cost a run, and the run that gave it
+       - CPU-minutes
+     * - Noise bench
+       - 15 points, each a search and 5 levels of 60 cycles
+       - A search, 63.2 s (offset bench, alone). 10 cycles with trnoise at 4.8 ns, 87 to 104 s at 0.05 ns and
+         49 s at 0.1 ns (doc/probes/noise_cycles.sp and a copy at 0.1 ns, extracted netlist, tt, 1.6 V), taken
+         30 times for 300 cycles
+       - 668, or 385 at 0.1 ns
+     * - Static noise check
+       - 1 .noise run on the schematic netlist
+       - 9.6 s (doc/probes/noise_static.sp)
+       - under 1
+     * - erf check
+       - 9 levels of 200 cycles on the schematic netlist, 180 times the 10 cycles
+       - 13.5 to 14.3 s (doc/probes/noise_cycles.sp, schematic netlist)
+       - 41
+     * - Faults
+       - narrowed input (90 offset searches), open tail (25 dynamic runs), cut spacing (DRC), three matching
+         checks with their layout rebuilds
+       - 63.2 s and 216.7 s (alone), 10 s (signoff's DRC), and about 20 s for the rest, estimated from the
+         views stage, because the matching check does not exist yet
+       - 187
+     * - Refinement, last batch again
+       - 8 trials of 15 short runs on the schematic netlist
+       - 41.6 s (dynamic bench, schematic netlist, tt, 1.6 V)
+       - 84
+     * - Offset drift
+       - 10 samples of 3 searches
+       - 63.2 s
+       - 32
+     * - Views (symbol, LEF, Verilog, datasheet)
+       - once
+       - under 60 s
+       - 1
+     * - All coming stages
+       -
+       -
+       - 1,014, or 731 with the noise cycles at 0.1 ns
+
+  The first tries of the noise-cost probe could not be timed: on the extracted netlist each input's trnoise came
+  from a voltage source in series with its DC source, and that deck had simulated under 15 ns after 9 to 18
+  minutes, also with the noise set to 0 V. A plain 0 V source in series made a run about a hundred times slower,
+  and a trnoise current across a 1 kOhm source resistor cost about 14 % more than no noise source
+  (doc/probes/noise_cycles.sp), so the noise bench must take its noise that way.
+
+  With the 233 CPU-minutes of the 2-core run, all of CI would cost about 1,250 CPU-minutes, or 960 with the noise
+  cycles at 0.1 ns. With every core busy that is about 155 minutes on 8 cores and 620 on 2 (120 and 480 at 0.1 ns),
+  against the goal of about 100 CPU-minutes and 60 minutes on 2 cores. The 2-core run took 123 minutes, 63 more
+  than the 60 allowed, before any coming stage was added.
+
+  No costed means closes the gap of 10 to 13 times. An offset search costs 63 s on the extracted netlist, with
+  its 2,513 resistors and 731 capacitors, against about 21 s on the schematic, so a layout whose extraction holds
+  fewer resistors could win at most that factor of 3 on the extracted runs. The cut-down model deck would save
+  about 4.6 s of model loading a run (``make bench``), about 9 CPU-minutes of the signoff stage. A larger search
+  step and a shorter search were tried above. Even the signoff stage alone, 185 CPU-minutes at the locked counts,
+  needs 93 minutes of 2 cores. The row anofit:ci_budget in signoff/pending stays until a run of all stages fits.
 
   The plan's 0.5 ns step was too coarse for the binary search. On the first circuit the search read 0.566 mV
   at 0.5 ns, 0.362 mV at 0.25 ns and 0.349 mV at 0.05 and 0.02 ns. At 0.5 ns the slow-ramp check failed and the
