@@ -95,7 +95,7 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        deck (``anofit models``) and its agreement tests are built (tests/test_models.py); anofit's own runs do not
        use the deck yet. The last .ci/run took 123 minutes on 2 cores and 233 CPU-minutes, and the coming stages
        are costed at about 1,010 more (note below), against a goal of about 100 for all of CI (pending row
-       anofit:ci_budget).
+       anofit:ci_sizing).
    * - DR9
      - Without a seed in the header each reset drew a new mismatch sample, so a search chased a moving offset.
      - high
@@ -110,7 +110,8 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        counted in failed_recovery and held at zero by a project check.
      - checks:recovery on signoff's report at every corner and common mode; a bench test on a stand-in with a
        planted 0.5 mV memory.
-     - Not built yet. No test is written (pending row checks:recovery).
+     - Not built yet. No test is written. The locked pending list has no row for this check, so signoff/pending
+       cannot hold it.
    * - DR11
      - The hold was tested at one step time only, and a hold set by a weak pull-up is shortest at fast corners.
      - high
@@ -126,7 +127,8 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        3 sigma, and holds the sum within +-12 mV at every corner and common mode.
      - The check on signoff's report in CI, with a shift just past the limit in each direction and unequal
        shifts in both orders.
-     - Not built yet. No test is written (pending row checks:offset_corners).
+     - Not built yet. No test is written. The locked pending list has no row for this check, so signoff/pending
+       cannot hold it.
    * - DR13
      - The noise stage alone would take the time that CI has left.
      - high
@@ -135,8 +137,10 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        nothing built or simulated twice.
      - The budget in CPU-minutes in note DR8, from the stage lines of one .ci/run and one timed run of each
        coming stage's bench or of the nearest bench that exists.
-     - Open. The budget is in note DR8; the noise run on the extracted netlist could not be timed (note DR8),
-       and CI with the coming stages is costed far over 60 minutes on 2 cores (pending row anofit:ci_budget).
+     - Open. The budget is in note DR8. Ten noise cycles on the extracted netlist took 87 to 104 s at 0.05 ns
+       with the noise as a current across the 1 kOhm source resistor (a voltage source in series made the run
+       about a hundred times slower), so the noise bench is costed at 668 CPU-minutes, and CI with the coming
+       stages far over 60 minutes on 2 cores (pending row anofit:ci_sizing).
    * - DR14
      - A cascode on the input pairs does not meet the recovery budget by itself, because the step's charge
        still reaches the folding nodes and outputs through it.
@@ -362,7 +366,8 @@ DR8
   fewer resistors could win at most that factor of 3 on the extracted runs. The cut-down model deck would save
   about 4.6 s of model loading a run (``make bench``), about 9 CPU-minutes of the signoff stage. A larger search
   step and a shorter search were tried above. Even the signoff stage alone, 185 CPU-minutes at the locked counts,
-  needs 93 minutes of 2 cores. The row anofit:ci_budget in signoff/pending stays until a run of all stages fits.
+  needs 93 minutes of 2 cores. The miss stands in the reason of the row anofit:ci_sizing in signoff/pending
+  until a run of all stages fits. The locked pending list has no row of its own for the CI budget.
 
   The plan's 0.5 ns step was too coarse for the binary search. On the first circuit the search read 0.566 mV
   at 0.5 ns, 0.362 mV at 0.25 ns and 0.349 mV at 0.05 and 0.02 ns. At 0.5 ns the slow-ramp check failed and the
