@@ -212,14 +212,13 @@ DR7
   (stop 12) signoff's 30 samples gave offset_sigma 2.01 to 2.49 mV and offset_3sigma -6.62 to +8.50 mV.
 
 DR8
-  The budget is kept in CPU-minutes, because a session's machine, and so its CI, may have 2 cores or 8. The CPU
-  seconds are those that .ci/run prints for each stage, from the shell's ``times``, which counts every finished
-  child and its children, so they hold the ngspice runs of the tests and of signoff. Two runs of .ci/run on fresh
-  clones of commit 11c9a4f in a folder named anofit, with CI=true and an empty HOME, gave the stage times below.
-  The 6-core run (``taskset -c 2-7``) ran beside an earlier 2-core run for its whole length. The 2-core run
-  (``taskset -c 0,1``) ran beside the test-stage timings and the probes below, which held up to six further
-  cores until its signoff stage had done its offset searches. Both passed the test stage and ended with SIGNOFF
-  OPEN.
+  The budget is kept in CPU-minutes, because CI may run on a machine of 2 cores or of 8. The CPU seconds are those
+  that .ci/run prints for each stage, from the shell's ``times``, which counts every finished child and its
+  children, so they hold the ngspice runs of the tests and of signoff. Two runs of .ci/run on fresh clones of
+  commit 11c9a4f in a folder named anofit, with CI=true and an empty HOME, gave the stage times below. The 6-core
+  run (``taskset -c 2-7``) ran beside an earlier 2-core run for its whole length. The 2-core run (``taskset -c
+  0,1``) ran beside the test-stage timings and the probes below, which held up to six further cores until its
+  signoff stage had done its offset searches. Both passed the test stage and ended with SIGNOFF OPEN.
 
   .. list-table::
      :header-rows: 1
@@ -316,8 +315,8 @@ DR8
      * - Noise bench
        - 15 points, each a search and 5 levels of 60 cycles
        - A search, 63.2 s (offset bench, alone). 10 cycles with trnoise at 4.8 ns, 87 to 104 s at 0.05 ns and
-         49 s at 0.1 ns (doc/probes/noise_cycles.sp and a copy at 0.1 ns, extracted netlist, tt, 1.6 V), taken
-         30 times for 300 cycles
+         49 s at 0.1 ns (doc/probes/noise_cycles.sp, and an uncommitted copy with its largest step at 0.1 ns,
+         extracted netlist, tt, 1.6 V), taken 30 times for 300 cycles
        - 668, or 385 at 0.1 ns
      * - Static noise check
        - 1 .noise run on the schematic netlist
@@ -353,8 +352,9 @@ DR8
   The first tries of the noise-cost probe could not be timed: on the extracted netlist each input's trnoise came
   from a voltage source in series with its DC source, and that deck had simulated under 15 ns after 9 to 18
   minutes, also with the noise set to 0 V. A plain 0 V source in series made a run about a hundred times slower,
-  and a trnoise current across a 1 kOhm source resistor cost about 14 % more than no noise source
-  (doc/probes/noise_cycles.sp), so the noise bench must take its noise that way.
+  and a trnoise current across a 1 kOhm source resistor cost about 14 % more than no noise source (106.8 s against
+  93.4 s for 10 cycles, four side by side). These variants were uncommitted copies of doc/probes/noise_cycles.sp
+  with only the input sources changed. The noise bench must take its noise as the committed probe does.
 
   With the 233 CPU-minutes of the 2-core run, all of CI would cost about 1,250 CPU-minutes, or 960 with the noise
   cycles at 0.1 ns. With every core busy that is about 155 minutes on 8 cores and 620 on 2 (120 and 480 at 0.1 ns),

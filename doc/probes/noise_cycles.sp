@@ -9,9 +9,10 @@
 *
 * The noise must not come from a voltage source in series with the DC source, which made the extracted runs about
 * a hundred times slower. On the extracted netlist of commit 49f1ba6 at tt and 1.6 V such a deck had simulated under
-* 15 ns after 9 minutes, with the trnoise at 4.8 ns, at 23 ns and at 0 V. On that of commit 11c9a4f, three or four
-* runs side by side, a plain 0 V source in series reached 6 ns in 80 s, against 300 ns in 34 s with the DC source
-* alone and in 36 s with the current source used here.
+* 15 ns after 9 minutes, with the trnoise at 4.8 ns, at 23 ns and at 0 V. On that of commit 11c9a4f, in
+* uncommitted copies of this deck that changed only the input sources, three or four runs side by side, a plain
+* 0 V source in series reached 6 ns in 80 s, against 300 ns in 34 s with the DC source alone and in 36 s with the
+* current source used here.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../designs/comparator/comparator.spice
