@@ -17,7 +17,7 @@ EXTRACTED = build/extracted/comparator.spice
 # Give signoff the kit root that anofit finds, and stop with anofit's error when the kit is missing
 KIT = PDK_ROOT="$$($(ANOFIT) kit)" && export PDK_ROOT &&
 
-.PHONY: venv kit tables seed netlist layout views extract signoff check-ramp check-seed montecarlo-report bench run test promote clean
+.PHONY: venv kit tables seed netlist layout views extract signoff check-ramp check-noise-static check-seed montecarlo-report bench run test promote clean
 
 venv: $(VENV)/installed
 
@@ -62,6 +62,10 @@ $(EXTRACTED): $(LAYOUT) $(NETLIST) $(CONFIG)
 # Second method for the offset bench, on the extracted netlist
 check-ramp: $(EXTRACTED)
 	$(ANOFIT) check offset-ramp comparator
+
+# The noise bench's trnoise sources against .noise in the static case, on the schematic netlist
+check-noise-static: $(NETLIST)
+	$(ANOFIT) check noise-static comparator
 
 # The seed's equations at the signed-off sizes against a finished signoff run
 check-seed: $(TABLES)

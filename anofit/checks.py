@@ -227,3 +227,87 @@ def seed_verdict(rows, listed, key="checks:seed_equations"):
     if listed is not None:
         return lines, f"every seed figure agrees: remove the row {key} from signoff/pending"
     return lines, None
+
+
+# The noise bench's trnoise sources against .noise, in the static case (clk held low)
+NOISE_BENCH = Path("designs/comparator/benches/noise.sp")
+NOISE_MARKER = "* transients under KLU, with only the outputs kept"
+NOISE_CORNER = "tt"
+NOISE_VCM = 1.6
+NOISE_TOLERANCE = 0.10
+NOISE_SETTLE_US = 1.0
+NOISE_WINDOW_US = 20.0
+NOISE_FIGURES = ("static_rms_mv", "noise_band_rms_mv", "static_mean_mv")
+
+# Appended to the bench's static case in place of its search and cycles: the clock's first edge moves past the
+# end, so clk stays low, the trnoise sources get the bench's sizing, and the differential output on the latch's
+# gates is kept. Its spread about its mean over the window is set against .noise's output over the bench's band
+# from 1 / window up: the band's upper end B is 1 / (2 NT), the trnoise sources' own limit.
+NOISE_STATIC_TAIL = """let band_start = 1 / {window}u
+let band_power = 0
+let k = 1
+while k < nf
+  if frequency[k - 1] ge band_start & frequency[k] le band
+    let band_power = band_power + cumulative[k] - cumulative[k - 1]
+  end
+  let k = k + 1
+end
+let noise_band_rms_mv = 1000 * sqrt(band_power)
+echo "noise_band_rms_mv = $&noise_band_rms_mv"
+option klu
+save xdut.ap xdut.an
+let clock[2] = 1
+alter @vckin[pulse] = clock
+alter @inoise_p[trnoise] = [ $&current $&nt 0 0 ]
+alter @inoise_n[trnoise] = [ $&current $&nt 0 0 ]
+tran 0.1n {end}u 0 0.1n
+let out_diff = v(xdut.ap) - v(xdut.an)
+meas tran out_mean avg out_diff from={settle}u to={end}u
+meas tran out_rms rms out_diff from={settle}u to={end}u
+let static_mean_mv = 1000 * out_mean
+let static_rms_mv = 1000 * sqrt(out_rms * out_rms - out_mean * out_mean)
+echo "static_rms_mv = $&static_rms_mv"
+echo "static_mean_mv = $&static_mean_mv"
+.endc
+
+.end
+"""
+
+
+def noise_static_deck(bench_text, source=str(NOISE_BENCH)):
+    """The noise bench cut after its static case, with the static transient appended."""
+    lines = bench_text.splitlines()
+    if NOISE_MARKER not in lines:
+        raise AnofitError(f"{source}: no line {NOISE_MARKER!r} to cut the static case at")
+    head = lines[:lines.index(NOISE_MARKER)]
+    tail = NOISE_STATIC_TAIL.format(settle=NOISE_SETTLE_US, end=NOISE_SETTLE_US + NOISE_WINDOW_US,
+                                    window=NOISE_WINDOW_US)
+    return "\n".join(head) + "\n" + tail
+
+
+def judge_noise_static(static_mv, band_mv, tolerance=NOISE_TOLERANCE):
+    """The transient's output noise against .noise's over the same band: (agrees, ratio)."""
+    for value in (static_mv, band_mv):
+        if not isinstance(value, (int, float)) or not value > 0 or value != value or value == float("inf"):
+            raise AnofitError(f"{value!r} is not a positive noise figure")
+    ratio = static_mv / band_mv
+    return abs(ratio - 1) <= tolerance, ratio
+
+
+def noise_static(netlist, seed):
+    """Run the static case of the noise bench with its trnoise sources on; returns (figures, agrees, ratio)."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise AnofitError(f"{netlist}: no such netlist (run 'make netlist')")
+    try:
+        bench = NOISE_BENCH.read_text()
+    except FileNotFoundError:
+        raise AnofitError(f"{NOISE_BENCH}: no such file") from None
+    corner = runner.corner(NOISE_CORNER)
+    deck = runner.prepare(noise_static_deck(bench), netlist, corner, {"vcm": NOISE_VCM}, seed, source=str(NOISE_BENCH))
+    folder = runner.RUNS / "noise_static"
+    run = runner.Run("static", deck, folder / "static", NOISE_FIGURES + ("noise_pred_mv", "trnoise_step_ns",
+                                                                        "noise_band_mhz", "noise_density_nv"))
+    runner.run_all([run], "noise_static")
+    agrees, ratio = judge_noise_static(run.result["static_rms_mv"], run.result["noise_band_rms_mv"])
+    return run.result, run.seconds, agrees, ratio

@@ -5,8 +5,11 @@ import sys
 from pathlib import Path
 
 from . import AnofitError, netlist, sizes
+from .comparator import NMOS as NMOS_DEVICE, PMOS as PMOS_DEVICE
 
 BLOCKS = ("comparator",)
+EXTRACTED = "build/extracted/comparator.spice"
+SCHEMATIC = "build/designs/comparator/comparator.spice"
 
 
 def _sizes_path(block):
@@ -78,10 +81,12 @@ def cmd_montecarlo(args):
 def cmd_check(args):
     if args.name == "seed":
         return cmd_check_seed(args)
+    if args.name == "noise-static":
+        return cmd_check_noise_static(args)
     from . import checks, pending
 
     key = "checks:offset_ramp"
-    problems = checks.offset_ramp(args.netlist, args.seed)
+    problems = checks.offset_ramp(args.netlist or EXTRACTED, args.seed)
     for problem in problems:
         print(f"offset_ramp: FAIL {problem}")
     listed = pending.reason(key)
@@ -93,6 +98,32 @@ def cmd_check(args):
     if listed is not None:
         raise AnofitError(f"the slow-ramp check passes: remove the row {key} from {pending.PENDING}")
     print("offset_ramp: PASS")
+
+
+def cmd_check_noise_static(args):
+    from . import checks, pending
+
+    key = "checks:noise_static"
+    netlist = args.netlist or SCHEMATIC
+    figures, seconds, agrees, ratio = checks.noise_static(netlist, args.seed)
+    print(f"noise_static: {netlist}, corner {checks.NOISE_CORNER}, vcm {checks.NOISE_VCM} V, clk held low, "
+          f"{checks.NOISE_WINDOW_US:g} us after {checks.NOISE_SETTLE_US:g} us, {seconds:.1f} s")
+    print(f"noise_static: .noise density {figures['noise_density_nv']:.4g} nV/sqrt(Hz), band "
+          f"{figures['noise_band_mhz']:.4g} MHz, trnoise step {figures['trnoise_step_ns']:.4g} ns, "
+          f"noise_pred_mv {figures['noise_pred_mv']:.4g}")
+    print(f"noise_static: output on the latch's gates {figures['static_rms_mv']:.4g} mV rms from the trnoise "
+          f"sources (mean {figures['static_mean_mv']:+.4g} mV), {figures['noise_band_rms_mv']:.4g} mV rms from "
+          f".noise over the same band, ratio {ratio:.3f}, within {checks.NOISE_TOLERANCE:.0%}: "
+          f"{'PASS' if agrees else 'FAIL'}")
+    listed = pending.reason(key)
+    if not agrees and listed is None:
+        raise AnofitError(f"the static noise check failed: ratio {ratio:.3f}")
+    if not agrees:
+        print(f"noise_static: listed miss, {key} in {pending.PENDING}: {listed}")
+        return
+    if listed is not None:
+        raise AnofitError(f"the static noise check passes: remove the row {key} from {pending.PENDING}")
+    print("noise_static: PASS")
 
 
 def cmd_check_seed(args):
@@ -107,6 +138,28 @@ def cmd_check_seed(args):
         print(f"seed_check: {line}")
     if error:
         raise AnofitError(error)
+
+
+def cmd_noise_fit(args):
+    import os
+
+    from . import noise, runner, tables
+
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    name = args.corner or os.environ.get("SIGNOFF_CORNER")
+    if not folder or not name:
+        raise AnofitError("noise-fit needs the run folder and the corner: --dir and --corner, or SIGNOFF_DIR and "
+                          "SIGNOFF_CORNER from signoff")
+    corner = runner.corner(name)
+    vdd = float(os.environ.get("SIGNOFF_VDD", corner.vdd))
+    temp = float(os.environ.get("SIGNOFF_TEMP", corner.temp))
+    nmos = tables.load(NMOS_DEVICE, corner.name, folder=args.tables)
+    pmos = tables.load(PMOS_DEVICE, corner.name, folder=args.tables)
+    figures, notes = noise.bench_figures(folder, sizes.load(_sizes_path(args.block)), nmos, pmos, vdd, temp)
+    for note in notes:
+        print(f"noise-fit: {note}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
 
 
 def cmd_tables(args):
@@ -155,13 +208,21 @@ def parser():
     sample.set_defaults(run=cmd_montecarlo)
 
     check = commands.add_parser("check", help="compare a bench's figure with a second method")
-    check.add_argument("name", choices=("offset-ramp", "seed"))
+    check.add_argument("name", choices=("offset-ramp", "seed", "noise-static"))
     check.add_argument("block", choices=BLOCKS)
-    check.add_argument("--netlist", default="build/extracted/comparator.spice", help="netlist to check")
+    check.add_argument("--netlist",
+                       help="netlist to check (default the extracted one; the schematic one for noise-static)")
     check.add_argument("--seed", type=int, default=7, help="mismatch sample (default 7)")
     check.add_argument("--report", default="build/signoff/comparator", help="finished signoff run (seed check)")
     check.add_argument("--tables", default="build/tables", help="gm/ID tables (seed check)")
     check.set_defaults(run=cmd_check)
+
+    fit = commands.add_parser("noise-fit", help="the noise bench's post script: probit fit, latch share, noise_mv")
+    fit.add_argument("block", choices=BLOCKS)
+    fit.add_argument("--dir", help="the noise deck's run folder (default $SIGNOFF_DIR)")
+    fit.add_argument("--corner", help="corner of the specification (default $SIGNOFF_CORNER)")
+    fit.add_argument("--tables", default="build/tables", help="gm/ID tables (default build/tables)")
+    fit.set_defaults(run=cmd_noise_fit)
 
     sweep = commands.add_parser("tables", help="sweep both devices at every corner and write the gm/ID tables")
     sweep.add_argument("--limits", default="signoff/comparator.limits.toml", help="specification whose corners are swept")

@@ -1,13 +1,14 @@
 # Noise figures
 
 import math
+import warnings
+
+import numpy as np
 
 from . import AnofitError
 
 # Printed in place of a figure that cannot be fitted, so the noise row fails
 NOT_FITTED_MV = 9.99
-ITERATIONS = 100
-STEP = 1e-5
 
 
 def trnoise_amplitude(density, step):
@@ -38,81 +39,192 @@ def _check_counts(levels, ones, totals):
             raise AnofitError(f"{one} ones of {total} cycles at {level} is not a count")
 
 
-def _phi(z):
-    return 0.5 * math.erfc(-z / math.sqrt(2))
-
-
-def _log_likelihood(levels, ones, totals, centre, log_sigma):
-    sigma = math.exp(log_sigma)
-    total = 0.0
-    for level, one, count in zip(levels, ones, totals):
-        z = (level - centre) / sigma
-        p = min(max(_phi(z), 1e-300), 1 - 1e-16)
-        total += one * math.log(p) + (count - one) * math.log(1 - p)
-    return total
-
-
 def probit_fit(levels, ones, totals):
-    """Maximum-likelihood probit of the probability of a one against the input: (centre, sigma, sigma's
-    standard error), or None when fewer than two levels have mixed counts or Newton's method does not settle."""
+    """Maximum-likelihood probit of the probability of a one against the input, by statsmodels' binomial GLM with
+    the probit link: (centre, sigma, sigma's standard error), or None when fewer than two levels have mixed
+    counts, the fit does not converge, or the ones do not rise with the input (a swapped input or output)."""
     _check_counts(levels, ones, totals)
     mixed = [level for level, one, total in zip(levels, ones, totals) if 0 < one < total]
     if len(mixed) < 2:
         return None
-
-    # Start from the mixed levels' spread and refine by Newton's method on (centre, log sigma)
-    spread = max(levels) - min(levels)
-    point = [sum(mixed) / len(mixed), math.log(max(max(mixed) - min(mixed), spread / 10) / 2)]
-
-    def value(x):
-        return _log_likelihood(levels, ones, totals, x[0], x[1])
-
-    def derivatives(x):
-        scale = [max(spread, 1e-12) * STEP, STEP]
-        gradient = []
-        hessian = [[0.0, 0.0], [0.0, 0.0]]
-        for i in range(2):
-            up, down = list(x), list(x)
-            up[i] += scale[i]
-            down[i] -= scale[i]
-            gradient.append((value(up) - value(down)) / (2 * scale[i]))
-            for j in range(2):
-                corners = []
-                for si, sj in ((1, 1), (1, -1), (-1, 1), (-1, -1)):
-                    shifted = list(x)
-                    shifted[i] += si * scale[i]
-                    shifted[j] += sj * scale[j]
-                    corners.append(value(shifted) * si * sj)
-                hessian[i][j] = sum(corners) / (4 * scale[i] * scale[j])
-        return gradient, hessian
-
-    for _ in range(ITERATIONS):
-        gradient, hessian = derivatives(point)
-        determinant = hessian[0][0] * hessian[1][1] - hessian[0][1] * hessian[1][0]
-        if not determinant > 0 or not hessian[0][0] < 0:
+    # statsmodels and its pandas warn on import and on edge cases; a warning is not a verdict here
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        from statsmodels.genmod import families
+        from statsmodels.genmod.generalized_linear_model import GLM
+        counts = np.array([[one, total - one] for one, total in zip(ones, totals)], dtype=float)
+        design = np.column_stack([np.ones(len(levels)), np.asarray(levels, dtype=float)])
+        try:
+            result = GLM(counts, design, family=families.Binomial(link=families.links.Probit())).fit(maxiter=100)
+        except (ValueError, np.linalg.LinAlgError):
             return None
-        step = [-(hessian[1][1] * gradient[0] - hessian[0][1] * gradient[1]) / determinant,
-                -(hessian[0][0] * gradient[1] - hessian[1][0] * gradient[0]) / determinant]
+    intercept, slope = (float(value) for value in result.params)
+    slope_error = float(result.bse[1])
+    if not result.converged or not slope > 0 or not all(map(math.isfinite, (intercept, slope, slope_error))):
+        return None
+    # P(one) = Phi(a + b x): the centre is -a / b and sigma 1 / b, whose standard error is se(b) / b^2
+    return -intercept / slope, 1 / slope, slope_error / slope**2
 
-        # Halve the step until the likelihood does not fall
-        start = value(point)
-        for _ in range(30):
-            trial = [point[0] + step[0], point[1] + step[1]]
-            if value(trial) >= start - 1e-12:
-                break
-            step = [s / 2 for s in step]
+
+# The noise bench's post script: what the deck wrote in its run folder, fitted and added up
+
+COUNTS = "noise_counts.txt"
+DEVICES = "noise_devices.raw"
+LEVELS = 5
+CYCLES = 60
+FLICKER_LIMIT_PCT = 5.0
+HEADER = ("noise_gain", "noise_vgate", "noise_pred_mv", "noise_trip_mv")
+
+
+def _number(text, source):
+    try:
+        value = float(text)
+    except ValueError:
+        raise AnofitError(f"{source}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise AnofitError(f"{source}: {text!r} is not a finite number")
+    return value
+
+
+def read_counts(path):
+    """The static case's figures and, for each of the five inputs, (level in mV, ones, zeros, undecided)."""
+    path = str(path)
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise AnofitError(f"{path}: no such file (the noise deck stopped before its cycles)") from None
+    found, levels = {}, []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, _, value = line.partition("=")
+        name, words = name.strip(), value.split()
+        where = f"{path}:{number}"
+        if name in HEADER and len(words) == 1:
+            found[name] = _number(words[0], where)
+        elif name == "level" and len(words) == 4:
+            counts = [_number(word, where) for word in words[1:]]
+            if any(count < 0 or count != int(count) for count in counts) or sum(counts) != CYCLES:
+                raise AnofitError(f"{where}: {line.strip()!r} is not {CYCLES} counted cycles")
+            levels.append((_number(words[0], where), *(int(count) for count in counts)))
         else:
-            return None
-        point = trial
-        if abs(step[0]) < 1e-9 * max(spread, 1e-12) and abs(step[1]) < 1e-9:
-            break
-    else:
-        return None
+            raise AnofitError(f"{where}: {line.strip()!r} is not a line of the noise deck")
+    missing = [name for name in HEADER if name not in found]
+    if missing:
+        raise AnofitError(f"{path}: no line '{missing[0]} = number'")
+    if len(levels) != LEVELS:
+        raise AnofitError(f"{path}: {len(levels)} input levels where the deck runs {LEVELS}")
+    if not found["noise_gain"] > 0:
+        raise AnofitError(f"{path}: the static case's gain {found['noise_gain']} is not positive")
+    return found, levels
 
-    gradient, hessian = derivatives(point)
-    determinant = hessian[0][0] * hessian[1][1] - hessian[0][1] * hessian[1][0]
-    if not determinant > 0:
-        return None
-    sigma = math.exp(point[1])
-    variance_log_sigma = -hessian[0][0] / determinant
-    return point[0], sigma, sigma * math.sqrt(variance_log_sigma)
+
+def read_noise_devices(path):
+    """From the ascii raw file of .noise's integrated plot: the total output noise (V rms), the share of its power
+    that is 1/f noise (%), and the contributions that are not a number or negative, which the total leaves out."""
+    path = str(path)
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise AnofitError(f"{path}: no such file (the noise deck wrote no integrated noise)") from None
+    try:
+        start = lines.index("Variables:")
+        end = lines.index("Values:")
+    except ValueError:
+        raise AnofitError(f"{path}: not an ascii raw file with variables and values") from None
+    names = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if len(words) < 2:
+            raise AnofitError(f"{path}: {line.strip()!r} is not a variable line")
+        name = words[1]
+        names.append(name[2:-1] if name.startswith("v(") and name.endswith(")") else name)
+    values = []
+    for line in lines[end + 1:]:
+        words = line.split()
+        if words:
+            try:
+                values.append(float(words[-1]))
+            except ValueError:
+                raise AnofitError(f"{path}: {line.strip()!r} is not a value") from None
+    if len(values) != len(names):
+        raise AnofitError(f"{path}: {len(names)} variables but {len(values)} values")
+    noise = dict(zip(names, values))
+    total = noise.get("onoise_total")
+    if total is None or not math.isfinite(total) or not total > 0:
+        raise AnofitError(f"{path}: no positive onoise_total")
+    flicker = sum(value**2 for name, value in noise.items()
+                  if name.startswith("onoise_total.") and name.endswith(".1overf") and math.isfinite(value) and value > 0)
+    bad = {name[len("onoise_total."):] for name, value in noise.items()
+           if name.startswith("onoise_total.") and not (math.isfinite(value) and value >= 0)}
+    # A device's bad part (its .id) is named once, under the device when the device's sum is bad too
+    excluded = sorted(name for name in bad if name.rpartition(".")[0] not in bad)
+    return total, 100 * flicker / total**2, excluded
+
+
+def latch_share(groups, nmos, pmos, vdd, temp_c, vgate, gain):
+    """The latch input pair's noise referred to the block's input (mV rms) and its printed form: the seed's
+    LATCH_NOISE equation at the corner's tables, with the latch input's g_m/I_D at the preamplifier's output
+    common mode (its gate) with its source at ground, the seed's latch node capacitance, a PMOS threshold of the
+    cross-coupled pair as the integration's swing, and the static case's gain. Its source rises once the pair
+    conducts, which raises g_m/I_D, and the node capacitance leaves out junctions and wiring beyond SWITCHED_FACTOR,
+    so both choices make the share larger, not smaller."""
+    from . import equations as eq, seed
+
+    if not gain > 0:
+        raise AnofitError(f"the preamplifier gain {gain} is not positive")
+    latch = groups["latch_in"]
+    at_in = nmos.at_vgs(latch.l, vdd / 2, vgate)
+    _, at_p, c_node = seed.latch_node(groups, nmos, pmos, vdd)
+    sigma, form = eq.solve(eq.LATCH_NOISE, eq.sigma, k_B=seed.BOLTZMANN, T_K=temp_c + 273.15, gamma=seed.GAMMA,
+                           gm_id=at_in["gm_id"], C=c_node, Delta_V=abs(at_p["vth"]), A_v=gain)
+    return sigma * 1e3, form
+
+
+def bench_figures(folder, groups, nmos, pmos, vdd, temp_c):
+    """Figures of the noise bench from its run folder, and lines that say how they were found."""
+    from pathlib import Path
+
+    folder = Path(folder)
+    static, levels = read_counts(folder / COUNTS)
+    total, flicker_pct, excluded = read_noise_devices(folder / DEVICES)
+    notes = [f"static case: gain {static['noise_gain']:.4g}, latch gates at {static['noise_vgate']:.4g} V, "
+             f".noise output {total * 1e3:.4g} mV rms, predicted {static['noise_pred_mv']:.4g} mV at the input"]
+    if excluded:
+        notes.append(f"{len(excluded)} .noise contributions are not a number or negative and are left out of the "
+                     f"total (fully-on thick-oxide NMOS switches and logic in the reset state): {', '.join(excluded)}")
+    decided = [(level, ones, zeros) for level, ones, zeros, _ in levels if ones + zeros > 0]
+    undecided = sum(level[3] for level in levels)
+    for level, ones, zeros, left in levels:
+        notes.append(f"input {level:+.4f} mV: {ones} ones, {zeros} zeros, {left} undecided")
+    fit = probit_fit([level for level, _, _ in decided], [ones for _, ones, _ in decided],
+                     [ones + zeros for _, ones, zeros in decided]) if decided else None
+    if fit is None:
+        notes.append("no probit: fewer than two inputs with mixed counts, no convergence, or ones falling with the "
+                     f"input, so noise_mv reads {NOT_FITTED_MV}, a failing figure")
+        fit_mv = error_mv = NOT_FITTED_MV
+    else:
+        centre, fit_mv, error_mv = fit
+        notes.append(f"probit by maximum likelihood: centre {centre:+.4f} mV, sigma {fit_mv:.4g} +- {error_mv:.3g} mV")
+    latch_mv, form = latch_share(groups, nmos, pmos, vdd, temp_c, static["noise_vgate"], static["noise_gain"])
+    notes.append(f"latch share: {form}")
+    if fit is None:
+        total_mv = NOT_FITTED_MV
+    elif flicker_pct >= FLICKER_LIMIT_PCT:
+        notes.append(f"1/f noise is {flicker_pct:.3g} % of the .noise output power, not under {FLICKER_LIMIT_PCT} %, "
+                     f"and the trnoise sources carry none, so noise_mv reads {NOT_FITTED_MV}, a failing figure")
+        total_mv = NOT_FITTED_MV
+    else:
+        total_mv = root_sum_square(fit_mv, latch_mv)
+    figures = {
+        "noise_fit_mv": fit_mv,
+        "noise_se_mv": error_mv,
+        "noise_latch_mv": latch_mv,
+        "noise_mv": total_mv,
+        "noise_flicker_pct": flicker_pct,
+        "noise_excluded": len(excluded),
+        "noise_undecided": undecided,
+    }
+    return figures, notes

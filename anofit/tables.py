@@ -335,7 +335,7 @@ class Table:
         i, s = _bracket(self.lengths, length, "length", "um")
         j, t = _bracket(self.vds, vds, "vds", "V")
         result = {}
-        for quantity in ("id", "gm", "gds", "cgg"):
+        for quantity in ("id", "gm", "gds", "cgg", "vth"):
             values = getattr(self, quantity)
             result[quantity] = (
                 (1 - s) * (1 - t) * values[i, j] + s * (1 - t) * values[i + 1, j]
@@ -352,6 +352,7 @@ class Table:
             "cgg_w": values["cgg"] / self.width,
             "vgs": float(vgs),
             "ft": values["gm"] / (2 * math.pi * values["cgg"]),
+            "vth": values["vth"],
         }
 
     def at_vgs(self, length, vds, vgs):

@@ -1,5 +1,6 @@
 # Bench measurement tests
 
+import math
 import re
 from pathlib import Path
 
@@ -305,3 +306,94 @@ def test_search_against_former_search(corner, schematic_netlist):
     print(f"benches: offset {results['search']['offset_mv']:+.4f} mV, former search "
           f"{results['former']['offset_mv']:+.4f} mV, resolution {resolution:.4f} mV", flush=True)
     assert results["search"]["offset_mv"] == pytest.approx(results["former"]["offset_mv"], abs=resolution)
+
+
+# noise bench, on a stand-in with a linear preamplifier of known noise
+NOISE = ROOT / "designs" / "comparator" / "benches" / "noise.sp"
+NOISE_STANDIN = ROOT / "tests" / "cases" / "standin_noise.spice"
+NOISE_FIGURES = ("noise_gain", "noise_corner_mhz", "noise_band_mhz", "trnoise_step_ns", "noise_density_nv",
+                 "trnoise_amplitude_uv", "noise_pred_mv", "noise_trip_mv")
+NOISE_GROUP = pytest.mark.xdist_group("benches_noise")
+BOLTZMANN = 1.380649e-23
+
+
+@pytest.fixture(scope="module")
+def noise_results(corner):
+    runs = []
+    for name, sense in (("plain", 1), ("swapped", -1)):
+        folder = RUNS / "noise" / f"netlist_{name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = folder / "standin.spice"
+        text, count = _set_default(NOISE_STANDIN.read_text(), "sense", sense)
+        assert count == 1
+        netlist.write_text(text)
+        deck = runner.prepare(NOISE.read_text(), netlist, corner, {"vcm": 1.6}, 1)
+        runs.append(runner.Run(name, deck, RUNS / "noise" / name, NOISE_FIGURES))
+    runner.run_all(runs, "noise")
+    return {run.name: (run.result, run.folder) for run in runs}
+
+
+def _standin_noise_by_hand():
+    """The stand-in's static case by hand: gain 5 / |1 + j f / fc| with fc = 1 / (2 pi 10 kOhm 1 pF), output noise
+    2 x 4 k T R through the same pole, at 27 C. The deck's band ends at the first point of its 20-a-decade grid where
+    the gain is below 1: 5 / sqrt(1 + (f / fc)^2) = 1 at fc sqrt(24) = 77.97 MHz, so 10^(158 / 20) Hz = 79.43 MHz."""
+    import numpy as np
+
+    fc = 1 / (2 * math.pi * 10e3 * 1e-12)
+    band = 10 ** (158 / 20)
+    step = 1 / (2 * band)
+    thermal = 2 * 4 * BOLTZMANN * 300.15 * 10e3
+    power = thermal * fc * (math.atan(band / fc) - math.atan(1e3 / fc))
+    frequency = np.logspace(3, 10, 200001)
+    carried = np.trapezoid(25 / (1 + (frequency / fc) ** 2) * np.sinc(frequency * step) ** 4, frequency)
+    density = math.sqrt(power / carried)
+    return {"band_mhz": band / 1e6, "step_ns": step * 1e9, "pred_mv": 1e3 * math.sqrt(power) / 5,
+            "density_nv": density * 1e9, "amplitude_uv": 1e6 * density / math.sqrt(2) / math.sqrt(2 * step)}
+
+
+@NOISE_GROUP
+def test_noise_static_case_by_hand(noise_results):
+    # pred 0.01702 mV, density 3.90 nV/sqrt(Hz) and 24.6 uV a source, within the deck's coarse grid; a missing
+    # sqrt(2) split or NT in place of 2 NT would be 41 % off
+    figures, _ = noise_results["plain"]
+    hand = _standin_noise_by_hand()
+    print(f"noise: deck {figures}, by hand {hand}")
+    assert figures["noise_gain"] == pytest.approx(5.0, rel=1e-3)
+    # the corner is the grid's first point past fc = 15.92 MHz, 10^(145 / 20) Hz
+    assert figures["noise_corner_mhz"] == pytest.approx(10 ** (145 / 20) / 1e6, rel=1e-3)
+    assert figures["noise_band_mhz"] == pytest.approx(hand["band_mhz"], rel=1e-3)
+    assert figures["trnoise_step_ns"] == pytest.approx(hand["step_ns"], rel=1e-3)
+    assert figures["noise_pred_mv"] == pytest.approx(hand["pred_mv"], rel=0.03)
+    assert figures["noise_density_nv"] == pytest.approx(hand["density_nv"], rel=0.03)
+    assert figures["trnoise_amplitude_uv"] == pytest.approx(
+        figures["noise_density_nv"] * 1e-3 / math.sqrt(2) / math.sqrt(2 * figures["trnoise_step_ns"] * 1e-9), rel=1e-4)
+
+
+@NOISE_GROUP
+def test_noise_counts_recover_the_sources(noise_results):
+    # The stand-in decides on the input alone, so its decisions scatter with the two trnoise sources: each holds
+    # its amplitude a at its grid points and is linear in between, whose variance averaged over the phase of the
+    # clock against the grid is 2/3 a^2, so sigma = sqrt(2 x 2/3) a for the difference. A factor of 2 fails.
+    from anofit import noise
+
+    figures, folder = noise_results["plain"]
+    static, levels = noise.read_counts(folder / noise.COUNTS)
+    assert static["noise_pred_mv"] == pytest.approx(figures["noise_pred_mv"], rel=1e-4)
+    expected = math.sqrt(4 / 3) * figures["trnoise_amplitude_uv"] * 1e-3
+    fit = noise.probit_fit([level[0] for level in levels], [level[1] for level in levels],
+                           [level[1] + level[2] for level in levels])
+    print(f"noise: counts {levels}, fit {fit}, expected sigma {expected:.4g} mV")
+    assert fit is not None
+    assert expected / 1.5 < fit[1] < expected * 1.5
+    assert sum(level[3] for level in levels) == 0
+
+
+@NOISE_GROUP
+def test_noise_swapped_sense_gives_no_fit(noise_results):
+    from anofit import noise
+
+    figures, folder = noise_results["swapped"]
+    assert abs(figures["noise_trip_mv"]) == 100
+    _, levels = noise.read_counts(folder / noise.COUNTS)
+    assert noise.probit_fit([level[0] for level in levels], [level[1] for level in levels],
+                            [level[1] + level[2] for level in levels]) is None

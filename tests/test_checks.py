@@ -78,3 +78,35 @@ def test_pending_row_without_reason_fails(tmp_path):
 def test_pending_list_missing_fails(tmp_path):
     with pytest.raises(AnofitError, match="no such file"):
         pending.reason("checks:offset_ramp", tmp_path / "pending")
+
+
+# The static noise check: the transient's output noise within 10 % of .noise's over the same band, both ways
+
+@pytest.mark.parametrize("static, band, agrees", [
+    (1.099, 1.0, True), (1.101, 1.0, False), (0.901, 1.0, True), (0.899, 1.0, False),
+    (1.0, 1.1125, False), (1.0, 0.909, False), (1.0, 1.11, True), (1.0, 0.91, True),
+])
+def test_noise_static_just_past_ten_percent(static, band, agrees):
+    assert checks.judge_noise_static(static, band)[0] is agrees
+
+
+@pytest.mark.parametrize("static, band", [(0.0, 1.0), (1.0, -1.0), (float("nan"), 1.0), ("1.0", 1.0), (1.0, None)])
+def test_noise_static_garbled_figures_fail(static, band):
+    with pytest.raises(AnofitError):
+        checks.judge_noise_static(static, band)
+
+
+def test_noise_static_deck_keeps_the_static_case():
+    bench = checks.NOISE_BENCH.read_text()
+    deck = checks.noise_static_deck(bench)
+    # the bench's sizing is kept as it is, and its search and cycles are not
+    assert deck.startswith(bench[:bench.index(checks.NOISE_MARKER)])
+    assert "let amplitude = e / sqrt(2) / sqrt(2 * nt)" in deck
+    assert "while j < 5" not in deck and "while step < 13" not in deck
+    assert deck.rstrip().endswith(".end")
+
+
+def test_noise_static_deck_without_its_marker_fails():
+    bench = checks.NOISE_BENCH.read_text().replace(checks.NOISE_MARKER, "* transients")
+    with pytest.raises(AnofitError, match="no line"):
+        checks.noise_static_deck(bench)

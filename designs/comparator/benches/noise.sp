@@ -1,0 +1,240 @@
+* Comparator input-referred noise: .noise with the latch in reset, trnoise cycles at five inputs about the trip point
+
+* Runs alone (ngspice -b noise.sp in this folder, PDK_ROOT set) and under signoff. It prints the static case's
+* figures and writes noise_counts.txt and noise_devices.raw in its run folder; the post script, anofit noise-fit,
+* fits the probit to the counts, adds the latch's share and prints noise_fit_mv, noise_se_mv, noise_latch_mv and
+* noise_mv (anofit/noise.py says how).
+*
+* Static case. The clock source starts high, so clk is low at the operating point: the preamplifier is on and the
+* latch is in reset. .noise gives the output noise on the latch's inputs (ap, an), and an .ac run the differential
+* gain to them from the two sources, over the same frequencies. The noise band B reaches from 1 kHz to where that
+* gain falls to 1: above it the preamplifier no longer amplifies what reaches its input, and the input's own
+* coupling to ap and an (0.6 at 1 GHz) would carry a white source's noise past what .noise gives there.
+* noise_pred_mv is the root of .noise's output power over the band, over the gain at 1 kHz. The trnoise step is
+* NT = 1 / (2 B), no finer. A trnoise source holds a new value every NT and is linear in between, so its spectrum
+* is e^2 sinc^4(f NT) for a density e at low frequency; e is chosen so that this spectrum, through the .ac gain up
+* to 10 GHz, gives .noise's output power over the band: e^2 = (integral of onoise^2 over the band) / (integral of
+* gain^2 sinc^4(f NT)). Each input gets its own trnoise source of
+* e / sqrt(2) / sqrt(2 NT), as a current across its 1 kOhm source resistor (a voltage source in series made
+* extracted runs about a hundred times slower). The 1/f part is not carried by the trnoise sources: the post
+* script prints its share of .noise's output power from 1 kHz to 10 GHz, noise_flicker_pct, and fails the figure
+* when it reaches 5 %.
+*
+* Cycles. The trip point comes from the 13-step search of the offset bench with the noise silent. Then 61 clock
+* cycles at each of five inputs, the trip point and the trip point plus and minus one and two noise_pred_mv, the
+* first cycle after the operating point left out as in the offset bench: a one is outp above and outn below
+* vdd/2, 1 ns before the evaluation ends; a cycle with neither output decided is counted apart.
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../comparator.spice
+
+.param vdd=3.3
+.param vcm=1.6
+.options klu
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* clock from the same fixed inverter as the other benches, 10 MHz, rising at 50 ns
+vddck vddck 0 {vdd}
+vckin ckin 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
+
+* each input from its own source through a noiseless 1 kOhm, the noise as a current across it, silent until sized
+vinp inp_src 0 dc {vcm} ac 0.5
+vinn inn_src 0 dc {vcm} ac -0.5
+rinp inp_src inp 1k noisy=0
+rinn inn_src inn 1k noisy=0
+inoise_p inp_src inp trnoise(0 0 0 0)
+inoise_n inn_src inn trnoise(0 0 0 0)
+
+xdut inp inn clk outp outn vdd vss comparator
+xckn clk ckin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+xckp clk ckin vddck vddck sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+
+.control
+set num_threads=1
+set filetype=ascii
+let half = @vdd[dc] / 2
+let vc = @vinp[dc]
+
+* every figure that outlives its analysis is made here, before the first analysis, so that it lives in the
+* constant plot: a vector first made after an analysis belongs to that analysis's plot and is lost with it
+let noise_vgate = 0
+let clk_static = 0
+let noise_gain = 0
+let nf = 0
+let corner = 0
+let e = 0
+let band = 0
+let nt = 0
+let amplitude = 0
+let current = 0
+let sigma = 0
+let noise_pred_mv = 0
+let noise_corner_mhz = 0
+let carried_power = 0
+let power_band = 0
+let step_hz = 0
+let noise_density_nv = 0
+let noise_band_mhz = 0
+let trnoise_step_ns = 0
+let trnoise_amplitude_uv = 0
+let k = 0
+let j = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let step = 0
+let last = 0
+let trip = 0
+let offset_mv = 0
+let level = 0
+let level_mv = 0
+let ones = 0
+let zeros = 0
+let undecided = 0
+let at = 0
+let clock = @vckin[pulse]
+let delay = clock[2]
+
+* static case under the sparse solver: ngspice 45 runs no noise analysis under KLU
+option sparse
+op
+let noise_vgate = (v(xdut.ap) + v(xdut.an)) / 2
+let clk_static = v(clk)
+if clk_static > half
+  echo "error: clk is high at the operating point, so the static case is not the reset phase"
+end
+ac dec 20 1k 10G
+let gain_ac = mag(v(xdut.ap) - v(xdut.an))
+let noise_gain = gain_ac[0]
+noise v(xdut.ap,xdut.an) vinp dec 20 1k 10G 1
+setplot noise2
+write noise_devices.raw all
+setplot noise1
+let nf = length(onoise_spectrum)
+if nf ne length(ac1.gain_ac)
+  echo "error: the noise and ac sweeps differ in length"
+end
+let power = onoise_spectrum * onoise_spectrum
+let gain_power = ac1.gain_ac * ac1.gain_ac
+let cumulative = vector(nf)
+let cumulative[0] = 0
+let k = 1
+while k < nf
+  let step_hz = frequency[k] - frequency[k - 1]
+  let cumulative[k] = cumulative[k - 1] + step_hz * (power[k] + power[k - 1]) / 2
+  if band = 0
+    let power_band = cumulative[k]
+    if corner = 0 & ac1.gain_ac[k] < noise_gain / sqrt(2)
+      let corner = frequency[k]
+    end
+    if ac1.gain_ac[k] < 1
+      let band = frequency[k]
+    end
+  end
+  let k = k + 1
+end
+if corner = 0 | band = 0
+  echo "error: the gain does not fall to its corner and to 1 below 10 GHz"
+end
+let nt = 1 / (2 * band)
+let x = pi * frequency * nt
+let shape = sin(x) / x
+let carried = gain_power * shape * shape * shape * shape
+let k = 1
+while k < nf
+  let carried_power = carried_power + (frequency[k] - frequency[k - 1]) * (carried[k] + carried[k - 1]) / 2
+  let k = k + 1
+end
+let e = sqrt(power_band / carried_power)
+let amplitude = e / sqrt(2) / sqrt(2 * nt)
+let current = amplitude / 1k
+let sigma = sqrt(power_band) / noise_gain
+let noise_pred_mv = 1000 * sigma
+let noise_corner_mhz = corner / 1e6
+let noise_density_nv = e * 1e9
+let noise_band_mhz = band / 1e6
+let trnoise_step_ns = nt * 1e9
+let trnoise_amplitude_uv = amplitude * 1e6
+echo "noise_gain = $&noise_gain"
+echo "noise_corner_mhz = $&noise_corner_mhz"
+echo "noise_density_nv = $&noise_density_nv"
+echo "noise_band_mhz = $&noise_band_mhz"
+echo "trnoise_step_ns = $&trnoise_step_ns"
+echo "trnoise_amplitude_uv = $&trnoise_amplitude_uv"
+echo "noise_pred_mv = $&noise_pred_mv"
+
+* transients under KLU, with only the outputs kept
+option klu
+save outp outn
+
+* trip point: binary search of 13 steps over -100 to +100 mV (24 uV), as in the offset bench, noise silent: the
+* clock's first rising edge moves to 5 ns, and each step reads the decision at the end of the second evaluation
+let clock[2] = 5n
+alter @vckin[pulse] = clock
+let lo = -0.1
+let hi = 0.1
+let step = 0
+while step < 13
+  let mid = (lo + hi) / 2
+  alter vinp dc = vc + mid / 2
+  alter vinn dc = vc - mid / 2
+  tran 0.1n 155n 0 0.1n
+  let last = length(time) - 1
+  if v(outp)[last] > half
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy
+  let step = step + 1
+end
+let trip = (lo + hi) / 2
+let offset_mv = 1000 * trip
+if hi > 0.0999
+  let offset_mv = 100
+end
+if lo < -0.0999
+  let offset_mv = -100
+end
+echo "noise_trip_mv = $&offset_mv"
+let clock[2] = delay
+alter @vckin[pulse] = clock
+
+* the counts for the post script
+echo "noise_gain = $&noise_gain" > noise_counts.txt
+echo "noise_vgate = $&noise_vgate" >> noise_counts.txt
+echo "noise_pred_mv = $&noise_pred_mv" >> noise_counts.txt
+echo "noise_trip_mv = $&offset_mv" >> noise_counts.txt
+
+* five inputs of 61 cycles with the noise on
+alter @inoise_p[trnoise] = [ $&current $&nt 0 0 ]
+alter @inoise_n[trnoise] = [ $&current $&nt 0 0 ]
+let j = 0
+while j < 5
+  let level = trip + (j - 2) * sigma
+  alter vinp dc = vc + level / 2
+  alter vinn dc = vc - level / 2
+  tran 0.1n 6100n 0 0.1n
+  let ones = 0
+  let zeros = 0
+  let k = 2
+  while k <= 61
+    let at = k * 100n - 1n
+    meas tran p_late find v(outp) at=$&at
+    meas tran n_late find v(outn) at=$&at
+    let ones = ones + ((p_late gt half) & (n_late lt half))
+    let zeros = zeros + ((n_late gt half) & (p_late lt half))
+    let k = k + 1
+  end
+  let undecided = 60 - ones - zeros
+  let level_mv = 1000 * level
+  echo "level = $&level_mv $&ones $&zeros $&undecided" >> noise_counts.txt
+  echo "noise level $&j: $&level_mv mV, $&ones ones, $&zeros zeros, $&undecided undecided"
+  destroy
+  let j = j + 1
+end
+.endc
+
+.end

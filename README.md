@@ -2,7 +2,7 @@
 
 anofit sizes analog blocks on the sky130 process and carries each one from its specification to a signed-off layout. Every size it writes carries a record of the method that chose it.
 
-The first block is the comparator of the 3.3 V SAR converters. For now its sizes come from a hand calculation, and anofit writes the schematic netlist and the layout from them. The offset and dynamic benches measure the extracted layout through signoff. The seed, the refinement and the noise bench are not built yet.
+The first block is the comparator of the 3.3 V SAR converters. For now its sizes come from a hand calculation, and anofit writes the schematic netlist and the layout from them. The offset, dynamic and noise benches measure the extracted layout through signoff. The refinement is not built yet.
 
 ## The comparator
 
@@ -59,6 +59,8 @@ Each bench is a plain ngspice deck in designs/comparator/benches. It instantiate
 | dynamic | energy_pj | energy |
 | dynamic | kickback_mv | kickback (stretch) |
 | dynamic | offset_mv, t_dec_p_ns, t_dec_n_ns, failed_cycles | none, printed for diagnosis |
+| noise | noise_mv | noise |
+| noise | noise_fit_mv, noise_se_mv, noise_latch_mv, noise_pred_mv, noise_flicker_pct and the static case's figures | none, printed for diagnosis |
 
 offset_mv is the differential input (inp minus inn) at which the decision changes, so a positive offset means that inp must exceed inn by that much for outp to rise. A binary search runs 13 steps between -100 and +100 mV, which resolves 24 uV. Each step starts a transient from the operating point with the input applied, the clock rising at 5 and 105 ns, and reads outp at the end of the second evaluation phase, at 155 ns. The first decision, made from the settled operating point, is not used: on the extracted netlist it differed from the second by up to 1.8 mV (ss_hot, 0.8 V). The dynamic bench searches its trip point the same way, with its clock moved to 5 ns for the search only. An end of the range that the search never left means that the decision did not change inside the range, and the bench prints that end (100 or -100 mV), which fails both offset rows.
 
@@ -83,6 +85,18 @@ PDK_ROOT=$(../../../.venv/bin/anofit kit) ngspice -b dynamic.sp
 ```
 
 To run a bench through signoff at one corner, use `signoff sim signoff/comparator.toml dynamic --corner ff_cold` (add `--schematic` for the schematic netlist).
+
+### Noise bench
+
+The noise bench (designs/comparator/benches/noise.sp) measures the input-referred noise in three steps, and its post script `anofit noise-fit comparator` (anofit/noise.py) does the fit and the sum. signoff runs the post script after each run of the deck, in the project's root, with the run folder in SIGNOFF_DIR and the corner in SIGNOFF_CORNER; it takes the gm/ID tables of that corner from build/tables and the sizes from designs/comparator/sizes.toml.
+
+1. Static case. The clock is held low at the operating point, so the preamplifier is on and the latch is in reset, a true DC point. .noise (under ngspice's sparse solver: ngspice 45 runs no noise analysis under KLU) gives the output noise on the latch's inputs ap and an, and an .ac run the differential gain to them. The noise band B reaches from 1 kHz up to where that gain falls to 1. The white input density e is the one that gives .noise's output power over the band through the gain over the band, and noise_pred_mv is the root of that power over the gain at 1 kHz. The trnoise step is NT = 1 / (2 B), and each input gets an independent trnoise current across its noiseless 1 kOhm source resistor of e / sqrt(2) / sqrt(2 NT) / 1 kOhm. The 1/f part is not carried: the post script prints its share of .noise's output power from 1 kHz to 10 GHz (noise_flicker_pct), and noise_mv reads 9.99 when that share reaches 5 %. Fully-on thick-oxide NMOS switches give .noise contributions that are not a number in this kit; ngspice leaves them out of the total, and the post script names them (noise_excluded counts them).
+2. Cycles. The trip point comes from the offset bench's 13-step search with the noise silent. Then five transients of 61 clock cycles at 10 MHz, at the trip point and at plus and minus one and two noise_pred_mv from it, count the ones (outp above and outn below vdd/2, 1 ns before the evaluation ends) of the last 60 cycles; a cycle in which neither output decided is counted apart (noise_undecided). statsmodels fits a probit to the counts by maximum likelihood (binomial GLM with the probit link); noise_fit_mv is its sigma and noise_se_mv the sigma's standard error. Fewer than two inputs with mixed counts, a fit that does not converge, or ones that fall as the input rises print noise_fit_mv = noise_mv = 9.99, a failing figure.
+3. Latch share. The trnoise sources carry what .noise sees with the latch in reset, so the latch's own noise is not in them. noise_latch_mv is the seed's latch-noise equation (LATCH_NOISE in anofit/equations.py): the latch input pair integrates its channel noise and the signal on the latch node until the node has fallen by a PMOS threshold, so the variance at the latch's input is 4 k T gamma / (g_m/I_D C Delta_V), divided by the static case's gain squared. g_m/I_D is the latch input's at the preamplifier's output common mode with its source at ground, C the seed's latch node capacitance, and Delta_V the threshold of the cross-coupled PMOS, all from the corner's tables. Both simplifications make the share larger. noise_mv is the root sum of squares of noise_fit_mv and noise_latch_mv, and the noise row judges it.
+
+One run on the extracted netlist simulates about 31 us; its cost is in doc/design_review.rst (note DR8). trnoise does not repeat under a fixed seed in this ngspice, so two runs give different counts.
+
+`make check-noise-static` (`anofit check noise-static comparator`) checks the trnoise sizing on the schematic netlist at tt and 1.6 V. It runs the bench's own static case, cut at the line where the bench's transients start (checks.noise_static_deck), holds clk low, turns the trnoise sources on with the bench's sizing and simulates 21 us. The spread of v(ap) - v(an) about its mean from 1 us on is set against .noise's output over the band from 1/(20 us) to B, and must lie within 10 %. While the row checks:noise_static stands in signoff/pending, a failure is printed as a listed miss; a pass with the row listed is an error.
 
 ### Offset Monte Carlo
 
@@ -243,6 +257,7 @@ The targets tables, seed, netlist, layout and extract are files: make builds one
 | signoff | runs `signoff run signoff/comparator.toml` |
 | check-ramp | extracts the layout unless the extraction is newer than the layout, netlist and configuration, then runs the slow-ramp check of the offset bench |
 | check-seed | compares the seed's equations at the signed-off sizes with the finished signoff run |
+| check-noise-static | runs the noise bench's static case with its trnoise sources on the schematic netlist and compares the output noise with .noise's |
 | montecarlo-report | extracts the layout as check-ramp does, then writes reports/montecarlo.md from 60 offset samples |
 | bench | prints the load times of the full model library and of the cut-down deck, and their ratio |
 | run | venv, then kit, views and signoff |
