@@ -158,8 +158,8 @@ def cmd_noise_fit(args):
     figures, notes = noise.bench_figures(folder, sizes.load(_sizes_path(args.block)), nmos, pmos, vdd, temp)
     for note in notes:
         print(f"noise-fit: {note}")
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    for line in noise.figure_lines(figures):
+        print(line)
 
 
 def cmd_tables(args):

@@ -228,3 +228,9 @@ def bench_figures(folder, groups, nmos, pmos, vdd, temp_c):
         "noise_undecided": undecided,
     }
     return figures, notes
+
+
+def figure_lines(figures):
+    """The post script's figure lines, "name = number" with six significant digits, so that a figure just past
+    its row's limit is printed past it."""
+    return [f"{name} = {value:.6g}" for name, value in figures.items()]

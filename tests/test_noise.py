@@ -235,3 +235,18 @@ def test_flicker_share_just_past_five_percent_fails(tmp_path, flicker, fails):
     figures, _ = noise.bench_figures(folder, _groups(), NMOS_TABLE, PMOS_TABLE, 3.3, 27.0)
     assert figures["noise_flicker_pct"] == pytest.approx(flicker, rel=1e-6)
     assert (figures["noise_mv"] == noise.NOT_FITTED_MV) is fails
+
+
+def test_figure_just_past_the_limit_is_printed_past_it():
+    # The noise row's limit from the specification, and a sum 0.05 uV past it: the printed line must still read
+    # past the limit, so the row fails
+    from anofit import runner
+
+    limit = next(row["max"] for row in runner.load_toml(runner.LIMITS)["spec"] if row["name"] == "noise")
+    assert limit == 0.6
+    total = noise.root_sum_square(0.48004, 0.36)
+    assert total > limit
+    line = noise.figure_lines({"noise_mv": total})[0]
+    name, _, value = line.partition(" = ")
+    assert name == "noise_mv" and float(value) > limit
+    assert noise.figure_lines({"noise_mv": 0.59999})[0] == "noise_mv = 0.59999"

@@ -59,6 +59,7 @@ let vc = @vinp[dc]
 
 * every figure that outlives its analysis is made here, before the first analysis, so that it lives in the
 * constant plot: a vector first made after an analysis belongs to that analysis's plot and is lost with it
+let broken = 0
 let noise_vgate = 0
 let clk_static = 0
 let noise_gain = 0
@@ -104,6 +105,7 @@ let noise_vgate = (v(xdut.ap) + v(xdut.an)) / 2
 let clk_static = v(clk)
 if clk_static > half
   echo "error: clk is high at the operating point, so the static case is not the reset phase"
+  let broken = 1
 end
 ac dec 20 1k 10G
 let gain_ac = mag(v(xdut.ap) - v(xdut.an))
@@ -115,6 +117,7 @@ setplot noise1
 let nf = length(onoise_spectrum)
 if nf ne length(ac1.gain_ac)
   echo "error: the noise and ac sweeps differ in length"
+  let broken = 1
 end
 let power = onoise_spectrum * onoise_spectrum
 let gain_power = ac1.gain_ac * ac1.gain_ac
@@ -137,6 +140,8 @@ while k < nf
 end
 if corner = 0 | band = 0
   echo "error: the gain does not fall to its corner and to 1 below 10 GHz"
+  let broken = 1
+  let band = 1e10
 end
 let nt = 1 / (2 * band)
 let x = pi * frequency * nt
@@ -202,8 +207,10 @@ echo "noise_trip_mv = $&offset_mv"
 let clock[2] = delay
 alter @vckin[pulse] = clock
 
-* the counts for the post script
-echo "noise_gain = $&noise_gain" > noise_counts.txt
+* the counts for the post script, which stops on a missing file: none is written after an error above
+if broken = 0
+  echo "noise_gain = $&noise_gain" > noise_counts.txt
+end
 echo "noise_vgate = $&noise_vgate" >> noise_counts.txt
 echo "noise_pred_mv = $&noise_pred_mv" >> noise_counts.txt
 echo "noise_trip_mv = $&offset_mv" >> noise_counts.txt
