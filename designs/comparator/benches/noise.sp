@@ -1,30 +1,5 @@
 * Comparator input-referred noise: .noise with the latch in reset, trnoise cycles at five inputs about the trip point
 
-* Runs alone (ngspice -b noise.sp in this folder, PDK_ROOT set) and under signoff. It prints the static case's
-* figures and writes noise_counts.txt and noise_devices.raw in its run folder; the post script, anofit noise-fit,
-* fits the probit to the counts, adds the latch's share and prints noise_fit_mv, noise_se_mv, noise_latch_mv and
-* noise_mv (anofit/noise.py says how).
-*
-* Static case. The clock source starts high, so clk is low at the operating point: the preamplifier is on and the
-* latch is in reset. .noise gives the output noise on the latch's inputs (ap, an), and an .ac run the differential
-* gain to them from the two sources, over the same frequencies. The noise band B reaches from 1 kHz to where that
-* gain falls to 1: above it the preamplifier no longer amplifies what reaches its input, and the input's own
-* coupling to ap and an (0.6 at 1 GHz) would carry a white source's noise past what .noise gives there.
-* noise_pred_mv is the root of .noise's output power over the band, over the gain at 1 kHz. The trnoise step is
-* NT = 1 / (2 B), no finer. A trnoise source holds a new value every NT and is linear in between, so its spectrum
-* is e^2 sinc^4(f NT) for a density e at low frequency; e is chosen so that this spectrum, through the .ac gain up
-* to 10 GHz, gives .noise's output power over the band: e^2 = (integral of onoise^2 over the band) / (integral of
-* gain^2 sinc^4(f NT)). Each input gets its own trnoise source of
-* e / sqrt(2) / sqrt(2 NT), as a current across its 1 kOhm source resistor (a voltage source in series made
-* extracted runs about a hundred times slower). The 1/f part is not carried by the trnoise sources: the post
-* script prints its share of .noise's output power from 1 kHz to 10 GHz, noise_flicker_pct, and fails the figure
-* when it reaches 5 %.
-*
-* Cycles. The trip point comes from the 13-step search of the offset bench with the noise silent. Then 61 clock
-* cycles at each of five inputs, the trip point and the trip point plus and minus one and two noise_pred_mv, the
-* first cycle after the operating point left out as in the offset bench: a one is outp above and outn below
-* vdd/2, 1 ns before the evaluation ends; a cycle with neither output decided is counted apart.
-
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../comparator.spice
 
@@ -98,7 +73,8 @@ let at = 0
 let clock = @vckin[pulse]
 let delay = clock[2]
 
-* static case under the sparse solver: ngspice 45 runs no noise analysis under KLU
+* static case: clk low at the operating point, so the preamplifier is on and the latch in reset. ngspice 45 runs
+* no noise analysis under KLU, so the sparse solver takes this part.
 option sparse
 op
 let noise_vgate = (v(xdut.ap) + v(xdut.an)) / 2
@@ -119,6 +95,8 @@ if nf ne length(ac1.gain_ac)
   echo "error: the noise and ac sweeps differ in length"
   let broken = 1
 end
+* band from 1 kHz to where the gain falls to 1: above it the preamplifier no longer amplifies, and the input's own
+* coupling to ap and an (0.6 at 1 GHz) would carry a white source past what .noise gives there
 let power = onoise_spectrum * onoise_spectrum
 let gain_power = ac1.gain_ac * ac1.gain_ac
 let cumulative = vector(nf)
@@ -143,6 +121,10 @@ if corner = 0 | band = 0
   let broken = 1
   let band = 1e10
 end
+* trnoise step from the band, no finer. A trnoise source is linear between its values, so its spectrum is
+* e^2 sinc^4(f NT); e gives .noise's output power over the band through the gain, its 1/f part included as white
+* power, and each input takes e / sqrt(2) / sqrt(2 NT) as a current across its 1 kOhm resistor, because a voltage
+* source in series made extracted runs about a hundred times slower
 let nt = 1 / (2 * band)
 let x = pi * frequency * nt
 let shape = sin(x) / x
@@ -215,7 +197,8 @@ echo "noise_vgate = $&noise_vgate" >> noise_counts.txt
 echo "noise_pred_mv = $&noise_pred_mv" >> noise_counts.txt
 echo "noise_trip_mv = $&offset_mv" >> noise_counts.txt
 
-* five inputs of 61 cycles with the noise on
+* five inputs of 61 cycles with the noise on, the first cycle after the operating point left out as in the offset
+* bench; a one is outp above and outn below vdd/2 1 ns before the evaluation ends
 alter @inoise_p[trnoise] = [ $&current $&nt 0 0 ]
 alter @inoise_n[trnoise] = [ $&current $&nt 0 0 ]
 let j = 0

@@ -90,7 +90,7 @@ To run a bench through signoff at one corner, use `signoff sim signoff/comparato
 
 The noise bench (designs/comparator/benches/noise.sp) measures the input-referred noise in three steps, and its post script `anofit noise-fit comparator` (anofit/noise.py) does the fit and the sum. signoff runs the post script after each run of the deck, in the project's root, with the run folder in SIGNOFF_DIR and the corner in SIGNOFF_CORNER; it takes the gm/ID tables of that corner from build/tables and the sizes from designs/comparator/sizes.toml.
 
-1. Static case. The clock is held low at the operating point, so the preamplifier is on and the latch is in reset, a true DC point. .noise (under ngspice's sparse solver: ngspice 45 runs no noise analysis under KLU) gives the output noise on the latch's inputs ap and an, and an .ac run the differential gain to them. The noise band B reaches from 1 kHz up to where that gain falls to 1. The white input density e is the one that gives .noise's output power over the band through the gain over the band, and noise_pred_mv is the root of that power over the gain at 1 kHz. The trnoise step is NT = 1 / (2 B), and each input gets an independent trnoise current across its noiseless 1 kOhm source resistor of e / sqrt(2) / sqrt(2 NT) / 1 kOhm. The 1/f part is not carried: the post script prints its share of .noise's output power from 1 kHz to 10 GHz (noise_flicker_pct), and noise_mv reads 9.99 when that share reaches 5 %. Fully-on thick-oxide NMOS switches give .noise contributions that are not a number in this kit; ngspice leaves them out of the total, and the post script names them (noise_excluded counts them).
+1. Static case. The clock is held low at the operating point, so the preamplifier is on and the latch is in reset, a true DC point. .noise (under ngspice's sparse solver: ngspice 45 runs no noise analysis under KLU) gives the output noise on the latch's inputs ap and an, and an .ac run the differential gain to them. The noise band B reaches from 1 kHz up to where that gain falls to 1. The white input density e is the one that gives .noise's output power over the band through the gain over the band, and noise_pred_mv is the root of that power over the gain at 1 kHz. The trnoise step is NT = 1 / (2 B), and each input gets an independent trnoise current across its noiseless 1 kOhm source resistor of e / sqrt(2) / sqrt(2 NT) / 1 kOhm. The 1/f part is not carried with its own spectrum (the sources have no 1/f terms), only its power over the band inside e: the post script prints its share of .noise's output power from 1 kHz to 10 GHz (noise_flicker_pct), and noise_mv reads 9.99 when that share reaches 5 %. Fully-on thick-oxide NMOS switches give .noise contributions that are not a number in this kit; ngspice leaves them out of the total, and the post script names them (noise_excluded counts them).
 2. Cycles. The trip point comes from the offset bench's 13-step search with the noise silent. Then five transients of 61 clock cycles at 10 MHz, at the trip point and at plus and minus one and two noise_pred_mv from it, count the ones (outp above and outn below vdd/2, 1 ns before the evaluation ends) of the last 60 cycles; a cycle in which neither output decided is counted apart (noise_undecided). statsmodels fits a probit to the counts by maximum likelihood (binomial GLM with the probit link); noise_fit_mv is its sigma and noise_se_mv the sigma's standard error. Fewer than two inputs with mixed counts, a fit that does not converge, or ones that fall as the input rises print noise_fit_mv = noise_mv = 9.99, a failing figure.
 3. Latch share. The trnoise sources carry what .noise sees with the latch in reset, so the latch's own noise is not in them. noise_latch_mv is the seed's latch-noise equation (LATCH_NOISE in anofit/equations.py): the latch input pair integrates its channel noise and the signal on the latch node until the node has fallen by a PMOS threshold, so the variance at the latch's input is 4 k T gamma / (g_m/I_D C Delta_V), divided by the static case's gain squared. g_m/I_D is the latch input's at the preamplifier's output common mode with its source at ground, C the seed's latch node capacitance, and Delta_V the threshold of the cross-coupled PMOS, all from the corner's tables. Both simplifications make the share larger. noise_mv is the root sum of squares of noise_fit_mv and noise_latch_mv, and the noise row judges it.
 
@@ -238,7 +238,7 @@ make test
 
 `make run` creates the virtual environment .venv, installs anofit into it, writes the netlist and the layout, sweeps the gm/ID tables and writes the seed, and runs signoff over the whole configuration. `make test` runs the tests. The Makefile calls .venv/bin/anofit, so you do not have to activate the environment.
 
-The tests check the size file's errors, the netlist, the kit root and its errors, the gm/ID tables, the seed's equations against hand calculations and its record, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement, the cut-down model deck and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation. Parameters of the stand-in give it a memory of the last inputs, rise times that differ between the early and the late cycles, or a clock that stops, so that the bench's cycles after large inputs are tested too. The file also runs the slow-ramp check once on the schematic netlist. tests/test_tables.py sweeps both devices on a short grid at a single corner and compares a lookup at gm/ID 10 with a separate operating point of each device, whose gm comes from the current at plus and minus 2 mV. The smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) simulates four clock cycles of +10 mV and -10 mV on the schematic netlist at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode, one test a point. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench. The decisions of the extracted netlist at the same points are judged by signoff's dynamic bench (decision_time, which counts a wrong or missing decision as 50 ns). Set ANOFIT_SMOKE_NETLIST=extracted to run the smoke test on the extracted netlist; it then applies no wiring corner, and every corner simulates the one extracted netlist with its process section, temperature and supply.
+The tests check the size file's errors, the netlist, the kit root and its errors, the gm/ID tables, the seed's equations against hand calculations and its record, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement, the cut-down model deck and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation. Parameters of the stand-in give it a memory of the last inputs, rise times that differ between the early and the late cycles, or a clock that stops, so that the bench's cycles after large inputs are tested too. The noise bench runs on a second stand-in (tests/cases/standin_noise.spice), a linear preamplifier of gain 5 whose only noise is that of two 10 kOhm resistors behind a 15.9 MHz pole: its static case (band, step, predicted sigma, density and amplitude) is compared with a hand calculation, its counts must give back the sigma of the trnoise sources within a factor of 1.5, and with its outputs swapped the search finds no trip point and the counts give no fit. tests/test_noise.py tests the fit, the reading of the deck's counts and .noise output, the latch share against a hand calculation and the failing 9.99. The file also runs the slow-ramp check once on the schematic netlist. tests/test_tables.py sweeps both devices on a short grid at a single corner and compares a lookup at gm/ID 10 with a separate operating point of each device, whose gm comes from the current at plus and minus 2 mV. The smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) simulates four clock cycles of +10 mV and -10 mV on the schematic netlist at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode, one test a point. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench. The decisions of the extracted netlist at the same points are judged by signoff's dynamic bench (decision_time, which counts a wrong or missing decision as 50 ns). Set ANOFIT_SMOKE_NETLIST=extracted to run the smoke test on the extracted netlist; it then applies no wiring corner, and every corner simulates the one extracted netlist with its process section, temperature and supply.
 
 `make test` runs pytest with pytest-xdist: one test worker for each core that the process may use, each running one ngspice at a time in its own run folder, and the tests that share a module's runs on one worker (`--dist loadgroup`). It lists the 15 slowest tests. A test that needs the netlist, the layout or the extraction calls make under the lock file build/tests.lock, so each view is built once, by one worker, and a view that is newer than its inputs is taken as it is. anofit's own pools run ANOFIT_WORKERS runs at a time, by default one for each core that the process may use; the test workers set it to 1.
 
