@@ -56,9 +56,14 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - high
      - Five levels at the trip point and +-1 and +-2 predicted sigmas, 60 cycles each, 9.99 for a fit that
        cannot be made, each source at the density divided by sqrt(2).
-     - Tests of the fit; the static-case check (10 %); the erf check (0.6 to 1.6); reports/noise-scatter.md.
-     - Not built yet. No test is written (pending rows comparator:spec:noise, checks:noise_static,
-       checks:noise_erf).
+     - The fit's tests in tests/test_noise.py (separated data, all ones, all zeros, ones falling with the input,
+       garbled and missing counts, a known sigma from seeded draws, the amplitude by hand); the bench on a
+       stand-in of known noise (``test_noise_static_case_by_hand``, ``test_noise_counts_recover_the_sources``,
+       ``test_noise_swapped_sense_gives_no_fit`` in tests/test_benches.py); the static-case check in CI
+       (``make check-noise-static``, 10 %); the erf check (0.6 to 1.6); reports/noise-scatter.md.
+     - Answered in the bench and the static check (note DR4). The erf check and the scatter report are not
+       built yet (pending row checks:noise_erf). The noise row is unmet at some points for its 1/f share
+       (pending row comparator:spec:noise).
    * - DR5
      - The refinement screened three points while the rows hold at five corners and five common modes, and the
        skew corners were mislabelled.
@@ -94,8 +99,8 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - Open. The test stage runs on every core, the searches simulate 2.0 us in place of 3.2 us, and the cut-down
        deck (``anofit models``) and its agreement tests are built (tests/test_models.py); anofit's own runs do not
        use the deck yet. The last .ci/run took 123 minutes on 2 cores and 233 CPU-minutes, and the coming stages
-       are costed at about 1,010 more (note below), against a goal of about 100 for all of CI (pending row
-       anofit:ci_sizing).
+       were costed at about 1,010 more (note below), of which the noise bench, now built, measured about 330,
+       against a goal of about 100 for all of CI (pending row anofit:ci_sizing).
    * - DR9
      - Without a seed in the header each reset drew a new mismatch sample, so a search chased a moving offset.
      - high
@@ -137,10 +142,9 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        nothing built or simulated twice.
      - The budget in CPU-minutes in note DR8, from the stage lines of one .ci/run and one timed run of each
        coming stage's bench or of the nearest bench that exists.
-     - Open. The budget is in note DR8. Ten noise cycles on the extracted netlist took 87 to 104 s at 0.05 ns
-       with the noise as a current across the 1 kOhm source resistor (a voltage source in series made the run
-       about a hundred times slower), so the noise bench is costed at 668 CPU-minutes, and CI with the coming
-       stages far over 60 minutes on 2 cores (pending row anofit:ci_sizing).
+     - Open. The budget is in note DR8. The noise bench is in signoff: its 15 runs on the extracted netlist took
+       20 to 26 minutes each with seven or eight side by side, about 330 CPU-minutes (signoff sim of the noise
+       bench, commit 434f007), so CI is far over 60 minutes on 2 cores (pending row anofit:ci_sizing).
    * - DR14
      - A cascode on the input pairs does not meet the recovery budget by itself, because the step's charge
        still reaches the folding nodes and outputs through it.
@@ -180,8 +184,12 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - high
      - noise_mv is the root sum of squares of the fitted noise and the latch's input-referred share, and the
        refinement scores the same sum.
-     - The noise bench's noise_latch_mv and its second method (checks:noise_latch).
-     - Not built yet. The rule stands in the reason of comparator:spec:noise.
+     - The noise bench's noise_latch_mv, ``test_latch_share_by_hand`` and
+       ``test_bench_figures_add_the_latch_share`` (tests/test_noise.py), and its second method
+       (checks:noise_latch).
+     - Answered in the bench: noise_latch_mv is the seed's LATCH_NOISE equation at the corner's tables behind
+       the static case's gain, and noise_mv adds it (note DR4). The second method is not built yet (pending row
+       checks:noise_latch), and the refinement does not exist yet.
    * - SR4
      - The budget counted offset samples at one corner while the rows seemed to hold at five.
      - medium
@@ -205,6 +213,167 @@ DR2
   copies it to designs/comparator/comparator.spice. ``test_committed_equals_built`` fails while the committed
   netlist differs from a fresh build, so you must run ``make promote`` and commit its result with every change
   of sizes.toml or of the generator.
+
+DR4
+  The noise bench ran at all 15 points on the extracted netlist through ``signoff sim signoff/comparator.toml
+  noise --at vcm=0.8,1.6,2.4`` (commit 434f007, seven or eight runs side by side). The band is where the static
+  case's gain falls to 1, NT = 1 / (2 B), fit is noise_fit_mv with its standard error, latch is noise_latch_mv,
+  and 1/f is the share of .noise's output power from 1 kHz to 10 GHz. No cycle was undecided.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Point
+       - Band, MHz
+       - NT, ns
+       - noise_pred_mv
+       - Fit, mV
+       - Latch, mV
+       - noise_mv
+       - 1/f, %
+     * - tt, 0.8 V
+       - 25.1
+       - 19.9
+       - 0.131
+       - 0.136 +- 0.013
+       - 0.233
+       - 0.270
+       - 2.75
+     * - tt, 1.6 V
+       - 44.7
+       - 11.2
+       - 0.108
+       - 0.115 +- 0.011
+       - 0.167
+       - 0.203
+       - 4.68
+     * - tt, 2.4 V
+       - 79.4
+       - 6.3
+       - 0.100
+       - 0.102 +- 0.010
+       - 0.152
+       - 9.99
+       - 8.59
+     * - ss_hot, 0.8 V
+       - 17.8
+       - 28.1
+       - 0.158
+       - 0.202 +- 0.019
+       - 0.355
+       - 0.409
+       - 2.13
+     * - ss_hot, 1.6 V
+       - 22.4
+       - 22.3
+       - 0.138
+       - 0.170 +- 0.016
+       - 0.296
+       - 0.342
+       - 3.16
+     * - ss_hot, 2.4 V
+       - 35.5
+       - 14.1
+       - 0.132
+       - 0.159 +- 0.016
+       - 0.295
+       - 9.99
+       - 5.51
+     * - ff_cold, 0.8 V
+       - 39.8
+       - 12.6
+       - 0.113
+       - 0.082 +- 0.008
+       - 0.175
+       - 0.193
+       - 3.55
+     * - ff_cold, 1.6 V
+       - 89.1
+       - 5.6
+       - 0.087
+       - 0.077 +- 0.007
+       - 0.105
+       - 9.99
+       - 6.57
+     * - ff_cold, 2.4 V
+       - 141.3
+       - 3.5
+       - 0.079
+       - 0.074 +- 0.007
+       - 0.089
+       - 9.99
+       - 11.55
+     * - sf_cold, 0.8 V
+       - 35.5
+       - 14.1
+       - 0.115
+       - 0.120 +- 0.011
+       - 0.162
+       - 0.202
+       - 3.31
+     * - sf_cold, 1.6 V
+       - 79.4
+       - 6.3
+       - 0.088
+       - 0.081 +- 0.008
+       - 0.096
+       - 9.99
+       - 6.81
+     * - sf_cold, 2.4 V
+       - 112.2
+       - 4.5
+       - 0.076
+       - 0.073 +- 0.007
+       - 0.092
+       - 9.99
+       - 11.54
+     * - fs_cold, 0.8 V
+       - 35.5
+       - 14.1
+       - 0.120
+       - 0.112 +- 0.011
+       - 0.188
+       - 0.219
+       - 3.79
+     * - fs_cold, 1.6 V
+       - 63.1
+       - 7.9
+       - 0.091
+       - 0.081 +- 0.008
+       - 0.120
+       - 9.99
+       - 5.43
+     * - fs_cold, 2.4 V
+       - 112.2
+       - 4.5
+       - 0.083
+       - 0.084 +- 0.008
+       - 0.100
+       - 9.99
+       - 10.56
+
+  The fitted sigma lies within 0.7 to 1.3 times the .noise prediction at every point, and the latch's share is
+  the larger part everywhere. At 8 points the 1/f share is 5.4 to 11.6 %, above the 5 % that the bench allows,
+  because its trnoise sources have no 1/f terms. The share grows with the common mode and in the cold: the
+  extracted preamplifier's band is narrower than the schematic's (a 7.1 MHz corner at tt and 1.6 V against
+  14.1 MHz), so its white power is smaller against the same 1/f power. The white density e takes the band's whole
+  output power, its 1/f part included, so the sources do carry that power, only not its spectrum. At those 8
+  points the root sum of squares of the fit and the latch share is 0.12 to 0.33 mV. trnoise's 1/f terms would not
+  close the question by themselves: one level lasts 6.1 us, so 1/f noise below about 160 kHz, most of its power
+  from 1 kHz, shows in a run only as a different offset at each level. The row stays in signoff/pending until
+  either 1/f terms with a stated lower band edge are built and judged, or the share falls under 5 %.
+
+  The static check on the schematic netlist at tt and 1.6 V (``anofit check noise-static``, commit 434f007's
+  deck) read 1.031 mV rms on the latch's inputs from the trnoise sources against 1.037 mV from .noise over 50 kHz
+  to 100 MHz, a ratio of 0.994. An earlier deck that took e as the least input-referred density below the gain's
+  corner, without the sinc^4 of the sources' interpolation, read 0.919 (0.953 mV against 1.037 mV). The schematic
+  bench at tt and 1.6 V with that earlier deck fitted 0.117 +- 0.012 mV against a prediction of 0.154 mV.
+
+  .noise gives no number for fully-on thick-oxide NMOS devices in the reset state (the clock driver, the clock
+  and enable buffers, the output inverters and the tail switch's channel noise), and ngspice leaves them out of
+  the total. The post script counts them in noise_excluded (3 to 6 at the corners above). The tail switch is in
+  series with the NMOS tail limiter, so its noise is common to both halves of the pair, and the others drive no
+  node of the preamplifier's signal path.
 
 DR7
   ``make montecarlo-report`` ran 60 samples (seeds 1 to 60) of the extracted netlist at tt and gave a sigma of
@@ -312,16 +481,17 @@ DR8
        - Count
        - Cost a run, and the run that gave it
        - CPU-minutes
-     * - Noise bench
-       - 15 points, each a search and 5 levels of 60 cycles
-       - A search, 63.2 s (offset bench, alone). 10 cycles with trnoise at 4.8 ns, 87 to 104 s at 0.05 ns and
-         49 s at 0.1 ns (doc/probes/noise_cycles.sp, and an uncommitted copy with its largest step at 0.1 ns,
-         extracted netlist, tt, 1.6 V), taken 30 times for 300 cycles
-       - 668, or 385 at 0.1 ns
-     * - Static noise check
-       - 1 .noise run on the schematic netlist
-       - 9.6 s (doc/probes/noise_static.sp)
-       - under 1
+     * - Noise bench (built)
+       - 15 points, each a static case, a search and 5 levels of 61 cycles
+       - Measured: 20.0 to 25.6 minutes a run, seven or eight side by side (``signoff sim
+         signoff/comparator.toml noise --at vcm=0.8,1.6,2.4``, commit 434f007, extracted netlist). Costed before
+         at 668 from 10 cycles at 0.05 ns with trnoise at 4.8 ns; the bench runs at 0.1 ns with its trnoise step
+         at 3.5 to 28 ns
+       - 334 (measured)
+     * - Static noise check (built)
+       - 1 .noise run and 21 us of trnoise with clk low, schematic netlist
+       - Measured: 76 and 104 s (``anofit check noise-static``, tt, 1.6 V, two runs beside other simulations)
+       - 2 (measured)
      * - erf check
        - 9 levels of 200 cycles on the schematic netlist, 180 times the 10 cycles
        - 13.5 to 14.3 s (doc/probes/noise_cycles.sp, schematic netlist)
@@ -347,7 +517,7 @@ DR8
      * - All coming stages
        -
        -
-       - 1,014, or 731 with the noise cycles at 0.1 ns
+       - 1,014 as costed before the noise bench; 345 for those still to come
 
   The first tries of the noise-cost probe could not be timed: on the extracted netlist each input's trnoise came
   from a voltage source in series with its DC source, and that deck had simulated under 15 ns after 9 to 18
