@@ -2,6 +2,7 @@
 
 import math
 import warnings
+from pathlib import Path
 
 import numpy as np
 
@@ -185,8 +186,6 @@ def latch_share(groups, nmos, pmos, vdd, temp_c, vgate, gain):
 
 def bench_figures(folder, groups, nmos, pmos, vdd, temp_c):
     """Figures of the noise bench from its run folder, and lines that say how they were found."""
-    from pathlib import Path
-
     folder = Path(folder)
     static, levels = read_counts(folder / COUNTS)
     total, flicker_pct, excluded = read_noise_devices(folder / DEVICES)
@@ -194,7 +193,7 @@ def bench_figures(folder, groups, nmos, pmos, vdd, temp_c):
              f".noise output {total * 1e3:.4g} mV rms, predicted {static['noise_pred_mv']:.4g} mV at the input"]
     if excluded:
         notes.append(f"{len(excluded)} .noise contributions are not a number or negative and are left out of the "
-                     f"total (fully-on thick-oxide NMOS switches and logic in the reset state): {', '.join(excluded)}")
+                     f"total (this kit gives them for fully-on thick-oxide NMOS devices): {', '.join(excluded)}")
     decided = [(level, ones, zeros) for level, ones, zeros, _ in levels if ones + zeros > 0]
     undecided = sum(level[3] for level in levels)
     for level, ones, zeros, left in levels:
@@ -214,7 +213,7 @@ def bench_figures(folder, groups, nmos, pmos, vdd, temp_c):
         total_mv = NOT_FITTED_MV
     elif flicker_pct >= FLICKER_LIMIT_PCT:
         notes.append(f"1/f noise is {flicker_pct:.3g} % of the .noise output power, not under {FLICKER_LIMIT_PCT} %, "
-                     f"and the trnoise sources carry none, so noise_mv reads {NOT_FITTED_MV}, a failing figure")
+                     f"and the trnoise sources carry it only as white power, so noise_mv reads {NOT_FITTED_MV}, a failing figure")
         total_mv = NOT_FITTED_MV
     else:
         total_mv = root_sum_square(fit_mv, latch_mv)

@@ -189,19 +189,22 @@ echo "noise_trip_mv = $&offset_mv"
 let clock[2] = delay
 alter @vckin[pulse] = clock
 
-* the counts for the post script, which stops on a missing file: none is written after an error above
+* the counts for the post script, which stops on a missing file: after an error above neither they nor the
+* cycles are written
+let j = 0
 if broken = 0
   echo "noise_gain = $&noise_gain" > noise_counts.txt
+  echo "noise_vgate = $&noise_vgate" >> noise_counts.txt
+  echo "noise_pred_mv = $&noise_pred_mv" >> noise_counts.txt
+  echo "noise_trip_mv = $&offset_mv" >> noise_counts.txt
+else
+  let j = 5
 end
-echo "noise_vgate = $&noise_vgate" >> noise_counts.txt
-echo "noise_pred_mv = $&noise_pred_mv" >> noise_counts.txt
-echo "noise_trip_mv = $&offset_mv" >> noise_counts.txt
 
 * five inputs of 61 cycles with the noise on, the first cycle after the operating point left out as in the offset
 * bench; a one is outp above and outn below vdd/2 1 ns before the evaluation ends
 alter @inoise_p[trnoise] = [ $&current $&nt 0 0 ]
 alter @inoise_n[trnoise] = [ $&current $&nt 0 0 ]
-let j = 0
 while j < 5
   let level = trip + (j - 2) * sigma
   alter vinp dc = vc + level / 2
