@@ -17,7 +17,7 @@ EXTRACTED = build/extracted/comparator.spice
 # Give signoff the kit root that anofit finds, and stop with anofit's error when the kit is missing
 KIT = PDK_ROOT="$$($(ANOFIT) kit)" && export PDK_ROOT &&
 
-.PHONY: venv kit tables seed netlist layout views extract signoff check-ramp check-noise-static check-seed montecarlo-report bench run test promote clean
+.PHONY: venv kit tables seed netlist layout views extract signoff check-ramp check-noise-static check-noise-erf check-noise-latch check-seed montecarlo-report bench run test promote clean
 
 venv: $(VENV)/installed
 
@@ -66,6 +66,14 @@ check-ramp: $(EXTRACTED)
 # The noise bench's trnoise sources against .noise in the static case, on the schematic netlist
 check-noise-static: $(NETLIST)
 	$(ANOFIT) check noise-static comparator
+
+# The noise bench's noise_fit_mv against an erf fit over 9 inputs of 200 cycles, on the schematic netlist
+check-noise-erf: $(NETLIST) $(TABLES)
+	$(ANOFIT) check noise-erf comparator
+
+# The bench's latch share against trnoise at the latch input pair's gates, on the schematic netlist
+check-noise-latch: $(NETLIST) $(TABLES)
+	$(ANOFIT) check noise-latch comparator
 
 # The seed's equations at the signed-off sizes against a finished signoff run
 check-seed: $(TABLES)

@@ -1,7 +1,11 @@
 # Checks of the benches against a second method
 
+import math
+import time
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from . import AnofitError, runner
 from .montecarlo import BENCH as OFFSET_BENCH
@@ -311,3 +315,241 @@ def noise_static(netlist, seed):
     runner.run_all([run], "noise_static")
     agrees, ratio = judge_noise_static(run.result["static_rms_mv"], run.result["noise_band_rms_mv"])
     return run.result, run.seconds, agrees, ratio
+
+
+# The bench's noise_fit_mv against an erf fit, and the latch's share against trnoise at the latch's gates. Both run
+# the noise bench's static case and trip search first (the head), then count cycles at fixed inputs side by side
+# in designs/comparator/checks/noise_cycles.sp.
+CYCLES_DECK = Path("designs/comparator/checks/noise_cycles.sp")
+HEAD_MARKER = "* the counts for the post script"
+HEAD_FIGURES = ("noise_gain", "noise_vgate", "noise_pred_mv", "noise_trip_mv", "trnoise_step_ns",
+                "trnoise_current_na", "head_ok")
+CYCLE_FIGURES = ("cycle_level_mv", "cycle_ones", "cycle_zeros", "cycle_undecided")
+ERF_LEVELS = (-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0)  # in noise_pred_mv about the trip point
+ERF_CYCLES = 200
+ERF_LOW, ERF_HIGH = 0.6, 1.6
+# in the equation's latch share about the trip point, spaced so that a sigma from a tenth of the equation's to
+# three times it meets at least two levels with mixed counts
+LATCH_LEVELS = (-2.0, -1.0, -0.5, -0.25, 0.0, 0.25, 0.5, 1.0, 2.0)
+LATCH_CYCLES = 80
+LATCH_WINDOW_NS = (-1.0, 6.0)  # about each rising clock edge
+LATCH_RESISTOR_OHM = 1e3  # in series with each gate, the noise a current across it
+LATCH_FACTOR = 1.6
+LATCH_STEP_NS = 0.05
+LATCH_FREQUENCY_HZ = 1e9
+LATCH_PAIR = ("xmn_lin_p", "xmn_lin_n")
+
+# Appended to the head: the figures that the cycles need, printed only when the static case and the search worked
+HEAD_TAIL = """if broken = 0
+  let trnoise_current_na = current * 1e9
+  echo "noise_vgate = $&noise_vgate"
+  echo "trnoise_current_na = $&trnoise_current_na"
+  echo "head_ok = 1"
+end
+"""
+
+# One latch input device alone, for its noise density: gate at the preamplifier's output common mode from the
+# static case, source and body at ground, drain at vdd through a noiseless 1 kOhm, as at the start of the latch's
+# integration. Its density at LATCH_FREQUENCY_HZ, above its 1/f corner, sizes the sources at the pair's gates.
+PROBE_LINES = """* the latch check's probe: one latch input device alone (anofit.checks.PROBE_LINES)
+vgprobe gprobe 0 dc 2 ac 1
+vdprobe dsupply 0 dc {{vdd}}
+rdprobe dsupply dprobe 1k noisy=0
+xprobe dprobe gprobe 0 0 sky130_fd_pr__{device} w={w} l={l}
+"""
+PROBE_TAIL = """option sparse
+save all
+alter vgprobe dc = $&noise_vgate
+noise v(dprobe) vgprobe lin 1 {frequency} {frequency}
+let latch_density_nv = 1e9 * inoise_spectrum
+echo "latch_density_nv = $&latch_density_nv"
+"""
+
+
+def noise_head_deck(bench_text, tail="", probe="", source=str(NOISE_BENCH)):
+    """The noise bench up to its counts (static case and trip search), with the probe's devices and a tail."""
+    lines = bench_text.splitlines()
+    cut = [index for index, line in enumerate(lines) if line.startswith(HEAD_MARKER)]
+    if not cut:
+        raise AnofitError(f"{source}: no line starting {HEAD_MARKER!r} to cut the bench at")
+    head = lines[:cut[0]]
+    if probe:
+        control = [index for index, line in enumerate(head) if line.strip().lower() == ".control"]
+        if not control:
+            raise AnofitError(f"{source}: no .control line")
+        head[control[0]:control[0]] = probe.rstrip("\n").splitlines() + [""]
+    return "\n".join(head) + "\n" + HEAD_TAIL + tail + ".endc\n\n.end\n"
+
+
+def latch_gate_current(density, step=LATCH_STEP_NS * 1e-9):
+    """rms current (A) across a gate's series resistor for a white density (V/sqrt(Hz)) at that gate, with a new
+    sample every step (s): density / sqrt(2 step) / LATCH_RESISTOR_OHM."""
+    if not density > 0 or not step > 0:
+        raise AnofitError(f"density {density!r} and step {step!r} must be positive")
+    return density / math.sqrt(2 * step) / LATCH_RESISTOR_OHM
+
+
+def latch_noise_pwl(current, cycles, seed, step=LATCH_STEP_NS * 1e-9):
+    """Breakpoints (s, A) of one gate's noise current: Gaussian samples of rms current (A) every step, drawn by numpy
+    with a fixed seed, in a window about each evaluation of the noise deck (its clock rises at 50 ns and every
+    100 ns after) and zero between them, when the latch carries no current and makes no noise. Between samples the
+    current is linear, as trnoise's, so its spectrum is the same e^2 sinc^4(f step)."""
+    if not current > 0 or not step > 0 or cycles < 1:
+        raise AnofitError(f"current {current!r}, step {step!r} and cycles {cycles!r} must be positive")
+    generator = np.random.default_rng(seed)
+    before, after = LATCH_WINDOW_NS[0] * 1e-9, LATCH_WINDOW_NS[1] * 1e-9
+    samples = int(round((after - before) / step))
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles + 1):
+        edge = 50e-9 + cycle * 100e-9
+        values = current * generator.standard_normal(samples - 1)
+        points.append((edge + before, 0.0))
+        points += [(edge + before + (index + 1) * step, float(value)) for index, value in enumerate(values)]
+        points.append((edge + after, 0.0))
+    return points
+
+
+def _pwl_lines(name, plus, minus, points):
+    lines = [f"{name} {plus} {minus} pwl("]
+    for index in range(0, len(points), 6):
+        lines.append("+ " + " ".join(f"{time:.6e} {value:.6e}" for time, value in points[index:index + 6]))
+    lines.append("+ )")
+    return lines
+
+
+def latch_netlist(text, noise=None, source="netlist"):
+    """The netlist with a noise voltage in series with each gate of the latch input pair, made by a current across
+    a noiseless 1 kOhm: noise maps the side (p, n) to the current's breakpoints, and None gives no current."""
+    lines = text.splitlines()
+    added, found = [], 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() in LATCH_PAIR:
+            side = words[0].lower()[-1]
+            gate = f"{words[2]}_latch_noise"
+            # a voltage source in series with the gate stopped the first clock edge with a time step too small
+            added.append(f"rlatch_noise_{side} {words[2]} {gate} {LATCH_RESISTOR_OHM:g} noisy=0")
+            if noise is not None:
+                added += _pwl_lines(f"ilatch_noise_{side}", words[2], gate, noise[side])
+            lines[index] = " ".join(words[:2] + [gate] + words[3:])
+            found += 1
+    if found != len(LATCH_PAIR):
+        raise AnofitError(f"{source}: {found} of the latch input pair's devices {', '.join(LATCH_PAIR)} found")
+    ends = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".ends")]
+    if not ends:
+        raise AnofitError(f"{source}: no .ends line")
+    lines[ends[0]:ends[0]] = added
+    return "\n".join(lines) + "\n"
+
+
+def judge_ratio(value, reference, low, high):
+    """(passes, ratio) of two positive figures, the ratio value / reference within low to high."""
+    for figure in (value, reference):
+        if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure) \
+                or not figure > 0:
+            raise AnofitError(f"{figure!r} is not a positive noise figure")
+    ratio = value / reference
+    return low <= ratio <= high, ratio
+
+
+def cycle_counts(runs):
+    """(levels in mV, ones, decided cycles, undecided cycles) from the cycle runs' figures, in level order."""
+    rows = sorted((run.result["cycle_level_mv"], int(run.result["cycle_ones"]), int(run.result["cycle_zeros"]),
+                   int(run.result["cycle_undecided"])) for run in runs)
+    return ([row[0] for row in rows], [row[1] for row in rows], [row[1] + row[2] for row in rows],
+            [row[3] for row in rows])
+
+
+def _head(netlist, seed, name, tail="", probe=""):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise AnofitError(f"{netlist}: no such netlist (run 'make netlist')")
+    try:
+        bench = NOISE_BENCH.read_text()
+        cycles = CYCLES_DECK.read_text()
+    except FileNotFoundError as error:
+        raise AnofitError(f"{error.filename}: no such file") from None
+    corner = runner.corner(NOISE_CORNER)
+    deck = runner.prepare(noise_head_deck(bench, tail, probe), netlist, corner, {"vcm": NOISE_VCM}, seed,
+                          source=str(NOISE_BENCH))
+    figures = HEAD_FIGURES + (("latch_density_nv",) if probe else ())
+    run = runner.Run("head", deck, runner.RUNS / name / "head", figures)
+    runner.run_all([run], name)
+    if abs(run.result["noise_trip_mv"]) >= 99.9:
+        raise AnofitError(f"the trip search ended at its bound, {run.result['noise_trip_mv']:+.1f} mV")
+    return corner, bench, cycles, run
+
+
+def _cycle_run(name, folder, cycles_text, netlist, corner, seed, params):
+    deck = runner.prepare(cycles_text, netlist, corner, {"vcm": NOISE_VCM, **params}, seed, source=str(CYCLES_DECK))
+    return runner.Run(name, deck, folder / name, CYCLE_FIGURES)
+
+
+def noise_erf(netlist, seed, tables_folder="build/tables"):
+    """The bench's noise_fit_mv and an erf fit over ERF_LEVELS of ERF_CYCLES cycles, at tt and 1.6 V."""
+    from . import noise, sizes, tables
+    from .comparator import NMOS, PMOS
+
+    label = "noise_erf"
+    corner, bench, cycles, head = _head(netlist, seed, label)
+    trip, pred = head.result["noise_trip_mv"], head.result["noise_pred_mv"]
+    folder = runner.RUNS / label
+    bench_deck = runner.prepare(bench, netlist, corner, {"vcm": NOISE_VCM}, seed, source=str(NOISE_BENCH))
+    bench_run = runner.Run("bench", bench_deck, folder / "bench", ("noise_pred_mv", "noise_trip_mv"))
+    params = {"in_current": f"{head.result['trnoise_current_na']:.6g}n",
+              "in_step": f"{head.result['trnoise_step_ns']:.6g}n", "cycles": ERF_CYCLES}
+    level_runs = [_cycle_run(f"level{index}", folder, cycles, netlist, corner, seed,
+                             {**params, "level": f"{trip + x * pred:.6f}m"})
+                  for index, x in enumerate(ERF_LEVELS)]
+    runner.run_all([bench_run] + level_runs, label)
+
+    groups = sizes.load("designs/comparator/sizes.toml")
+    nmos = tables.load(NMOS, corner.name, folder=tables_folder)
+    pmos = tables.load(PMOS, corner.name, folder=tables_folder)
+    figures, notes = noise.bench_figures(folder / "bench", groups, nmos, pmos, corner.vdd, corner.temp)
+    levels, ones, decided, undecided = cycle_counts(level_runs)
+    start = time.monotonic()
+    fit = noise.erf_fit(levels, ones, decided)
+    seconds = {"head": head.seconds, "bench": bench_run.seconds,
+               "levels": [run.seconds for run in level_runs], "fit": time.monotonic() - start}
+    return {"head": head.result, "bench": figures, "notes": notes, "counts": (levels, ones, decided, undecided),
+            "fit": fit, "seconds": seconds}
+
+
+def noise_latch(netlist, seed, tables_folder="build/tables"):
+    """The latch share by noise at the latch input pair's gates during each evaluation, against the bench's
+    equation, at tt and 1.6 V."""
+    from . import noise, sizes, tables
+    from .comparator import NMOS, PMOS
+
+    label = "noise_latch"
+    groups = sizes.load("designs/comparator/sizes.toml")
+    latch = groups["latch_in"]
+    probe = PROBE_LINES.format(device=latch.device, w=f"{latch.w:.2f}", l=f"{latch.l:.2f}")
+    corner, _, cycles, head = _head(netlist, seed, label, PROBE_TAIL.format(frequency=LATCH_FREQUENCY_HZ), probe)
+    nmos = tables.load(NMOS, corner.name, folder=tables_folder)
+    pmos = tables.load(PMOS, corner.name, folder=tables_folder)
+    equation_mv, form = noise.latch_share(groups, nmos, pmos, corner.vdd, corner.temp, head.result["noise_vgate"],
+                                          head.result["noise_gain"])
+    current = latch_gate_current(head.result["latch_density_nv"] * 1e-9)
+
+    folder = runner.RUNS / label
+    trip = head.result["noise_trip_mv"]
+    text = Path(netlist).read_text()
+    params = {"cycles": LATCH_CYCLES}
+    level_runs = []
+    for index, x in enumerate(LATCH_LEVELS):
+        # each level draws its own samples, from the check's seed and its index
+        noise_points = {side: latch_noise_pwl(current, LATCH_CYCLES, [seed, index, number])
+                        for number, side in enumerate("pn")}
+        edited = folder / f"netlist{index}.spice"
+        edited.parent.mkdir(parents=True, exist_ok=True)
+        edited.write_text(latch_netlist(text, noise_points, str(netlist)))
+        level_runs.append(_cycle_run(f"level{index}", folder, cycles, edited, corner, seed,
+                                     {**params, "level": f"{trip + x * equation_mv:.6f}m"}))
+    runner.run_all(level_runs, label)
+    levels, ones, decided, undecided = cycle_counts(level_runs)
+    fit = noise.probit_fit(levels, ones, decided)
+    seconds = {"head": head.seconds, "levels": [run.seconds for run in level_runs]}
+    return {"head": head.result, "equation_mv": equation_mv, "form": form, "amplitude_uv": current * LATCH_RESISTOR_OHM * 1e6,
+            "counts": (levels, ones, decided, undecided), "fit": fit, "seconds": seconds}

@@ -83,6 +83,10 @@ def cmd_check(args):
         return cmd_check_seed(args)
     if args.name == "noise-static":
         return cmd_check_noise_static(args)
+    if args.name == "noise-erf":
+        return cmd_check_noise_erf(args)
+    if args.name == "noise-latch":
+        return cmd_check_noise_latch(args)
     from . import checks, pending
 
     key = "checks:offset_ramp"
@@ -126,6 +130,88 @@ def cmd_check_noise_static(args):
     print("noise_static: PASS")
 
 
+def _listed(name, key, passes, failure):
+    """The verdict against signoff/pending: a listed miss prints, an unlisted one or a listed pass stops."""
+    from . import pending
+
+    listed = pending.reason(key, pending.PENDING)
+    if not passes and listed is None:
+        raise AnofitError(failure)
+    if not passes:
+        print(f"{name}: listed miss, {key} in {pending.PENDING}: {listed}")
+        return
+    if listed is not None:
+        raise AnofitError(f"the check passes: remove the row {key} from {pending.PENDING}")
+    print(f"{name}: PASS")
+
+
+def _counts(name, counts, seconds):
+    levels, ones, decided, undecided = counts
+    for level, one, total, left, took in zip(levels, ones, decided, undecided, seconds):
+        print(f"{name}: input {level:+.4f} mV: {one} ones of {total} decided cycles, {left} undecided ({took:.1f} s)")
+
+
+def cmd_check_noise_erf(args):
+    from . import checks, noise
+
+    name = "noise_erf"
+    netlist = args.netlist or SCHEMATIC
+    result = checks.noise_erf(netlist, args.seed, args.tables)
+    head, bench, seconds = result["head"], result["bench"], result["seconds"]
+    print(f"{name}: {netlist}, corner {checks.NOISE_CORNER}, vcm {checks.NOISE_VCM} V; static case and trip search "
+          f"{seconds['head']:.1f} s: trip {head['noise_trip_mv']:+.4f} mV, noise_pred_mv {head['noise_pred_mv']:.4g}")
+    for note in result["notes"]:
+        print(f"{name}: bench: {note}")
+    print(f"{name}: bench, {seconds['bench']:.1f} s: noise_fit_mv {bench['noise_fit_mv']:.4g} "
+          f"+- {bench['noise_se_mv']:.3g} (probit on 5 inputs of 60 cycles)")
+    _counts(name, result["counts"], seconds["levels"])
+    print(f"{name}: {len(checks.ERF_LEVELS)} inputs of {checks.ERF_CYCLES} cycles side by side, the longest "
+          f"{max(seconds['levels']):.1f} s")
+    fit = result["fit"]
+    if fit is None:
+        print(f"{name}: FAIL no erf fit: fewer than two inputs with mixed counts, no convergence, or ones falling")
+        return _listed(name, "checks:noise_erf", False, "the erf check failed: no erf fit")
+    if bench["noise_fit_mv"] == noise.NOT_FITTED_MV:
+        print(f"{name}: FAIL the bench gave no probit fit")
+        return _listed(name, "checks:noise_erf", False, "the erf check failed: the bench gave no fit")
+    centre, sigma, error = fit
+    passes, ratio = checks.judge_ratio(bench["noise_fit_mv"], sigma, checks.ERF_LOW, checks.ERF_HIGH)
+    print(f"{name}: erf by least squares on the fractions ({seconds['fit']:.2f} s): centre {centre:+.4f} mV, "
+          f"sigma {sigma:.4g} +- {error:.3g} mV")
+    print(f"{name}: noise_fit_mv {bench['noise_fit_mv']:.4g} / erf sigma {sigma:.4g} = {ratio:.3f}, within "
+          f"{checks.ERF_LOW} to {checks.ERF_HIGH}: {'PASS' if passes else 'FAIL'}; noise_pred_mv "
+          f"{head['noise_pred_mv']:.4g}")
+    _listed(name, "checks:noise_erf", passes, f"the erf check failed: ratio {ratio:.3f}")
+
+
+def cmd_check_noise_latch(args):
+    from . import checks
+
+    name = "noise_latch"
+    netlist = args.netlist or SCHEMATIC
+    result = checks.noise_latch(netlist, args.seed, args.tables)
+    head, seconds = result["head"], result["seconds"]
+    print(f"{name}: {netlist}, corner {checks.NOISE_CORNER}, vcm {checks.NOISE_VCM} V; static case, trip search "
+          f"and probe {seconds['head']:.1f} s: trip {head['noise_trip_mv']:+.4f} mV, gain {head['noise_gain']:.4g}, "
+          f"latch gates at {head['noise_vgate']:.4g} V")
+    print(f"{name}: the bench's equation: {result['form']}, {result['equation_mv']:.4g} mV")
+    print(f"{name}: one latch input device alone: {head['latch_density_nv']:.4g} nV/sqrt(Hz) at its gate at "
+          f"{checks.LATCH_FREQUENCY_HZ / 1e9:g} GHz; {result['amplitude_uv']:.4g} uV rms at each gate with a "
+          f"{checks.LATCH_STEP_NS} ns trnoise step, the inputs' noise silent")
+    _counts(name, result["counts"], seconds["levels"])
+    fit = result["fit"]
+    if fit is None:
+        print(f"{name}: FAIL no probit: fewer than two inputs with mixed counts, no convergence, or ones falling")
+        return _listed(name, "checks:noise_latch", False, "the latch check failed: no fit")
+    centre, sigma, error = fit
+    passes, ratio = checks.judge_ratio(sigma, result["equation_mv"], 1 / checks.LATCH_FACTOR, checks.LATCH_FACTOR)
+    print(f"{name}: probit on {len(checks.LATCH_LEVELS)} inputs of {checks.LATCH_CYCLES} cycles: centre "
+          f"{centre:+.4f} mV, sigma {sigma:.4g} +- {error:.3g} mV at the input")
+    print(f"{name}: trnoise at the latch's gates {sigma:.4g} mV / equation {result['equation_mv']:.4g} mV = "
+          f"{ratio:.3f}, within a factor of {checks.LATCH_FACTOR}: {'PASS' if passes else 'FAIL'}")
+    _listed(name, "checks:noise_latch", passes, f"the latch check failed: ratio {ratio:.3f}")
+
+
 def cmd_check_seed(args):
     from . import checks, pending
 
@@ -160,6 +246,13 @@ def cmd_noise_fit(args):
         print(f"noise-fit: {note}")
     for line in noise.figure_lines(figures):
         print(line)
+
+
+def cmd_noise_scatter(args):
+    from . import scatter
+
+    command = f"anofit noise-scatter {args.block} --runs {args.runs} --jobs {args.jobs} --out {args.out}"
+    scatter.run(args.runs, args.jobs, args.out, command)
 
 
 def cmd_tables(args):
@@ -208,13 +301,13 @@ def parser():
     sample.set_defaults(run=cmd_montecarlo)
 
     check = commands.add_parser("check", help="compare a bench's figure with a second method")
-    check.add_argument("name", choices=("offset-ramp", "seed", "noise-static"))
+    check.add_argument("name", choices=("offset-ramp", "seed", "noise-static", "noise-erf", "noise-latch"))
     check.add_argument("block", choices=BLOCKS)
     check.add_argument("--netlist",
-                       help="netlist to check (default the extracted one; the schematic one for noise-static)")
+                       help="netlist to check (default the extracted one; the schematic one for the noise checks)")
     check.add_argument("--seed", type=int, default=7, help="mismatch sample (default 7)")
     check.add_argument("--report", default="build/signoff/comparator", help="finished signoff run (seed check)")
-    check.add_argument("--tables", default="build/tables", help="gm/ID tables (seed check)")
+    check.add_argument("--tables", default="build/tables", help="gm/ID tables (seed and noise checks)")
     check.set_defaults(run=cmd_check)
 
     fit = commands.add_parser("noise-fit", help="the noise bench's post script: probit fit, latch share, noise_mv")
@@ -223,6 +316,14 @@ def parser():
     fit.add_argument("--corner", help="corner of the specification (default $SIGNOFF_CORNER)")
     fit.add_argument("--tables", default="build/tables", help="gm/ID tables (default build/tables)")
     fit.set_defaults(run=cmd_noise_fit)
+
+    repeat = commands.add_parser("noise-scatter", help="run the noise bench many times at tt and 1.6 V through signoff "
+                                 "sim and write the spread of its figure (outside CI)")
+    repeat.add_argument("block", choices=BLOCKS)
+    repeat.add_argument("--runs", type=int, default=20, help="runs of the bench (default 20)")
+    repeat.add_argument("--jobs", type=int, default=6, help="runs at a time (default 6)")
+    repeat.add_argument("--out", default="build/reports/noise-scatter.md", help="report to write")
+    repeat.set_defaults(run=cmd_noise_scatter)
 
     sweep = commands.add_parser("tables", help="sweep both devices at every corner and write the gm/ID tables")
     sweep.add_argument("--limits", default="signoff/comparator.limits.toml", help="specification whose corners are swept")

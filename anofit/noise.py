@@ -233,3 +233,37 @@ def figure_lines(figures):
     """The post script's figure lines, "name = number" with six significant digits, so that a figure just past
     its row's limit is printed past it."""
     return [f"{name} = {value:.6g}" for name, value in figures.items()]
+
+
+def erf_fit(levels, ones, totals):
+    """Least squares of an erf curve, P(one) = (1 + erf((x - centre) / (sigma sqrt(2)))) / 2, on the fractions of
+    ones, by scipy's curve_fit: (centre, sigma, sigma's standard error), or None when fewer than two levels have
+    mixed counts, the fit fails, or the ones do not rise with the input. A method apart from probit_fit's
+    likelihood: every level weighs the same, whatever its count."""
+    _check_counts(levels, ones, totals)
+    if sum(1 for one, total in zip(ones, totals) if 0 < one < total) < 2:
+        return None
+    from scipy.optimize import curve_fit
+    from scipy.special import erf
+
+    x = np.asarray(levels, dtype=float)
+    fractions = np.asarray(ones, dtype=float) / np.asarray(totals, dtype=float)
+    span = float(x.max() - x.min())
+    if not span > 0:
+        return None
+
+    # slope = 1 / sigma, free in sign, so that falling ones give a negative slope rather than a bound
+    def curve(level, centre, slope):
+        return 0.5 * (1 + erf((level - centre) * slope / math.sqrt(2)))
+
+    start = (float(x[np.argmin(abs(fractions - 0.5))]), 4 / span)
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            (centre, slope), covariance = curve_fit(curve, x, fractions, p0=start, maxfev=2000)
+    except (RuntimeError, ValueError):
+        return None
+    slope_error = math.sqrt(covariance[1][1]) if np.isfinite(covariance[1][1]) else float("nan")
+    if not slope > 0 or not all(map(math.isfinite, (centre, slope, slope_error))):
+        return None
+    return float(centre), 1 / float(slope), slope_error / float(slope) ** 2

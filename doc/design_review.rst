@@ -60,10 +60,12 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        garbled and missing counts, a known sigma from seeded draws, the amplitude by hand); the bench on a
        stand-in of known noise (``test_noise_static_case_by_hand``, ``test_noise_counts_recover_the_sources``,
        ``test_noise_swapped_sense_gives_no_fit`` in tests/test_benches.py); the static-case check in CI
-       (``make check-noise-static``, 10 %); the erf check (0.6 to 1.6); reports/noise-scatter.md.
-     - Answered in the bench and the static check (note DR4). The erf check and the scatter report are not
-       built yet (pending row checks:noise_erf). The noise row is unmet at some points for its 1/f share
-       (pending row comparator:spec:noise).
+       (``make check-noise-static``, 10 %); the erf check in CI (``make check-noise-erf``, checks:noise_erf,
+       ratio 0.6 to 1.6) with the erf fit's tests in tests/test_noise_checks.py (separated data, all ones, all
+       zeros, ones falling, garbled and missing counts, a known sigma from seeded draws, ratios just outside 0.6
+       and 1.6); reports/noise-scatter.md (``anofit noise-scatter comparator --runs 20 --jobs 6``, outside CI).
+     - Answered in the bench, the static check, the erf check and the scatter report (note DR4). The noise row is
+       unmet at some points for its 1/f share (pending row comparator:spec:noise).
    * - DR5
      - The refinement screened three points while the rows hold at five corners and five common modes, and the
        skew corners were mislabelled.
@@ -185,11 +187,14 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - noise_mv is the root sum of squares of the fitted noise and the latch's input-referred share, and the
        refinement scores the same sum.
      - The noise bench's noise_latch_mv, ``test_latch_share_by_hand`` and
-       ``test_bench_figures_add_the_latch_share`` (tests/test_noise.py), and its second method
-       (checks:noise_latch).
+       ``test_bench_figures_add_the_latch_share`` (tests/test_noise.py), and its second method in CI
+       (``make check-noise-latch``, checks:noise_latch, factor 1.6), with the tests of its netlist, noise
+       samples, sizing and ratio in tests/test_noise_checks.py.
      - Answered in the bench: noise_latch_mv is the seed's LATCH_NOISE equation at the corner's tables behind
-       the static case's gain, and noise_mv adds it (note DR4). The second method is not built yet (pending row
-       checks:noise_latch), and the refinement does not exist yet.
+       the static case's gain, and noise_mv adds it (note DR4). The second method reads 0.42 times the equation,
+       so the equation overstates the share and noise_mv errs high; the check stands in signoff/pending
+       (checks:noise_latch) until the equation takes the latch's whole integration. The refinement does not
+       exist yet.
    * - SR4
      - The budget counted offset samples at one corner while the rows seemed to hold at five.
      - medium

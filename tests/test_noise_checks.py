@@ -1,0 +1,258 @@
+# The erf check of the noise figure, the latch-noise check and the scatter report
+
+import math
+
+import numpy as np
+import pytest
+
+from anofit import AnofitError, checks, cli, noise, pending, scatter
+
+
+def _draw(sigma, centre, levels, cycles, seed):
+    generator = np.random.default_rng(seed)
+    probabilities = [0.5 * math.erfc(-(level - centre) / sigma / math.sqrt(2)) for level in levels]
+    return [int(generator.binomial(cycles, p)) for p in probabilities]
+
+
+# The erf fit: least squares on the fractions
+
+def test_erf_recovers_a_known_sigma():
+    # the check's own shape: 9 levels of 200 cycles over +-2 predicted sigmas, the true sigma 0.12 mV
+    levels = [0.5 + 0.15 * x for x in checks.ERF_LEVELS]
+    ones = _draw(0.12, 0.52, levels, checks.ERF_CYCLES, seed=3)
+    centre, sigma, error = noise.erf_fit(levels, ones, [checks.ERF_CYCLES] * len(levels))
+    print(f"erf: ones {ones}, centre {centre:.4f}, sigma {sigma:.4f} +- {error:.4f}")
+    assert sigma == pytest.approx(0.12, rel=0.1)
+    assert centre == pytest.approx(0.52, abs=0.02)
+    assert abs(sigma - 0.12) < 3 * error
+
+
+def test_erf_and_probit_agree_on_large_counts():
+    levels = [-0.8, -0.4, 0.0, 0.4, 0.8]
+    ones = _draw(0.4, 0.05, levels, 4000, seed=1)
+    erf = noise.erf_fit(levels, ones, [4000] * 5)
+    probit = noise.probit_fit(levels, ones, [4000] * 5)
+    assert erf[1] == pytest.approx(probit[1], rel=0.03)
+
+
+def test_erf_sigma_scales_with_the_levels():
+    levels = [-0.8, -0.4, 0.0, 0.4, 0.8]
+    ones = [3, 10, 31, 50, 58]
+    narrow = noise.erf_fit(levels, ones, [60] * 5)
+    wide = noise.erf_fit([2 * level for level in levels], ones, [60] * 5)
+    assert wide[1] == pytest.approx(2 * narrow[1], rel=1e-4)
+
+
+@pytest.mark.parametrize("ones", [
+    [0, 0, 0, 0, 200, 200, 200, 200, 200],  # separated
+    [200] * 9,  # all ones
+    [0] * 9,  # all zeros
+    [0, 0, 0, 0, 100, 200, 200, 200, 200],  # one mixed level
+])
+def test_erf_without_two_mixed_levels_is_no_fit(ones):
+    assert noise.erf_fit(list(checks.ERF_LEVELS), ones, [200] * 9) is None
+
+
+def test_erf_of_ones_falling_with_the_input_is_no_fit():
+    levels = [-0.8, -0.4, 0.0, 0.4, 0.8]
+    assert noise.erf_fit(levels, [58, 50, 31, 10, 3], [60] * 5) is None
+
+
+@pytest.mark.parametrize("levels, ones, totals", [
+    ([-1, 0, 1], [1, 2], [60, 60, 60]),
+    ([-1, 0, 1], [1, 61, 3], [60, 60, 60]),
+    ([-1, 0, 1], [1, 2.5, 3], [60, 60, 60]),
+    ([-1, float("nan"), 1], [1, 2, 3], [60, 60, 60]),
+    ([-1, 0, 1], [1, 2, 3], [60, 0, 60]),
+    ([], [], []),
+])
+def test_erf_garbled_or_missing_counts_fail(levels, ones, totals):
+    with pytest.raises(AnofitError):
+        noise.erf_fit(levels, ones, totals)
+
+
+# The two ratios, just either side of their bounds
+
+@pytest.mark.parametrize("fit, sigma, passes", [
+    (0.599, 1.0, False), (0.601, 1.0, True), (1.599, 1.0, True), (1.601, 1.0, False),
+    (1.0, 1 / 0.599, False), (1.0, 1 / 1.601, False),
+])
+def test_erf_ratio_just_outside_its_bounds_fails(fit, sigma, passes):
+    assert checks.judge_ratio(fit, sigma, checks.ERF_LOW, checks.ERF_HIGH)[0] is passes
+
+
+@pytest.mark.parametrize("simulated, equation, passes", [
+    (1.61, 1.0, False), (1.0, 1.61, False), (1.59, 1.0, True), (1.0, 1.59, True),
+])
+def test_latch_ratio_just_past_its_factor_in_both_orders(simulated, equation, passes):
+    low, high = 1 / checks.LATCH_FACTOR, checks.LATCH_FACTOR
+    assert checks.judge_ratio(simulated, equation, low, high)[0] is passes
+
+
+@pytest.mark.parametrize("value, reference", [(0.0, 1.0), (1.0, -1.0), (float("nan"), 1.0), ("1.0", 1.0),
+                                              (1.0, None), (True, 1.0), (float("inf"), 1.0)])
+def test_ratio_of_garbled_figures_fails(value, reference):
+    with pytest.raises(AnofitError):
+        checks.judge_ratio(value, reference, 0.6, 1.6)
+
+
+def test_verdict_of_a_failed_check_without_a_row_stops(monkeypatch, tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("checks:noise_latch   a reason\n")
+    monkeypatch.setattr(pending, "PENDING", listed)
+    with pytest.raises(AnofitError, match="ratio 2"):
+        cli._listed("noise_erf", "checks:noise_erf", False, "the erf check failed: ratio 2")
+    # a listed miss prints and goes on; a listed pass stops, so the row leaves the list
+    cli._listed("noise_latch", "checks:noise_latch", False, "failed")
+    with pytest.raises(AnofitError, match="remove the row"):
+        cli._listed("noise_latch", "checks:noise_latch", True, "failed")
+    cli._listed("noise_erf", "checks:noise_erf", True, "failed")
+
+
+# The decks and the netlist
+
+def test_head_deck_keeps_the_static_case_and_search():
+    bench = checks.NOISE_BENCH.read_text()
+    deck = checks.noise_head_deck(bench)
+    assert "let amplitude = e / sqrt(2) / sqrt(2 * nt)" in deck and "while step < 13" in deck
+    assert "while j < 5" not in deck and "noise_counts.txt" not in deck
+    assert 'echo "head_ok = 1"' in deck and deck.rstrip().endswith(".end")
+
+
+def test_head_deck_puts_the_probe_before_the_control_block():
+    deck = checks.noise_head_deck(checks.NOISE_BENCH.read_text(), "* tail\n", "xprobe a b 0 0 dev\n")
+    assert deck.index("xprobe a b 0 0 dev") < deck.index(".control") < deck.index("* tail")
+
+
+def test_head_deck_without_its_marker_fails():
+    bench = checks.NOISE_BENCH.read_text().replace(checks.HEAD_MARKER, "* counts")
+    with pytest.raises(AnofitError, match="no line starting"):
+        checks.noise_head_deck(bench)
+
+
+NETLIST = """* test
+.subckt comparator inp inn clk outp outn vdd vss
+Xmn_lin_p xp ap tl vss sky130_fd_pr__nfet_g5v0d10v5 w=4.00 l=1.00
+Xmn_lin_n xn an tl vss sky130_fd_pr__nfet_g5v0d10v5 w=4.00 l=1.00
+Xmn_lx_p lp ln xp vss sky130_fd_pr__nfet_g5v0d10v5 w=2.00 l=0.50
+.ends comparator
+"""
+
+
+def test_latch_netlist_moves_each_gate_behind_its_source():
+    noise = {"p": [(0.0, 0.0), (1e-9, 2e-6)], "n": [(0.0, 0.0), (1e-9, -3e-6)]}
+    text = checks.latch_netlist(NETLIST, noise)
+    assert "Xmn_lin_p xp ap_latch_noise tl vss" in text and "Xmn_lin_n xn an_latch_noise tl vss" in text
+    assert "rlatch_noise_p ap ap_latch_noise 1000 noisy=0" in text
+    assert "ilatch_noise_n an an_latch_noise pwl(\n+ 0.000000e+00 0.000000e+00 1.000000e-09 -3.000000e-06\n+ )" in text
+    assert text.index("ilatch_noise_n") < text.index(".ends")
+    assert "Xmn_lx_p lp ln xp vss" in text
+    # without noise, only the resistors
+    assert "ilatch_noise" not in checks.latch_netlist(NETLIST)
+
+
+def test_latch_noise_only_in_the_windows_with_its_amplitude():
+    points = checks.latch_noise_pwl(1e-6, 200, seed=[7, 0, 0])
+    times = [time for time, _ in points]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    before, after = (edge * 1e-9 for edge in checks.LATCH_WINDOW_NS)
+    inside = [value for time, value in points if value != 0]
+    for time, value in points:
+        cycle = round((time - 50e-9) / 100e-9)
+        offset = time - (50e-9 + cycle * 100e-9)
+        assert value == 0 or before < offset < after
+    # every window holds (6 + 1) ns / 0.05 ns - 1 samples, of 1 uA rms
+    assert len(inside) == 201 * 139
+    assert np.std(inside) == pytest.approx(1e-6, rel=0.02) and abs(np.mean(inside)) < 0.02e-6
+    # the same seed draws the same samples, another seed others
+    assert checks.latch_noise_pwl(1e-6, 3, seed=[7, 0, 0]) == checks.latch_noise_pwl(1e-6, 3, seed=[7, 0, 0])
+    assert checks.latch_noise_pwl(1e-6, 3, seed=[7, 1, 0]) != checks.latch_noise_pwl(1e-6, 3, seed=[7, 0, 0])
+
+
+def test_latch_gate_current_by_hand():
+    # 10 nV/sqrt(Hz) with a 0.05 ns step: 10 nV / sqrt(0.1 ns) = 1 mV rms at the gate, 1 uA across 1 kOhm
+    assert checks.latch_gate_current(10e-9, 0.05e-9) == pytest.approx(1e-6, rel=1e-9)
+    with pytest.raises(AnofitError):
+        checks.latch_gate_current(0.0)
+
+
+@pytest.mark.parametrize("amplitude, cycles", [(0.0, 3), (-1e-6, 3), (1e-6, 0), (float("nan"), 3)])
+def test_latch_noise_of_bad_sizes_fails(amplitude, cycles):
+    with pytest.raises(AnofitError):
+        checks.latch_noise_pwl(amplitude, cycles, seed=1)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("Xmn_lin_n xn an tl vss sky130_fd_pr__nfet_g5v0d10v5 w=4.00 l=1.00\n", ""),
+    lambda text: text.replace(".ends comparator\n", ""),
+    lambda text: text + "Xmn_lin_n xn an tl vss sky130_fd_pr__nfet_g5v0d10v5 w=4.00 l=1.00\n",
+])
+def test_latch_netlist_without_its_pair_or_end_fails(change):
+    with pytest.raises(AnofitError):
+        checks.latch_netlist(change(NETLIST))
+
+
+def test_cycle_counts_in_level_order():
+    class Done:
+        def __init__(self, level, ones, zeros, undecided):
+            self.result = {"cycle_level_mv": level, "cycle_ones": ones, "cycle_zeros": zeros,
+                           "cycle_undecided": undecided}
+
+    levels, ones, decided, undecided = checks.cycle_counts([Done(0.3, 150, 48, 2), Done(-0.3, 20, 180, 0)])
+    assert levels == [-0.3, 0.3] and ones == [20, 150] and decided == [200, 198] and undecided == [0, 2]
+
+
+# The scatter report
+
+POST = "noise-fit: a note\nnoise_fit_mv = {fit}\nnoise_se_mv = 0.01\nnoise_latch_mv = 0.167\nnoise_mv = {total}\n" \
+       "noise_flicker_pct = 4.68\nnoise_excluded = 6\nnoise_undecided = 0\n"
+
+
+def _run(folder, fit=0.115, total=0.203, pred="noise_pred_mv = 0.1538\n"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "post.log").write_text(POST.format(fit=fit, total=total))
+    (folder / "run.log").write_text("noise_gain = 6.77\n" + pred)
+    return folder
+
+
+def test_scatter_reads_a_run(tmp_path):
+    figures = scatter.read_run(_run(tmp_path / "a"))
+    assert figures["noise_mv"] == 0.203 and figures["noise_pred_mv"] == 0.1538
+
+
+@pytest.mark.parametrize("name", ["post.log", "run.log"])
+def test_scatter_missing_log_fails(tmp_path, name):
+    folder = _run(tmp_path / "a")
+    (folder / name).unlink()
+    with pytest.raises(AnofitError, match="no such file"):
+        scatter.read_run(folder)
+
+
+@pytest.mark.parametrize("total, pred", [("0.2o3", "noise_pred_mv = 0.1538\n"), ("0.203", "noise_pred_mv = x\n"),
+                                         ("0.203", "")])
+def test_scatter_garbled_or_missing_figure_fails(tmp_path, total, pred):
+    with pytest.raises(AnofitError):
+        scatter.read_run(_run(tmp_path / "a", total=total, pred=pred))
+
+
+def test_scatter_summary_by_hand():
+    # 0.20, 0.22 and 0.24 mV: mean 0.22, sample deviation 0.02, 0.38 mV to the limit (19 deviations)
+    rows = [{"noise_mv": value} for value in (0.24, 0.20, 0.22)]
+    stats = scatter.summary(rows, 0.6)
+    assert stats["mean"] == pytest.approx(0.22) and stats["sigma"] == pytest.approx(0.02)
+    assert stats["least"] == 0.20 and stats["greatest"] == 0.24
+    assert stats["limit_margin"] == pytest.approx(0.38) and stats["target_margin"] == pytest.approx(0.20)
+    assert stats["limit_sigmas"] == pytest.approx(19)
+
+
+def test_scatter_report_names_its_command(tmp_path):
+    rows = [scatter.read_run(_run(tmp_path / str(index), fit=fit, total=total))
+            for index, (fit, total) in enumerate([(0.11, 0.20), (0.13, 0.21)])]
+    text = scatter.report(rows, [60.0, 90.0], 0.6, "anofit noise-scatter comparator --runs 2", "ab", "cd")
+    assert "Generated by `anofit noise-scatter comparator --runs 2`" in text
+    assert "| 2 | 0.1538 | 0.1300 | 0.0100 | 0.1670 | 0.2100 | 1.5 |" in text
+
+
+def test_scatter_needs_two_runs():
+    with pytest.raises(AnofitError, match="at least 2 runs"):
+        scatter.run(1, 1, "report.md", "command")
