@@ -374,6 +374,29 @@ DR4
   corner, without the sinc^4 of the sources' interpolation, read 0.919 (0.953 mV against 1.037 mV). The schematic
   bench at tt and 1.6 V with that earlier deck fitted 0.117 +- 0.012 mV against a prediction of 0.154 mV.
 
+  The erf check (``anofit check noise-erf comparator``, commit dedc3b6, schematic netlist, tt, 1.6 V, two workers
+  beside six signoff sims) ran the bench, which fitted noise_fit_mv = 0.1646 +- 0.0153 mV (1, 11, 24, 45 and 59
+  ones of 60 at -0.32 to +0.30 mV), and 9 inputs of 200 cycles from -0.320 to +0.295 mV, which gave 0, 11, 24, 63,
+  99, 132, 168, 194 and 195 ones. The erf fit on the fractions gave 0.1466 +- 0.0062 mV, a ratio of 1.123 within
+  0.6 to 1.6, against a prediction of 0.1538 mV.
+
+  The latch-noise check (the working tree of commit dedc3b6 through ``anofit.checks.noise_latch``, same point and
+  netlist) put 9.28 nV/sqrt(Hz) on each gate of the latch input pair, the density that .noise gives at 1 GHz for
+  one such device at the static case's 1.663 V gate voltage (144 uA, g_m 0.29 mS, so 1.5 times 4 k T / g_m). The 9
+  inputs of 80 cycles from -0.346 to +0.322 mV gave 0, 1, 9, 24, 30, 59, 70, 80 and 80 ones, and the probit 0.0698
+  +- 0.0053 mV at the block's input, 0.42 times the equation's 0.167 mV; the check needs 1/1.6 to 1.6 and stands
+  in signoff/pending (checks:noise_latch). Behind the static gain of 6.77 the simulated share is 0.47 mV at the
+  latch's gates, which that density reaches over an integration of about 0.39 ns, while the equation's 7 fF node
+  discharged by 0.93 V at the lone device's 144 uA takes 45 ps. The equation therefore leaves out most of the
+  charge that the pair moves before the latch regenerates: xp and xn fall by an NMOS threshold before lp and ln
+  move, through capacitance that the seed does not count (junctions and the cross-coupled pair's sources), and the
+  pair's source rises, which raises its g_m/I_D. The first version of this check drove the gates with trnoise
+  sources for the whole run: 120 cycles took 480 s a level, because trnoise forces its step through reset, and a
+  trnoise voltage source in series with a gate stopped at the first clock edge with a time step too small.
+  A second version took the gate's rms voltage in volts for the current in amperes through the 1 kOhm, 1000
+  times too large, and put 37 ones of 80 at -2 equation sigmas; ``test_latch_gate_current_by_hand`` now holds
+  the sizing.
+
   .noise gives no number for fully-on thick-oxide NMOS devices in the reset state (the clock driver, the clock
   and enable buffers, the output inverters and the tail switch's channel noise), and ngspice leaves them out of
   the total. The post script counts them in noise_excluded (3 to 6 at the corners above). The tail switch is in
@@ -497,10 +520,18 @@ DR8
        - 1 .noise run and 21 us of trnoise with clk low, schematic netlist
        - Measured: 76 and 104 s (``anofit check noise-static``, tt, 1.6 V, two runs beside other simulations)
        - 2 (measured)
-     * - erf check
-       - 9 levels of 200 cycles on the schematic netlist, 180 times the 10 cycles
-       - 13.5 to 14.3 s (doc/probes/noise_cycles.sp, schematic netlist)
-       - 41
+     * - erf check (built)
+       - the bench and 9 levels of 200 cycles on the schematic netlist, side by side
+       - Measured: 479 s with two workers, 25 s for the static case and search, 135 s for the bench, 77 to 102 s a
+         level (``anofit check noise-erf``, commit dedc3b6, beside six signoff sims). Costed before at 41 from
+         10 cycles at 0.1 ns; the schematic bench's trnoise step is 5 ns
+       - 15 (measured)
+     * - Latch-noise check (built)
+       - a static case with the probe and 9 levels of 80 cycles on the schematic netlist
+       - Measured: 854 s with two workers, 30 s for the static case, search and probe, 158 to 194 s a level
+         (the working tree of commit dedc3b6 through anofit.checks.noise_latch, beside six signoff sims). With
+         trnoise at the gates in place of noise in windows, one level of 120 cycles took 480 s
+       - 25 (measured)
      * - Faults
        - narrowed input (90 offset searches), open tail (25 dynamic runs), cut spacing (DRC), three matching
          checks with their layout rebuilds
@@ -522,7 +553,7 @@ DR8
      * - All coming stages
        -
        -
-       - 1,014 as costed before the noise bench; 345 for those still to come
+       - 1,014 as costed before the noise bench; 304 for those still to come
 
   The first tries of the noise-cost probe could not be timed: on the extracted netlist each input's trnoise came
   from a voltage source in series with its DC source, and that deck had simulated under 15 ns after 9 to 18

@@ -256,3 +256,72 @@ def test_scatter_report_names_its_command(tmp_path):
 def test_scatter_needs_two_runs():
     with pytest.raises(AnofitError, match="at least 2 runs"):
         scatter.run(1, 1, "report.md", "command")
+
+
+# The two commands' verdicts on a result, without their simulations
+
+LATCH_RESULT = {
+    "head": {"noise_trip_mv": -0.0122, "noise_gain": 6.77, "noise_vgate": 1.66, "latch_density_nv": 9.28},
+    "equation_mv": 0.167, "form": "sigma = ...", "amplitude_uv": 928.0,
+    "counts": ([-0.1, 0.0, 0.1], [9, 30, 70], [80, 80, 80], [0, 0, 0]),
+    "fit": (-0.009, 0.0698, 0.0053), "seconds": {"head": 29.5, "levels": [160.0, 160.0, 160.0]},
+}
+
+
+def _args(name):
+    return cli.parser().parse_args(["check", name, "comparator"])
+
+
+def _pending(monkeypatch, tmp_path, text):
+    listed = tmp_path / "pending"
+    listed.write_text(text)
+    monkeypatch.setattr(pending, "PENDING", listed)
+
+
+def test_latch_command_prints_its_ratio_and_a_listed_miss(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(checks, "noise_latch", lambda netlist, seed, tables: LATCH_RESULT)
+    _pending(monkeypatch, tmp_path, "checks:noise_latch   a reason\n")
+    cli.cmd_check(_args("noise-latch"))
+    out = capsys.readouterr().out
+    assert "0.0698 mV / equation 0.167 mV = 0.418, within a factor of 1.6: FAIL" in out
+    assert "listed miss" in out
+    _pending(monkeypatch, tmp_path, "other:row   a reason\n")
+    with pytest.raises(AnofitError, match="ratio 0.418"):
+        cli.cmd_check(_args("noise-latch"))
+
+
+def test_latch_command_without_a_fit_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(checks, "noise_latch", lambda netlist, seed, tables: {**LATCH_RESULT, "fit": None})
+    _pending(monkeypatch, tmp_path, "other:row   a reason\n")
+    with pytest.raises(AnofitError, match="no fit"):
+        cli.cmd_check(_args("noise-latch"))
+
+
+ERF_RESULT = {
+    "head": {"noise_trip_mv": -0.0122, "noise_pred_mv": 0.1538},
+    "bench": {"noise_fit_mv": 0.1646, "noise_se_mv": 0.0153}, "notes": ["a note"],
+    "counts": ([-0.1, 0.0, 0.1], [40, 99, 160], [200, 200, 200], [0, 0, 0]),
+    "fit": (-0.0073, 0.1466, 0.0062), "seconds": {"head": 24.6, "bench": 135.1, "levels": [80.0] * 3, "fit": 0.01},
+}
+
+
+@pytest.mark.parametrize("sigma, passes", [(0.1466, True), (0.1646 / 1.61, False), (0.1646 / 0.59, False)])
+def test_erf_command_verdict(monkeypatch, tmp_path, capsys, sigma, passes):
+    result = {**ERF_RESULT, "fit": (-0.0073, sigma, 0.0062)}
+    monkeypatch.setattr(checks, "noise_erf", lambda netlist, seed, tables: result)
+    _pending(monkeypatch, tmp_path, "other:row   a reason\n")
+    if passes:
+        cli.cmd_check(_args("noise-erf"))
+        out = capsys.readouterr().out
+        assert "noise_fit_mv 0.1646 / erf sigma 0.1466 = 1.123, within 0.6 to 1.6: PASS; noise_pred_mv 0.1538" in out
+    else:
+        with pytest.raises(AnofitError, match="the erf check failed"):
+            cli.cmd_check(_args("noise-erf"))
+
+
+@pytest.mark.parametrize("change", [{"fit": None}, {"bench": {"noise_fit_mv": noise.NOT_FITTED_MV, "noise_se_mv": 9.99}}])
+def test_erf_command_without_a_fit_fails(monkeypatch, tmp_path, change):
+    monkeypatch.setattr(checks, "noise_erf", lambda netlist, seed, tables: {**ERF_RESULT, **change})
+    _pending(monkeypatch, tmp_path, "other:row   a reason\n")
+    with pytest.raises(AnofitError, match="the erf check failed"):
+        cli.cmd_check(_args("noise-erf"))

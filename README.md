@@ -36,7 +36,7 @@ The preamplifier is on during reset and until the latch decides. A NOR of outp a
 
 The comparator does not yet meet its decision_time row. When the input changes in the reset phase, as it does 5 ns into reset in the dynamic bench, the step couples through the input pairs onto the folding nodes and the preamplifier outputs, which float at that time, and about 5 % of the previous input is still there at the next clock edge. A 1 mV input after a large one of the other sign then decides for the previous input. An input that changes before the clock falls, while the equalizing switches are closed, leaves no such memory. The measurements, the cause and the fixes tried are in doc/design_review.rst (case SR2).
 
-The noise row is met at 7 of its 15 points, with noise_mv from 0.19 to 0.41 mV. At the other 8 (every corner at 2.4 V and the three cold corners at 1.6 V) 1/f noise is 5.4 to 11.6 % of the preamplifier's output noise power, above the 5 % that the noise bench allows while its trnoise sources have no 1/f terms, so the bench prints the failing 9.99 there (doc/design_review.rst, note DR4).
+The noise row is met at 7 of its 15 points, with noise_mv from 0.19 to 0.41 mV. At the other 8 (every corner at 2.4 V and the three cold corners at 1.6 V) 1/f noise is 5.4 to 11.6 % of the preamplifier's output noise power, above the 5 % that the noise bench allows while its trnoise sources have no 1/f terms, so the bench prints the failing 9.99 there (doc/design_review.rst, note DR4). The latch's share in noise_mv comes from an equation that reads 2.4 times the simulated share at tt and 1.6 V (`make check-noise-latch`, a listed miss), so noise_mv errs high; the bench's fitted sigma agrees with an erf fit of 1,800 cycles (`make check-noise-erf`), and its scatter over 20 runs is in reports/noise-scatter.md.
 
 The netlist is written by `anofit netlist comparator` from the topology in anofit/comparator.py and the sizes in designs/comparator/sizes.toml.
 
