@@ -374,6 +374,15 @@ DR4
   corner, without the sinc^4 of the sources' interpolation, read 0.919 (0.953 mV against 1.037 mV). The schematic
   bench at tt and 1.6 V with that earlier deck fitted 0.117 +- 0.012 mV against a prediction of 0.154 mV.
 
+  reports/noise-scatter.md holds 20 runs of the bench at tt and 1.6 V on the extracted netlist (``anofit
+  noise-scatter comparator --runs 20 --jobs 6``, commit dedc3b6's bench and post script, six side by side, 14.6 to
+  18.8 minutes a run). noise_mv read 0.2035 mV on average with a standard deviation of 0.0059 mV (2.9 %), 0.1937
+  to 0.2178 mV, so the 0.6 mV limit lies 67 standard deviations away and the 0.42 mV target 37. The scatter is
+  small because the latch's share, 0.167 mV from the equation, is the same in every run; noise_fit_mv alone
+  scattered by 8.8 % (0.1160 +- 0.0102 mV), near the 11 % that the plan took, and the fit's own standard error
+  (0.0093 to 0.0134 mV) matches that spread. The static case, the trip point and noise_pred_mv (0.1078 mV)
+  repeated in all 20 runs.
+
   The erf check (``anofit check noise-erf comparator``, commit dedc3b6, schematic netlist, tt, 1.6 V, two workers
   beside six signoff sims) ran the bench, which fitted noise_fit_mv = 0.1646 +- 0.0153 mV (1, 11, 24, 45 and 59
   ones of 60 at -0.32 to +0.30 mV), and 9 inputs of 200 cycles from -0.320 to +0.295 mV, which gave 0, 11, 24, 63,

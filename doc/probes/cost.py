@@ -1,8 +1,8 @@
 # Run times of single benches, for the CI budget
 #
 # Runs each deck given, at tt and the common mode given, on one netlist, first one at a time and then COPIES side by
-# side, and prints each run's seconds. Decks are read as they are committed; the noise-cost deck stands in for the
-# coming noise bench (doc/probes/noise_cycles.sp).
+# side, and prints each run's seconds. Decks are read as they are committed; the noise-cost deck stood in for the
+# noise bench before it was built (doc/probes/noise_cycles.sp).
 # usage: .venv/bin/python doc/probes/cost.py NETLIST VCM COPIES DECK [DECK ...]   (from the repository root)
 
 import sys

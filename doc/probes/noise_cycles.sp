@@ -1,6 +1,6 @@
-* Cost of the coming noise bench: 10 clock cycles at the trip point with trnoise on each input
+* Cost probe, run before the noise bench was built: 10 clock cycles at the trip point with trnoise on each input
 
-* Run by doc/probes/cost.py, which times it. The noise bench of the plan runs 5 levels of 60 cycles, 30 times the
+* Run by doc/probes/cost.py, which times it. The noise bench runs 5 levels of 60 cycles, 30 times the
 * cycles here. Each input is driven through 1 kOhm as in the dynamic bench, and the noise is a trnoise current
 * across that resistor (0.2 uA, so 0.2 mV rms at the input, at a 4.8 ns step). At tt and 1.6 V the .noise probe of
 * the schematic (doc/probes/noise_static.sp) gave a differential preamplifier gain of 6.77 with a 13.7 MHz corner

@@ -294,8 +294,9 @@ Everything generated goes under build/, which is never committed.
 | seed sizes and their record | build/designs/comparator/seed.toml |
 | device cells of the seed's placement | build/seed/cells |
 | Monte Carlo report | build/reports/montecarlo.md |
+| noise scatter report, and the project copies that its runs use | build/reports/noise-scatter.md, build/noise_scatter |
 
-The committed views in designs/comparator are copies. `make promote` copies the generated views there, and you commit them with the change that made them. The [[rebuilt]] entries of signoff/comparator.toml compare each committed view (the netlist and seed.toml) with the one just built, so a view that the generator no longer reproduces fails sign-off.
+The committed reports reports/montecarlo.md and reports/noise-scatter.md are written by their commands with `--out`. The committed views in designs/comparator are copies. `make promote` copies the generated views there, and you commit them with the change that made them. The [[rebuilt]] entries of signoff/comparator.toml compare each committed view (the netlist and seed.toml) with the one just built, so a view that the generator no longer reproduces fails sign-off.
 
 ## Editing sizes
 
