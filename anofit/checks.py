@@ -317,7 +317,7 @@ def noise_static(netlist, seed):
     return run.result, run.seconds, agrees, ratio
 
 
-# The bench's noise_fit_mv against an erf fit, and the latch's share against trnoise at the latch's gates. Both run
+# The bench's noise_fit_mv against an erf fit, and the latch's share against noise at the latch's gates. Both run
 # the noise bench's static case and trip search first (the head), then count cycles at fixed inputs side by side
 # in designs/comparator/checks/noise_cycles.sp.
 CYCLES_DECK = Path("designs/comparator/checks/noise_cycles.sp")
@@ -427,7 +427,7 @@ def latch_netlist(text, noise=None, source="netlist"):
         if words and words[0].lower() in LATCH_PAIR:
             side = words[0].lower()[-1]
             gate = f"{words[2]}_latch_noise"
-            # a voltage source in series with the gate stopped the first clock edge with a time step too small
+            # a trnoise voltage source in series with the gate stopped at the first clock edge, time step too small
             added.append(f"rlatch_noise_{side} {words[2]} {gate} {LATCH_RESISTOR_OHM:g} noisy=0")
             if noise is not None:
                 added += _pwl_lines(f"ilatch_noise_{side}", words[2], gate, noise[side])

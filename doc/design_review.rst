@@ -399,7 +399,9 @@ DR4
   discharged by 0.93 V at the lone device's 144 uA takes 45 ps. The equation therefore leaves out most of the
   charge that the pair moves before the latch regenerates: xp and xn fall by an NMOS threshold before lp and ln
   move, through capacitance that the seed does not count (junctions and the cross-coupled pair's sources), and the
-  pair's source rises, which raises its g_m/I_D. The first version of this check drove the gates with trnoise
+  pair's source rises, which raises its g_m/I_D. The check measures the noise that it puts on the gates: with
+  twice the density, ``doc/probes/latch_scale.py 2 0.14`` (5 inputs of 80 cycles, the probe as committed) gave
+  0.1266 +- 0.0104 mV, 1.81 times the check's figure. The first version of this check drove the gates with trnoise
   sources for the whole run: 120 cycles took 480 s a level, because trnoise forces its step through reset, and a
   trnoise voltage source in series with a gate stopped at the first clock edge with a time step too small.
   A second version took the gate's rms voltage in volts for the current in amperes through the 1 kOhm, 1000

@@ -176,6 +176,12 @@ def test_latch_gate_current_by_hand():
         checks.latch_gate_current(0.0)
 
 
+def test_latch_noise_windows_follow_the_cycles_deck_clock():
+    # the windows assume the deck's clock: rising at 50 ns, every 100 ns, as in the noise bench
+    clock = "vckin ckin 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)"
+    assert clock in checks.CYCLES_DECK.read_text() and clock in checks.NOISE_BENCH.read_text()
+
+
 @pytest.mark.parametrize("amplitude, cycles", [(0.0, 3), (-1e-6, 3), (1e-6, 0), (float("nan"), 3)])
 def test_latch_noise_of_bad_sizes_fails(amplitude, cycles):
     with pytest.raises(AnofitError):
