@@ -197,7 +197,8 @@ def cmd_check_noise_latch(args):
     print(f"{name}: the bench's equation: {result['form']}, {result['equation_mv']:.4g} mV")
     print(f"{name}: one latch input device alone: {head['latch_density_nv']:.4g} nV/sqrt(Hz) at its gate at "
           f"{checks.LATCH_FREQUENCY_HZ / 1e9:g} GHz; {result['amplitude_uv']:.4g} uV rms at each gate with a "
-          f"{checks.LATCH_STEP_NS} ns trnoise step, the inputs' noise silent")
+          f"sample every {checks.LATCH_STEP_NS} ns from {checks.LATCH_WINDOW_NS[0]:g} to {checks.LATCH_WINDOW_NS[1]:+g} "
+          f"ns about each rising clock edge, the inputs' noise silent")
     _counts(name, result["counts"], seconds["levels"])
     fit = result["fit"]
     if fit is None:
@@ -207,7 +208,7 @@ def cmd_check_noise_latch(args):
     passes, ratio = checks.judge_ratio(sigma, result["equation_mv"], 1 / checks.LATCH_FACTOR, checks.LATCH_FACTOR)
     print(f"{name}: probit on {len(checks.LATCH_LEVELS)} inputs of {checks.LATCH_CYCLES} cycles: centre "
           f"{centre:+.4f} mV, sigma {sigma:.4g} +- {error:.3g} mV at the input")
-    print(f"{name}: trnoise at the latch's gates {sigma:.4g} mV / equation {result['equation_mv']:.4g} mV = "
+    print(f"{name}: noise at the latch's gates {sigma:.4g} mV / equation {result['equation_mv']:.4g} mV = "
           f"{ratio:.3f}, within a factor of {checks.LATCH_FACTOR}: {'PASS' if passes else 'FAIL'}")
     _listed(name, "checks:noise_latch", passes, f"the latch check failed: ratio {ratio:.3f}")
 

@@ -387,7 +387,9 @@ DR4
   beside six signoff sims) ran the bench, which fitted noise_fit_mv = 0.1646 +- 0.0153 mV (1, 11, 24, 45 and 59
   ones of 60 at -0.32 to +0.30 mV), and 9 inputs of 200 cycles from -0.320 to +0.295 mV, which gave 0, 11, 24, 63,
   99, 132, 168, 194 and 195 ones. The erf fit on the fractions gave 0.1466 +- 0.0062 mV, a ratio of 1.123 within
-  0.6 to 1.6, against a prediction of 0.1538 mV.
+  0.6 to 1.6, against a prediction of 0.1538 mV. In CI (commit c2bfe59, fresh clone, 8 cores) the bench fitted
+  0.1340 +- 0.0128 mV and the erf 0.1304 +- 0.0079 mV, a ratio of 1.027; the latch check there gave the same
+  counts and 0.06978 mV as above, because its samples come from a fixed seed.
 
   The latch-noise check (the working tree of commit dedc3b6 through ``anofit.checks.noise_latch``, same point and
   netlist) put 9.28 nV/sqrt(Hz) on each gate of the latch input pair, the density that .noise gives at 1 GHz for
@@ -534,14 +536,16 @@ DR8
      * - erf check (built)
        - the bench and 9 levels of 200 cycles on the schematic netlist, side by side
        - Measured: 479 s with two workers, 25 s for the static case and search, 135 s for the bench, 77 to 102 s a
-         level (``anofit check noise-erf``, commit dedc3b6, beside six signoff sims). Costed before at 41 from
-         10 cycles at 0.1 ns; the schematic bench's trnoise step is 5 ns
+         level (``anofit check noise-erf``, commit dedc3b6, beside six signoff sims); in CI on 8 cores (commit
+         c2bfe59) 178 s and 878 CPU-s. Costed before at 41 from 10 cycles at 0.1 ns; the schematic bench's
+         trnoise step is 5 ns
        - 15 (measured)
      * - Latch-noise check (built)
        - a static case with the probe and 9 levels of 80 cycles on the schematic netlist
        - Measured: 854 s with two workers, 30 s for the static case, search and probe, 158 to 194 s a level
-         (the working tree of commit dedc3b6 through anofit.checks.noise_latch, beside six signoff sims). With
-         trnoise at the gates in place of noise in windows, one level of 120 cycles took 480 s
+         (the working tree of commit dedc3b6 through anofit.checks.noise_latch, beside six signoff sims); in CI
+         on 8 cores (commit c2bfe59) 325 s and 1,561 CPU-s. With trnoise at the gates in place of noise in
+         windows, one level of 120 cycles took 480 s
        - 25 (measured)
      * - Faults
        - narrowed input (90 offset searches), open tail (25 dynamic runs), cut spacing (DRC), three matching
