@@ -17,7 +17,7 @@ EXTRACTED = build/extracted/comparator.spice
 # Give signoff the kit root that anofit finds, and stop with anofit's error when the kit is missing
 KIT = PDK_ROOT="$$($(ANOFIT) kit)" && export PDK_ROOT &&
 
-.PHONY: venv kit tables seed netlist layout views extract signoff check-ramp check-noise-static check-noise-erf check-noise-latch check-seed montecarlo-report bench run test promote clean
+.PHONY: venv kit tables seed netlist layout views extract signoff check-ramp check-noise-static check-noise-erf check-noise-latch check-seed montecarlo-report convergence bench run test promote clean
 
 venv: $(VENV)/installed
 
@@ -82,6 +82,10 @@ check-seed: $(TABLES)
 # The committed Monte Carlo report
 montecarlo-report: $(EXTRACTED)
 	$(ANOFIT) montecarlo comparator --samples 60 --seed 1 --netlist $(EXTRACTED) --out reports/montecarlo.md
+
+# The committed convergence study: each bench's and check's tolerance and largest steps against a fine reference
+convergence: $(EXTRACTED) $(NETLIST) $(TABLES)
+	$(ANOFIT) convergence comparator --out reports/convergence.md
 
 # Load times of the full model library and of the cut-down deck
 bench: venv

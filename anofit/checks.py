@@ -242,6 +242,10 @@ NOISE_TOLERANCE = 0.10
 NOISE_SETTLE_US = 1.0
 NOISE_WINDOW_US = 20.0
 NOISE_FIGURES = ("static_rms_mv", "noise_band_rms_mv", "static_mean_mv")
+# Largest time steps of the checks' own transients, from the convergence study (reports/convergence.md)
+STATIC_MAX_STEP_NS = 0.1
+ERF_MAX_STEP_NS = 0.1
+LATCH_MAX_STEP_NS = 0.1
 
 # Appended to the bench's static case in place of its search and cycles: the clock's first edge moves past the
 # end, so clk stays low, the trnoise sources get the bench's sizing, and the differential output on the latch's
@@ -264,7 +268,7 @@ let clock[2] = 1
 alter @vckin[pulse] = clock
 alter @inoise_p[trnoise] = [ $&current $&nt 0 0 ]
 alter @inoise_n[trnoise] = [ $&current $&nt 0 0 ]
-tran 0.1n {end}u 0 0.1n
+tran 0.1n {end}u 0 {step}n
 let out_diff = v(xdut.ap) - v(xdut.an)
 meas tran out_mean avg out_diff from={settle}u to={end}u
 meas tran out_rms rms out_diff from={settle}u to={end}u
@@ -278,14 +282,15 @@ echo "static_mean_mv = $&static_mean_mv"
 """
 
 
-def noise_static_deck(bench_text, source=str(NOISE_BENCH)):
+def noise_static_deck(bench_text, source=str(NOISE_BENCH), step_ns=None):
     """The noise bench cut after its static case, with the static transient appended."""
     lines = bench_text.splitlines()
     if NOISE_MARKER not in lines:
         raise AnofitError(f"{source}: no line {NOISE_MARKER!r} to cut the static case at")
     head = lines[:lines.index(NOISE_MARKER)]
+    step_ns = STATIC_MAX_STEP_NS if step_ns is None else step_ns
     tail = NOISE_STATIC_TAIL.format(settle=NOISE_SETTLE_US, end=NOISE_SETTLE_US + NOISE_WINDOW_US,
-                                    window=NOISE_WINDOW_US)
+                                    window=NOISE_WINDOW_US, step=f"{step_ns:g}")
     return "\n".join(head) + "\n" + tail
 
 
@@ -409,10 +414,11 @@ def latch_noise_pwl(current, cycles, seed, step=LATCH_STEP_NS * 1e-9):
     return points
 
 
-def _pwl_lines(name, plus, minus, points):
+def _pwl_lines(name, plus, minus, points, digits=6):
+    """A pwl source's lines, its times printed with digits after the point."""
     lines = [f"{name} {plus} {minus} pwl("]
     for index in range(0, len(points), 6):
-        lines.append("+ " + " ".join(f"{time:.6e} {value:.6e}" for time, value in points[index:index + 6]))
+        lines.append("+ " + " ".join(f"{time:.{digits}e} {value:.6e}" for time, value in points[index:index + 6]))
     lines.append("+ )")
     return lines
 
@@ -497,7 +503,8 @@ def noise_erf(netlist, seed, tables_folder="build/tables"):
     bench_deck = runner.prepare(bench, netlist, corner, {"vcm": NOISE_VCM}, seed, source=str(NOISE_BENCH))
     bench_run = runner.Run("bench", bench_deck, folder / "bench", ("noise_pred_mv", "noise_trip_mv"))
     params = {"in_current": f"{head.result['trnoise_current_na']:.6g}n",
-              "in_step": f"{head.result['trnoise_step_ns']:.6g}n", "cycles": ERF_CYCLES}
+              "in_step": f"{head.result['trnoise_step_ns']:.6g}n", "cycles": ERF_CYCLES,
+              "max_step": f"{ERF_MAX_STEP_NS:g}n"}
     level_runs = [_cycle_run(f"level{index}", folder, cycles, netlist, corner, seed,
                              {**params, "level": f"{trip + x * pred:.6f}m"})
                   for index, x in enumerate(ERF_LEVELS)]
@@ -536,7 +543,7 @@ def noise_latch(netlist, seed, tables_folder="build/tables"):
     folder = runner.RUNS / label
     trip = head.result["noise_trip_mv"]
     text = Path(netlist).read_text()
-    params = {"cycles": LATCH_CYCLES}
+    params = {"cycles": LATCH_CYCLES, "max_step": f"{LATCH_MAX_STEP_NS:g}n"}
     level_runs = []
     for index, x in enumerate(LATCH_LEVELS):
         # each level draws its own samples, from the check's seed and its index

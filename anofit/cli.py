@@ -256,6 +256,18 @@ def cmd_noise_scatter(args):
     scatter.run(args.runs, args.jobs, args.out, command)
 
 
+def cmd_convergence(args):
+    from . import convergence
+
+    names = args.cases.split(",") if args.cases else [entry.name for entry in convergence.CASES]
+    command = f"anofit convergence {args.block} --out {args.out}"
+    if args.cases:
+        command += f" --cases {args.cases}"
+    if args.reuse:
+        command += " --reuse"
+    convergence.run(names, args.out, command, args.workers, args.reuse)
+
+
 def cmd_tables(args):
     from . import tables
 
@@ -325,6 +337,16 @@ def parser():
     repeat.add_argument("--jobs", type=int, default=6, help="runs at a time (default 6)")
     repeat.add_argument("--out", default="build/reports/noise-scatter.md", help="report to write")
     repeat.set_defaults(run=cmd_noise_scatter)
+
+    study = commands.add_parser("convergence", help="run each bench and check at candidate tolerances and largest "
+                                "steps against a fine reference, and take the cheapest that agrees (outside CI)")
+    study.add_argument("block", choices=BLOCKS)
+    study.add_argument("--cases", help="cases to run, separated by commas (default all)")
+    study.add_argument("--workers", type=int, help="runs at a time (default one a core)")
+    study.add_argument("--reuse", action="store_true", help="take a run's figures from its folder when its deck and "
+                       "netlist are unchanged since it ran there")
+    study.add_argument("--out", default="build/reports/convergence.md", help="report to write")
+    study.set_defaults(run=cmd_convergence)
 
     sweep = commands.add_parser("tables", help="sweep both devices at every corner and write the gm/ID tables")
     sweep.add_argument("--limits", default="signoff/comparator.limits.toml", help="specification whose corners are swept")

@@ -15,6 +15,10 @@ from . import AnofitError, kit
 
 LIMITS = Path("signoff/comparator.limits.toml")
 RUNS = Path("build/runs")
+# wall and CPU seconds of a run, beside its log
+SECONDS = "seconds.txt"
+# Transient tolerance of every run, from the convergence study (reports/convergence.md)
+RELTOL = 1e-4
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$")
@@ -44,6 +48,7 @@ class Run:
     figures: tuple = ()
     result: dict = field(default_factory=dict)
     seconds: float = 0.0
+    cpu_seconds: float = 0.0
 
 
 def load_toml(path):
@@ -112,7 +117,7 @@ def prepare(deck_text, netlist, corner, params, seed, mismatch=False, source="de
         f".include {Path(models).resolve()}" if models else f".lib {kit.library()} {corner.process}",
         f".include {Path(netlist).resolve()}",
         f".temp {corner.temp}",
-        f".options seed={seed}",
+        f".options seed={seed} reltol={RELTOL:g}",
     ]
     settings = {"vdd": corner.vdd, **params}
     if mismatch:
@@ -153,7 +158,7 @@ def _simulate(folder, deck):
     environment = kit.environment(OMP_NUM_THREADS="1")
     start = time.monotonic()
     with open(folder / "run.log", "w") as log:
-        completed = subprocess.run(
+        process = subprocess.Popen(
             ["ngspice", "-b", "run.sp"],
             cwd=folder,
             stdin=subprocess.DEVNULL,
@@ -161,7 +166,12 @@ def _simulate(folder, deck):
             stderr=subprocess.STDOUT,
             env=environment,
         )
-    return completed.returncode, time.monotonic() - start
+        # Wait through wait4 for the run's own CPU time, which the pool's other runs do not blur
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    seconds, cpu_seconds = time.monotonic() - start, usage.ru_utime + usage.ru_stime
+    (folder / SECONDS).write_text(f"{seconds:.3f} {cpu_seconds:.3f}\n")
+    return process.returncode, seconds, cpu_seconds
 
 
 def default_workers():
@@ -189,7 +199,7 @@ def run_all(runs, label="runs", workers=None):
         futures = {pool.submit(_simulate, run.folder, run.deck): run for run in runs}
         for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
             run = futures[future]
-            code, run.seconds = future.result()
+            code, run.seconds, run.cpu_seconds = future.result()
             log_path = run.folder / "run.log"
             try:
                 if code:
@@ -199,7 +209,8 @@ def run_all(runs, label="runs", workers=None):
             except AnofitError as error:
                 failures.append(str(error))
                 status = "failed"
-            print(f"{label}: {done}/{len(runs)} {run.name} {status} ({run.seconds:.1f} s)", flush=True)
+            print(f"{label}: {done}/{len(runs)} {run.name} {status} ({run.seconds:.1f} s, {run.cpu_seconds:.1f} CPU-s)",
+                  flush=True)
     print(f"{label}: done in {time.monotonic() - start:.1f} s", flush=True)
     if failures:
         raise AnofitError(f"{len(failures)} of {len(runs)} runs failed; first: {failures[0]}")

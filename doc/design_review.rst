@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's review table. It holds the findings DR1 to DR14 of the design review of the plan and the
+This is the project's review table. It holds the findings DR1 to DR19 of the design review of the plan and the
 cases of the second review (SR1 to SR5), each with its failing case, its severity, the fix or the reason for
 none, the test or run that covers it, and its status on main today. Severity is high when the failure signs off
 a block that does not meet its specification or stops CI from reproducing what is committed, and medium when it
@@ -117,8 +117,7 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        counted in failed_recovery and held at zero by a project check.
      - checks:recovery on signoff's report at every corner and common mode; a bench test on a stand-in with a
        planted 0.5 mV memory.
-     - Not built yet. No test is written. The locked pending list has no row for this check, so signoff/pending
-       cannot hold it.
+     - Not built yet. No test is written (pending row checks:recovery).
    * - DR11
      - The hold was tested at one step time only, and a hold set by a weak pull-up is shortest at fast corners.
      - high
@@ -134,8 +133,7 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        3 sigma, and holds the sum within +-12 mV at every corner and common mode.
      - The check on signoff's report in CI, with a shift just past the limit in each direction and unequal
        shifts in both orders.
-     - Not built yet. No test is written. The locked pending list has no row for this check, so signoff/pending
-       cannot hold it.
+     - Not built yet. No test is written (pending row checks:offset_corners).
    * - DR13
      - The noise stage alone would take the time that CI has left.
      - high
@@ -156,6 +154,52 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - The recovery check (DR10) and the memory probe on the extracted netlist.
      - Not built yet. No cascode was drawn; the remedies tried are in note SR2 (pending row
        comparator:spec:decision_time).
+   * - DR15
+     - The stage budget booked the faults' repeated offset samples and dynamic runs too low. The reviewer's
+       counts of 150 offset searches and 25 noise runs were wrong as written: the locked rows give 90 and 15.
+     - medium
+     - Every stage is estimated from per-run costs measured at the benches' new settings, and replaced by a
+       timed run when it is built.
+     - reports/ci-budget.md: the stage times of one .ci/run on 2 cores and one on every core, each with its
+       commit, and the coming stages costed from reports/convergence.md.
+     - See note DR8. The faults are not planted yet, so their stage is an estimate.
+   * - DR16
+     - CI was to rerun the last batch of the committed study, which a sampler made anew cannot resume, so CI's
+       sizes.toml would differ on every landing.
+     - high
+     - CI runs the committed small study whole from its first trial with its seed and must produce sizes.toml
+       exactly.
+     - CI's refinement stage against the committed sizes.toml; a test that another seed gives another study.
+     - Not built yet. No test is written (pending rows anofit:refine, anofit:ci_sizing).
+   * - DR17
+     - The static noise check ran where 1/f noise is under 5 % of the output power, so a 1/f term left out or
+       wrong by a factor of 2 passed.
+     - high
+     - The static check at the point of the largest 1/f share, and a check of the bare 1/f source's
+       periodogram against the density that sized it, within 10 %.
+     - The 1/f source check in CI; a test with the 1/f amplitude doubled.
+     - Not built yet. The noise sources carry no 1/f term; no test is written (pending rows checks:noise_flicker,
+       comparator:spec:noise).
+   * - DR18
+     - The reduced netlist's saving was taken from a cut that broke its own 1 % bound, and 100 CPU-minutes cannot
+       end within 48 minutes on 2 cores.
+     - medium
+     - The reduction keeps, largest first, every resistor whose removal breaks the bound. The budget is at most
+       90 CPU-minutes and 50 minutes on 2 cores.
+     - A test of the reduction on a small mesh; the convergence study's row of the reduced against the full
+       netlist.
+     - The budget of 90 CPU-minutes and 50 minutes is the one in reports/ci-budget.md. The reduction is not
+       built yet, and no test is written.
+   * - DR19
+     - trnoise does not repeat, so a coarse and a fine noise run differ by more than any step error, and a test
+       against a stored figure fails after every layout edit.
+     - high
+     - The study's noise cases drive both runs from one seeded pwl record of the same samples; the step tests
+       rerun one short case at the chosen setting and at the reference on the current netlist.
+     - reports/convergence.md (``anofit convergence comparator``) with its noise, static, erf and latch cases;
+       ``test_offset_search_step_against_reference`` and ``test_dynamic_cycles_step_against_reference``
+       (tests/test_benches.py); the study's judge and deck edits in tests/test_convergence.py.
+     - Answered (note DR8).
    * - SR1
      - t_dec_ns stopped at the first rise of either output, so a wrong decision or both outputs rising read as a
        fast decision.

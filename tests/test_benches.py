@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from anofit import AnofitError, checks, runner
+from anofit import AnofitError, checks, convergence, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 OFFSET = ROOT / "designs" / "comparator" / "benches" / "offset.sp"
@@ -15,8 +15,8 @@ STANDIN = ROOT / "tests" / "cases" / "standin_comparator.spice"
 RUNS = ROOT / "build" / "runs" / "tests"
 
 DYNAMIC_FIGURES = (
-    "offset_mv", "t_dec_ns", "t_dec_p_ns", "t_dec_n_ns", "t_dec_after_large_ns", "failed_cycles", "failed_after_large",
-    "missing_cycles", "energy_pj", "kickback_mv",
+    "offset_mv", "t_dec_ns", "t_dec_p_ns", "t_dec_n_ns", "t_dec_after_large_ns", "t_dec_alternating_ns", "failed_cycles",
+    "failed_after_large", "missing_cycles", "energy_pj", "kickback_mv",
 )
 
 
@@ -140,6 +140,7 @@ def test_wrong_decision_after_large_input_reads_50_ns(dynamic_results):
     assert figures["t_dec_after_large_ns"] == 50
     assert figures["failed_after_large"] == 4
     assert figures["failed_cycles"] == 4
+    assert figures["t_dec_alternating_ns"] < 50
 
 
 @DYNAMIC_STANDIN
@@ -148,6 +149,8 @@ def test_worst_cycle_late(dynamic_results):
     assert figures["failed_cycles"] == 0
     assert figures["t_dec_ns"] == figures["t_dec_after_large_ns"]
     assert figures["t_dec_ns"] > 20
+    # the alternating cycles keep the stand-in's outn time, stretched by under 1 % through their 1 mV history
+    assert figures["t_dec_alternating_ns"] == pytest.approx(6.0, abs=0.1)
 
 
 @DYNAMIC_STANDIN
@@ -157,6 +160,7 @@ def test_worst_cycle_early(dynamic_results):
     assert figures["failed_cycles"] == 0
     assert figures["t_dec_ns"] == pytest.approx(12.0, abs=0.05)
     assert figures["t_dec_after_large_ns"] == pytest.approx(6.0, abs=0.05)
+    assert figures["t_dec_alternating_ns"] == pytest.approx(12.0, abs=0.05)
 
 
 def test_missing_cycle_fails(corner):
@@ -226,14 +230,15 @@ def test_offset_ramp_needs_a_netlist(tmp_path):
         checks.offset_ramp(tmp_path / "missing.spice", 7)
 
 
-# the benches' largest time steps against a fifth of them, on the extracted netlist
-SEARCH = re.compile(r"^while step < (\d+)$(.*?)^  tran 0\.1n (\d+)n 0 0\.1n$", re.M | re.S)
+# the benches' own settings against the convergence study's reference, on the extracted netlist. signoff runs each
+# bench at its own setting only, so no signoff run sets it against a finer one.
+SEARCH = re.compile(r"^while step < (\d+)$(.*?)^  tran 0\.1n (\d+)n 0 \$&search_step$", re.M | re.S)
 SEARCH_STEPS, SEARCH_STOP_NS = 13, 155
 OFFSET_CLOCK = "vckin ckin 0 pulse({vdd} 0 5n 0.2n 0.2n 49.8n 100n)"
 DYNAMIC_CLOCK = "let clock[2] = 5n"
-CYCLES = "tran 0.1n 2610n 0 0.05n"
-TEN_CYCLES = "tran 0.1n 1010n 0 0.05n"
-STEP_TOLERANCE = dict(offset_mv=0.03, t_dec_ns=0.02, energy_pj=0.01, kickback_mv=0.05)
+CYCLES = "tran 0.1n 2610n 0 $&cycle_step"
+TEN_CYCLES = "tran 0.1n 1010n 0 $&cycle_step"
+CELL_MV = 200 / 2**SEARCH_STEPS
 
 
 def edit(text, old, new):
@@ -241,13 +246,14 @@ def edit(text, old, new):
     return text.replace(old, new)
 
 
-def search(text, steps=None, stop_ns=None, step="0.1n", low=None, high=None):
-    """The bench with its binary search changed: steps, the end of each transient, its largest step, its range."""
+def search(text, steps=None, stop_ns=None, low=None, high=None):
+    """The bench with its binary search changed: steps, the end of each transient, its range."""
     match = SEARCH.search(text)
-    assert match, "the bench has no search loop of 0.1 ns transients"
+    assert match, "the bench has no search loop whose transients take search_step"
     steps = match.group(1) if steps is None else steps
     stop_ns = match.group(3) if stop_ns is None else stop_ns
-    text = text[:match.start()] + f"while step < {steps}{match.group(2)}  tran 0.1n {stop_ns}n 0 {step}" + text[match.end():]
+    text = (text[:match.start()] + f"while step < {steps}{match.group(2)}  tran 0.1n {stop_ns}n 0 $&search_step"
+            + text[match.end():])
     if low is not None:
         text = edit(edit(text, "let lo = -0.1\n", f"let lo = {low:.9f}\n"), "let hi = 0.1\n", f"let hi = {high:.9f}\n")
     return text
@@ -256,40 +262,48 @@ def search(text, steps=None, stop_ns=None, step="0.1n", low=None, high=None):
 def test_searches_as_compared():
     for bench in (OFFSET, DYNAMIC):
         match = SEARCH.search(bench.read_text())
-        assert match, f"{bench.name} has no search loop of 0.1 ns transients"
+        assert match, f"{bench.name} has no search loop whose transients take search_step"
         assert (int(match.group(1)), int(match.group(3))) == (SEARCH_STEPS, SEARCH_STOP_NS), bench.name
     assert OFFSET.read_text().count(OFFSET_CLOCK) == 1, "the offset bench's clock no longer rises first at 5 ns"
     assert DYNAMIC.read_text().count(DYNAMIC_CLOCK) == 1, "the dynamic bench's search no longer moves the clock to 5 ns"
-    assert DYNAMIC.read_text().count(CYCLES) == 1, "the dynamic bench's cycles no longer set a 0.05 ns largest step"
+    assert DYNAMIC.read_text().count(CYCLES) == 1, "the dynamic bench's cycles no longer take cycle_step"
 
 
-# The fine search starts from +-0.1 mV about the coarse trip point and halves it 4 times, so a fine trip point
-# within 0.1 mV is found to 6 uV, and one outside it lands on an end, which fails. The dynamic bench's search runs
-# the same transients, through its 1 kOhm sources, so this comparison stands for both searches.
-def test_offset_search_step_against_finer_step(corner, extracted_netlist):
+# The search ends in a cell of 24 uV, with outp decided at its upper end and outn at its lower end. At the reference
+# setting one search step at each end must decide the same way, so that the reference's search would end in the same
+# cell. A single step at x runs with the range x +- 1 nV, and a printed offset below x means that outp rose.
+def test_offset_search_step_against_reference(corner, extracted_netlist):
     offset = OFFSET.read_text()
-    coarse = run_decks({"coarse": (offset, extracted_netlist, ("offset_mv",), 1, False)}, corner, "step_offset")
-    trip = coarse["coarse"]["offset_mv"] / 1000
-    fine_deck = search(offset, steps=4, step="0.02n", low=trip - 1e-4, high=trip + 1e-4)
-    fine = run_decks({"fine": (fine_deck, extracted_netlist, ("offset_mv",), 1, False)}, corner, "step_offset_fine")
-    print(f"benches: offset {coarse['coarse']['offset_mv']:+.4f} mV at 0.1 ns, {fine['fine']['offset_mv']:+.4f} mV at "
-          f"0.02 ns", flush=True)
-    assert fine["fine"]["offset_mv"] == pytest.approx(coarse["coarse"]["offset_mv"], abs=STEP_TOLERANCE["offset_mv"])
+    trip = run_decks({"search": (offset, extracted_netlist, ("offset_mv",), 1, False)}, corner,
+                     "step_offset")["search"]["offset_mv"]
+    ends = {"low": (trip - CELL_MV / 2) / 1000, "high": (trip + CELL_MV / 2) / 1000}
+    reference = convergence.case("offset").reference
+    jobs = {name: (convergence.with_setting(search(offset, steps=1, low=value - 1e-9, high=value + 1e-9), reference),
+                   extracted_netlist, ("offset_mv",), 1, False) for name, value in ends.items()}
+    fine = run_decks(jobs, corner, "step_offset_reference")
+    outp = {name: fine[name]["offset_mv"] < ends[name] * 1000 for name in ends}
+    print(f"benches: offset {trip:+.5f} mV at the bench's setting; at {reference.label()} outp "
+          f"{'rises' if outp['high'] else 'falls'} at {ends['high'] * 1000:+.5f} mV and "
+          f"{'rises' if outp['low'] else 'falls'} at {ends['low'] * 1000:+.5f} mV", flush=True)
+    assert outp == {"low": False, "high": True}
 
 
-# The first ten cycles (warm-up and the eight alternating at 1 mV) make t_dec_ns, energy_pj and kickback_mv. The
-# fine run takes the coarse run's trip point instead of searching again.
-def test_dynamic_cycles_step_against_finer_step(corner, extracted_netlist):
+# The first ten cycles (warm-up and the eight alternating at 1 mV) make t_dec_alternating_ns, energy_pj and
+# kickback_mv. The reference run takes the bench's trip point instead of searching again.
+def test_dynamic_cycles_step_against_reference(corner, extracted_netlist):
     ten = edit(edit(DYNAMIC.read_text(), "let ncycles = 26", "let ncycles = 10"), CYCLES, TEN_CYCLES)
     coarse = run_decks({"coarse": (ten, extracted_netlist, DYNAMIC_FIGURES, 1, False)}, corner, "step_dynamic")["coarse"]
     trip = coarse["offset_mv"] / 1000
-    fine_deck = edit(search(ten, steps=0, low=trip, high=trip), TEN_CYCLES, "tran 0.1n 1010n 0 0.01n")
-    fine = run_decks({"fine": (fine_deck, extracted_netlist, DYNAMIC_FIGURES, 1, False)}, corner, "step_dynamic_fine")["fine"]
-    print(f"benches: dynamic {coarse} at 0.05 ns against {fine} at 0.01 ns", flush=True)
+    entry = convergence.case("dynamic")
+    fine_deck = convergence.with_setting(search(ten, steps=0, low=trip, high=trip), entry.reference)
+    fine = run_decks({"fine": (fine_deck, extracted_netlist, DYNAMIC_FIGURES, 1, False)}, corner,
+                     "step_dynamic_reference")["fine"]
+    print(f"benches: dynamic {coarse} at the bench's setting against {fine} at {entry.reference.label()}", flush=True)
     assert fine["offset_mv"] == pytest.approx(coarse["offset_mv"], abs=1e-6)
     assert fine["failed_cycles"] == coarse["failed_cycles"] == 0
-    for name in ("t_dec_ns", "energy_pj", "kickback_mv"):
-        assert fine[name] == pytest.approx(coarse[name], rel=STEP_TOLERANCE[name]), name
+    rows = {name: entry.rows[name] for name in ("t_dec_alternating_ns", "energy_pj", "kickback_mv")}
+    for figure, reference, candidate, passes, bound in convergence.compare(rows, fine, coarse):
+        assert passes, f"{figure}: {candidate} at the bench's setting, {reference} at the reference, {bound}"
 
 
 # The search of 13 steps of 155 ns against the former 16 steps of 200 ns with the clock's first edge at 50 ns, both

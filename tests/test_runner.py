@@ -45,7 +45,7 @@ def test_header_replaces_model_lines():
     assert [line for line in lines if line.startswith(".lib")] == [f".lib {kit.library()} tt"]
     includes = [line for line in lines if line.startswith(".include")]
     assert len(includes) == 1 and includes[0].endswith("netlist.spice")
-    assert ".options seed=11" in lines
+    assert ".options seed=11 reltol=0.0001" in lines
     assert ".temp 27.0" in lines
     assert lines[-2] == ".param vdd=3.3 vcm=0.8 MC_MM_SWITCH=1"
     assert lines[-1] == ".end"

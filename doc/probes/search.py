@@ -7,7 +7,8 @@
 # rising edge to DELAY ns. The clock rises at DELAY and DELAY + 100 ns and falls 50 ns after each rise, so with a
 # delay of 50 ns a STOP of 60 reads the first decision 10 ns after its edge and 200 the second at the end of its
 # evaluation phase, and with a delay of 5 ns a STOP of 155 reads the second at the end of its evaluation phase.
-# STEPS:STOP:DELAY:STEP sets each step's largest time step and print step to STEP ps in place of 100 ps.
+# A variant's transients take a largest time step and print step of 100 ps in place of the bench's search_step, or
+# STEP ps with STEPS:STOP:DELAY:STEP.
 # usage: .venv/bin/python doc/probes/search.py NETLIST STEPS:STOP[:DELAY[:STEP]][,...] [SEED ...]
 #        (from the repository root)
 
@@ -18,7 +19,7 @@ from pathlib import Path
 from anofit import runner
 
 OFFSET = Path("designs/comparator/benches/offset.sp")
-SEARCH = re.compile(r"while step < (\d+)\n(.*?)  tran 0\.1n (\d+)n 0 0\.1n\n", re.S)
+SEARCH = re.compile(r"while step < (\d+)\n(.*?)  tran 0\.1n (\d+)n 0 \$&search_step\n", re.S)
 COMMON_MODES = (0.8, 1.6, 2.4)
 
 
@@ -34,7 +35,7 @@ def variant(text, steps, stop_ns, delay_ns=None, step_ps=100):
             raise SystemExit(f"search.py: {OFFSET} has no clock line of a 100 ns pulse")
     match = SEARCH.search(text)
     if not match:
-        raise SystemExit(f"search.py: {OFFSET} has no search loop of 0.1 ns transients")
+        raise SystemExit(f"search.py: {OFFSET} has no search loop whose transients take search_step")
     body = match.group(2)
     step = f"{step_ps / 1000:g}n"
     loop = f"while step < {steps}\n{body}  tran {step} {stop_ns}n 0 {step}\n"

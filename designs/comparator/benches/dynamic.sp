@@ -5,7 +5,7 @@
 
 .param vdd=3.3
 .param vcm=1.6
-.options klu
+.options klu reltol=1e-4
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -32,6 +32,9 @@ xckp clk ckin vddck vddck sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 
 .control
 set num_threads=1
+* largest time steps, from the convergence study (reports/convergence.md)
+let search_step = 0.1n
+let cycle_step = 0.05n
 let vc = @vinp[pwl][1]
 let half = @vdd[dc] / 2
 let points = length(@vinp[pwl])
@@ -87,7 +90,7 @@ while step < 13
     let index = index + 2
   end
   alter @vinn[pwl] = wave
-  tran 0.1n 155n 0 0.1n
+  tran 0.1n 155n 0 $&search_step
   let last = length(time) - 1
   if v(outp)[last] > half
     let hi = mid
@@ -139,7 +142,7 @@ while index < points
   let index = index + 2
 end
 alter @vinn[pwl] = wave
-tran 0.1n 2610n 0 0.05n
+tran 0.1n 2610n 0 $&cycle_step
 
 * decision time of each cycle after the 2 warm-up cycles. A cycle at 1 mV is timed, and a large input is only
 * judged. A cycle counts as 50 ns when the asked output does not rise before clk falls, when the other output
@@ -147,6 +150,7 @@ tran 0.1n 2610n 0 0.05n
 let t_p = 0
 let t_n = 0
 let t_after = 0
+let t_alternating = 0
 let failed = 0
 let failed_after = 0
 let missing = 0
@@ -191,6 +195,9 @@ while k <= ncycles
     end
   end
   let failed = failed + (t ge 50n)
+  if k <= 10 & t > t_alternating
+    let t_alternating = t
+  end
   if k > 10
     let failed_after = failed_after + (t ge 50n)
     if t > t_after
@@ -206,10 +213,12 @@ if t_dec_n_ns > t_dec_p_ns
   let t_dec_ns = t_dec_n_ns
 end
 let t_dec_after_large_ns = 1e9 * t_after
+let t_dec_alternating_ns = 1e9 * t_alternating
 echo "t_dec_p_ns = $&t_dec_p_ns"
 echo "t_dec_n_ns = $&t_dec_n_ns"
 echo "t_dec_ns = $&t_dec_ns"
 echo "t_dec_after_large_ns = $&t_dec_after_large_ns"
+echo "t_dec_alternating_ns = $&t_dec_alternating_ns"
 echo "failed_cycles = $&failed"
 echo "failed_after_large = $&failed_after"
 echo "missing_cycles = $&missing"

@@ -5,7 +5,7 @@
 
 .param vdd=3.3
 .param vcm=1.6
-.options klu
+.options klu reltol=1e-4
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -28,6 +28,9 @@ xckp clk ckin vddck vddck sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 
 .control
 set num_threads=1
+* largest time steps, from the convergence study (reports/convergence.md)
+let search_step = 0.1n
+let cycle_step = 0.1n
 set filetype=ascii
 let half = @vdd[dc] / 2
 let vc = @vinp[dc]
@@ -167,7 +170,7 @@ while step < 13
   let mid = (lo + hi) / 2
   alter vinp dc = vc + mid / 2
   alter vinn dc = vc - mid / 2
-  tran 0.1n 155n 0 0.1n
+  tran 0.1n 155n 0 $&search_step
   let last = length(time) - 1
   if v(outp)[last] > half
     let hi = mid
@@ -209,7 +212,7 @@ while j < 5
   let level = trip + (j - 2) * sigma
   alter vinp dc = vc + level / 2
   alter vinn dc = vc - level / 2
-  tran 0.1n 6100n 0 0.1n
+  tran 0.1n 6100n 0 $&cycle_step
   let ones = 0
   let zeros = 0
   let k = 2

@@ -25,7 +25,7 @@
 .param in_step=0.1n
 .param cycles=200
 .param max_step=0.1n
-.options klu
+.options klu reltol=1e-4
 
 vdd vdd 0 {vdd}
 vss vss 0 0

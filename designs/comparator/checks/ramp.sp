@@ -8,7 +8,7 @@
 .param ramp_from=-1m
 .param ramp_to=1m
 .param ramp_cycles=60
-.options klu
+.options klu reltol=1e-4
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -25,6 +25,8 @@ xckp clk ckin vddck vddck sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 
 .control
 set num_threads=1
+* largest time steps, from the convergence study (reports/convergence.md)
+let ramp_step = 0.1n
 let half = @vdd[dc] / 2
 let from = @vinp[pwl][1] - @vinn[pwl][1]
 let to = @vinp[pwl][5] - @vinn[pwl][5]
@@ -38,7 +40,7 @@ let input = 0
 let first_flip = to
 let last_flip = to
 let stop_at = ncycles * 100n
-tran 0.1n $&stop_at 0 0.1n
+tran 0.1n $&stop_at 0 $&ramp_step
 
 * decision of cycle k near the end of its evaluation, input at its rising edge
 * The first cycle after the operating point is left out, as in the offset bench.

@@ -60,7 +60,7 @@ Each bench is a plain ngspice deck in designs/comparator/benches. It instantiate
 | dynamic | t_dec_ns | decision_time |
 | dynamic | energy_pj | energy |
 | dynamic | kickback_mv | kickback (stretch) |
-| dynamic | offset_mv, t_dec_p_ns, t_dec_n_ns, failed_cycles | none, printed for diagnosis |
+| dynamic | offset_mv, t_dec_p_ns, t_dec_n_ns, t_dec_alternating_ns, failed_cycles | none, printed for diagnosis |
 | noise | noise_mv | noise |
 | noise | noise_fit_mv, noise_se_mv, noise_latch_mv, noise_pred_mv, noise_flicker_pct and the static case's figures | none, printed for diagnosis |
 
@@ -73,6 +73,7 @@ The dynamic bench drives each input from its own source through 1 kOhm and searc
 | t_dec_ns | the worse of t_dec_p_ns and t_dec_n_ns |
 | t_dec_p_ns, t_dec_n_ns | the longest time, over the cycles that ask for outp (or outn), from clk rising through vdd/2 to that output rising through vdd/2. A cycle counts as 50 ns when the asked output does not rise before clk falls, when the other output passes vdd/2, when either output was not low at the clock edge, or when the cycle's clock edges are missing. |
 | t_dec_after_large_ns | the same over the 16 cycles from the first large input on |
+| t_dec_alternating_ns | the same over the 8 alternating cycles after warm-up |
 | failed_cycles | the number of cycles that counted as 50 ns |
 | failed_after_large | the number of those from the first large input on |
 | missing_cycles | the number of cycles whose clock edges are missing |
@@ -273,6 +274,7 @@ The targets tables, seed, netlist, layout and extract are files: make builds one
 | check-noise-erf | runs the noise bench and 9 inputs of 200 cycles side by side on the schematic netlist and compares noise_fit_mv with an erf fit |
 | check-noise-latch | runs 5 inputs of 120 cycles with trnoise at the latch input pair's gates on the schematic netlist and compares the sigma with noise_latch_mv |
 | montecarlo-report | extracts the layout as check-ramp does, then writes reports/montecarlo.md from 60 offset samples |
+| convergence | extracts the layout as check-ramp does, then writes reports/convergence.md from the convergence study (outside CI) |
 | bench | prints the load times of the full model library and of the cut-down deck, and their ratio |
 | run | venv, then kit, views and signoff |
 | test | venv, then the tests in tests/ on every core |
