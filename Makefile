@@ -85,7 +85,7 @@ montecarlo-report: $(EXTRACTED)
 
 # The committed convergence study: each bench's and check's tolerance and largest steps against a fine reference
 convergence: $(EXTRACTED) $(NETLIST) $(TABLES)
-	$(ANOFIT) convergence comparator --out reports/convergence.md
+	$(ANOFIT) convergence comparator --out reports/convergence.md --reuse
 
 # Load times of the full model library and of the cut-down deck
 bench: venv

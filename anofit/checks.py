@@ -242,10 +242,10 @@ NOISE_TOLERANCE = 0.10
 NOISE_SETTLE_US = 1.0
 NOISE_WINDOW_US = 20.0
 NOISE_FIGURES = ("static_rms_mv", "noise_band_rms_mv", "static_mean_mv")
-# Largest time steps of the checks' own transients, from the convergence study (reports/convergence.md)
-STATIC_MAX_STEP_NS = 0.1
-ERF_MAX_STEP_NS = 0.1
-LATCH_MAX_STEP_NS = 0.1
+# Tolerance and largest time step of the checks' own transients, from the convergence study (reports/convergence.md)
+STATIC_RELTOL, STATIC_MAX_STEP_NS = 1e-4, 2.0
+ERF_RELTOL, ERF_MAX_STEP_NS = 1e-5, 2.0
+LATCH_RELTOL, LATCH_MAX_STEP_NS = 1e-5, 2.0
 
 # Appended to the bench's static case in place of its search and cycles: the clock's first edge moves past the
 # end, so clk stays low, the trnoise sources get the bench's sizing, and the differential output on the latch's
@@ -313,7 +313,8 @@ def noise_static(netlist, seed):
     except FileNotFoundError:
         raise AnofitError(f"{NOISE_BENCH}: no such file") from None
     corner = runner.corner(NOISE_CORNER)
-    deck = runner.prepare(noise_static_deck(bench), netlist, corner, {"vcm": NOISE_VCM}, seed, source=str(NOISE_BENCH))
+    text = runner.with_reltol(noise_static_deck(bench), STATIC_RELTOL, str(NOISE_BENCH))
+    deck = runner.prepare(text, netlist, corner, {"vcm": NOISE_VCM}, seed, source=str(NOISE_BENCH))
     folder = runner.RUNS / "noise_static"
     run = runner.Run("static", deck, folder / "static", NOISE_FIGURES + ("noise_pred_mv", "trnoise_step_ns",
                                                                         "noise_band_mhz", "noise_density_nv"))
@@ -505,6 +506,7 @@ def noise_erf(netlist, seed, tables_folder="build/tables"):
     params = {"in_current": f"{head.result['trnoise_current_na']:.6g}n",
               "in_step": f"{head.result['trnoise_step_ns']:.6g}n", "cycles": ERF_CYCLES,
               "max_step": f"{ERF_MAX_STEP_NS:g}n"}
+    cycles = runner.with_reltol(cycles, ERF_RELTOL, str(CYCLES_DECK))
     level_runs = [_cycle_run(f"level{index}", folder, cycles, netlist, corner, seed,
                              {**params, "level": f"{trip + x * pred:.6f}m"})
                   for index, x in enumerate(ERF_LEVELS)]
@@ -543,6 +545,7 @@ def noise_latch(netlist, seed, tables_folder="build/tables"):
     folder = runner.RUNS / label
     trip = head.result["noise_trip_mv"]
     text = Path(netlist).read_text()
+    cycles = runner.with_reltol(cycles, LATCH_RELTOL, str(CYCLES_DECK))
     params = {"cycles": LATCH_CYCLES, "max_step": f"{LATCH_MAX_STEP_NS:g}n"}
     level_runs = []
     for index, x in enumerate(LATCH_LEVELS):

@@ -20,6 +20,11 @@ LABEL = "convergence"
 RAMP_HALF_SPAN_MV = 0.6
 # the noise records' own seeds, apart from the mismatch seed
 RECORD_SEED = 2024
+# The reference's tolerance. At 1e-4 and 0.025 ns the latch check's counts at tt lay 2 and 3 cycles from those at
+# 1e-5 and 1e-6 with 0.025 to 2 ns, which agreed with each other, so the reference takes 1e-5, and its steps at 1e-4
+# are the last candidate. The first runs, which size the noise and place the ramp and the levels, keep 1e-4.
+REFERENCE_RELTOL = 1e-5
+FIRST_RELTOL = 1e-4
 # small slack on each bound, so that a difference of exactly the bound passes whatever the float rounding
 SLACK = 1e-9
 
@@ -31,6 +36,10 @@ class Setting:
 
     def label(self):
         return ", ".join([f"reltol {self.reltol:g}"] + [f"{name} {ns:g} ns" for name, ns in self.steps])
+
+    def tag(self):
+        """A short name for run folders."""
+        return "_".join([f"r{self.reltol:g}"] + [f"{ns:g}" for _, ns in self.steps])
 
 
 @dataclass(frozen=True)
@@ -121,14 +130,12 @@ def cheapest(rows, results, cost, reference, candidates, corners):
 
 # Deck edits
 
+RELTOL_LINE = runner.RELTOL_LINE
+
 def with_setting(text, setting, source="deck"):
     """The deck with the setting's tolerance set at the start of its control block and its largest steps in place
     of the deck's own: a 'let NAME = ...' line in the control block or a '.param NAME=...' line."""
-    lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.strip() == "set num_threads=1"]
-    if len(starts) != 1:
-        raise AnofitError(f"{source}: {len(starts)} lines 'set num_threads=1' where one starts the control block")
-    lines.insert(starts[0] + 1, f"option reltol={setting.reltol:g}")
+    lines = runner.with_reltol(text, setting.reltol, source).splitlines()
     for name, ns in setting.steps:
         pattern = re.compile(rf"^(let {re.escape(name)} = |\.param {re.escape(name)}=)\S+$")
         found = [index for index, line in enumerate(lines) if pattern.match(line.strip())]
@@ -136,6 +143,21 @@ def with_setting(text, setting, source="deck"):
             raise AnofitError(f"{source}: {len(found)} lines that set {name}, where one is needed")
         lines[found[0]] = pattern.sub(lambda match: f"{match.group(1)}{ns:g}n", lines[found[0]].strip())
     return "\n".join(lines) + "\n"
+
+
+def deck_reltol(text, source="deck"):
+    """The tolerance that a deck runs at: its control block's 'option reltol=' line, or else its '.options' line's
+    reltol."""
+    own = [RELTOL_LINE.match(line.strip()).group(1) for line in text.splitlines() if RELTOL_LINE.match(line.strip())]
+    if not own:
+        own = [match.group(1) for line in text.splitlines()
+               if line.lower().startswith(".options") and (match := re.search(r"\breltol=(\S+)", line))]
+    if len(own) != 1:
+        raise AnofitError(f"{source}: {len(own)} settings of reltol, where one is needed")
+    try:
+        return float(own[0])
+    except ValueError:
+        raise AnofitError(f"{source}: reltol={own[0]} is not a number") from None
 
 
 def noise_record(current, step, stop, seed):
@@ -189,15 +211,21 @@ class Case:
     about: str
 
     @staticmethod
-    def make(name, netlist, steps, reference, candidates, rows, about, committed=None):
+    def make(name, netlist, steps, fine, candidates, rows, about, committed=None):
+        """fine: the reference's steps; it runs at REFERENCE_RELTOL, and the same steps at FIRST_RELTOL are the last
+        candidate."""
         def setting(values):
             reltol, *ns = values
             return Setting(reltol, _steps(steps, *ns))
 
-        chosen = tuple(setting(values) for values in candidates)
+        chosen = tuple(setting(values) for values in candidates) + (setting((FIRST_RELTOL,) + fine),)
         if committed:
             chosen = (setting(committed),) + chosen
-        return Case(name, netlist, steps, setting(reference), chosen, rows, about)
+        return Case(name, netlist, steps, setting((REFERENCE_RELTOL,) + fine), chosen, rows, about)
+
+    def first(self):
+        """The setting of the first runs, whose figures set the other runs' inputs."""
+        return Setting(FIRST_RELTOL, self.reference.steps)
 
 
 LEVELS = range(5)
@@ -205,39 +233,39 @@ ERF_LEVELS = range(len(checks.ERF_LEVELS))
 LATCH_LEVELS = range(len(checks.LATCH_LEVELS))
 
 CASES = (
-    Case.make("offset", "extracted", ("search_step",), (1e-4, 0.025),
-              ((1e-4, 1), (1e-4, 2), (1e-4, 5), (3e-4, 2)),
+    Case.make("offset", "extracted", ("search_step",), (0.025,),
+              ((1e-4, 1), (1e-4, 2), (1e-4, 5), (3e-4, 2), (1e-5, 2), (1e-5, 5)),
               {"offset_mv": TRIP}, "the offset bench's 13-step search",
               committed=(1e-3, 0.1)),
-    Case.make("dynamic", "extracted", ("search_step", "cycle_step"), (1e-4, 0.025, 0.02),
+    Case.make("dynamic", "extracted", ("search_step", "cycle_step"), (0.025, 0.02),
               ((1e-4, 2, 1), (1e-4, 2, 0.5), (1e-4, 2, 0.2), (1e-4, 0.5, 0.5), (1e-4, 0.5, 0.2), (1e-4, 0.5, 0.1),
-               (1e-4, 0.1, 0.1)),
+               (1e-4, 0.1, 0.1), (1e-5, 2, 2), (1e-5, 2, 1), (1e-5, 2, 0.5), (1e-5, 1, 1)),
               {"offset_mv": TRIP, "t_dec_alternating_ns": DECISION, "energy_pj": ENERGY, "kickback_mv": KICKBACK,
                "failed_cycles": COUNT},
               "the dynamic bench whole: its search and 26 cycles",
               committed=(1e-3, 0.1, 0.05)),
-    Case.make("noise", "extracted", ("search_step", "cycle_step"), (1e-4, 0.025, 0.025),
-              ((1e-4, 2, 2), (1e-4, 2, 1), (1e-4, 2, 0.5)),
+    Case.make("noise", "extracted", ("search_step", "cycle_step"), (0.025, 0.025),
+              ((1e-4, 2, 2), (1e-4, 2, 1), (1e-4, 2, 0.5), (1e-5, 2, 2), (1e-5, 2, 1), (1e-5, 1, 1)),
               {"noise_trip_mv": TRIP, **{f"ones_{level}": COUNT for level in LEVELS}},
               "the noise bench's search, and its 5 inputs of 60 cycles with one pwl noise record",
               committed=(1e-3, 0.1, 0.1)),
-    Case.make("ramp", "extracted", ("ramp_step",), (1e-4, 0.025),
-              ((1e-4, 1), (1e-4, 2), (1e-4, 5)),
+    Case.make("ramp", "extracted", ("ramp_step",), (0.025,),
+              ((1e-4, 1), (1e-4, 2), (1e-4, 5), (1e-5, 2), (1e-5, 5)),
               {"trip_mv": TRIP, "flips": COUNT},
               "the slow-ramp check's ramp of 60 cycles over 1.2 mV about the trip point",
               committed=(1e-3, 0.1)),
-    Case.make("noise_static", "schematic", ("static_step",), (1e-4, 0.025),
-              ((1e-4, 0.5), (1e-4, 1), (1e-4, 2)),
+    Case.make("noise_static", "schematic", ("static_step",), (0.025,),
+              ((1e-4, 0.5), (1e-4, 1), (1e-4, 2), (1e-5, 1), (1e-5, 2)),
               {"static_rms_mv": STATIC_RMS},
               "the static noise check's 21 us with clk low and one pwl noise record",
               committed=(1e-3, 0.1)),
-    Case.make("noise_erf", "schematic", ("max_step",), (1e-4, 0.025),
-              ((1e-4, 0.5), (1e-4, 1), (1e-4, 2)),
+    Case.make("noise_erf", "schematic", ("max_step",), (0.025,),
+              ((1e-4, 0.5), (1e-4, 1), (1e-4, 2), (1e-5, 1), (1e-5, 2)),
               {f"ones_{level}": COUNT for level in ERF_LEVELS},
               "the erf check's 9 inputs of 200 cycles with one pwl noise record",
               committed=(1e-3, 0.1)),
-    Case.make("noise_latch", "schematic", ("max_step",), (1e-4, 0.025),
-              ((1e-4, 0.5), (1e-4, 1), (1e-4, 2)),
+    Case.make("noise_latch", "schematic", ("max_step",), (0.025,),
+              ((1e-4, 0.5), (1e-4, 1), (1e-4, 2), (1e-5, 1), (1e-5, 2)),
               {f"ones_{level}": COUNT for level in LATCH_LEVELS},
               "the latch check's 9 inputs of 80 cycles with its seeded noise at the latch's gates",
               committed=(1e-3, 0.1)),
@@ -248,8 +276,9 @@ DECKS = {
     "noise": Path("designs/comparator/benches/noise.sp"),
     "ramp": checks.RAMP_DECK,
 }
-CHECK_STEPS = {"noise_static": "STATIC_MAX_STEP_NS", "noise_erf": "ERF_MAX_STEP_NS",
-               "noise_latch": "LATCH_MAX_STEP_NS"}
+# the checks' constants in anofit/checks.py: tolerance and largest step
+CHECK_SETTINGS = {"noise_static": ("STATIC_RELTOL", "STATIC_MAX_STEP_NS"), "noise_erf": ("ERF_RELTOL", "ERF_MAX_STEP_NS"),
+                  "noise_latch": ("LATCH_RELTOL", "LATCH_MAX_STEP_NS")}
 DYNAMIC_FIGURES = ("offset_mv", "t_dec_alternating_ns", "energy_pj", "kickback_mv", "failed_cycles")
 
 
@@ -304,13 +333,13 @@ class Study:
                 (run.folder / INPUTS).write_text(_inputs(run.deck) + "\n")
         self.runs += runs
 
-    # first runs: the inputs of the ramp and of the noise cases at the reference
+    # first runs: the inputs of the ramp and of the noise cases
     def prepare(self):
         wanted = {entry.name for entry in self.cases}
         runs = {}
         for corner in self.corners.values():
             if "ramp" in wanted:
-                deck = with_setting(_read(DECKS["offset"]), case("offset").reference, str(DECKS["offset"]))
+                deck = with_setting(_read(DECKS["offset"]), case("offset").first(), str(DECKS["offset"]))
                 runs[("offset", corner.name)] = self._run(f"first_offset_{corner.name}", deck, EXTRACTED, corner,
                                                           ("offset_mv",))
             if "noise" in wanted:
@@ -333,7 +362,7 @@ class Study:
             tail = checks.PROBE_TAIL.format(frequency=checks.LATCH_FREQUENCY_HZ)
             figures = figures + ("latch_density_nv",)
         text = checks.noise_head_deck(bench, tail, lines)
-        text = with_setting(text, setting or case("noise").reference, str(checks.NOISE_BENCH))
+        text = with_setting(text, setting or case("noise").first(), str(checks.NOISE_BENCH))
         return self._run(f"{prefix}_{corner.name}", text, self.netlists[kind], corner, figures)
 
     def _record(self, inputs, stop, seed):
@@ -432,8 +461,8 @@ class Study:
         self.prepare()
         plans = []
         for entry in self.cases:
-            for number, setting in enumerate((entry.reference,) + entry.candidates):
-                tag = "reference" if number == 0 else f"setting{number}"
+            for setting in (entry.reference,) + entry.candidates:
+                tag = setting.tag()
                 for corner in self.corners.values():
                     runs, collect = self._setting_runs(entry, setting, corner, tag)
                     plans.append((entry, setting, corner.name, runs, collect))
@@ -492,7 +521,7 @@ def _kept(run):
 
 
 def _weight(run):
-    return ("reference" in run.name, "noise" in run.name, "dynamic" in run.name)
+    return ("_0.02" in run.name, "noise" in run.name, "dynamic" in run.name)
 
 
 def _sizes():

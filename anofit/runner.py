@@ -126,6 +126,26 @@ def prepare(deck_text, netlist, corner, params, seed, mismatch=False, source="de
     return "\n".join(header + body + footer)
 
 
+RELTOL_LINE = re.compile(r"^option reltol=(\S+)$")
+
+
+def with_reltol(text, reltol, source="deck"):
+    """The deck with its control block's own 'option reltol=' line set to reltol, or with one put after 'set
+    num_threads=1' when it has none."""
+    lines = text.splitlines()
+    own = [index for index, line in enumerate(lines) if RELTOL_LINE.match(line.strip())]
+    starts = [index for index, line in enumerate(lines) if line.strip() == "set num_threads=1"]
+    if len(own) > 1:
+        raise AnofitError(f"{source}: {len(own)} lines that set reltol in the control block, where one is needed")
+    if own:
+        lines[own[0]] = f"option reltol={reltol:g}"
+    elif len(starts) == 1:
+        lines.insert(starts[0] + 1, f"option reltol={reltol:g}")
+    else:
+        raise AnofitError(f"{source}: {len(starts)} lines 'set num_threads=1' where one starts the control block")
+    return "\n".join(lines) + "\n"
+
+
 def parse_figures(text, names, source="log"):
     """Read 'name = number' lines for the names asked; a missing or garbled one stops with an error."""
     for line in text.splitlines():

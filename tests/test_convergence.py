@@ -145,6 +145,20 @@ def test_setting_goes_into_the_deck():
         "search_step": 2.0, "cycle_step": 0.2, "max_step": 0.5}
 
 
+def test_setting_replaces_the_decks_own_tolerance():
+    deck = DECK.replace("set num_threads=1\n", "set num_threads=1\noption reltol=1e-5\n")
+    assert convergence.deck_reltol(deck) == 1e-5
+    text = convergence.with_setting(deck, Setting(1e-4, ()))
+    assert text.count("option reltol=") == 1 and "option reltol=0.0001\n" in text
+    assert convergence.deck_reltol(text) == 1e-4
+    assert convergence.deck_reltol(DECK.replace(".param max_step", ".options klu reltol=1e-4\n.param max_step")) == 1e-4
+    with pytest.raises(AnofitError, match="0 settings of reltol"):
+        convergence.deck_reltol(DECK)
+    with pytest.raises(AnofitError, match="2 lines that set reltol"):
+        convergence.with_setting(deck.replace("option reltol=1e-5\n", "option reltol=1e-5\noption reltol=1e-4\n"),
+                                 Setting(1e-4, ()))
+
+
 @pytest.mark.parametrize("deck, message", [
     (DECK.replace("set num_threads=1\n", ""), "0 lines 'set num_threads=1'"),
     (DECK.replace("let cycle_step = 0.05n\n", ""), "0 lines that set cycle_step"),
@@ -243,15 +257,20 @@ def test_decks_take_the_studied_settings():
     taken = convergence.read_taken(REPORT.read_text(), str(REPORT))
     assert set(taken) == {entry.name for entry in convergence.CASES}
     for name, setting in taken.items():
-        assert setting.reltol == runner.RELTOL, name
         steps = dict(setting.steps)
         if name in convergence.DECKS:
             path = convergence.DECKS[name]
-            assert convergence.deck_setting((ROOT / path).read_text(), steps, str(path)) == steps, name
+            text = (ROOT / path).read_text()
+            assert convergence.deck_reltol(text, str(path)) == setting.reltol, name
+            assert convergence.deck_setting(text, steps, str(path)) == steps, name
         else:
-            assert list(steps.values()) == [getattr(checks, convergence.CHECK_STEPS[name])], name
-    spelled = f"{runner.RELTOL:.0e}".replace("e-0", "e-")
+            reltol, step = (getattr(checks, constant) for constant in convergence.CHECK_SETTINGS[name])
+            assert (reltol, step) == (setting.reltol, list(steps.values())[0]), name
+
+
+# signoff, anofit's header and each deck start every run at reltol 1e-4, which a deck's own line may tighten
+def test_every_run_has_a_tolerance():
+    assert runner.RELTOL == 1e-4
     for path in list(convergence.DECKS.values()) + [checks.CYCLES_DECK]:
-        assert f".options klu reltol={spelled}\n" in (ROOT / path).read_text(), path
-    config = (ROOT / "signoff" / "comparator.toml").read_text()
-    assert f'options = "klu reltol={spelled}"' in config
+        assert ".options klu reltol=1e-4\n" in (ROOT / path).read_text(), path
+    assert 'options = "klu reltol=1e-4"' in (ROOT / "signoff" / "comparator.toml").read_text()

@@ -24,7 +24,7 @@
 .param in_current=0
 .param in_step=0.1n
 .param cycles=200
-.param max_step=0.1n
+.param max_step=2n
 .options klu reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -53,6 +53,8 @@ xckp clk ckin vddck vddck sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 
 .control
 set num_threads=1
+* tolerance, from the convergence study (reports/convergence.md); anofit's checks set their own
+option reltol=1e-5
 let half = @vdd[dc] / 2
 let ncycles = @vcycles[dc]
 let tstep = @vmaxstep[dc]

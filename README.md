@@ -80,7 +80,7 @@ The dynamic bench drives each input from its own source through 1 kOhm and searc
 | energy_pj | the energy drawn from vdd and from the clock inverter's supply over the 8 alternating cycles after warm-up, divided by 8 |
 | kickback_mv | the largest deviation of inp or inn from its source over the same 8 cycles |
 
-When the search does not bracket a trip point, the cycles run about 0 V. The searches run with a largest time step of 0.1 ns and the cycles with 0.05 ns, because a 0.5 ns step misplaced the trip point by up to 1 mV. On the extracted netlist at tt and 1.6 V, one test compares the offset search with four further halvings at a fifth of its step about the trip point that it found, and another compares the dynamic bench's first ten cycles with the same cycles at a fifth of their step. To run a bench alone, on the netlist that its .include line names (the committed schematic netlist), call ngspice from the bench's folder with PDK_ROOT exported. Every committed deck names the kit's model library as `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which ngspice expands from the environment, and `anofit kit` prints the root that anofit would use (see [The process kit](#the-process-kit)):
+When the search does not bracket a trip point, the cycles run about 0 V. Every run takes its tolerance and largest time steps from the convergence study (see [Tolerance and time steps](#tolerance-and-time-steps)). To run a bench alone, on the netlist that its .include line names (the committed schematic netlist), call ngspice from the bench's folder with PDK_ROOT exported. Every committed deck names the kit's model library as `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which ngspice expands from the environment, and `anofit kit` prints the root that anofit would use (see [The process kit](#the-process-kit)):
 
 ```
 cd designs/comparator/benches
@@ -88,6 +88,35 @@ PDK_ROOT=$(../../../.venv/bin/anofit kit) ngspice -b dynamic.sp
 ```
 
 To run a bench through signoff at one corner, use `signoff sim signoff/comparator.toml dynamic --corner ff_cold` (add `--schematic` for the schematic netlist).
+
+### Tolerance and time steps
+
+Each deck sets its own transient tolerance and largest time steps at the top of its control block, in the lines `option reltol=...` and `let NAME = ...` (`.param max_step=` in designs/comparator/checks/noise_cycles.sp), and the static noise check takes its step and tolerance from anofit/checks.py. signoff's [spice] options in signoff/comparator.toml and anofit's runner header give reltol=1e-4 and KLU to every run, and a deck's own line overrides the tolerance. The accuracy comes from the tolerance, not from a small step: without a largest step ngspice takes the print step, so every transient names one.
+
+| Deck or check | reltol | Largest steps |
+|---|---|---|
+| offset bench (designs/comparator/benches/offset.sp) | 1e-4 | search 2 ns |
+| dynamic bench | 1e-5 | search 1 ns, cycles 1 ns |
+| noise bench | 1e-5 | search 2 ns, cycles 2 ns |
+| slow-ramp check (designs/comparator/checks/ramp.sp) | 1e-4 | ramp 5 ns |
+| static noise check | 1e-4 | 2 ns |
+| erf check (designs/comparator/checks/noise_cycles.sp) | 1e-5 | 2 ns |
+| latch check (the same deck) | 1e-5 | 2 ns |
+
+These settings come from the convergence study, `make convergence` (`anofit convergence comparator --out reports/convergence.md --reuse`), which runs outside CI. It runs each bench and each check that simulates on the netlist that it takes in CI (the extracted netlist for the benches and the slow ramp, the schematic netlist for the noise checks), at tt and ss_hot, 0.8 V and mismatch sample 1, at candidate settings and at a reference of reltol 1e-5 with 0.025 ns steps (0.02 ns for the dynamic bench's cycles). The cheapest candidate that agrees with the reference on every figure at both corners is taken. reports/convergence.md holds every run's figures, its CPU seconds and the verdict.
+
+| Figure | Agrees when |
+|---|---|
+| trip point (offset_mv, noise_trip_mv, the ramp's trip_mv) | within 10 uV |
+| t_dec_alternating_ns | within 1 % or 20 ps |
+| energy_pj | within 0.5 % |
+| kickback_mv | within 2 % |
+| failed_cycles, the ramp's flips, the ones at each noise level | within one cycle |
+| static_rms_mv of the static noise check | within 1 % |
+
+trnoise does not repeat, so the noise cases replace each trnoise current with a pwl record of Gaussian samples at the trnoise step and amplitude that the bench's static case gives, drawn by numpy from a fixed seed, and every setting sees the same record. The latch check's noise is seeded already. The study's first runs (the trip point, the noise sizing and the levels) run at reltol 1e-4 with the reference's steps, and each setting then runs side by side, one process and one thread a run. `--reuse` takes a run's figures from its folder under build/runs/convergence when the same deck on the same netlist ran there, so an added candidate costs only its own runs. `--cases` runs some of the cases into another report.
+
+In the test stage, `test_offset_search_step_against_reference` and `test_dynamic_cycles_step_against_reference` (tests/test_benches.py) run one short case on the extracted netlist at tt and 1.6 V, where the study did not run: the offset bench's search, then one step of the search at each end of its last 24 uV interval at the reference, which must decide as the bench did; and the dynamic bench's first ten cycles at its setting and at the reference, whose t_dec_alternating_ns, energy_pj and kickback_mv must agree as above. `test_decks_take_the_studied_settings` (tests/test_convergence.py) holds every deck and check to the settings that reports/convergence.md took.
 
 ### Noise bench
 
