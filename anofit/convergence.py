@@ -135,6 +135,10 @@ RELTOL_LINE = runner.RELTOL_LINE
 def with_setting(text, setting, source="deck"):
     """The deck with the setting's tolerance set at the start of its control block and its largest steps in place
     of the deck's own: a 'let NAME = ...' line in the control block or a '.param NAME=...' line."""
+    own = [line for line in text.splitlines() if RELTOL_LINE.match(line.strip())]
+    if len(own) > 1:
+        raise AnofitError(f"{source}: {len(own)} lines that set reltol in the control block, where one is needed")
+    text = "\n".join(line for line in text.splitlines() if not RELTOL_LINE.match(line.strip()))
     lines = runner.with_reltol(text, setting.reltol, source).splitlines()
     for name, ns in setting.steps:
         pattern = re.compile(rf"^(let {re.escape(name)} = |\.param {re.escape(name)}=)\S+$")
@@ -490,11 +494,17 @@ class Study:
 INPUTS = "inputs.sha256"
 
 
+def _bare(deck):
+    """The deck without its comment lines, which do not change a run."""
+    lines = deck.splitlines()
+    return "\n".join(lines[:1] + [line for line in lines[1:] if not line.startswith("*")])
+
+
 def _inputs(deck):
-    """A digest of a deck and of every file that its .include lines name."""
+    """A digest of a deck without its comments and of every file that its .include lines name."""
     import hashlib
 
-    digest = hashlib.sha256(deck.encode())
+    digest = hashlib.sha256(_bare(deck).encode())
     for line in deck.splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include":
@@ -508,7 +518,7 @@ def _kept(run):
     try:
         if (run.folder / INPUTS).read_text().strip() != _inputs(run.deck):
             return False
-        if (run.folder / "run.sp").read_text() != run.deck:
+        if _bare((run.folder / "run.sp").read_text()) != _bare(run.deck):
             return False
         seconds, cpu_seconds = (float(word) for word in (run.folder / runner.SECONDS).read_text().split())
         run.result = runner.parse_figures((run.folder / "run.log").read_text(errors="replace"), run.figures,
@@ -540,13 +550,21 @@ def report(study, taken, command):
         "# Convergence study",
         "",
         "Each bench and each check that simulates was run at candidate settings of the transient tolerance (reltol) "
-        "and of its largest time steps, and at a reference of reltol 1e-4 with a step of 0.025 ns (0.02 ns for the "
-        f"dynamic bench's cycles), at {' and '.join(CORNERS)}, {VCM} V common mode and mismatch sample {SEED}, one "
-        "ngspice process and one thread a run. A setting is taken when it agrees with the reference on every "
-        "figure at both corners, and of those the one of least CPU time. The noise cases drive the reference and "
-        "every candidate from one pwl record of Gaussian samples at the trnoise step and current that the bench's "
-        "static case gives at the reference, so that every run sees the same noise. Each case runs on the netlist "
-        "that its bench or check takes in CI.",
+        f"and of its largest time steps, and at a reference of reltol {REFERENCE_RELTOL:g} with a step of 0.025 ns "
+        f"(0.02 ns for the dynamic bench's cycles), at {' and '.join(CORNERS)}, {VCM} V common mode and mismatch "
+        f"sample {SEED}, one ngspice process and one thread a run, on the netlist that the bench or check takes in "
+        "CI. A setting is taken when it agrees with the reference on every figure at both corners, and of those the "
+        "one of least CPU time, summed over the corners. The CPU seconds are each run's own, with eight runs side "
+        "by side on eight cores.",
+        "",
+        f"The reference's steps at reltol {FIRST_RELTOL:g} are the last candidate of each case. At that tolerance the "
+        "latch check's counts at tt differed from those at 1e-5 by up to 3 cycles at every step run, while reltol "
+        "1e-5 at 0.025 and 0.5 ns and reltol 1e-6 at 1 ns agreed within one cycle at the four inputs nearest the "
+        "trip point (runs outside this report), so "
+        f"the reference takes {REFERENCE_RELTOL:g}. The first runs, whose trip points, noise sizing and levels the "
+        f"other runs take, ran at reltol {FIRST_RELTOL:g} with the reference's steps. The noise cases replace each "
+        "trnoise current with one pwl record of Gaussian samples at the step and current that the bench's static "
+        "case gives, drawn by numpy from a fixed seed, so that every setting sees the same noise.",
         "",
         f"Written by `{command}`.",
         "",
