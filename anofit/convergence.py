@@ -554,8 +554,8 @@ def report(study, taken, command):
         f"(0.02 ns for the dynamic bench's cycles), at {' and '.join(CORNERS)}, {VCM} V common mode and mismatch "
         f"sample {SEED}, one ngspice process and one thread a run, on the netlist that the bench or check takes in "
         "CI. A setting is taken when it agrees with the reference on every figure at both corners, and of those the "
-        "one of least CPU time, summed over the corners. The CPU seconds are each run's own, with eight runs side "
-        "by side on eight cores.",
+        "one of least CPU time, summed over the corners. The CPU seconds are each run's own, with "
+        f"{study.workers or runner.default_workers()} runs side by side, one a core.",
         "",
         f"The reference's steps at reltol {FIRST_RELTOL:g} are the last candidate of each case. At that tolerance the "
         "latch check's counts at tt differed from those at 1e-5 by up to 3 cycles at every step run, while reltol "

@@ -264,10 +264,14 @@ DR2
   of sizes.toml or of the generator.
 
 DR4
-  The noise bench ran at all 15 points on the extracted netlist through ``signoff sim signoff/comparator.toml
-  noise --at vcm=0.8,1.6,2.4`` (commit 434f007, seven or eight runs side by side). The band is where the static
-  case's gain falls to 1, NT = 1 / (2 B), fit is noise_fit_mv with its standard error, latch is noise_latch_mv,
-  and 1/f is the share of .noise's output power from 1 kHz to 10 GHz. No cycle was undecided.
+  The noise bench ran at all 15 points on the extracted netlist in the signoff stage of .ci/run on a fresh clone
+  of commit 79ec20b under ``taskset -c 0,1`` (two runs side by side), at reltol 1e-5 with 2 ns steps from
+  reports/convergence.md. The band is where the static case's gain falls to 1, NT = 1 / (2 B), fit is
+  noise_fit_mv with its standard error, latch is noise_latch_mv, and 1/f is the share of .noise's output power
+  from 1 kHz to 10 GHz. No cycle was undecided. An earlier run of all 15 points (``signoff sim
+  signoff/comparator.toml noise --at vcm=0.8,1.6,2.4``, commit 434f007) took ngspice's default reltol of 1e-3,
+  which the convergence study later found to shift the counts at a level by up to 6 of 60 cycles at ss_hot; its
+  figures are not kept here.
 
   .. list-table::
      :header-rows: 1
@@ -284,23 +288,23 @@ DR4
        - 25.1
        - 19.9
        - 0.131
-       - 0.136 +- 0.013
+       - 0.155 +- 0.015
        - 0.233
-       - 0.270
+       - 0.280
        - 2.75
      * - tt, 1.6 V
        - 44.7
        - 11.2
        - 0.108
-       - 0.115 +- 0.011
+       - 0.131 +- 0.012
        - 0.167
-       - 0.203
+       - 0.212
        - 4.68
      * - tt, 2.4 V
        - 79.4
        - 6.3
        - 0.100
-       - 0.102 +- 0.010
+       - 0.076 +- 0.008
        - 0.152
        - 9.99
        - 8.59
@@ -308,23 +312,23 @@ DR4
        - 17.8
        - 28.1
        - 0.158
-       - 0.202 +- 0.019
+       - 0.212 +- 0.021
        - 0.355
-       - 0.409
+       - 0.414
        - 2.13
      * - ss_hot, 1.6 V
        - 22.4
        - 22.3
        - 0.138
-       - 0.170 +- 0.016
+       - 0.187 +- 0.018
        - 0.296
-       - 0.342
+       - 0.350
        - 3.16
      * - ss_hot, 2.4 V
        - 35.5
        - 14.1
        - 0.132
-       - 0.159 +- 0.016
+       - 0.148 +- 0.016
        - 0.295
        - 9.99
        - 5.51
@@ -332,15 +336,15 @@ DR4
        - 39.8
        - 12.6
        - 0.113
-       - 0.082 +- 0.008
+       - 0.132 +- 0.012
        - 0.175
-       - 0.193
+       - 0.219
        - 3.55
      * - ff_cold, 1.6 V
        - 89.1
        - 5.6
        - 0.087
-       - 0.077 +- 0.007
+       - 0.076 +- 0.007
        - 0.105
        - 9.99
        - 6.57
@@ -348,7 +352,7 @@ DR4
        - 141.3
        - 3.5
        - 0.079
-       - 0.074 +- 0.007
+       - 0.070 +- 0.007
        - 0.089
        - 9.99
        - 11.55
@@ -356,15 +360,15 @@ DR4
        - 35.5
        - 14.1
        - 0.115
-       - 0.120 +- 0.011
+       - 0.110 +- 0.010
        - 0.162
-       - 0.202
+       - 0.196
        - 3.31
      * - sf_cold, 1.6 V
        - 79.4
        - 6.3
        - 0.088
-       - 0.081 +- 0.008
+       - 0.098 +- 0.009
        - 0.096
        - 9.99
        - 6.81
@@ -372,7 +376,7 @@ DR4
        - 112.2
        - 4.5
        - 0.076
-       - 0.073 +- 0.007
+       - 0.078 +- 0.007
        - 0.092
        - 9.99
        - 11.54
@@ -380,7 +384,7 @@ DR4
        - 35.5
        - 14.1
        - 0.120
-       - 0.112 +- 0.011
+       - 0.113 +- 0.011
        - 0.188
        - 0.219
        - 3.79
@@ -388,7 +392,7 @@ DR4
        - 63.1
        - 7.9
        - 0.091
-       - 0.081 +- 0.008
+       - 0.089 +- 0.008
        - 0.120
        - 9.99
        - 5.43
@@ -396,25 +400,27 @@ DR4
        - 112.2
        - 4.5
        - 0.083
-       - 0.084 +- 0.008
+       - 0.078 +- 0.007
        - 0.100
        - 9.99
        - 10.56
 
-  The fitted sigma lies within 0.7 to 1.3 times the .noise prediction at every point, and the latch's share is
-  the larger part everywhere. At 8 points the 1/f share is 5.4 to 11.6 %, above the 5 % that the bench allows,
+  The fitted sigma lies within 0.76 (tt, 2.4 V) to 1.36 (ss_hot, 1.6 V) times the .noise prediction, and the
+  latch's share is the larger part at every point but sf_cold and 1.6 V, where the two are equal within 2 %. At 8
+  points the 1/f share is 5.4 to 11.6 %, above the 5 % that the bench allows,
   because its trnoise sources have no 1/f terms. The share grows with the common mode and in the cold: the
   extracted preamplifier's band is narrower than the schematic's (a 7.1 MHz corner at tt and 1.6 V against
   14.1 MHz), so its white power is smaller against the same 1/f power. The white density e takes the band's whole
   output power, its 1/f part included, so the sources do carry that power, only not its spectrum. At those 8
-  points the root sum of squares of the fit and the latch share is 0.12 to 0.33 mV. trnoise's 1/f terms would not
+  points the root sum of squares of the fit and the latch share is 0.11 to 0.33 mV. trnoise's 1/f terms would not
   close the question by themselves: one level lasts 6.1 us, so 1/f noise below about 160 kHz, most of its power
   from 1 kHz, shows in a run only as a different offset at each level. The row stays in signoff/pending until
   either 1/f terms with a stated lower band edge are built and judged, or the share falls under 5 %.
 
-  The static check on the schematic netlist at tt and 1.6 V (``anofit check noise-static``, commit 434f007's
-  deck) read 1.031 mV rms on the latch's inputs from the trnoise sources against 1.037 mV from .noise over 50 kHz
-  to 100 MHz, a ratio of 0.994. An earlier deck that took e as the least input-referred density below the gain's
+  The static check on the schematic netlist at tt and 1.6 V (``make check-noise-static`` in the same .ci/run of
+  79ec20b, reltol 1e-4 and 2 ns) read 0.998 mV rms on the latch's inputs from the trnoise sources against
+  1.037 mV from .noise over the band to 100 MHz, a ratio of 0.963; commit 434f007's deck at the default reltol
+  read 1.031 mV, a ratio of 0.994. An earlier deck that took e as the least input-referred density below the gain's
   corner, without the sinc^4 of the sources' interpolation, read 0.919 (0.953 mV against 1.037 mV). The schematic
   bench at tt and 1.6 V with that earlier deck fitted 0.117 +- 0.012 mV against a prediction of 0.154 mV.
 
@@ -425,7 +431,9 @@ DR4
   small because the latch's share, 0.167 mV from the equation, is the same in every run; noise_fit_mv alone
   scattered by 8.8 % (0.1160 +- 0.0102 mV), near the 11 % that the plan took, and the fit's own standard error
   (0.0093 to 0.0134 mV) matches that spread. The static case, the trip point and noise_pred_mv (0.1078 mV)
-  repeated in all 20 runs.
+  repeated in all 20 runs. These runs took the default reltol of 1e-3 and the 0.1 ns step of the bench then, a
+  setting that the convergence study rejects for the noise counts; the scatter was not run again at the study's
+  settings.
 
   The erf check (``anofit check noise-erf comparator``, commit dedc3b6, schematic netlist, tt, 1.6 V, two workers
   beside six signoff sims) ran the bench, which fitted noise_fit_mv = 0.1646 +- 0.0153 mV (1, 11, 24, 45 and 59
@@ -433,7 +441,11 @@ DR4
   99, 132, 168, 194 and 195 ones. The erf fit on the fractions gave 0.1466 +- 0.0062 mV, a ratio of 1.123 within
   0.6 to 1.6, against a prediction of 0.1538 mV. In CI (commit c2bfe59, fresh clone, 8 cores) the bench fitted
   0.1340 +- 0.0128 mV and the erf 0.1304 +- 0.0079 mV, a ratio of 1.027; the latch check there gave the same
-  counts and 0.06978 mV as above, because its samples come from a fixed seed.
+  counts and 0.06978 mV as above, because its samples come from a fixed seed. Those runs took the default reltol
+  of 1e-3. In the .ci/run of commit 79ec20b (2 cores), at the study's reltol of 1e-5 and 2 ns, the bench fitted
+  0.1358 +- 0.0129 mV and the erf 0.1422 +- 0.0084 mV (3, 10, 21, 61, 112, 134, 170, 191 and 199 ones of 200), a
+  ratio of 0.955, and the latch check gave 0, 1, 10, 24, 31, 59, 70, 80 and 80 ones and 0.0707 +- 0.0054 mV, a
+  ratio of 0.423.
 
   The latch-noise check (the working tree of commit dedc3b6 through ``anofit.checks.noise_latch``, same point and
   netlist) put 9.28 nV/sqrt(Hz) on each gate of the latch input pair, the density that .noise gives at 1 GHz for

@@ -34,8 +34,8 @@ xckp clk ckin vddck vddck sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 set num_threads=1
 * tolerance and largest time steps, from the convergence study (reports/convergence.md)
 option reltol=1e-5
-let search_step = 1n
-let cycle_step = 1n
+let search_step = 2n
+let cycle_step = 2n
 let vc = @vinp[pwl][1]
 let half = @vdd[dc] / 2
 let points = length(@vinp[pwl])

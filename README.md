@@ -96,7 +96,7 @@ Each deck sets its own transient tolerance and largest time steps at the top of 
 | Deck or check | reltol | Largest steps |
 |---|---|---|
 | offset bench (designs/comparator/benches/offset.sp) | 1e-4 | search 2 ns |
-| dynamic bench | 1e-5 | search 1 ns, cycles 1 ns |
+| dynamic bench | 1e-5 | search 2 ns, cycles 2 ns |
 | noise bench | 1e-5 | search 2 ns, cycles 2 ns |
 | slow-ramp check (designs/comparator/checks/ramp.sp) | 1e-4 | ramp 5 ns |
 | static noise check | 1e-4 | 2 ns |
