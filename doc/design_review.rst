@@ -91,18 +91,20 @@ costs time or hides a figure without passing a bad block. The notes under the ta
    * - DR8
      - The plan's run counts did not fit the 60 minutes of CI.
      - high
-     - The locked counts stay and each run is made cheaper: a cut-down model deck, a trnoise step from the
-       bandwidth, searches of 13 steps of 155 ns, the test stage on every core with nothing built twice, the
-       long studies outside CI, and each stage's wall and CPU seconds printed by CI.
-     - The "stage NAME: N s, M CPU-s" lines of .ci/run; ``test_offset_search_step_against_finer_step`` and
-       ``test_dynamic_cycles_step_against_finer_step`` for each bench's largest step;
-       ``test_search_against_former_search`` for the shorter search; the cut-down deck's 1 % agreement test;
-       doc/probes/search.py, doc/probes/cost.py and doc/probes/noise_cycles.sp for the costs.
-     - Open. The test stage runs on every core, the searches simulate 2.0 us in place of 3.2 us, and the cut-down
-       deck (``anofit models``) and its agreement tests are built (tests/test_models.py); anofit's own runs do not
-       use the deck yet. The last .ci/run took 123 minutes on 2 cores and 233 CPU-minutes, and the coming stages
-       were costed at about 1,010 more (note below), of which the noise bench, now built, measured about 330,
-       against a goal of about 100 for all of CI (pending row anofit:ci_sizing).
+     - The locked counts stay and each run is made cheaper: each deck's tolerance and largest steps from the
+       convergence study, searches of 13 steps of 155 ns, the test stage on every core with nothing built twice
+       and nothing that signoff repeats, the long studies outside CI, and each stage's wall and CPU seconds
+       printed by CI.
+     - The "stage NAME: N s, M CPU-s" lines of .ci/run, gathered in reports/ci-budget.md (2 cores, commit
+       79ec20b; every core, its commit named there); reports/convergence.md (``make convergence``);
+       ``test_offset_search_step_against_reference`` and ``test_dynamic_cycles_step_against_reference``
+       (tests/test_benches.py); ``test_search_against_former_search``; the cut-down deck's 1 % agreement test
+       (tests/test_models.py).
+     - Open. .ci/run on 2 cores (commit 79ec20b) took 4,604 s and 8,822 CPU-s, 27 minutes past the 50 and 57
+       CPU-minutes past the 90, before the faults, the drift samples, the refinement and the views; its signoff
+       stage took 3,329 s, most of it the noise bench (note DR8, reports/ci-budget.md, pending row
+       anofit:ci_sizing). The reduced supply meshes are not built, and anofit's own runs do not use the cut-down
+       deck yet.
    * - DR9
      - Without a seed in the header each reset drew a new mismatch sample, so a search chased a moving offset.
      - high
@@ -140,11 +142,12 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - Time one extracted noise run at the step that its bandwidth sets before the bench is added, book it in
        the budget, and win the time first: the test stage on every core, the fine-step test on a cheaper case,
        nothing built or simulated twice.
-     - The budget in CPU-minutes in note DR8, from the stage lines of one .ci/run and one timed run of each
-       coming stage's bench or of the nearest bench that exists.
-     - Open. The budget is in note DR8. The noise bench is in signoff: its 15 runs on the extracted netlist took
-       20 to 26 minutes each with seven or eight side by side, about 330 CPU-minutes (signoff sim of the noise
-       bench, commit 434f007), so CI is far over 60 minutes on 2 cores (pending row anofit:ci_sizing).
+     - reports/ci-budget.md: the stage lines of .ci/run on 2 cores and on every core, the noise bench's runs
+       within the signoff stage, and the coming stages costed from reports/convergence.md.
+     - Open. At the study's reltol of 1e-5 and 2 ns the noise bench's 15 runs took 250 to 366 s each in the
+       2-core .ci/run of commit 79ec20b, about 4,560 CPU-s of the signoff stage's 6,624, against 479 to 530 s
+       before; the noise bench alone uses 76 of the 90 CPU-minutes, so CI stays past 50 minutes on 2 cores
+       (pending row anofit:ci_sizing).
    * - DR14
      - A cascode on the input pairs does not meet the recovery budget by itself, because the step's charge
        still reaches the folding nodes and outputs through it.
@@ -162,7 +165,9 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        timed run when it is built.
      - reports/ci-budget.md: the stage times of one .ci/run on 2 cores and one on every core, each with its
        commit, and the coming stages costed from reports/convergence.md.
-     - See note DR8. The faults are not planted yet, so their stage is an estimate.
+     - Answered in reports/ci-budget.md: the built stages measured on 2 cores and on every core, and each coming
+       stage costed from the study's per-run costs. The faults are not planted yet, so their stage is an
+       estimate.
    * - DR16
      - CI was to rerun the last batch of the committed study, which a sampler made anew cannot resume, so CI's
        sizes.toml would differ on every landing.
@@ -188,8 +193,9 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        90 CPU-minutes and 50 minutes on 2 cores.
      - A test of the reduction on a small mesh; the convergence study's row of the reduced against the full
        netlist.
-     - The budget of 90 CPU-minutes and 50 minutes is the one in reports/ci-budget.md. The reduction is not
-       built yet, and no test is written.
+     - The budget of 90 CPU-minutes and 50 minutes is the one in reports/ci-budget.md, where the 2-core run of
+       commit 79ec20b misses it by 27 minutes. The reduction is not built yet, and no test of it is written; the
+       study holds no row of a reduced netlist.
    * - DR19
      - trnoise does not repeat, so a coarse and a fine noise run differ by more than any step error, and a test
        against a stored figure fails after every layout edit.
@@ -199,7 +205,8 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - reports/convergence.md (``anofit convergence comparator``) with its noise, static, erf and latch cases;
        ``test_offset_search_step_against_reference`` and ``test_dynamic_cycles_step_against_reference``
        (tests/test_benches.py); the study's judge and deck edits in tests/test_convergence.py.
-     - Answered (note DR8).
+     - Answered: every noise case of reports/convergence.md drives the reference and each candidate from one
+       seeded pwl record, and both step tests run in the test stage of .ci/run (note DR8).
    * - SR1
      - t_dec_ns stopped at the first rise of either output, so a wrong decision or both outputs rising read as a
        fast decision.
@@ -478,153 +485,62 @@ DR7
   (stop 12) signoff's 30 samples gave offset_sigma 2.01 to 2.49 mV and offset_3sigma -6.62 to +8.50 mV.
 
 DR8
-  The budget is kept in CPU-minutes, because CI may run on a machine of 2 cores or of 8. The CPU seconds are those
-  that .ci/run prints for each stage, from the shell's ``times``, which counts every finished child and its
-  children, so they hold the ngspice runs of the tests and of signoff. Two runs of .ci/run on fresh clones of
-  commit 11c9a4f in a folder named anofit, with CI=true and an empty HOME, gave the stage times below. The 6-core
-  run (``taskset -c 2-7``) ran beside an earlier 2-core run for its whole length. The 2-core run (``taskset -c
-  0,1``) ran beside the test-stage timings and the probes below, which held up to six further cores until its
-  signoff stage had done its offset searches. Both passed the test stage and ended with SIGNOFF OPEN.
+  The budget is kept in CPU-minutes, because CI may run on a machine of 2 cores or of 8. .ci/run prints each
+  stage's wall seconds and the CPU seconds of the shell's ``times``, which count every finished child and its
+  children, so they hold the ngspice runs of the tests, of signoff and of the checks. reports/ci-budget.md holds
+  the stage lines of one run on 2 cores and one on every core, each on a fresh clone in a folder named anofit
+  with an empty HOME, against the plan's budget of 90 CPU-minutes and 50 minutes on 2 cores, and the coming
+  stages costed from the convergence study's per-run costs. The 2-core run of commit 79ec20b took 4,604 s and
+  8,822 CPU-s, 27 minutes past the 50, and the 8-core run of commit d6d59f4 1,418 s and 8,692 CPU-s. Its signoff stage took 3,329 s and 6,624 CPU-s, and within it the 15
+  noise runs about 4,560 s of single-run time (250 to 366 s each, two side by side), so the noise bench alone
+  uses 76 of the 90 CPU-minutes.
 
-  .. list-table::
-     :header-rows: 1
+  Up to commit 6708226 every run took ngspice's default reltol of 1e-3 with small largest steps (0.1 ns for the
+  searches, the slow ramp and the noise cycles, 0.05 ns for the dynamic cycles). The convergence study
+  (reports/convergence.md, ``make convergence``) runs each bench and check at candidate tolerances and steps
+  against a reference of reltol 1e-5 with 0.025 ns steps, at tt and ss_hot, 0.8 V and mismatch sample 1, and
+  takes the cheapest candidate that agrees on every figure at both corners. It took reltol 1e-4 with 2 ns for
+  the offset search and the static noise check and 5 ns for the slow ramp, and reltol 1e-5 with 2 ns for the
+  dynamic bench, the noise bench, the erf check and the latch check. At the former setting every trip point was
+  off by one or two 24 uV search cells (the slow ramp's by 20 and 40 uV), the noise bench's counts by up to 6 of 60
+  at a level, the latch check's by up to 8 of 80, and the erf check's grossly (1 to 62 of 200 at ss_hot where
+  the reference gave 6 to 194); only the static noise check agreed. At reltol 1e-4 no step coarser than the
+  reference's agreed on the noise bench's counts at ss_hot, and the dynamic bench needed 0.1 ns for both its
+  search and its cycles. The counts
+  near the trip point are not monotonic in the step: the noise bench at reltol 1e-5 with 1 ns failed one level
+  at tt by 2 cycles where 2 ns agreed. The candidates at reltol 1e-3 (the former setting) and 1e-4 are in the
+  report; the cost per run fell from 28 to 41 s to about 10 s for an offset search, from 100 to 124 s to about
+  44 s for a dynamic run and from 479 to 530 s to 250 to 366 s for a noise run (the issue's 8-core run of 6708226
+  against the 2-core run of 79ec20b).
 
-     * - Stage
-       - 6 cores, wall s
-       - 6 cores, CPU-s
-       - 2 cores, wall s
-       - 2 cores, CPU-s
-     * - System packages
-       - 6
-       - 5
-       - 8
-       - 8
-     * - Virtual environment
-       - 30
-       - 30
-       - 30
-       - 29
-     * - Netlist, layout, tables, seed
-       - 54
-       - 140
-       - 77
-       - 125
-     * - Tests
-       - 899
-       - 1,731
-       - 930
-       - 1,341
-     * - signoff run
-       - 3,081
-       - 17,127
-       - 5,986
-       - 11,876
-     * - Slow-ramp check
-       - 333
-       - 616
-       - 350
-       - 610
-     * - Seed check
-       - 18
-       - 19
-       - 18
-       - 16
-     * - All of .ci/run
-       - 4,421
-       - 19,668
-       - 7,399
-       - 14,005
+  Further candidates ran outside the report: a one-off script ran them through the study's own code on the
+  same netlist, on two cores while the study ran. They were to join the report through ``--reuse``, but the
+  rebuild that make started for the edited candidate list drew the layout anew, and its extraction came out
+  with other node names (anofit's layout depends on Python's string hashing, see below), so the study's runs on
+  the extracted netlist were no longer its own and their folders were cleared. The report therefore holds the
+  first pass, and these figures come from the one-off's log. Against the report's references: the dynamic bench at reltol
+  3e-5 with 2 and 1 ns agreed at both corners for 79 CPU-s against the 96 of the setting taken (t_dec -0.022 ns
+  at ss_hot, 0.94 % of 2.349 ns); the noise bench at 3e-5 with 2 ns and with 5 ns, and at 1e-5 with 5 ns, differed
+  at level 2 by 2 cycles at tt; the erf check at 3e-5 with 2 ns differed by up to 4 cycles, and at 1e-5 with 5 ns
+  by 2 at tt, while its run at ss_hot stopped with a time step too small at the clock source; the latch check at
+  3e-5 with 2 ns differed by 2 and 3 cycles. So the only further saving found is the dynamic bench's, about 3
+  CPU-minutes of CI, and it is not taken until the study holds it.
 
-  The signoff stage dominates. At the specification's counts it runs 90 offset searches and 25 dynamic runs on
-  the extracted netlist, and one run of each at tt and 1.6 V took 63.2 s and 216.7 s alone on the machine
-  (doc/probes/cost.py), 185 CPU-minutes in all. Side by side the runs slow down (the 8 cores share one 8 MiB
-  cache): two offset searches together took 69.3 and 70.0 s, and eight took about twice their time alone.
-  So the 6-core run's signoff stage spent 285 CPU-minutes and the 2-core run's 198, and the CPU time of one stage
-  depends on how many runs share the machine.
-
-  The test stage was timed twice more, one run after the other, on fresh clones of 11c9a4f with the views built
-  as .ci/run builds them, on cores 2 to 7 while the 2-core run held cores 0 and 1. Serial (``pytest -p
-  no:xdist``, whose runner pools still take one worker a core) it took 1,046 s and 1,378 CPU-s, and under
-  ``make test``, with six xdist workers, 777 s and 1,532 CPU-s. The longest test,
-  ``test_dynamic_cycles_step_against_finer_step`` (the search and ten dynamic cycles at 0.05 ns, then the same
-  cycles at 0.01 ns, on the extracted netlist), took 490 s serial and 540 s under xdist, so more cores cannot
-  bring the stage much below 9 minutes.
-
-  The searches of both benches now run 13 steps of 155 ns in place of 16 steps of 200 ns, with the clock's first
+  The searches of both benches run 13 steps of 155 ns in place of 16 steps of 200 ns, with the clock's first
   rising edge at 5 ns, so each step reads the second decision at the end of its evaluation phase: 2.0 us of
   simulation in place of 3.2 us, at a resolution of 24 uV. doc/probes/search.py on the extracted netlist of
   commit 49f1ba6, at all 15 corner and common-mode points and at tt with mismatch seeds 1 to 4 at 0.8, 1.6 and
-  2.4 V, put all 27 trip points within 0.011 mV of the former search, and the runs took 112 to 171 s in place of
-  170 to 241 s (eight side by side). Four other means were tried and rejected:
+  2.4 V, put all 27 trip points within 0.011 mV of the former search (at the default reltol of then). Four other
+  means were tried and rejected:
 
   1. The first decision, read 10 ns after the first edge from a settled operating point, differed from the
      second by up to 1.8 mV (ss_hot, 0.8 V: +1.88 against +3.69 mV).
   2. A read 10 ns after the second edge agreed at the four points that were run, but the specification allows
      15 ns for a decision, so it could read an undecided latch.
-  3. Eleven steps quantize the trip point to 98 uV, whose half is more than the 0.03 mV of the fine-step test.
-  4. A largest step of 0.2 ns (doc/probes/search.py with 13:155:5:200 on the extracted netlist of 11c9a4f, the
-     same 27 points, six side by side) cut the searches' time by 36 %, 2,234 s against 3,509 s, but moved five
-     trip points by more than 0.03 mV: -0.171 mV at ss_hot and 0.8 V (+3.528 against +3.699 mV), +0.098 mV at
-     tt and 0.8 V with seed 3, and +0.049 mV at three more.
-
-  The stages still to come are costed from one timed run of their bench, or of the nearest bench that exists,
-  times the count in the specification or the plan. The runs took one core each, beside the 2-core .ci/run
-  unless the line says otherwise.
-
-  .. list-table::
-     :header-rows: 1
-
-     * - Stage
-       - Count
-       - Cost a run, and the run that gave it
-       - CPU-minutes
-     * - Noise bench (built)
-       - 15 points, each a static case, a search and 5 levels of 61 cycles
-       - Measured: 20.0 to 25.6 minutes a run, seven or eight side by side (``signoff sim
-         signoff/comparator.toml noise --at vcm=0.8,1.6,2.4``, commit 434f007, extracted netlist). Costed before
-         at 668 from 10 cycles at 0.05 ns with trnoise at 4.8 ns; the bench runs at 0.1 ns with its trnoise step
-         at 3.5 to 28 ns
-       - 334 (measured)
-     * - Static noise check (built)
-       - 1 .noise run and 21 us of trnoise with clk low, schematic netlist
-       - Measured: 76 and 104 s (``anofit check noise-static``, tt, 1.6 V, two runs beside other simulations)
-       - 2 (measured)
-     * - erf check (built)
-       - the bench and 9 levels of 200 cycles on the schematic netlist, side by side
-       - Measured: 479 s with two workers, 25 s for the static case and search, 135 s for the bench, 77 to 102 s a
-         level (``anofit check noise-erf``, commit dedc3b6, beside six signoff sims); in CI on 8 cores (commit
-         c2bfe59) 178 s and 878 CPU-s. Costed before at 41 from 10 cycles at 0.1 ns; the schematic bench's
-         trnoise step is 5 ns
-       - 15 (measured)
-     * - Latch-noise check (built)
-       - a static case with the probe and 9 levels of 80 cycles on the schematic netlist
-       - Measured: 854 s with two workers, 30 s for the static case, search and probe, 158 to 194 s a level
-         (the working tree of commit dedc3b6 through anofit.checks.noise_latch, beside six signoff sims); in CI
-         on 8 cores (commit c2bfe59) 325 s and 1,561 CPU-s. With trnoise at the gates in place of noise in
-         windows, one level of 120 cycles took 480 s
-       - 25 (measured)
-     * - Faults
-       - narrowed input (90 offset searches), open tail (25 dynamic runs), cut spacing (DRC), three matching
-         checks with their layout rebuilds
-       - 63.2 s and 216.7 s (alone), 10 s (signoff's DRC), and about 20 s for the rest, estimated from the
-         views stage, because the matching check does not exist yet
-       - 187
-     * - Refinement, last batch again
-       - 8 trials of 15 short runs on the schematic netlist
-       - 41.6 s (dynamic bench, schematic netlist, tt, 1.6 V)
-       - 84
-     * - Offset drift
-       - 10 samples of 3 searches
-       - 63.2 s
-       - 32
-     * - Views (symbol, LEF, Verilog, datasheet)
-       - once
-       - under 60 s
-       - 1
-     * - All coming stages
-       -
-       -
-       - 1,014 as costed before the noise bench; 304 for those still to come
+  3. Eleven steps quantize the trip point to 98 uV, whose half is more than the 10 uV that the study allows.
+  4. A largest step of 0.2 ns at the default reltol (doc/probes/search.py with 13:155:5:200 on the extracted
+     netlist of 11c9a4f) moved five of 27 trip points by more than 0.03 mV, up to -0.171 mV at ss_hot and 0.8 V.
+     The study since showed that the tolerance, not the step, set that error.
 
   The first tries of the noise-cost probe could not be timed: on the extracted netlist each input's trnoise came
   from a voltage source in series with its DC source, and that deck had simulated under 15 ns after 9 to 18
@@ -633,25 +549,19 @@ DR8
   93.4 s for 10 cycles, four side by side). These variants were uncommitted copies of doc/probes/noise_cycles.sp
   with only the input sources changed. The noise bench must take its noise as the committed probe does.
 
-  With the 233 CPU-minutes of the 2-core run, all of CI would cost about 1,250 CPU-minutes, or 960 with the noise
-  cycles at 0.1 ns. With every core busy that is about 155 minutes on 8 cores and 620 on 2 (120 and 480 at 0.1 ns),
-  against the goal of about 100 CPU-minutes and 60 minutes on 2 cores. The 2-core run took 123 minutes, 63 more
-  than the 60 allowed, before any coming stage was added.
+  Not tried here: the reduced supply meshes of the plan ("Simulation runs"), which the issue on the budget left
+  out, and the cut-down model deck for anofit's own runs (``make bench``: about 4.6 s of model loading a run;
+  signoff's runs load the kit's library). An offset search costs about three times as much on the extracted
+  netlist, with its 2,513 resistors and 731 capacitors, as on the schematic, so the reduction could win at most
+  that factor on the extracted runs. The miss stands in the reason of the row anofit:ci_sizing in
+  signoff/pending until a run of all stages fits. The locked pending list has no row of its own for the CI
+  budget.
 
-  No costed means closes the gap of 10 to 13 times. An offset search costs 63 s on the extracted netlist, with
-  its 2,513 resistors and 731 capacitors, against about 21 s on the schematic, so a layout whose extraction holds
-  fewer resistors could win at most that factor of 3 on the extracted runs. The cut-down model deck would save
-  about 4.6 s of model loading a run (``make bench``), about 9 CPU-minutes of the signoff stage. A larger search
-  step and a shorter search were tried above. Even the signoff stage alone, 185 CPU-minutes at the locked counts,
-  needs 93 minutes of 2 cores. The miss stands in the reason of the row anofit:ci_sizing in signoff/pending
-  until a run of all stages fits. The locked pending list has no row of its own for the CI budget.
-
-  The plan's 0.5 ns step was too coarse for the binary search. On the first circuit the search read 0.566 mV
-  at 0.5 ns, 0.362 mV at 0.25 ns and 0.349 mV at 0.05 and 0.02 ns. At 0.5 ns the slow-ramp check failed and the
-  dynamic bench read 50 ns at fs_cold, because the trip point was misplaced by about 1 mV. The searches and the
-  slow ramp therefore use 0.1 ns and the dynamic bench's cycles 0.05 ns. A run at fs_cold, 0.8 and 1.2 V with
-  reltol 1e-5 and a fifth of each step moved the trip point by 0.024 and 0.003 mV, the decision time by 0.6 %
-  and 0.2 %, the energy by under 0.1 % and the kickback by 3.7 % and 5.1 %.
+  The layout is not repeatable: ``anofit layout`` under PYTHONHASHSEED 0 to 3 drew GDS files that extracted to
+  three different netlists (sha256 260c4b59027ee7ee under 0 and 1, ebc8806c9ad22731 under 2, 50c1c9d73d653df0
+  under 3), which differ in node names such as the numbering of vdd's labels. The study ran on the first, while
+  CI draws its own. Whether the figures differ between them was not run. The layout code is rewritten under
+  another issue (the layout in two layers); until then the study's input table names the netlist it took.
 
 SR1
   A slow ramp of the differential input from -4 to +4 mV in 0.4 mV steps (doc/probes/ramp.sp on the extracted
