@@ -132,13 +132,11 @@ def cheapest(rows, results, cost, reference, candidates, corners):
 
 RELTOL_LINE = runner.RELTOL_LINE
 
+
 def with_setting(text, setting, source="deck"):
-    """The deck with the setting's tolerance set at the start of its control block and its largest steps in place
-    of the deck's own: a 'let NAME = ...' line in the control block or a '.param NAME=...' line."""
-    own = [line for line in text.splitlines() if RELTOL_LINE.match(line.strip())]
-    if len(own) > 1:
-        raise AnofitError(f"{source}: {len(own)} lines that set reltol in the control block, where one is needed")
-    text = "\n".join(line for line in text.splitlines() if not RELTOL_LINE.match(line.strip()))
+    """The deck with the setting's tolerance in place of its own (runner.with_reltol, as the checks set theirs) and
+    its largest steps in place of the deck's own: a 'let NAME = ...' line in the control block or a '.param
+    NAME=...' line."""
     lines = runner.with_reltol(text, setting.reltol, source).splitlines()
     for name, ns in setting.steps:
         pattern = re.compile(rf"^(let {re.escape(name)} = |\.param {re.escape(name)}=)\S+$")

@@ -516,7 +516,7 @@ DR8
   Further candidates ran outside the report: a one-off script ran them through the study's own code on the
   same netlist, on two cores while the study ran. They were to join the report through ``--reuse``, but the
   rebuild that make started for the edited candidate list drew the layout anew, and its extraction came out
-  with other node names (anofit's layout depends on Python's string hashing, see below), so the study's runs on
+  with other node names (the extraction does not repeat, see below), so the study's runs on
   the extracted netlist were no longer its own and their folders were cleared. The report therefore holds the
   first pass, and these figures come from the one-off's log. Against the report's references: the dynamic bench at reltol
   3e-5 with 2 and 1 ns agreed at both corners for 79 CPU-s against the 96 of the setting taken (t_dec -0.022 ns
@@ -557,11 +557,13 @@ DR8
   signoff/pending until a run of all stages fits. The locked pending list has no row of its own for the CI
   budget.
 
-  The layout is not repeatable: ``anofit layout`` under PYTHONHASHSEED 0 to 3 drew GDS files that extracted to
-  three different netlists (sha256 260c4b59027ee7ee under 0 and 1, ebc8806c9ad22731 under 2, 50c1c9d73d653df0
-  under 3), which differ in node names such as the numbering of vdd's labels. The study ran on the first, while
-  CI draws its own. Whether the figures differ between them was not run. The layout code is rewritten under
-  another issue (the layout in two layers); until then the study's input table names the netlist it took.
+  The extraction does not repeat: three runs of ``anofit layout`` and ``signoff extract`` on the same sources gave
+  top-level Magic views that differ only in their timestamps (two of them compared), and extracted netlists of two
+  different sha256 (260c4b59027ee7ee once, ebc8806c9ad22731 twice), which differ in node names such as the numbering
+  of vdd's labels; a third, 50c1c9d73d653df0, came from another rebuild. Where in the chain from the Magic view
+  through the GDS to the extraction the names come apart was not traced. The study ran on the first, while CI
+  extracts its own. Whether the figures differ between them was not run; the study's input table names the netlist
+  it took.
 
 SR1
   A slow ramp of the differential input from -4 to +4 mV in 0.4 mV steps (doc/probes/ramp.sp on the extracted
