@@ -6,7 +6,7 @@ ANOFIT = $(VENV)/bin/anofit
 CONFIG = signoff/comparator.toml
 LIMITS = signoff/comparator.limits.toml
 SIZES = designs/comparator/sizes.toml
-SOURCES = $(wildcard anofit/*.py)
+SOURCES = $(wildcard anofit/*.py anofit/*/*.py)
 
 NETLIST = build/designs/comparator/comparator.spice
 LAYOUT = build/layout/comparator.gds

@@ -396,7 +396,7 @@ def placement(groups, cells_dir):
     if cells_dir.exists():
         shutil.rmtree(cells_dir)
     cells_dir.mkdir(parents=True)
-    cells = layout.generate_cells(layout.Layout(groups).keys(), cells_dir)
+    cells = layout.generate_cells(layout.keys(groups), cells_dir)
     drawn, plan = layout.place(groups, cells)
     width, height = layout.extent(plan)
     capacitance = wiring_capacitance(drawn.drawing.shapes, layout.UNIT)

@@ -94,17 +94,17 @@ def test_one_finger_cell_reads():
 def test_floorplan_without_a_device_fails(tmp_path, monkeypatch):
     print("layout: a transistor of the topology left out of the floorplan")
     from anofit import layout as layout_module, sizes
+    from anofit.layout import comparator as floorplan
 
     groups = sizes.load(ROOT / "designs/comparator/sizes.toml")
-    probe = layout_module.Layout(groups)
-    cells = layout_module.generate_cells(probe.keys(), tmp_path)
+    cells = layout_module.generate_cells(layout_module.keys(groups), tmp_path)
     shortened = []
-    for band, rows in layout_module.BANDS:
+    for band, rows in floorplan.BANDS:
         new_rows = []
         for kind, segments in rows:
-            new_rows.append((kind, tuple((mode, *rest[:-1], tuple(n for n in rest[-1] if n != "mn_eqd"))
-                                         for mode, *rest in segments)))
+            new_rows.append((kind, tuple((mode, where, tuple(n for n in names if n != "mn_eqd"))
+                                         for mode, where, names in segments)))
         shortened.append((band, tuple(new_rows)))
-    monkeypatch.setattr(layout_module, "BANDS", tuple(shortened))
+    monkeypatch.setattr(floorplan, "BANDS", tuple(shortened))
     with pytest.raises(AnofitError, match="misses mn_eqd"):
-        layout_module.build(layout_module.Layout(groups), cells)
+        floorplan.Floorplan(groups, cells).build()
