@@ -8,20 +8,21 @@ from .primitives import band, common_centroid_pair, pair_channel, pair_keys, pai
 from .routing import assign_tracks, choose_columns, draw_routes
 
 # Bands from bottom to top. Each row has segments: a group centred over a pair block (its right half drawn
-# mirrored), devices placed next along the row, or devices on the pitch shared by the two latch rows. The long
-# devices stand at the left end, so that the clock buffer and the enable logic sit next to the latch.
+# mirrored), devices placed next along the row from the left, or devices on the pitch shared by the two latch rows.
+# The long devices (the tail limiters and the slow pull-up of eqd) stand in rows of their own at the left end of
+# the latch bands, on rails of their own, so that the latch rows hold only the latch, the clock buffer and the logic.
 BANDS = (
     ("edge", ((NMOS, (("center", "pp", ("mn_fold_dp", "mn_fold_mp", "mn_eq", "mn_fold_mn", "mn_fold_dn")),)),
               (PMOS, (("center", "pn", ("mp_load_p", "mp_load_n")),)))),
     ("pairs", ()),
-    ("latch_n", ((NMOS, (("next", None, ("mn_tail", "mn_tail_switch")),
-                         ("aligned", None, ("mn_enb", "mn_nor_a", "mn_nor_b", "mn_ckb", "mn_ck", "mn_eqd")),
+    ("latch_n", ((NMOS, (("next", None, ("mn_tail", "mn_tail_switch")),)),
+                 (NMOS, (("aligned", None, ("mn_enb", "mn_nor_a", "mn_nor_b", "mn_ckb", "mn_ck", "mn_eqd")),
                          ("center", "pn", ("mn_outp", "mn_lx_p", "mn_lin_p", "mn_ltail", "mn_lin_n", "mn_lx_n",
-                                           "mn_outn")))),)),
-    ("latch_p", ((PMOS, (("next", None, ("mp_tail", "mp_tail_switch", "mp_eqd")),
-                         ("aligned", None, ("mp_enb", "mp_nor_a", "mp_nor_b", "mp_ckb", "mp_ck")),
+                                           "mn_outn")))))),
+    ("latch_p", ((PMOS, (("next", None, ("mp_tail", "mp_tail_switch", "mp_eqd")),)),
+                 (PMOS, (("aligned", None, ("mp_enb", "mp_nor_a", "mp_nor_b", "mp_ckb", "mp_ck")),
                          ("center", "pn", ("mp_outp", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_eq", "mp_lx_n",
-                                           "mp_rst_ln", "mp_rst_xn", "mp_outn")))),)),
+                                           "mp_rst_ln", "mp_rst_xn", "mp_outn")))))),
 )
 # The pair blocks: group, kind, gate nets of sides A and B, drains, tail, and the unit names of each side
 PAIRS = {
@@ -99,24 +100,16 @@ class Floorplan:
         return resolved
 
     def lead_end(self):
-        """Where the shared pitch starts: past the devices placed before it in either row."""
+        """Where the shared pitch starts: past the rows that stand before it in the same bands."""
         start = ROW_MARGIN
         for band_name, rows in BANDS:
             for kind, segments in rows:
-                if not any(mode == "aligned" for mode, *_ in segments):
+                if any(mode == "aligned" for mode, *_ in segments):
+                    break
+                if any(mode != "next" for mode, *_ in segments):
                     continue
-                x, previous = None, None
-                for mode, _, names in segments:
-                    if mode == "aligned":
-                        if x is not None:
-                            start = max(start, x + STEP_SPACE)
-                        break
-                    if mode != "next":
-                        raise AnofitError(f"a {mode} segment of {band_name} stands before the shared pitch")
-                    for name in names:
-                        cell = self.cell_of(name)
-                        x = (x + spacing(previous, cell) if x is not None else 0) + cell.width
-                        previous = cell
+                lead = row(self.new_layout(), band_name, kind, segments, 0, self.cell_of)
+                start = max(start, lead["x1"] - ROW_MARGIN + STEP_SPACE)
         return start
 
     def build(self, reserve=None, under=None):
@@ -136,7 +129,7 @@ class Floorplan:
         pitch = max(self.cell_of(name).width for name in aligned_names) + DEV_SPACE
         aligned = (pitch, self.lead_end())
 
-        # Move both pairs right until the left ends of the latch rows fit before their centred groups
+        # Move both pairs right until the shared pitch ends before the centred groups
         shift = 0
         for band_name, rows_spec in BANDS:
             for kind, segments in rows_spec:

@@ -24,7 +24,9 @@ DEV_SPACE = u(0.45)
 STEP_SPACE = u(1.10)
 RAIL_H = u(0.60)
 TAP_GAP = u(0.45)
-UNDER_EDGE = u(0.25)
+# Under slots keep 0.04 um more than the over pitch, because Magic pads a via1's metal2 by up to 0.01 um to one side
+UNDER_SLOT = u(0.46)
+UNDER_EDGE = UNDER_SLOT - SLOT_EDGE
 NWELL_MARGIN = u(0.40)
 WELL_GAP = u(1.40)
 TRACK_GAP = u(0.30)

@@ -5,7 +5,7 @@ from collections import defaultdict
 from .. import AnofitError
 from .cells import cell_key, polarity, tap_layers
 from .geometry import (DEV_SPACE, NWELL_MARGIN, PAIR_SLOT, RAIL_H, RING_W, ROW_MARGIN, SLOT, SLOT_EDGE, STEP_SPACE,
-                       STUB_W, TAP_GAP, UNDER_EDGE, Placed, Track, u)
+                       STUB_W, TAP_GAP, UNDER_EDGE, UNDER_SLOT, Placed, Track, u)
 
 SUPPLY = {"n": "vss", "p": "vdd"}
 
@@ -55,7 +55,7 @@ def tap_ring(layout, kind, x0, y0, x1, y1):
 
 def diffusion_base(y0, under):
     """Bottom of the diffusion in a row on a rail at y0, with under slots between the rail and the devices."""
-    return y0 + RAIL_H + TAP_GAP + under * SLOT
+    return y0 + RAIL_H + TAP_GAP + under * UNDER_SLOT
 
 
 def row(layout, label, kind, segments, y0, cell_of, under=0, start=0):
@@ -128,11 +128,23 @@ def band(layout, name, rows, y0, under=0):
     y_diff = diffusion_base(y0, under)
     over = defaultdict(list)
     gates = defaultdict(list)
-    for info in rows:
-        kind, placed_row, x0, x1 = info["kind"], info["row"], info["x0"], info["x1"]
-        net_of_rail = supply(kind)
+    # One rail under neighbouring rows of one kind
+    rails = []
+    for info in sorted(rows, key=lambda info: info["x0"]):
+        if rails and rails[-1][0] == info["kind"] and info["x0"] <= rails[-1][2] + u(2):
+            rails[-1][2] = max(rails[-1][2], info["x1"])
+        else:
+            rails.append([info["kind"], info["x0"], info["x1"]])
+    for kind, x0, x1 in rails:
         tap_rail(layout, kind, x0, y0, x1, y0 + RAIL_H)
-        layout.rails[net_of_rail].append((x0, y0, x1, y0 + RAIL_H))
+        layout.rails[supply(kind)].append((x0, y0, x1, y0 + RAIL_H))
+        if polarity(kind) == "p":
+            top_cell = max(p.y + p.cell.box[3] for info in rows for p in info["row"] if info["kind"] == kind)
+            layout.drawing.rect("nwell", x0 - NWELL_MARGIN, y0 - NWELL_MARGIN, x1 + NWELL_MARGIN, top_cell + u(0.1))
+
+    for info in rows:
+        kind, placed_row = info["kind"], info["row"]
+        net_of_rail = supply(kind)
 
         # Supply strips run down to the rail
         for placed in placed_row:
@@ -143,12 +155,9 @@ def band(layout, name, rows, y0, under=0):
                 else:
                     over[net].append((placed, index))
             gates[placed.gate].append(placed)
-        if polarity(kind) == "p":
-            top_cell = max(p.y + p.cell.box[3] for p in placed_row)
-            layout.drawing.rect("nwell", x0 - NWELL_MARGIN, y0 - NWELL_MARGIN, x1 + NWELL_MARGIN, top_cell + u(0.1))
 
     # Over-device slots first, then the under slots nearest the devices
-    under_slots = tuple(y_diff - UNDER_EDGE - k * SLOT for k in range(under))
+    under_slots = tuple(y_diff - UNDER_EDGE - k * UNDER_SLOT for k in range(under))
     for net, pins in over.items():
         heights = [p.strip(i)[3] - p.strip(i)[1] for p, i in pins]
         most = min((h - 2 * SLOT_EDGE) // SLOT for h in heights)
