@@ -6,6 +6,7 @@ ANOFIT = $(VENV)/bin/anofit
 CONFIG = signoff/comparator.toml
 LIMITS = signoff/comparator.limits.toml
 SIZES = designs/comparator/sizes.toml
+BOUNDS = designs/comparator/bounds.toml
 SOURCES = $(wildcard anofit/*.py anofit/*/*.py)
 
 NETLIST = build/designs/comparator/comparator.spice
@@ -39,7 +40,7 @@ $(TABLES): $(LIMITS) $(SOURCES) | $(VENV)/installed
 
 seed: $(SEED)
 
-$(SEED): $(TABLES) $(SIZES) $(SOURCES) | $(VENV)/installed
+$(SEED): $(TABLES) $(SIZES) $(BOUNDS) $(SOURCES) | $(VENV)/installed
 	$(ANOFIT) seed comparator
 
 netlist: $(NETLIST)
@@ -49,7 +50,7 @@ $(NETLIST): $(SIZES) $(SOURCES) | $(VENV)/installed
 
 layout: $(LAYOUT)
 
-$(LAYOUT): $(SIZES) $(SOURCES) | $(VENV)/installed
+$(LAYOUT): $(SIZES) $(BOUNDS) $(SOURCES) | $(VENV)/installed
 	$(ANOFIT) layout comparator
 
 views: netlist layout seed

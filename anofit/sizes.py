@@ -121,3 +121,17 @@ def load(path):
     except UnicodeDecodeError:
         raise AnofitError(f"{path}: not text") from None
     return parse(text, str(path))
+
+
+def dump(groups, title):
+    """Sizes as a file that load reads back, each group with its method and calculation."""
+    lines = [f"# {title}", ""]
+    for name, group in groups.items():
+        lines += [f"[group.{name}]", f'device = "{group.device}"', f"w = {group.w!r}", f"l = {group.l!r}",
+                  f"count = {group.count}", f"method = {_quote(group.method)}",
+                  f"calculation = {_quote(group.calculation)}", ""]
+    return "\n".join(lines)
+
+
+def _quote(text):
+    return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'

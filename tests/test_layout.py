@@ -108,3 +108,88 @@ def test_floorplan_without_a_device_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(floorplan, "BANDS", tuple(shortened))
     with pytest.raises(AnofitError, match="misses mn_eqd"):
         floorplan.Floorplan(groups, cells).build()
+
+
+# Placement at the bounds
+def _at(groups, name, key, value):
+    import dataclasses
+
+    changed = dict(groups)
+    changed[name] = dataclasses.replace(groups[name], **{key: value})
+    return changed
+
+
+def _bound_cases():
+    from anofit import bounds, sizes
+
+    limits = bounds.load(ROOT / "designs/comparator/bounds.toml")
+    today = sizes.load(ROOT / "designs/comparator/sizes.toml")
+    return limits, today, bounds.cases(limits, today, sizes.load(ROOT / "designs/comparator/seed.toml"))
+
+
+@pytest.fixture(scope="module")
+def bound_cells(tmp_path_factory):
+    from anofit import layout as layout_module
+
+    limits, today, cases = _bound_cases()
+    needed = sorted({key for groups in cases.values() for key in layout_module.keys(groups)}, key=str)
+    print(f"layout: generating {len(needed)} device cells for {len(cases)} placements")
+    cells = layout_module.generate_cells(needed, tmp_path_factory.mktemp("bound_cells"))
+    return limits, today, cases, cells
+
+
+def test_every_bound_places(bound_cells):
+    from anofit import layout as layout_module
+
+    limits, _, cases, cells = bound_cells
+    failed = []
+    for name, groups in cases.items():
+        try:
+            _, placement = layout_module.place(groups, cells, limits=limits)
+        except AnofitError as error:
+            failed.append(f"{name}: {error}")
+            continue
+        width, height = layout_module.extent(placement)
+        print(f"layout: {name} placed in {width:.2f} x {height:.2f} um")
+    assert not failed, "\n".join(failed)
+
+
+@pytest.mark.parametrize("name, key, step", [("input_n", "w", 0.01), ("fold_n", "w", -0.01),
+                                             ("delay_p", "l", 0.01), ("tail_n", "l", -0.01)])
+def test_size_past_its_bound_stops(bound_cells, name, key, step):
+    from anofit import layout as layout_module
+
+    limits, today, _, cells = bound_cells
+    end = 1 if step > 0 else 0
+    value = round(limits[name][key][end] + step, 2)
+    print(f"layout: {name} {key} = {value} um, just past its bound")
+    with pytest.raises(AnofitError, match=f"group {name}: {key} = {value:g} is outside its bounds"):
+        layout_module.place(_at(today, name, key, value), cells, limits=limits)
+
+
+def test_floorplan_device_missing_from_topology(bound_cells, monkeypatch):
+    print("layout: a floorplan that places a transistor the topology does not have")
+    from anofit import layout as layout_module
+    from anofit.layout import comparator as floorplan
+
+    limits, today, _, cells = bound_cells
+    band, rows = floorplan.BANDS[-1]
+    kind, segments = rows[-1]
+    mode, where, names = segments[0]
+    grown = rows[:-1] + ((kind, ((mode, where, names + ("mp_spare",)),) + segments[1:]),)
+    monkeypatch.setattr(floorplan, "BANDS", floorplan.BANDS[:-1] + ((band, grown),))
+    with pytest.raises(AnofitError, match="places mp_spare, which the topology does not have"):
+        layout_module.place(today, cells, limits=limits)
+    with pytest.raises(AnofitError, match="places mp_spare, which the topology does not have"):
+        layout_module.keys(today)
+
+
+def test_cell_names_follow_sizes():
+    print("layout: every cell key has a name of its own")
+    from anofit.layout.cells import cell_name
+
+    keys = [("nfet_g5v0d10v5", 0.42, 0.5, 1, True), ("nfet_g5v0d10v5", 0.42, 0.5, 1, False),
+            ("nfet_g5v0d10v5", 4.2, 0.5, 1, True), ("nfet_g5v0d10v5", 0.42, 5.0, 1, True),
+            ("nfet_g5v0d10v5", 0.42, 0.5, 2, True), ("pfet_g5v0d10v5", 0.42, 0.5, 1, True)]
+    names = [cell_name(*key) for key in keys]
+    assert len(set(names)) == len(names), names

@@ -51,3 +51,14 @@ def test_committed_sizes_give_netlist(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     assert ".subckt comparator" in out.read_text()
+
+
+def test_dump_reads_back():
+    print("sizes: a dumped size set reads back equal, quotes and backslashes included")
+    import dataclasses
+
+    from anofit import sizes as sizes_module
+
+    groups = sizes_module.load(Path(__file__).resolve().parent.parent / "designs/comparator/sizes.toml")
+    groups["clk_n"] = dataclasses.replace(groups["clk_n"], calculation='a "quoted" \\ note')
+    assert sizes_module.parse(sizes_module.dump(groups, "test")) == groups

@@ -4,7 +4,7 @@ import re
 import shutil
 from pathlib import Path
 
-from .. import AnofitError, kit
+from .. import AnofitError, bounds, kit
 from . import comparator
 from .cells import cell_key, generate_cells, read_cell
 from .geometry import M3_W, TRACK_W, UNIT, Shape, u
@@ -21,13 +21,19 @@ def floorplan(block):
     return FLOORPLANS[block]
 
 
+def bounds_path(block):
+    return Path("designs") / block / "bounds.toml"
+
+
 def keys(groups, block="comparator"):
     return floorplan(block).keys(groups)
 
 
-def place(groups, cells, block="comparator"):
+def place(groups, cells, block="comparator", limits=None):
     """Place and route in a few passes: each gate channel shrinks to the slots that the routing used, and a band
-    whose source and drain nets find no slot over the devices gets one more under slot."""
+    whose source and drain nets find no slot over the devices gets one more under slot. Sizes outside the block's
+    bounds stop it."""
+    bounds.check(groups, limits if limits is not None else bounds.load(bounds_path(block)))
     plan = floorplan(block).Floorplan(groups, cells)
     reserve, under = {}, {}
     last = None
@@ -61,8 +67,10 @@ def extent(placement):
             (max(band["top"] for band in bands) - min(band["bottom"] for band in bands)) / UNIT)
 
 
-def draw(groups, out_dir, block="comparator"):
+def draw(groups, out_dir, block="comparator", limits=None):
     print(f"layout: kit {kit.root() / kit.NAME}")
+    limits = limits if limits is not None else bounds.load(bounds_path(block))
+    bounds.check(groups, limits)
     out_dir = Path(out_dir)
     for stale in (out_dir / f"{block}.mag", out_dir / f"{block}.gds"):
         stale.unlink(missing_ok=True)
@@ -73,7 +81,7 @@ def draw(groups, out_dir, block="comparator"):
     needed = keys(groups, block)
     print(f"layout: generating {len(needed)} device cells with the kit's generators")
     cells = generate_cells(needed, cells_dir)
-    layout, placement = place(groups, cells, block)
+    layout, placement = place(groups, cells, block, limits)
     width, height = extent(placement)
     print(f"layout: placed {block} in {width:.2f} x {height:.2f} um")
     script = write_script(layout.drawing, out_dir, block)

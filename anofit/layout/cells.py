@@ -28,15 +28,22 @@ def cell_key(kind, w, l, nf, gate_top):
     return (kind, round(w, 3), round(l, 3), nf, gate_top)
 
 
+def cell_name(kind, w, l, nf, gate_top):
+    size = f"w{w:g}_l{l:g}_nf{nf}_{'top' if gate_top else 'bottom'}".replace(".", "p")
+    return f"{kind}_{size}"
+
+
 def generate_cells(keys, folder):
     lines = ["drc off", "load anofit_scratch -silent"]
     for index, (kind, w, l, nf, gate_top) in enumerate(keys):
         polarity(kind)
         top, bottom = (1, 0) if gate_top else (0, 1)
+        # Name each cell by its sizes, because the generator's own names are drawn at random and can repeat
         lines += [
             "box 0 0 0 0",
             f"magic::gencell {DEVICES[kind][1]} v{index} w {w} l {l} nf {nf} m 1 guard 0 "
             f"full_metal 1 topc {top} botc {bottom}",
+            f"cellname rename [instance list celldef v{index}] {cell_name(kind, w, l, nf, gate_top)}",
             f'puts "ANOFIT CELL {index} [instance list celldef v{index}]"',
         ]
     lines += ["writeall force", 'puts "ANOFIT DONE"', "quit -noprompt"]
@@ -50,6 +57,8 @@ def generate_cells(keys, folder):
     for index, key in enumerate(keys):
         if index not in names:
             raise AnofitError(f"magic made no cell for device {key}")
+        if names[index] != cell_name(*key):
+            raise AnofitError(f"magic named the cell of device {key} {names[index]}, not {cell_name(*key)}")
         cells[key] = read_cell(key, names[index], folder / f"{names[index]}.mag")
     return cells
 

@@ -3,12 +3,13 @@
 from .. import AnofitError
 from ..comparator import NMOS, PMOS, devices
 from .cells import cell_key
-from .geometry import DEV_SPACE, NWELL_MARGIN, RING_W, ROW_MARGIN, SLOT, STEP_SPACE, WELL_GAP, Layout, Track, u
+from .geometry import M3_PITCH, NWELL_MARGIN, RING_W, ROW_MARGIN, SLOT, WELL_GAP, Layout, Track, u
 from .primitives import band, common_centroid_pair, pair_channel, pair_keys, pair_width, row, spacing
 from .routing import assign_tracks, choose_columns, draw_routes
 
 # Bands from bottom to top. Each row has segments: a group centred over a pair block (its right half drawn
-# mirrored), devices placed next along the row from the left, or devices on the pitch shared by the two latch rows.
+# mirrored), devices placed next along the row from the left, or devices on positions shared by the two latch rows
+# (mp_eqd, the slow pull-up, stands in the long row, so its position in the PMOS row stays empty).
 # The long devices (the tail limiters and the slow pull-up of eqd) stand in rows of their own at the left end of
 # the latch bands, on rails of their own, so that the latch rows hold only the latch, the clock buffer and the logic.
 BANDS = (
@@ -16,11 +17,11 @@ BANDS = (
               (PMOS, (("center", "pn", ("mp_load_p", "mp_load_n")),)))),
     ("pairs", ()),
     ("latch_n", ((NMOS, (("next", None, ("mn_tail", "mn_tail_switch")),)),
-                 (NMOS, (("aligned", None, ("mn_enb", "mn_nor_a", "mn_nor_b", "mn_ckb", "mn_ck", "mn_eqd")),
+                 (NMOS, (("aligned", None, ("mn_eqd", "mn_enb", "mn_nor_a", "mn_nor_b", "mn_ckb", "mn_ck")),
                          ("center", "pn", ("mn_outp", "mn_lx_p", "mn_lin_p", "mn_ltail", "mn_lin_n", "mn_lx_n",
                                            "mn_outn")))))),
     ("latch_p", ((PMOS, (("next", None, ("mp_tail", "mp_tail_switch", "mp_eqd")),)),
-                 (PMOS, (("aligned", None, ("mp_enb", "mp_nor_a", "mp_nor_b", "mp_ckb", "mp_ck")),
+                 (PMOS, (("aligned", None, (None, "mp_enb", "mp_nor_a", "mp_nor_b", "mp_ckb", "mp_ck")),
                          ("center", "pn", ("mp_outp", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_eq", "mp_lx_n",
                                            "mp_rst_ln", "mp_rst_xn", "mp_outn")))))),
 )
@@ -31,6 +32,9 @@ PAIRS = {
 }
 # Nets routed as mirror images of each other, and the block whose centre is the axis
 MIRRORED = {"ap": ("an", "pn"), "xp": ("xn", "pn"), "lp": ("ln", "pn"), "outp": ("outn", "pn"), "fp": ("fn", "pp")}
+# A pair block is at least wide enough for the mirrored columns that join its rows (1.2, 2.4 and 3.6 um either
+# side of its axis), the landing columns of its nets above and below beyond them, and 1 um inside its ring
+PAIR_LEAST_WIDTH = 2 * (u(3.6) + 3 * M3_PITCH + u(1.0) + RING_W)
 PORT_TOP = ("clk", "outp", "outn", "vdd")
 PORT_BOTTOM = ("vss",)
 INPUTS = "pairs.inputs"
@@ -51,8 +55,8 @@ def _unit_names(kind, inputs, count):
     return {side: [f"{prefix}_{net}_{index}" for index in range(1, count + 1)] for side, net in zip("AB", inputs)}
 
 
-def row_names(bands=BANDS):
-    return [name for _, rows in bands for _, segments in rows for _, _, names in segments for name in names]
+def row_names():
+    return [name for _, rows in BANDS for _, segments in rows for _, _, names in segments for name in names if name]
 
 
 def keys(groups):
@@ -99,18 +103,34 @@ class Floorplan:
             resolved.append((mode, where, names))
         return resolved
 
-    def lead_end(self):
-        """Where the shared pitch starts: past the rows that stand before it in the same bands."""
-        start = ROW_MARGIN
-        for band_name, rows in BANDS:
-            for kind, segments in rows:
-                if any(mode == "aligned" for mode, *_ in segments):
-                    break
-                if any(mode != "next" for mode, *_ in segments):
-                    continue
-                lead = row(self.new_layout(), band_name, kind, segments, 0, self.cell_of)
-                start = max(start, lead["x1"] - ROW_MARGIN + STEP_SPACE)
-        return start
+    def aligned_centers(self):
+        """Centres of the shared positions of the digital devices next to the latch.
+
+        Each position stands as close to the one before as the devices of every row allow (the wider spacing
+        where neighbours differ in height), and the first one past the long row of its band."""
+        rows = []
+        for band_name, rows_spec in BANDS:
+            before = None
+            for kind, segments in rows_spec:
+                aligned = [names for mode, _, names in segments if mode == "aligned"]
+                if aligned:
+                    rows.append((before, [self.cell_of(n) if n else None for n in aligned[0]]))
+                elif all(mode == "next" for mode, *_ in segments):
+                    before = row(self.new_layout(), band_name, kind, segments, 0, self.cell_of)["row"][-1]
+        count = max(len(cells) for _, cells in rows)
+        last = [(before.right, before.cell) if before else (ROW_MARGIN, None) for before, _ in rows]
+        centers = []
+        for index in range(count):
+            center = 0
+            for (right, cell), (_, cells) in zip(last, rows):
+                if index < len(cells) and cells[index]:
+                    gap = spacing(cell, cells[index]) if cell else 0
+                    center = max(center, right + gap + (cells[index].width + 1) // 2)
+            for number, (_, cells) in enumerate(rows):
+                if index < len(cells) and cells[index]:
+                    last[number] = (center + cells[index].width - (cells[index].width + 1) // 2, cells[index])
+            centers.append(center)
+        return centers
 
     def build(self, reserve=None, under=None):
         groups, cells = self.groups, self.cells
@@ -118,16 +138,12 @@ class Floorplan:
         layout = self.new_layout()
 
         # Fix the pair blocks' x first: the other rows centre their groups on them
-        widths = {name: pair_width(kind, groups[group].w, groups[group].l, cells)
+        widths = {name: pair_width(kind, groups[group].w, groups[group].l, cells, PAIR_LEAST_WIDTH)
                   for name, (group, kind, *_) in PAIRS.items()}
         n_x0 = widths["pp"] + WELL_GAP + NWELL_MARGIN
         centers = {"pn": n_x0 + widths["pn"] // 2, "pp": widths["pp"] // 2}
 
-        # Shared pitch of the digital devices next to the latch
-        aligned_names = [n for _, rows in BANDS for _, segments in rows for mode, _, names in segments
-                         if mode == "aligned" for n in names]
-        pitch = max(self.cell_of(name).width for name in aligned_names) + DEV_SPACE
-        aligned = (pitch, self.lead_end())
+        aligned = self.aligned_centers()
 
         # Move both pairs right until the shared pitch ends before the centred groups
         shift = 0
@@ -141,7 +157,7 @@ class Floorplan:
                 _, block, names = segments[modes.index("center")]
                 items = [self.cell_of(name) for name in names]
                 width = sum(c.width for c in items) + sum(spacing(a, b) for a, b in zip(items, items[1:]))
-                end = max(p.right for p in lead["row"]) + STEP_SPACE
+                end = lead["row"][-1].right + spacing(lead["row"][-1].cell, items[0])
                 shift = max(shift, end - (centers[block] - width // 2))
         p_x0 = shift
         n_x0 += shift
@@ -191,7 +207,8 @@ class Floorplan:
                 group, kind, inputs, drains, tail = PAIRS[name]
                 blocks[name] = common_centroid_pair(
                     layout, name, kind, groups[group].w, groups[group].l, x0, y, cells,
-                    _unit_names(kind, inputs, groups[group].count), inputs, drains, tail, channel0)
+                    _unit_names(kind, inputs, groups[group].count), inputs, drains, tail, channel0,
+                    PAIR_LEAST_WIDTH)
             slot_of = blocks["pp"]["slots"]
             if slot_of != blocks["pn"]["slots"]:
                 raise AnofitError("the two pair blocks' gate channels are not aligned")

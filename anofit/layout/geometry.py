@@ -22,6 +22,7 @@ M3_PITCH = u(0.80)
 STUB_W = u(0.26)
 DEV_SPACE = u(0.45)
 STEP_SPACE = u(1.10)
+HVI_LEAST = u(0.47)
 RAIL_H = u(0.60)
 TAP_GAP = u(0.45)
 # Under slots keep 0.04 um more than the over pitch, because Magic pads a via1's metal2 by up to 0.01 um to one side

@@ -4,7 +4,7 @@ from collections import defaultdict
 
 from .. import AnofitError
 from .cells import cell_key, polarity, tap_layers
-from .geometry import (DEV_SPACE, NWELL_MARGIN, PAIR_SLOT, RAIL_H, RING_W, ROW_MARGIN, SLOT, SLOT_EDGE, STEP_SPACE,
+from .geometry import (DEV_SPACE, HVI_LEAST, NWELL_MARGIN, PAIR_SLOT, RAIL_H, RING_W, ROW_MARGIN, SLOT, SLOT_EDGE, STEP_SPACE,
                        STUB_W, TAP_GAP, UNDER_EDGE, UNDER_SLOT, Placed, Track, u)
 
 SUPPLY = {"n": "vss", "p": "vdd"}
@@ -15,9 +15,10 @@ def supply(kind):
 
 
 def spacing(left, right):
-    # The thick-oxide marker leaves a notch between neighbours of unequal width
-    same = left.diff[1] - left.diff[0] == right.diff[1] - right.diff[0]
-    return DEV_SPACE if same else STEP_SPACE
+    # The kit grows the thick-oxide marker of a diffusion narrower than 0.47 um to 0.84 um inside its cell, but the
+    # marker that joins two neighbours follows the diffusion itself, so such a device leaves a notch next to it
+    heights = [cell.diff[1] - cell.diff[0] for cell in (left, right)]
+    return STEP_SPACE if min(heights) < HVI_LEAST else DEV_SPACE
 
 
 def device(layout, name, cell, x, y, nets=None):
@@ -61,9 +62,9 @@ def diffusion_base(y0, under):
 def row(layout, label, kind, segments, y0, cell_of, under=0, start=0):
     """Devices in a row above a rail at y0, left to right by segment.
 
-    A segment is ("center", axis, names): centred on x = axis with its right half drawn mirrored; ("next", names):
-    each after the one before; or ("aligned", (pitch, x0), names): on a shared pitch from x0. The first device
-    of a row that starts with "next" stands at start."""
+    A segment is ("center", axis, names): centred on x = axis with its right half drawn mirrored; ("next", None,
+    names): each after the one before; or ("aligned", centres, names): each on its centre, None for an empty one.
+    The first device of a row that starts with "next" stands at start."""
 
     def gaps(cells_in_order):
         return [spacing(a, b) for a, b in zip(cells_in_order, cells_in_order[1:])]
@@ -75,6 +76,9 @@ def row(layout, label, kind, segments, y0, cell_of, under=0, start=0):
     for mode, where, names in segments:
         items = []
         for name in names:
+            if name is None:
+                items.append((None, None))
+                continue
             if name not in layout.devices:
                 raise AnofitError(f"the floorplan places {name}, which the topology does not have")
             if layout.kind(name) != kind:
@@ -104,13 +108,13 @@ def row(layout, label, kind, segments, y0, cell_of, under=0, start=0):
                 placed_row.append(placed)
                 x = placed.right
         elif mode == "aligned":
-            pitch, first = where
-            if x is not None and first < x + STEP_SPACE:
-                raise AnofitError(f"the shared-pitch devices of {label} overlap the devices before them")
-            for index, (name, cell) in enumerate(items):
-                center = first + index * pitch + pitch // 2
-                placed = device(layout, name, cell, center - (cell.box[0] + cell.box[2]) // 2,
-                                y_diff - cell.diff[0])
+            for center, (name, cell) in zip(where, items):
+                if name is None:
+                    continue
+                left = center - (cell.width + 1) // 2
+                if placed_row and left < placed_row[-1].right + spacing(placed_row[-1].cell, cell):
+                    raise AnofitError(f"{name} stands too close to {placed_row[-1].name} in {label}")
+                placed = device(layout, name, cell, left - cell.box[0], y_diff - cell.diff[0])
                 placed_row.append(placed)
                 x = placed.right
         else:
@@ -156,6 +160,10 @@ def band(layout, name, rows, y0, under=0):
                     over[net].append((placed, index))
             gates[placed.gate].append(placed)
 
+            # Bridge the gate pads of a device of several fingers
+            if len(placed.cell.gates) > 1:
+                layout.drawing.rect("m1", *placed.gate_span())
+
     # Over-device slots first, then the under slots nearest the devices
     under_slots = tuple(y_diff - UNDER_EDGE - k * UNDER_SLOT for k in range(under))
     for net, pins in over.items():
@@ -192,10 +200,11 @@ def pair_keys(kind, w, l):
     return [cell_key(kind, w / 2, l, nf, top) for top in (True, False) for nf in (2, 1)]
 
 
-def pair_width(kind, w, l, cells):
+def pair_width(kind, w, l, cells, least=0):
+    """Width of a pair block, widened to least with equal room inside both ends of its ring."""
     unit = cells[cell_key(kind, w / 2, l, 2, True)].width
     dummy = cells[cell_key(kind, w / 2, l, 1, True)].width
-    return 2 * (RING_W + TAP_GAP) + 4 * unit + 2 * dummy + 5 * DEV_SPACE
+    return max(2 * (RING_W + TAP_GAP) + 4 * unit + 2 * dummy + 5 * DEV_SPACE, least)
 
 
 def pair_channel(kind, w, l, y0, cells):
@@ -207,9 +216,10 @@ def pair_channel(kind, w, l, y0, cells):
     return max(tops) + u(0.40)
 
 
-def common_centroid_pair(layout, name, kind, w, l, x0, y0, cells, units, inputs, drains, tail, channel0):
+def common_centroid_pair(layout, name, kind, w, l, x0, y0, cells, units, inputs, drains, tail, channel0, least=0):
     """Units of sides A and B (units maps "A" and "B" to their four device names) in the patterns DABBAD and
-    DBAABD, each row ended by dummies, in a tap ring; returns the block with its rows, axis and channel."""
+    DBAABD, each row ended by dummies, in a tap ring at least as wide as least; returns the block with its rows,
+    axis and channel."""
     wf = w / 2
     unit_top, unit_bottom = cells[cell_key(kind, wf, l, 2, True)], cells[cell_key(kind, wf, l, 2, False)]
     dummy_top, dummy_bottom = cells[cell_key(kind, wf, l, 1, True)], cells[cell_key(kind, wf, l, 1, False)]
@@ -219,7 +229,8 @@ def common_centroid_pair(layout, name, kind, w, l, x0, y0, cells, units, inputs,
         for unit in units[side]:
             if unit not in layout.devices:
                 raise AnofitError(f"the floorplan places {unit}, which the topology does not have")
-    inside = x0 + RING_W + TAP_GAP
+    width = pair_width(kind, w, l, cells, least)
+    inside = x0 + RING_W + TAP_GAP + (width - pair_width(kind, w, l, cells)) // 2
     net_of_ring = supply(kind)
     ybase = y0 + RING_W + TAP_GAP
     taken = {"A": 0, "B": 0, "D": 0}
@@ -242,7 +253,7 @@ def common_centroid_pair(layout, name, kind, w, l, x0, y0, cells, units, inputs,
 
     # Lower row with gates on top, upper row with gates below in the mirrored pattern
     lower = place_pair_row(PATTERNS[0], unit_top, dummy_top, ybase)
-    x_end = lower[-1].right
+    x_end = x0 + width - RING_W - TAP_GAP
     channel1 = channel0 + PAIR_SLOT
     pad_bottom_rel = min(min(g[1] for g in c.gates) - c.diff[0] for c in (unit_bottom, dummy_bottom))
     upper = place_pair_row(PATTERNS[1], unit_bottom, dummy_bottom, channel1 + u(0.40) - pad_bottom_rel)
@@ -259,12 +270,17 @@ def common_centroid_pair(layout, name, kind, w, l, x0, y0, cells, units, inputs,
             strips = [placed.strip(i) for i in range(len(placed.cell.strips))]
             gx0, gy0, gx1, gy1 = placed.gate_span()
             ym = (strips[0][1] + strips[0][3]) // 2
-            xm = (gx0 + gx1) // 2
             if placed is placed_row[0]:
                 drawing.rect("m1", x0 + RING_W - u(0.1), ym - u(0.25), strips[-1][2], ym + u(0.25))
             else:
                 drawing.rect("m1", strips[0][0], ym - u(0.25), x1 - RING_W + u(0.1), ym + u(0.25))
-            drawing.rect("m1", xm - u(0.25), min(gy0, ym), xm + u(0.25), max(gy1, ym))
+            # A short gate leaves no room for the bar to it between the strips, so there the bar spans both strips
+            room = strips[1][0] - strips[0][2]
+            if room >= u(0.5) + 2 * u(0.14):
+                xm = (strips[0][2] + strips[1][0]) // 2
+                drawing.rect("m1", xm - u(0.25), min(gy0, ym), xm + u(0.25), max(gy1, ym))
+            else:
+                drawing.rect("m1", strips[0][0], min(gy0, ym), strips[-1][2], max(gy1, ym))
 
     # Bridge the two gate pads of each unit
     for placed_row in rows:

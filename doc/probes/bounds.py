@@ -1,0 +1,86 @@
+# Layouts at the size bounds through signoff
+#
+# Writes the netlist and draws the layout of every bound case (anofit.bounds.cases: each size of each group alone at
+# either end, every group at once at either end, today's and the seed's sizes), then runs signoff's drc, lvs and pex
+# on each in a folder of its own under build/probes/bounds, WORKERS at a time, and prints a table of the verdicts,
+# the drawn area and the extracted wiring.
+# usage: .venv/bin/python doc/probes/bounds.py WORKERS [CASE ...]   (from the repository root)
+
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from anofit import bounds, kit, sizes
+
+OUT = Path("build/probes/bounds")
+CONFIG = """# Bound case {case}
+include = "signoff/comparator.limits.toml"
+name = "bounds-{slug}"
+
+[[cell]]
+name = "comparator"
+layout = "{folder}/comparator.gds"
+schematic = "{folder}/comparator.spice"
+ports = "inp inn clk outp outn vdd vss"
+parasitics = "rc"
+"""
+
+
+def slug(case):
+    return re.sub(r"[^a-z0-9]+", "-", case.lower()).strip("-")
+
+
+def run(case, groups):
+    folder = OUT / slug(case)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sizes.toml").write_text(sizes.dump(groups, f"Bound case {case}, written by doc/probes/bounds.py"))
+    (folder / "signoff.toml").write_text(CONFIG.format(case=case, slug=slug(case), folder=folder))
+    env = kit.environment()
+    anofit = ".venv/bin/anofit"
+    steps = [[anofit, "netlist", "comparator", "--sizes", str(folder / "sizes.toml"),
+              "--out", str(folder / "comparator.spice")],
+             [anofit, "layout", "comparator", "--sizes", str(folder / "sizes.toml"), "--out", str(folder)],
+             ["signoff", "run", str(folder / "signoff.toml"), "--only", "drc,lvs,pex", "-v"]]
+    log = []
+    for step in steps:
+        result = subprocess.run(step, capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
+        log.append(result.stdout + result.stderr)
+        if step[0] != "signoff" and result.returncode:
+            break
+    (folder / "probe.log").write_text("\n".join(log))
+    text = log[-1]
+    verdicts = {name: verdict for verdict, name in re.findall(r"^(PASS|FAIL)\s+(drc|lvs|pex)\b", text, re.M)}
+    report = Path("build/signoff") / f"bounds-{slug(case)}" / "report.json"
+    figures = json.loads(report.read_text()).get("figures", {}) if report.exists() else {}
+    return case, verdicts, figures.get("comparator.area_um2"), figures.get("comparator.wiring_fF")
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise SystemExit("usage: bounds.py WORKERS [CASE ...]")
+    workers = int(argv[1])
+    limits = bounds.load("designs/comparator/bounds.toml")
+    cases = bounds.cases(limits, sizes.load("designs/comparator/sizes.toml"),
+                         sizes.load("designs/comparator/seed.toml"))
+    chosen = argv[2:] or list(cases)
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    print(f"bounds: {len(chosen)} cases, {workers} at a time")
+    rows = []
+    with ThreadPoolExecutor(workers) as pool:
+        for case, verdicts, area, wiring in pool.map(lambda case: run(case, cases[case]), chosen):
+            line = " ".join(f"{name} {verdicts.get(name, 'NOT RUN')}" for name in ("drc", "lvs", "pex"))
+            print(f"bounds: {case}: {line}, area {area} um2, wiring {wiring} fF", flush=True)
+            rows.append((case, verdicts, area, wiring))
+    failed = [case for case, verdicts, *_ in rows if any(verdicts.get(n) != "PASS" for n in ("drc", "lvs", "pex"))]
+    print(f"bounds: {len(rows) - len(failed)} of {len(rows)} cases pass drc, lvs and pex")
+    for case in failed:
+        print(f"bounds: failed {case} (log {OUT / slug(case) / 'probe.log'})")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
