@@ -27,9 +27,10 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        wiring; two refinements with one seed write identical files. So far: seed.toml under [[rebuilt]],
        ``test_seed_twice_is_identical`` (tests/test_seed.py), and ``make check-seed`` after signoff in CI, which
        compares the placement's wiring model with signoff's comparator.wiring_fF.
-     - Partly built. The wiring model (``anofit.seed.placement``) exists and CI rebuilds seed.toml from tables
-       and equations. The model gives 228 against 356 fF extracted, outside the factor of 1.5 (pending row
-       checks:seed_equations). The refinement, its trial record and sizes.toml under [[rebuilt]] are not built.
+     - Partly built. The wiring model (``anofit.seed.placement``) places today's sizes and the seed's, and CI
+       rebuilds seed.toml from tables, equations and the seed's placement. The model gives about 0.64 of the
+       extracted wiring for both, outside the factor of 1.5 (pending row checks:seed_equations, note DR1). The
+       refinement, its trial record and sizes.toml under [[rebuilt]] are not built.
    * - DR2
      - Generators wrote into committed paths, so [[rebuilt]] compared a file with itself. Views read signoff's
        output before signoff ran.
@@ -263,6 +264,42 @@ costs time or hides a figure without passing a bad block. The notes under the ta
 
 Notes
 -----
+
+DR1
+  The placement's wiring model against signoff's extraction, for the layout of commit 3f37b81 drawn from
+  today's sizes and from the seed's (``doc/probes/bounds.py`` cases today and seed, signoff drc, lvs and pex on
+  each, all passing). The model is ``anofit.seed.placement``: the area and perimeter capacitance to substrate of
+  the placed li, m1, m2 and m3 shapes, and the width times the height of the placed bands. The drawn area and
+  the wiring are signoff's comparator.area_um2 and comparator.wiring_fF. The layout of commit 0f6b062, the one
+  before the layout code was split into its two layers, measured 2,383 um^2 and 356.2 fF of wiring through
+  the same three checks.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Sizes
+       - Placed area, um^2
+       - Drawn area, um^2
+       - Model wiring, fF
+       - Extracted wiring, fF
+       - Ratio
+     * - today's (sizes.toml)
+       - 2,254
+       - 2,299
+       - 221.6
+       - 349.9
+       - 0.633
+     * - seed's (seed.toml)
+       - 2,232
+       - 2,268
+       - 219.3
+       - 336.4
+       - 0.652
+
+  Both ratios lie outside the factor of 1.5 that the check allows (0.667 to 1.5). The model leaves out the
+  metal inside the device cells (the source and drain strips and the gate pads) and the coupling between
+  parallel wires, which the extraction counts. The miss stays in checks:seed_equations until the wiring model
+  takes them in.
 
 DR2
   ``anofit netlist comparator`` writes only build/designs/comparator/comparator.spice, and ``make promote``
@@ -560,10 +597,13 @@ DR8
   The extraction does not repeat: three runs of ``anofit layout`` and ``signoff extract`` on the same sources gave
   top-level Magic views that differ only in their timestamps (two of them compared), and extracted netlists of two
   different sha256 (260c4b59027ee7ee once, ebc8806c9ad22731 twice), which differ in node names such as the numbering
-  of vdd's labels; a third, 50c1c9d73d653df0, came from another rebuild. Where in the chain from the Magic view
-  through the GDS to the extraction the names come apart was not traced. The study ran on the first, while CI
+  of vdd's labels; a third, 50c1c9d73d653df0, came from another rebuild. The study ran on the first, while CI
   extracts its own. Whether the figures differ between them was not run; the study's input table names the netlist
-  it took.
+  it took. The cause was the device cells: the kit's generator names each cell with a random suffix, and the
+  names set the order in which the extraction numbers nodes. In a run that generated 116 cells at once, two
+  different devices even took one name, and the second cell overwrote the first. The layout code now renames
+  every cell by its sizes (``anofit.layout.cells.cell_name``). Two draws and extractions of commit 3f37b81's
+  layout then gave one netlist, sha256 5195f72e44ba50a0, from GDS files that differ only in their timestamps.
 
 SR1
   A slow ramp of the differential input from -4 to +4 mV in 0.4 mV steps (doc/probes/ramp.sp on the extracted

@@ -2,8 +2,8 @@
 #
 # Writes the netlist and draws the layout of every bound case (anofit.bounds.cases: each size of each group alone at
 # either end, every group at once at either end, today's and the seed's sizes), then runs signoff's drc, lvs and pex
-# on each in a folder of its own under build/probes/bounds, WORKERS at a time, and prints a table of the verdicts,
-# the drawn area and the extracted wiring.
+# on each in a folder of its own under build/probes/bounds, WORKERS at a time, and prints the verdicts, the drawn
+# area and the extracted wiring. With no CASE given it writes them as a table to reports/layout-bounds.md.
 # usage: .venv/bin/python doc/probes/bounds.py WORKERS [CASE ...]   (from the repository root)
 
 import json
@@ -17,6 +17,7 @@ from pathlib import Path
 from anofit import bounds, kit, sizes
 
 OUT = Path("build/probes/bounds")
+REPORT = Path("reports/layout-bounds.md")
 CONFIG = """# Bound case {case}
 include = "signoff/comparator.limits.toml"
 name = "bounds-{slug}"
@@ -59,6 +60,26 @@ def run(case, groups):
     return case, verdicts, figures.get("comparator.area_um2"), figures.get("comparator.wiring_fF")
 
 
+def write_report(rows, passed):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "anofit", "designs"], capture_output=True,
+                           text=True).stdout.strip()
+    lines = ["# Layouts at the size bounds", "",
+             "Written by `.venv/bin/python doc/probes/bounds.py WORKERS` on commit "
+             f"{commit}{' with uncommitted changes to anofit or designs' if dirty else ''}. Each case draws the "
+             "layout of one size set with `anofit layout comparator --sizes` and runs `signoff run --only drc,lvs,pex` "
+             "on it. The area is signoff's comparator.area_um2 of the drawn cell and the wiring its "
+             "comparator.wiring_fF of the extracted netlist.", "",
+             f"{passed} of {len(rows)} cases pass drc, lvs and pex.", "",
+             "| Case | drc | lvs | pex | Area, um^2 | Wiring, fF |", "|---|---|---|---|---|---|"]
+    for case, verdicts, area, wiring in rows:
+        figures = [f"{area:.0f}" if area else "none", f"{wiring:.1f}" if wiring else "none"]
+        lines.append(f"| {case} | " + " | ".join(verdicts.get(n, "not run") for n in ("drc", "lvs", "pex")) +
+                     " | " + " | ".join(figures) + " |")
+    REPORT.write_text("\n".join(lines) + "\n")
+    print(f"bounds: wrote {REPORT}")
+
+
 def main(argv):
     if len(argv) < 2:
         raise SystemExit("usage: bounds.py WORKERS [CASE ...]")
@@ -76,6 +97,8 @@ def main(argv):
             print(f"bounds: {case}: {line}, area {area} um2, wiring {wiring} fF", flush=True)
             rows.append((case, verdicts, area, wiring))
     failed = [case for case, verdicts, *_ in rows if any(verdicts.get(n) != "PASS" for n in ("drc", "lvs", "pex"))]
+    if not argv[2:]:
+        write_report(rows, len(rows) - len(failed))
     print(f"bounds: {len(rows) - len(failed)} of {len(rows)} cases pass drc, lvs and pex")
     for case in failed:
         print(f"bounds: failed {case} (log {OUT / slug(case) / 'probe.log'})")

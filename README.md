@@ -42,11 +42,17 @@ The netlist is written by `anofit netlist comparator` from the topology in anofi
 
 ### Layout
 
-`anofit layout comparator` writes a Magic script, build/layout/comparator.tcl, and Magic draws every transistor with the kit's own device generator. The pair band sits in the middle of the floorplan. The PMOS input pair is at the left in an n-tap ring on vdd inside its n-well, and the NMOS pair at the right in a p-tap ring on vss. Each pair has two rows of unit devices, ABBA in the lower row and BAAB in the upper one, with a dummy at both ends of every row tied to its ring. The gates of both rows face a shared channel that carries inp and inn across both pairs.
+`anofit layout comparator` writes a Magic script, build/layout/comparator.tcl, and Magic draws every transistor with the kit's own device generator. The layout code has two layers. anofit/layout/geometry.py, cells.py, primitives.py, routing.py and magic.py know no block: device cells from the generator (each named by its sizes, such as nfet_g5v0d10v5_w2_l0p5_nf1_top), rows on tap rails, tap rings, the common-centroid pair block with its dummies, metal2 tracks over and under the devices, gate channels, metal3 columns, supplies, ports and the Magic run. anofit/layout/comparator.py is the comparator's floorplan: it names the bands, the rows, the pair blocks and the mirrored nets, and calls the generic layer. A later block adds a floorplan of its own.
 
-Above the pair band are the NMOS and PMOS rows of the latch, centred on the NMOS pair and drawn as mirror images about its centre line, with the output inverters at their ends. The two tail limiters and their switches stand at the left end of these rows, and the clock buffer and the enable logic sit between them and the latch. The bottom band holds the folding diodes, mirrors and their equalizer centred under the PMOS pair, and the diode loads centred under the NMOS pair. Each row stands on a tap rail, and each rail or ring reaches a vss or vdd column at the left or right edge. Sources and drains connect to metal2 tracks over the devices, gates to metal2 tracks in a channel above the row, and metal3 columns join the rows.
+The pair band sits in the middle of the floorplan. The PMOS input pair is at the left in an n-tap ring on vdd inside its n-well, and the NMOS pair at the right in a p-tap ring on vss. Each pair has two rows of unit devices, ABBA in the lower row and BAAB in the upper one, with a dummy at both ends of every row tied to its ring. The gates of both rows face a shared channel that carries inp and inn across both pairs. A pair block is at least 15.2 um wide, so that the columns that join its rows and leave it always fit.
+
+Above the pair band are the NMOS and PMOS rows of the latch, centred on the NMOS pair and drawn as mirror images about its centre line, with the output inverters at their ends. The long devices (the two tail limiters, their switches and the slow pull-up of eqd) stand in rows of their own on rails of their own at the left end of these bands, and the clock buffer and the enable logic sit between them and the latch, on positions shared by both rows. The bottom band holds the folding diodes, mirrors and their equalizer centred under the PMOS pair, and the diode loads centred under the NMOS pair. Each row stands on a tap rail, and each rail or ring reaches a vss or vdd column at the left or right edge. Sources and drains connect to metal2 tracks over the devices, gates to metal2 tracks in a channel above the row, and metal3 columns join the rows.
+
+Rows and channels are sized from what they hold. A row is as long as its devices, with 0.45 um between neighbours and 1.1 um next to a diffusion narrower than 0.47 um, whose thick-oxide marker the kit grows beyond the diffusion. A gate channel gets as many slots as its nets take. A source or drain net that finds no slot over its devices, because a device is too narrow, takes a slot under the devices, between the rail and the diffusion, reached by its strips extended down in metal1. The placement adds under slots and channel slots pass by pass, and stops with the net that did not fit after 16 passes.
 
 Inside each ring the routing is mirror-symmetric about the pair's centre line: the gate stubs, the tail and drain tracks, and the columns that join the two rows each have a mirror image on the same net. The input tracks run straight across both pairs. The two nets of each mirrored pair (ap and an, fp and fn, lp and ln, xp and xn, outp and outn) leave the pair or the latch through columns placed as mirror images of each other, while the tails tn and tp leave through one column each. In the gate channels over the mirrored groups, the nets of each mirrored pair nest around a net that serves the whole group (the clock over the latch), so that each runs beside the mirror image of its partner's neighbour. Ports are labelled on metal in the top cell: clk, outp, outn and vdd on metal3 at the top edge, vss on metal3 at the bottom left, and inp and inn on metal2 at the left edge.
+
+designs/comparator/bounds.toml gives the range of every size that the refinement may choose, with the reason for each end. It holds the sizes of sizes.toml and of the seed. The layout command, the seed's placement and the refinement stop with the group's name when a size lies outside its range. `.venv/bin/python doc/probes/bounds.py WORKERS` draws 92 cases (each size of each group alone at either end, every group at once at either end, today's sizes and the seed's) and runs signoff's drc, lvs and pex on each; reports/layout-bounds.md is its table.
 
 Signoff judges the layout. The Magic DRC count that anofit prints is only a quick look.
 
@@ -208,7 +214,7 @@ The share of the loads, the folding mirror and the latch is sqrt((2.9^2 - 2.05^2
 
 seed.toml is a size file that every command reads (`anofit netlist comparator --sizes build/designs/comparator/seed.toml`). Each group has a table [group.NAME.size.w], .l and .count with the method that chose the size (seed, rounding or hand calculation) and the printed sympy equation with its numbers. [record] gives the command and the sha256 of the limits file, of sizes.toml and of the tables' manifest, never a time, so two runs write the same bytes. `make promote` copies it into designs/comparator, and the [[rebuilt]] entry of signoff/comparator.toml compares the committed copy with the one just built. A seed size moves into sizes.toml only when the benches show that the block still meets every row that it met before.
 
-The layout module's placement gives the area and the wiring capacitance of a size file before Magic draws it: the width and height of the placed bands, and the area and perimeter capacitance of the placed li, m1, m2 and m3 shapes, with the values of the kit's Magic extraction rules (nominal style). For the seed's own sizes the router finds no free slot for ap in the edge band, so seed.toml records that failure under [placement] and has no area or wiring figure.
+The layout module's placement gives the area and the wiring capacitance of a size file before Magic draws it: the width and height of the placed bands, and the area and perimeter capacitance of the placed li, m1, m2 and m3 shapes, with the values of the kit's Magic extraction rules (nominal style). seed.toml records the placement of the seed's own sizes under [placement] and their area_um2 and wiring_ff figures. The model counts only the drawn routing to substrate, so it gives about 0.64 of the wiring that signoff extracts (doc/design_review.rst, note DR1).
 
 ### Seed check
 
