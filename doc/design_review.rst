@@ -266,9 +266,9 @@ Notes
 -----
 
 DR1
-  The placement's wiring model against signoff's extraction, for the layout of commit 3f37b81 drawn from
-  today's sizes and from the seed's (``doc/probes/bounds.py`` cases today and seed, signoff drc, lvs and pex on
-  each, all passing). The model is ``anofit.seed.placement``: the area and perimeter capacitance to substrate of
+  The placement's wiring model against signoff's extraction, for the layout of commit e6d5430 drawn from
+  today's sizes and from the seed's (the cases today and seed of ``doc/probes/bounds.py``, reports/layout-bounds.md,
+  where signoff's drc, lvs and pex pass on all 92 cases). The model is ``anofit.seed.placement``: the area and perimeter capacitance to substrate of
   the placed li, m1, m2 and m3 shapes, and the width times the height of the placed bands. The drawn area and
   the wiring are signoff's comparator.area_um2 and comparator.wiring_fF. The layout of commit 0f6b062, the one
   before the layout code was split into its two layers, measured 2,383 um^2 and 356.2 fF of wiring through

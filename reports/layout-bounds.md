@@ -1,0 +1,100 @@
+# Layouts at the size bounds
+
+Written by `.venv/bin/python doc/probes/bounds.py WORKERS` on commit e6d5430. Each case draws the layout of one size set with `anofit layout comparator --sizes` and runs `signoff run --only drc,lvs,pex` on it. The area is signoff's comparator.area_um2 of the drawn cell and the wiring its comparator.wiring_fF of the extracted netlist.
+
+92 of 92 cases pass drc, lvs and pex.
+
+| Case | drc | lvs | pex | Area, um^2 | Wiring, fF |
+|---|---|---|---|---|---|
+| today | PASS | PASS | PASS | 2299 | 349.9 |
+| seed | PASS | PASS | PASS | 2268 | 336.4 |
+| every group lower | PASS | PASS | PASS | 1787 | 247.6 |
+| input_n w lower | PASS | PASS | PASS | 2299 | 343.9 |
+| input_n l lower | PASS | PASS | PASS | 2369 | 346.9 |
+| input_p w lower | PASS | PASS | PASS | 2295 | 335.3 |
+| input_p l lower | PASS | PASS | PASS | 2503 | 329.2 |
+| tail_n w lower | PASS | PASS | PASS | 2299 | 349.9 |
+| tail_n l lower | PASS | PASS | PASS | 2299 | 349.2 |
+| tail_p w lower | PASS | PASS | PASS | 2299 | 349.9 |
+| tail_p l lower | PASS | PASS | PASS | 2299 | 346.7 |
+| fold_n w lower | PASS | PASS | PASS | 2373 | 352.0 |
+| fold_n l lower | PASS | PASS | PASS | 2299 | 343.0 |
+| load_p w lower | PASS | PASS | PASS | 2270 | 345.4 |
+| load_p l lower | PASS | PASS | PASS | 2279 | 341.9 |
+| equalize_p w lower | PASS | PASS | PASS | 2349 | 356.2 |
+| equalize_p l lower | PASS | PASS | PASS | 2299 | 349.9 |
+| equalize_n w lower | PASS | PASS | PASS | 2324 | 349.9 |
+| equalize_n l lower | PASS | PASS | PASS | 2299 | 349.9 |
+| latch_tail w lower | PASS | PASS | PASS | 2299 | 349.5 |
+| latch_tail l lower | PASS | PASS | PASS | 2299 | 349.9 |
+| latch_in w lower | PASS | PASS | PASS | 2192 | 343.2 |
+| latch_in l lower | PASS | PASS | PASS | 2299 | 349.0 |
+| latch_n w lower | PASS | PASS | PASS | 2299 | 349.6 |
+| latch_n l lower | PASS | PASS | PASS | 2299 | 349.9 |
+| latch_p w lower | PASS | PASS | PASS | 2299 | 349.6 |
+| latch_p l lower | PASS | PASS | PASS | 2299 | 349.9 |
+| latch_reset w lower | PASS | PASS | PASS | 2422 | 354.4 |
+| latch_reset l lower | PASS | PASS | PASS | 2299 | 349.9 |
+| out_n w lower | PASS | PASS | PASS | 2299 | 350.2 |
+| out_n l lower | PASS | PASS | PASS | 2299 | 349.9 |
+| out_p w lower | PASS | PASS | PASS | 2299 | 349.8 |
+| out_p l lower | PASS | PASS | PASS | 2299 | 349.9 |
+| clk_n w lower | PASS | PASS | PASS | 2318 | 350.2 |
+| clk_n l lower | PASS | PASS | PASS | 2299 | 349.9 |
+| clk_p w lower | PASS | PASS | PASS | 2299 | 349.8 |
+| clk_p l lower | PASS | PASS | PASS | 2299 | 349.9 |
+| enable_n w lower | PASS | PASS | PASS | 2324 | 348.6 |
+| enable_n l lower | PASS | PASS | PASS | 2299 | 349.9 |
+| enable_p w lower | PASS | PASS | PASS | 2299 | 349.6 |
+| enable_p l lower | PASS | PASS | PASS | 2299 | 349.9 |
+| nor_p w lower | PASS | PASS | PASS | 2299 | 349.6 |
+| nor_p l lower | PASS | PASS | PASS | 2299 | 349.9 |
+| delay_p w lower | PASS | PASS | PASS | 2299 | 349.9 |
+| delay_p l lower | PASS | PASS | PASS | 2299 | 347.9 |
+| delay_n w lower | PASS | PASS | PASS | 2299 | 349.8 |
+| delay_n l lower | PASS | PASS | PASS | 2299 | 349.9 |
+| every group upper | PASS | PASS | PASS | 3725 | 508.0 |
+| input_n w upper | PASS | PASS | PASS | 2455 | 364.6 |
+| input_n l upper | PASS | PASS | PASS | 2707 | 370.7 |
+| input_p w upper | PASS | PASS | PASS | 2460 | 370.8 |
+| input_p l upper | PASS | PASS | PASS | 2728 | 392.8 |
+| tail_n w upper | PASS | PASS | PASS | 2299 | 349.1 |
+| tail_n l upper | PASS | PASS | PASS | 2299 | 349.9 |
+| tail_p w upper | PASS | PASS | PASS | 2299 | 349.8 |
+| tail_p l upper | PASS | PASS | PASS | 2638 | 361.7 |
+| fold_n w upper | PASS | PASS | PASS | 2324 | 351.1 |
+| fold_n l upper | PASS | PASS | PASS | 2930 | 374.2 |
+| load_p w upper | PASS | PASS | PASS | 2380 | 355.3 |
+| load_p l upper | PASS | PASS | PASS | 2466 | 356.7 |
+| equalize_p w upper | PASS | PASS | PASS | 2353 | 358.7 |
+| equalize_p l upper | PASS | PASS | PASS | 2303 | 350.4 |
+| equalize_n w upper | PASS | PASS | PASS | 2324 | 350.6 |
+| equalize_n l upper | PASS | PASS | PASS | 2306 | 350.4 |
+| latch_tail w upper | PASS | PASS | PASS | 2299 | 350.4 |
+| latch_tail l upper | PASS | PASS | PASS | 2299 | 350.5 |
+| latch_in w upper | PASS | PASS | PASS | 2297 | 351.7 |
+| latch_in l upper | PASS | PASS | PASS | 2275 | 349.2 |
+| latch_n w upper | PASS | PASS | PASS | 2299 | 350.5 |
+| latch_n l upper | PASS | PASS | PASS | 2275 | 347.6 |
+| latch_p w upper | PASS | PASS | PASS | 2407 | 367.6 |
+| latch_p l upper | PASS | PASS | PASS | 2314 | 351.2 |
+| latch_reset w upper | PASS | PASS | PASS | 2275 | 348.1 |
+| latch_reset l upper | PASS | PASS | PASS | 2341 | 352.1 |
+| out_n w upper | PASS | PASS | PASS | 2299 | 350.4 |
+| out_n l upper | PASS | PASS | PASS | 2299 | 350.8 |
+| out_p w upper | PASS | PASS | PASS | 2353 | 359.1 |
+| out_p l upper | PASS | PASS | PASS | 2314 | 350.9 |
+| clk_n w upper | PASS | PASS | PASS | 2299 | 350.5 |
+| clk_n l upper | PASS | PASS | PASS | 2299 | 350.3 |
+| clk_p w upper | PASS | PASS | PASS | 2353 | 359.1 |
+| clk_p l upper | PASS | PASS | PASS | 2336 | 350.5 |
+| enable_n w upper | PASS | PASS | PASS | 2299 | 350.7 |
+| enable_n l upper | PASS | PASS | PASS | 2337 | 351.4 |
+| enable_p w upper | PASS | PASS | PASS | 2407 | 367.7 |
+| enable_p l upper | PASS | PASS | PASS | 2317 | 350.2 |
+| nor_p w upper | PASS | PASS | PASS | 2407 | 367.6 |
+| nor_p l upper | PASS | PASS | PASS | 2336 | 350.9 |
+| delay_p w upper | PASS | PASS | PASS | 2299 | 350.0 |
+| delay_p l upper | PASS | PASS | PASS | 2531 | 358.5 |
+| delay_n w upper | PASS | PASS | PASS | 2299 | 350.1 |
+| delay_n l upper | PASS | PASS | PASS | 2314 | 350.4 |
