@@ -71,9 +71,10 @@ def check(groups, bounds, source="sizes"):
         for key in SIZES:
             lower, upper, _ = bounds[name][key]
             value = getattr(group, key)
+            unit = "" if key == "count" else " um"
             if not lower - 1e-9 <= value <= upper + 1e-9:
-                raise AnofitError(f"{source}: group {name}: {key} = {value:g} is outside its bounds "
-                                  f"{lower:g} to {upper:g}")
+                raise AnofitError(f"{source}: group {name}: {key} = {value:g}{unit} is outside its bounds "
+                                  f"{lower:g} to {upper:g}{unit}")
 
 
 def cases(limits, today, seed=None):

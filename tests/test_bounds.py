@@ -88,5 +88,5 @@ def test_check_just_past_each_end(key, end, step):
     bounds.check(inside, limits)
     past = dict(today)
     past["latch_in"] = dataclasses.replace(today["latch_in"], **{key: value})
-    with pytest.raises(AnofitError, match=f"group latch_in: {key} = {value:g} is outside"):
+    with pytest.raises(AnofitError, match=f"group latch_in: {key} = {value:g} um is outside"):
         bounds.check(past, limits)

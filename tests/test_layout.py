@@ -163,7 +163,7 @@ def test_size_past_its_bound_stops(bound_cells, name, key, step):
     end = 1 if step > 0 else 0
     value = round(limits[name][key][end] + step, 2)
     print(f"layout: {name} {key} = {value} um, just past its bound")
-    with pytest.raises(AnofitError, match=f"group {name}: {key} = {value:g} is outside its bounds"):
+    with pytest.raises(AnofitError, match=f"group {name}: {key} = {value:g} um is outside its bounds"):
         layout_module.place(_at(today, name, key, value), cells, limits=limits)
 
 
@@ -193,3 +193,17 @@ def test_cell_names_follow_sizes():
             ("nfet_g5v0d10v5", 0.42, 0.5, 2, True), ("pfet_g5v0d10v5", 0.42, 0.5, 1, True)]
     names = [cell_name(*key) for key in keys]
     assert len(set(names)) == len(names), names
+
+
+def test_layout_command_stops_at_a_size_past_its_bound(tmp_path):
+    print("layout: the command stops before Magic on a size past its bound, naming the group")
+    past = tmp_path / "sizes.toml"
+    text = (ROOT / "designs/comparator/sizes.toml").read_text()
+    past.write_text(text.replace("w = 0.42\nl = 20.0", "w = 1.01\nl = 20.0", 1))
+    command = [sys.executable, "-m", "anofit", "layout", "comparator", "--sizes", str(past), "--out",
+               str(tmp_path / "layout")]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+    assert result.returncode == 2, result.stderr
+    assert "group tail_n: w = 1.01 um is outside its bounds 0.42 to 1 um" in result.stderr
+    assert not (tmp_path / "layout" / "cells").exists()

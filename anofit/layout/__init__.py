@@ -6,8 +6,8 @@ from pathlib import Path
 
 from .. import AnofitError, bounds, kit
 from . import comparator
-from .cells import cell_key, generate_cells, read_cell
-from .geometry import M3_W, TRACK_W, UNIT, Shape, u
+from .cells import generate_cells, read_cell
+from .geometry import M3_W, TRACK_W, UNIT, Shape
 from .magic import run_magic, write_script
 from .routing import ChannelFull, NoSlot
 

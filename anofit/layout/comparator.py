@@ -8,10 +8,9 @@ from .primitives import band, common_centroid_pair, pair_channel, pair_keys, pai
 from .routing import assign_tracks, choose_columns, draw_routes
 
 # Bands from bottom to top. Each row has segments: a group centred over a pair block (its right half drawn
-# mirrored), devices placed next along the row from the left, or devices on positions shared by the two latch rows
-# (mp_eqd, the slow pull-up, stands in the long row, so its position in the PMOS row stays empty).
-# The long devices (the tail limiters and the slow pull-up of eqd) stand in rows of their own at the left end of
-# the latch bands, on rails of their own, so that the latch rows hold only the latch, the clock buffer and the logic.
+# mirrored), devices placed next along the row from the left, or devices on positions shared by the two latch rows.
+# The long devices (the tail limiters and mp_eqd, the slow pull-up of eqd) stand in rows of their own at the left
+# end of the latch bands, on rails of their own, so the PMOS row leaves the position of mn_eqd empty.
 BANDS = (
     ("edge", ((NMOS, (("center", "pp", ("mn_fold_dp", "mn_fold_mp", "mn_eq", "mn_fold_mn", "mn_fold_dn")),)),
               (PMOS, (("center", "pn", ("mp_load_p", "mp_load_n")),)))),
@@ -25,7 +24,7 @@ BANDS = (
                          ("center", "pn", ("mp_outp", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_eq", "mp_lx_n",
                                            "mp_rst_ln", "mp_rst_xn", "mp_outn")))))),
 )
-# The pair blocks: group, kind, gate nets of sides A and B, drains, tail, and the unit names of each side
+# The pair blocks: group, kind, gate nets of sides A and B, drains and tail
 PAIRS = {
     "pn": ("input_n", NMOS, ("inp", "inn"), ("an", "ap"), "tn"),
     "pp": ("input_p", PMOS, ("inp", "inn"), ("fp", "fn"), "tp"),
