@@ -1,10 +1,8 @@
 # Size bounds for the refinement
 
-import tomllib
-from pathlib import Path
-
 from . import AnofitError
 from .comparator import GROUPS
+from .sizes import group_tables, read_text
 
 SIZES = ("w", "l", "count")
 
@@ -25,16 +23,7 @@ def _range(path, name, key, value):
 
 
 def parse(text, path="bounds.toml"):
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise AnofitError(f"{path}: not valid TOML ({error})") from None
-    table = data.get("group")
-    if not isinstance(table, dict):
-        raise AnofitError(f"{path}: no [group.NAME] tables")
-    unknown = sorted(set(table) - set(GROUPS))
-    if unknown:
-        raise AnofitError(f"{path}: unknown group {unknown[0]}")
+    table = group_tables(text, path)
     bounds = {}
     for name in GROUPS:
         if name not in table:
@@ -55,12 +44,7 @@ def parse(text, path="bounds.toml"):
 
 
 def load(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise AnofitError(f"{path}: no such file") from None
-    return parse(text, str(path))
+    return parse(read_text(path), str(path))
 
 
 def check(groups, bounds, source="sizes"):

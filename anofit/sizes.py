@@ -63,7 +63,8 @@ def _size_records(path, name, records):
             raise AnofitError(f"{where}: equation is empty")
 
 
-def parse(text, path="sizes.toml"):
+def group_tables(text, path):
+    """The [group.NAME] tables of a TOML text, each named by a group of the topology."""
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -71,10 +72,14 @@ def parse(text, path="sizes.toml"):
     table = data.get("group")
     if not isinstance(table, dict):
         raise AnofitError(f"{path}: no [group.NAME] tables")
-
     unknown = sorted(set(table) - set(GROUPS))
     if unknown:
         raise AnofitError(f"{path}: unknown group {unknown[0]}")
+    return table
+
+
+def parse(text, path="sizes.toml"):
+    table = group_tables(text, path)
     missing = [name for name in GROUPS if name not in table]
     if missing:
         raise AnofitError(f"{path}: group {missing[0]} is missing")
@@ -112,15 +117,18 @@ def parse(text, path="sizes.toml"):
     return groups
 
 
-def load(path):
+def read_text(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise AnofitError(f"{path}: no such file") from None
     except UnicodeDecodeError:
         raise AnofitError(f"{path}: not text") from None
-    return parse(text, str(path))
+
+
+def load(path):
+    return parse(read_text(path), str(path))
 
 
 def dump(groups, title):

@@ -705,4 +705,10 @@ SR2
   limit. This is an
   estimate from device lengths, not a drawn layout. The fix needs a floorplan that takes the long devices (the
   two tail limiters and the eqd pull-up) out of the latch rows, or a delay with a cost that does not grow with
-  its length. Neither is built yet.
+  its length.
+
+  The layout code now draws the long devices in rows of their own, on rails of their own, at the left end of
+  the latch bands (layout of commit 3f37b81, 53.61 by 42.89 um, 2,299 um^2). The shared positions of the clock
+  buffer and the logic still start after the longer of those rows, so a 16 um pull-up in the PMOS long row would
+  still push the latch rows, and the block, about 10 um wider (an estimate from the device lengths, not a drawn layout). The area over the long NMOS row, left of the
+  latch_n channel's tracks, stays empty. The hold itself is not drawn yet.

@@ -228,7 +228,7 @@ The layout module's placement gives the area and the wiring capacitance of a siz
 | area_um2 | comparator.area_um2 | within 30 % |
 | wiring_ff | comparator.wiring_fF | within a factor of 1.5 |
 
-Against the CI run of commit d2a937a the offset (1.83 against 2.01 mV) and the area (2337 against 2383 um^2) agree, and the decision time, the energy (2.07 against 3.16 pJ) and the wiring (228 against 356 fF) do not. These three stand in the pending row checks:seed_equations with the reasons. A check that then passes fails the command until that row is removed.
+Against the signoff run on the layout of commit 3f37b81 the offset (1.83 against 2.28 mV) and the area (2254 against 2299 um^2) agree, and the decision time, the energy (2.03 against 3.04 pJ) and the wiring (221.6 against 349.9 fF) do not. These three stand in the pending row checks:seed_equations with the reasons. A check that then passes fails the command until that row is removed.
 
 ## Tools
 
