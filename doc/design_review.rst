@@ -605,6 +605,18 @@ DR8
   every cell by its sizes (``anofit.layout.cells.cell_name``). Two draws and extractions of commit 3f37b81's
   layout then gave one netlist, sha256 5195f72e44ba50a0, from GDS files that differ only in their timestamps.
 
+  The names also set the order of the devices in the extracted netlist, and ngspice gives each device its
+  mismatch draw in that order, so one seed stands for another mismatch sample after every such change. With
+  seeds 1 to 60 at tt (``anofit montecarlo comparator --samples 60 --seed 1``), the extraction of commit
+  0f6b062 gave sigmas of 2.56, 1.61 and 1.76 mV at 0.8, 1.6 and 2.4 V and that of commit 3f37b81 2.47, 2.08
+  and 2.32 mV, with samples that do not correlate seed by seed, while the offset without mismatch moved by at
+  most 0.05 mV (1.135, 0.623 and 0.281 mV against 1.184, 0.647 and 0.281 mV). signoff's 30 samples likewise
+  gave offset_sigma 2.49, 2.01 and 2.30 mV on the old extraction and 2.96, 2.28 and 2.48 mV on the new one.
+  Seeds 61 to 180 at tt and 1.6 V (the same offset bench, a one-off script through ``anofit.runner``) gave a
+  sigma of 2.172 mV on the old extraction and 2.174 mV on the new one, with means of 0.73 and 0.55 mV, so the
+  difference in the first 60 is the sample's, not the layout's. reports/montecarlo.md now comes from the new
+  extraction.
+
 SR1
   A slow ramp of the differential input from -4 to +4 mV in 0.4 mV steps (doc/probes/ramp.sp on the extracted
   netlist of stop 5, at tt and 1.6 V, ss_hot and sf_cold at 0.8 V, fs_cold at 2.4 V) found no cycle in which
