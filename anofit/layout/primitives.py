@@ -4,8 +4,8 @@ from collections import defaultdict
 
 from .. import AnofitError
 from .cells import cell_key, polarity, tap_layers
-from .geometry import (DEV_SPACE, HVI_LEAST, NWELL_MARGIN, PAIR_SLOT, RAIL_H, RING_W, ROW_MARGIN, SLOT, SLOT_EDGE, STEP_SPACE,
-                       STUB_W, TAP_GAP, UNDER_EDGE, UNDER_SLOT, Placed, Track, u)
+from .geometry import (DEV_SPACE, HVI_LEAST, NWELL_MARGIN, PAIR_SLOT, RAIL_H, RING_W, ROW_MARGIN, SLOT, SLOT_EDGE,
+                       STEP_SPACE, STUB_W, TAP_GAP, UNDER_EDGE, UNDER_SLOT, Placed, Track, u)
 
 SUPPLY = {"n": "vss", "p": "vdd"}
 
@@ -132,6 +132,7 @@ def band(layout, name, rows, y0, under=0):
     y_diff = diffusion_base(y0, under)
     over = defaultdict(list)
     gates = defaultdict(list)
+
     # One rail under neighbouring rows of one kind
     rails = []
     for info in sorted(rows, key=lambda info: info["x0"]):
@@ -184,8 +185,8 @@ def band(layout, name, rows, y0, under=0):
         for placed in pins:
             gx0, gy0, gx1, gy1 = placed.gate_span()
             points.append(("gate_up", (gx0 + gx1) // 2, gy1, gx0, gx1))
-        layout.tracks.append(Track(net, f"{name}.channel", slots=tuple(base + k * SLOT for k in range(4 * len(gates) + 8)),
-                                   points=points))
+        slots = tuple(base + k * SLOT for k in range(4 * len(gates) + 8))
+        layout.tracks.append(Track(net, f"{name}.channel", slots=slots, points=points))
     spans = [info["span"] for info in rows if info["span"]]
     return {"x0": min(i["x0"] for i in rows), "x1": max(i["x1"] for i in rows), "y0": y0, "channel": base,
             "band": name, "kinds": [i["kind"] for i in rows], "spans": spans, "under": under}

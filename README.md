@@ -334,8 +334,9 @@ Everything generated goes under build/, which is never committed.
 | device cells of the seed's placement | build/seed/cells |
 | Monte Carlo report | build/reports/montecarlo.md |
 | noise scatter report, and the project copies that its runs use | build/reports/noise-scatter.md, build/noise_scatter |
+| layouts, netlists and signoff runs of the bound cases | build/probes/bounds, build/signoff/bounds-CASE |
 
-The committed reports reports/montecarlo.md and reports/noise-scatter.md are written by their commands with `--out`. The committed views in designs/comparator are copies. `make promote` copies the generated views there, and you commit them with the change that made them. The [[rebuilt]] entries of signoff/comparator.toml compare each committed view (the netlist and seed.toml) with the one just built, so a view that the generator no longer reproduces fails sign-off.
+The committed reports reports/montecarlo.md and reports/noise-scatter.md are written by their commands with `--out`, and reports/layout-bounds.md by doc/probes/bounds.py. The committed views in designs/comparator are copies. `make promote` copies the generated views there, and you commit them with the change that made them. The [[rebuilt]] entries of signoff/comparator.toml compare each committed view (the netlist and seed.toml) with the one just built, so a view that the generator no longer reproduces fails sign-off.
 
 ## Editing sizes
 
@@ -353,6 +354,8 @@ The sizes are in designs/comparator/sizes.toml, one table [group.NAME] for each 
 A group may also give one of its sizes a record of its own, a table [group.NAME.size.w] (or .l, .count) with exactly a method and an equation, as seed.toml does for every size. Without it, the group's method and calculation stand for all three sizes.
 
 The netlist repeats an instance count times and never uses m=, because ngspice can drop m= on a subcircuit without a warning. A file with a missing key, an unknown device or group, a size off the grid or below the minimum, or broken TOML stops anofit with one line that starts with "anofit: " and exit code 2.
+
+Every size must also lie within its group's range in designs/comparator/bounds.toml, or `anofit layout comparator` and the seed's placement stop with the group's name before Magic starts. A range changes only with the reason for its new end.
 
 After an edit, run `make promote`, then `make run` and `make test`, and commit sizes.toml together with the promoted netlist. To try a size file elsewhere, run `.venv/bin/anofit netlist comparator --sizes FILE --out NETLIST`.
 
