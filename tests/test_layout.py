@@ -207,3 +207,40 @@ def test_layout_command_stops_at_a_size_past_its_bound(tmp_path):
     assert result.returncode == 2, result.stderr
     assert "group tail_n: w = 1.01 um is outside its bounds 0.42 to 1 um" in result.stderr
     assert not (tmp_path / "layout" / "cells").exists()
+
+
+def _mirror_misses(layout, placement):
+    """Columns of each mirrored pair of nets and devices of each centred group that have no mirror image."""
+    from anofit.layout import comparator as floorplan
+
+    blocks = placement["bands"]["pairs"]["blocks"]
+    misses = []
+    for first, (second, block) in floorplan.MIRRORED.items():
+        axis = blocks[block]["center"]
+        xs = sorted(column[0] for net in (first, second) for column in layout.columns[net])
+        mirrored = sorted(2 * axis - x for x in xs)
+        if any(abs(a - b) > 1 for a, b in zip(xs, mirrored)):
+            misses.append(f"columns of {first} and {second}")
+    placed = {p.name: p for p in layout.placed}
+    for band, rows in floorplan.BANDS:
+        for _, segments in rows:
+            for mode, block, names in segments:
+                if mode != "center":
+                    continue
+                axis = blocks[block]["center"]
+                for left, right in zip(names, reversed(names)):
+                    if abs(placed[left].left + placed[right].right - 2 * axis) > 1:
+                        misses.append(f"{left} and {right} in {band}")
+    return misses
+
+
+def test_mirror_symmetry_at_every_bound(bound_cells):
+    print("layout: mirrored nets' columns and centred groups keep their mirror images at every bound case")
+    from anofit import layout as layout_module
+
+    limits, _, cases, cells = bound_cells
+    found = []
+    for name, groups in cases.items():
+        layout, placement = layout_module.place(groups, cells, limits=limits)
+        found += [f"{name}: {miss}" for miss in _mirror_misses(layout, placement)]
+    assert not found, "\n".join(found)
