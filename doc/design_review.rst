@@ -267,9 +267,10 @@ Notes
 
 DR1
   The placement's wiring model against signoff's extraction, for the layout of commit e6d5430 drawn from
-  today's sizes and from the seed's (the cases today and seed of ``doc/probes/bounds.py``, reports/layout-bounds.md,
-  where signoff's drc, lvs and pex pass on all 92 cases). The model is ``anofit.seed.placement``: the area and perimeter capacitance to substrate of
-  the placed li, m1, m2 and m3 shapes, and the width times the height of the placed bands. The drawn area and
+  today's sizes and from the seed's (the cases today and seed of ``doc/probes/bounds.py``,
+  reports/layout-bounds.md, where signoff's drc, lvs and pex pass on all 92 cases). The model is
+  ``anofit.seed.placement``: the area and perimeter capacitance to substrate of the placed li, m1, m2 and m3
+  shapes, and the width times the height of the placed bands. The drawn area and
   the wiring are signoff's comparator.area_um2 and comparator.wiring_fF. The layout of commit 0f6b062, the one
   before the layout code was split into its two layers, measured 2,383 um^2 and 356.2 fF of wiring through
   the same three checks.
@@ -600,10 +601,11 @@ DR8
   of vdd's labels; a third, 50c1c9d73d653df0, came from another rebuild. The study ran on the first, while CI
   extracts its own. Whether the figures differ between them was not run; the study's input table names the netlist
   it took. The cause was the device cells: the kit's generator names each cell with a random suffix, and the
-  names set the order in which the extraction numbers nodes. In a run that generated 116 cells at once, two
-  different devices even took one name, and the second cell overwrote the first. The layout code now renames
-  every cell by its sizes (``anofit.layout.cells.cell_name``). Two draws and extractions of commit 3f37b81's
-  layout then gave one netlist, sha256 5195f72e44ba50a0, from GDS files that differ only in their timestamps.
+  extraction's node names and device order follow the cell names. In a run that generated 116 cells at once,
+  two different devices even took one name, and the second cell overwrote the first. The layout code now
+  renames every cell by its sizes (``anofit.layout.cells.cell_name``). Three draws and extractions of the
+  layout of commit 3f37b81 in this checkout and one in the fresh clone of .ci/run on commit 0e2a543 then gave
+  one netlist, sha256 5195f72e44ba50a0; the GDS files of two draws differ only in their timestamps.
 
   The names also set the order of the devices in the extracted netlist, and ngspice gives each device its
   mismatch draw in that order, so one seed stands for another mismatch sample after every such change. With
@@ -722,5 +724,6 @@ SR2
   The layout code now draws the long devices in rows of their own, on rails of their own, at the left end of
   the latch bands (layout of commit 3f37b81, 53.61 by 42.89 um, 2,299 um^2). The shared positions of the clock
   buffer and the logic still start after the longer of those rows, so a 16 um pull-up in the PMOS long row would
-  still push the latch rows, and the block, about 10 um wider (an estimate from the device lengths, not a drawn layout). The area over the long NMOS row, left of the
-  latch_n channel's tracks, stays empty. The hold itself is not drawn yet.
+  still push the latch rows, and the block, about 10 um wider (an estimate from the device lengths, not a drawn
+  layout). The area over the long NMOS row, left of the latch_n channel's tracks, stays empty. The hold itself
+  is not drawn yet.
