@@ -389,15 +389,7 @@ def placement(groups, cells_dir):
     """Area and wiring capacitance from the layout module's placement, before Magic draws it."""
     from . import layout
 
-    import shutil
-
-    # Start from an empty folder, because the generator's script names every cell afresh
-    cells_dir = Path(cells_dir)
-    if cells_dir.exists():
-        shutil.rmtree(cells_dir)
-    cells_dir.mkdir(parents=True)
-    cells = layout.generate_cells(layout.keys(groups), cells_dir)
-    drawn, plan = layout.place(groups, cells)
+    drawn, plan = layout.place_sizes(groups, cells_dir)
     width, height = layout.extent(plan)
     capacitance = wiring_capacitance(drawn.drawing.shapes, layout.UNIT)
     return {"area_um2": width * height, "wiring_ff": capacitance * 1e15,

@@ -132,7 +132,8 @@ def load(path):
 
 
 def dump(groups, title):
-    """Sizes as a file that load reads back, each group with its method and calculation."""
+    """Sizes as a file that load reads back, each group with its method and calculation; per-size records
+    ([group.NAME.size.w] and the like) are not written."""
     lines = [f"# {title}", ""]
     for name, group in groups.items():
         lines += [f"[group.{name}]", f'device = "{group.device}"', f"w = {group.w!r}", f"l = {group.l!r}",

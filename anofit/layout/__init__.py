@@ -34,6 +34,10 @@ def place(groups, cells, block="comparator", limits=None):
     whose source and drain nets find no slot over the devices gets one more under slot. Sizes outside the block's
     bounds stop it."""
     bounds.check(groups, limits if limits is not None else bounds.load(bounds_path(block)))
+    return _place(groups, cells, block)
+
+
+def _place(groups, cells, block):
     plan = floorplan(block).Floorplan(groups, cells)
     reserve, under = {}, {}
     last = None
@@ -60,6 +64,22 @@ def place(groups, cells, block="comparator", limits=None):
     raise AnofitError(f"the gate channels did not settle in {PASSES} routing passes")
 
 
+def place_sizes(groups, cells_dir, block="comparator", limits=None):
+    """Generate the device cells of a size set into an empty cells_dir, then place and route it."""
+    limits = limits if limits is not None else bounds.load(bounds_path(block))
+    bounds.check(groups, limits)
+
+    # Start from an empty folder, because every cell is written anew
+    cells_dir = Path(cells_dir)
+    if cells_dir.exists():
+        shutil.rmtree(cells_dir)
+    cells_dir.mkdir(parents=True)
+    needed = keys(groups, block)
+    print(f"layout: generating {len(needed)} device cells with the kit's generators")
+    cells = generate_cells(needed, cells_dir)
+    return _place(groups, cells, block)
+
+
 def extent(placement):
     """Width and height of the placement in um, before Magic draws it."""
     bands = placement["bands"].values()
@@ -69,19 +89,10 @@ def extent(placement):
 
 def draw(groups, out_dir, block="comparator", limits=None):
     print(f"layout: kit {kit.root() / kit.NAME}")
-    limits = limits if limits is not None else bounds.load(bounds_path(block))
-    bounds.check(groups, limits)
     out_dir = Path(out_dir)
     for stale in (out_dir / f"{block}.mag", out_dir / f"{block}.gds"):
         stale.unlink(missing_ok=True)
-    cells_dir = out_dir / "cells"
-    if cells_dir.exists():
-        shutil.rmtree(cells_dir)
-    cells_dir.mkdir(parents=True)
-    needed = keys(groups, block)
-    print(f"layout: generating {len(needed)} device cells with the kit's generators")
-    cells = generate_cells(needed, cells_dir)
-    layout, placement = place(groups, cells, block, limits)
+    layout, placement = place_sizes(groups, out_dir / "cells", block, limits)
     width, height = extent(placement)
     print(f"layout: placed {block} in {width:.2f} x {height:.2f} um")
     script = write_script(layout.drawing, out_dir, block)

@@ -34,6 +34,8 @@ MIRRORED = {"ap": ("an", "pn"), "xp": ("xn", "pn"), "lp": ("ln", "pn"), "outp": 
 # A pair block is at least wide enough for the mirrored columns that join its rows (1.2, 2.4 and 3.6 um either
 # side of its axis), the landing columns of its nets above and below beyond them, and 1 um inside its ring
 PAIR_LEAST_WIDTH = 2 * (u(3.6) + 3 * M3_PITCH + u(1.0) + RING_W)
+# The net that the mirrored pairs of a gate channel nest around, where the group has it
+CHANNEL_CENTRE = ("ck",)
 PORT_TOP = ("clk", "outp", "outn", "vdd")
 PORT_BOTTOM = ("vss",)
 INPUTS = "pairs.inputs"
@@ -43,10 +45,6 @@ def fingers(group):
     if group.name in ("input_n", "input_p"):
         return 2
     return 2 if group.w > 4.0 else 1
-
-
-def topology(groups):
-    return {d.name: (d.kind, d.drain, d.gate, d.source) for d in devices({n: g.count for n, g in groups.items()})}
 
 
 def _unit_names(kind, inputs, count):
@@ -60,14 +58,8 @@ def row_names():
 
 def keys(groups):
     """Every device cell that the floorplan needs."""
-    group_of = {d.name: d.group for d in devices({n: g.count for n, g in groups.items()})}
-    found = set()
-    for name in row_names():
-        if name not in group_of:
-            raise AnofitError(f"the floorplan places {name}, which the topology does not have")
-        group = groups[group_of[name]]
-        nf = fingers(group)
-        found.add(cell_key(group.device, group.w / nf, group.l, nf, True))
+    plan = Floorplan(groups, {})
+    found = {plan.key_of(name) for name in row_names()}
     for group_name, kind, *_ in PAIRS.values():
         group = groups[group_name]
         found.update(pair_keys(kind, group.w, group.l))
@@ -78,18 +70,24 @@ class Floorplan:
     def __init__(self, groups, cells):
         self.groups = groups
         self.cells = cells
-        self.group_of = {d.name: d.group for d in devices({n: g.count for n, g in groups.items()})}
+        found = devices({n: g.count for n, g in groups.items()})
+        self.group_of = {d.name: d.group for d in found}
+        self.topology = {d.name: (d.kind, d.drain, d.gate, d.source) for d in found}
 
-    def cell_of(self, name):
+    def key_of(self, name):
         if name not in self.group_of:
             raise AnofitError(f"the floorplan places {name}, which the topology does not have")
         group = self.groups[self.group_of[name]]
         nf = fingers(group)
-        return self.cells[cell_key(group.device, group.w / nf, group.l, nf, True)]
+        return cell_key(group.device, group.w / nf, group.l, nf, True)
+
+    def cell_of(self, name):
+        return self.cells[self.key_of(name)]
 
     def new_layout(self):
-        layout = Layout(topology(self.groups), MIRRORED)
+        layout = Layout(self.topology, MIRRORED)
         layout.group_band.update({name: "pairs" for name in PAIRS})
+        layout.channel_centre = CHANNEL_CENTRE
         return layout
 
     def segments(self, segments, centers, aligned):

@@ -150,6 +150,7 @@ class Layout:
         self.ties = defaultdict(list)
         self.rails = defaultdict(list)
         self.group_band = {}
+        self.channel_centre = ()
 
     def partner(self, net):
         return self.mirrored.get(net, (None, None))

@@ -234,7 +234,8 @@ def fill(layout, tracks, group, used=None, lowest=None):
 def fill_mirrored_channel(layout, tracks, spans, group):
     """Channel over mirrored groups: every neighbour and crossing of a mirrored pair has its mirror image.
 
-    Over each group the pairs nest around one net that serves the whole group (the clock where there is one), so
+    Over each group the pairs nest around one net that serves the whole group (one of layout.channel_centre where
+    there is one), so
     each net of a pair runs beside the mirror of its partner's neighbour. An empty slot on either side of that net
     keeps its swing off the pairs. The other nets that serve the whole group follow above two empty slots, and tracks
     that merely pass go on top above one more."""
@@ -246,7 +247,7 @@ def fill_mirrored_channel(layout, tracks, spans, group):
         inside = [t for t in tracks if t.net not in placed and any(span[0] <= p[1] <= span[1] for p in t.points)]
         names = {t.net for t in inside}
         single = sorted((t for t in inside if layout.partner(t.net)[0] not in names),
-                        key=lambda t: (t.net != "ck", t.net))
+                        key=lambda t: (t.net not in layout.channel_centre, t.net))
         pairs = []
         for track in sorted(inside, key=lambda t: t.net):
             partner, _ = layout.partner(track.net)

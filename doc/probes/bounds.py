@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,17 +19,18 @@ from anofit import bounds, kit, sizes
 
 OUT = Path("build/probes/bounds")
 REPORT = Path("reports/layout-bounds.md")
-CONFIG = """# Bound case {case}
-include = "signoff/comparator.limits.toml"
-name = "bounds-{slug}"
+SIGNOFF = Path("signoff/comparator.toml")
 
-[[cell]]
-name = "comparator"
-layout = "{folder}/comparator.gds"
-schematic = "{folder}/comparator.spice"
-ports = "inp inn clk outp outn vdd vss"
-parasitics = "rc"
-"""
+
+def config(case, folder):
+    """signoff's configuration with its include and the comparator's cell, on this case's layout and netlist."""
+    project = tomllib.loads(SIGNOFF.read_text())
+    cell = dict(next(entry for entry in project["cell"] if entry["name"] == "comparator"))
+    cell.update(layout=f"{folder}/comparator.gds", schematic=f"{folder}/comparator.spice")
+    lines = [f"# Bound case {case}, written by doc/probes/bounds.py from {SIGNOFF}",
+             f'include = "{project["include"]}"', f'name = "bounds-{slug(case)}"', "", "[[cell]]"]
+    lines += [f'{key} = "{value}"' for key, value in cell.items()]
+    return "\n".join(lines) + "\n"
 
 
 def slug(case):
@@ -39,7 +41,7 @@ def run(case, groups):
     folder = OUT / slug(case)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sizes.toml").write_text(sizes.dump(groups, f"Bound case {case}, written by doc/probes/bounds.py"))
-    (folder / "signoff.toml").write_text(CONFIG.format(case=case, slug=slug(case), folder=folder))
+    (folder / "signoff.toml").write_text(config(case, folder))
     env = kit.environment()
     anofit = ".venv/bin/anofit"
     steps = [[anofit, "netlist", "comparator", "--sizes", str(folder / "sizes.toml"),
