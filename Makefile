@@ -18,7 +18,9 @@ EXTRACTED = build/extracted/comparator.spice
 # Give signoff the kit root that anofit finds, and stop with anofit's error when the kit is missing
 KIT = PDK_ROOT="$$($(ANOFIT) kit)" && export PDK_ROOT &&
 
-.PHONY: venv kit tables seed netlist layout views extract signoff check-ramp check-noise-static check-noise-erf check-noise-latch check-seed montecarlo-report convergence bench run test promote clean
+.PHONY: venv kit tables seed netlist layout views extract signoff check-ramp check-noise-static check-noise-erf \
+	check-noise-latch check-seed check-recovery check-offset-corners montecarlo-report convergence bench run test \
+	promote clean
 
 venv: $(VENV)/installed
 
@@ -79,6 +81,14 @@ check-noise-latch: $(NETLIST) $(TABLES)
 # The seed's equations at the signed-off sizes against a finished signoff run
 check-seed: $(TABLES)
 	$(ANOFIT) check seed comparator
+
+# The recovery cycles after 1 V inputs at every corner and common mode of a finished signoff run
+check-recovery: venv
+	$(ANOFIT) check recovery comparator
+
+# tt's sampled offset spread moved by each corner's shift of the dynamic bench's trip point, in a finished signoff run
+check-offset-corners: venv
+	$(ANOFIT) check offset-corners comparator
 
 # The committed Monte Carlo report
 montecarlo-report: $(EXTRACTED)

@@ -563,3 +563,244 @@ def noise_latch(netlist, seed, tables_folder="build/tables"):
     seconds = {"head": head.seconds, "levels": [run.seconds for run in level_runs]}
     return {"head": head.result, "equation_mv": equation_mv, "form": form, "amplitude_uv": current * LATCH_RESISTOR_OHM * 1e6,
             "counts": (levels, ones, decided, undecided), "fit": fit, "seconds": seconds}
+
+
+# Recovery and offset at every corner, from a finished signoff run's output folder
+REFERENCE_CORNER = "tt"
+RECOVERY_CYCLES = 4
+NO_BRACKET_MV = 100.0
+SPREAD_TOLERANCE = 1e-3
+OFFSET_ROWS = ("offset_sigma", "offset_3sigma")
+
+
+@dataclass(frozen=True)
+class CornerPoint:
+    corner: str
+    vcm: str  # as the limits file writes it, so that labels and folders match signoff's
+
+    @property
+    def label(self):
+        return f"{self.corner} vcm={self.vcm}"
+
+    @property
+    def folder(self):
+        import re
+
+        return re.sub(r"[^\w.+-]", "_", self.label)
+
+
+@dataclass(frozen=True)
+class Judged:
+    """A check's lines to print, the points past their limits, the points that could not be judged, and the worst
+    point with its figure."""
+    lines: list
+    misses: list
+    unread: list
+    worst: tuple = None
+
+
+def is_dynamic_row(row):
+    return str(row.get("figure", "")).startswith("dynamic.")
+
+
+def is_offset_row(row):
+    return row.get("name") in OFFSET_ROWS
+
+
+def spec_points(limits, wanted):
+    """Every corner of the limits file at each common mode of the rows that wanted picks, their union in order."""
+    corners = list(runner.load_corners(limits))
+    rows = [row for row in runner.load_toml(limits).get("spec", []) if wanted(row)]
+    if not rows:
+        raise AnofitError(f"{limits}: no [[spec]] rows of the check")
+    texts = {}
+    for row in rows:
+        points = row.get("at", {}).get("vcm") if isinstance(row.get("at"), dict) else None
+        points = points if isinstance(points, list) else [points]
+        if not points or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in points):
+            raise AnofitError(f"{limits}: row {row.get('name')} lists no vcm points")
+        for value in points:
+            texts.setdefault(float(value), str(value))
+    return [CornerPoint(corner, texts[value]) for corner in corners for value in sorted(texts)]
+
+
+def dynamic_figures(report_dir, points, names):
+    """The dynamic bench's figures at each point, and the reason for each point whose run cannot be read."""
+    runs = Path(report_dir) / "spec" / "dynamic"
+    if not runs.is_dir():
+        raise AnofitError(f"{runs}: no such folder (run 'make signoff')")
+    figures, unread = {}, {}
+    for point in points:
+        log = runs / point.folder / "run.log"
+        try:
+            if not log.parent.is_dir():
+                raise AnofitError(f"{log.parent}: no such run folder")
+            if not log.is_file():
+                raise AnofitError(f"{log}: no such file")
+            figures[point] = runner.parse_figures(log.read_text(errors="replace"), names, str(log))
+        except AnofitError as error:
+            unread[point] = str(error)
+    return figures, unread
+
+
+def judge_recovery(points, figures, unread):
+    """failed_recovery held at zero at every point; the last line sums up and names the worst point."""
+    lines, misses, bad = [], [], dict(unread)
+    worst = None
+    for point in points:
+        count = figures.get(point, {}).get("failed_recovery")
+        if point not in bad and count is None:
+            bad[point] = "no failed_recovery read"
+        elif point not in bad and (count != int(count) or not 0 <= count <= RECOVERY_CYCLES):
+            bad[point] = f"failed_recovery = {count:g} is not a count of 0 to {RECOVERY_CYCLES} cycles"
+        if point in bad:
+            lines.append(f"{point.label}: FAIL cannot judge: {bad[point]}")
+            continue
+
+        # judge the count
+        count = int(count)
+        lines.append(f"{point.label}: {count} of {RECOVERY_CYCLES} recovery cycles wrong: "
+                     f"{'PASS' if count == 0 else 'FAIL'}")
+        if count:
+            misses.append(point)
+        if worst is None or count > worst[1]:
+            worst = (point, count)
+
+    # sum up
+    summary = f"{len(points)} points, {len(misses)} with wrong recovery cycles, {len(bad)} not judged"
+    if worst is not None:
+        summary += f"; worst {worst[0].label}, {worst[1]} of {RECOVERY_CYCLES} cycles wrong"
+    return Judged(lines + [summary], misses, [point for point in points if point in bad], worst)
+
+
+def recovery(report_dir, limits=runner.LIMITS):
+    """The recovery check on a finished signoff run; returns the points and their verdict."""
+    points = spec_points(limits, is_dynamic_row)
+    figures, unread = dynamic_figures(report_dir, points, ("failed_recovery",))
+    return points, judge_recovery(points, figures, unread)
+
+
+def signoff_values(report_dir):
+    """Every value of spec/values.csv by row and point, the point being the words before where's first comma."""
+    import csv
+
+    path = Path(report_dir) / "spec" / "values.csv"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise AnofitError(f"{path}: no such file") from None
+    reader = csv.DictReader(text.splitlines())
+    if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise AnofitError(f"{path}: no row, where and value columns")
+    values = {}
+    for entry in reader:
+        try:
+            value = float(entry["value"])
+        except (TypeError, ValueError):
+            value = float("nan")
+        if not math.isfinite(value):
+            raise AnofitError(f"{path}:{reader.line_num}: {entry['row']} is {entry['value']!r}")
+        point = (entry["where"] or "").split(",")[0].strip()
+        values.setdefault((entry["row"], point), []).append(value)
+    return values
+
+
+def offset_spread(values, label, source="values.csv"):
+    """The sampled mean and sigma at one point: sigma from offset_sigma, the mean halfway along offset_3sigma."""
+    sigmas = values.get(("offset_sigma", label), [])
+    pair = values.get(("offset_3sigma", label), [])
+    if len(sigmas) != 1:
+        raise AnofitError(f"{source}: {len(sigmas)} values of offset_sigma at {label}, where one is needed")
+    if len(pair) != 2:
+        raise AnofitError(f"{source}: {len(pair)} values of offset_3sigma at {label}, where two are needed")
+    sigma = sigmas[0]
+    if not sigma > 0:
+        raise AnofitError(f"{source}: offset_sigma at {label} is {sigma:g}, not a positive spread")
+
+    # take the pair's ends whatever their order, and the span must be 6 sigma or the file is garbled
+    low, high = min(pair), max(pair)
+    if abs(high - low - 6 * sigma) > SPREAD_TOLERANCE * 6 * sigma:
+        raise AnofitError(f"{source}: offset_3sigma at {label} spans {high - low:.6g} mV, not 6 offset_sigma "
+                          f"({6 * sigma:.6g} mV) within {SPREAD_TOLERANCE:g} of it")
+    return (low + high) / 2, sigma
+
+
+def offset_limits(limits):
+    """The offset_3sigma row's min and max."""
+    for row in runner.load_toml(limits).get("spec", []):
+        if row.get("name") == "offset_3sigma":
+            bounds = [row.get(key) for key in ("min", "max")]
+            if not all(isinstance(bound, (int, float)) and not isinstance(bound, bool) for bound in bounds):
+                raise AnofitError(f"{limits}: row offset_3sigma needs both a min and a max")
+            return float(bounds[0]), float(bounds[1])
+    raise AnofitError(f"{limits}: no row offset_3sigma")
+
+
+def judge_offset_corners(points, spreads, figures, unread, low_limit, high_limit, reference=REFERENCE_CORNER):
+    """The reference corner's sampled mean and 3 sigma moved by each corner's shift of the dynamic bench's trip
+    point, both ends held within the limits; spreads maps each vcm to (mean, sigma)."""
+    lines = [f"{reference} vcm={vcm}: sampled mean {mean:+.3f} mV, sigma {sigma:.3f} mV"
+             for vcm, (mean, sigma) in spreads.items()]
+    misses, bad = [], dict(unread)
+    worst = None
+    for point in points:
+        base = CornerPoint(reference, point.vcm)
+        own = figures.get(point, {}).get("offset_mv")
+        base_mv = figures.get(base, {}).get("offset_mv")
+        if point not in bad and own is None:
+            bad[point] = "no offset_mv read"
+        elif point not in bad and base_mv is None:
+            bad[point] = f"no offset_mv read at {base.label} to take the shift from"
+        elif point not in bad and point.vcm not in spreads:
+            bad[point] = f"no sampled spread at {base.label}"
+        if point in bad:
+            lines.append(f"{point.label}: FAIL cannot judge: {bad[point]}")
+            continue
+
+        # a search that never brackets the trip point prints the marker in place of an offset
+        marked = [(name, value) for name, value in ((point.label, own), (base.label, base_mv))
+                  if abs(value) == NO_BRACKET_MV]
+        if marked:
+            name, value = marked[0]
+            lines.append(f"{point.label}: FAIL offset_mv {value:+g} at {name} is the bench's no-bracket marker: "
+                         f"the trip point was not found")
+            misses.append(point)
+            continue
+
+        # move the sampled spread by the shift
+        mean, sigma = spreads[point.vcm]
+        shift = own - base_mv
+        lower, upper = mean + shift - 3 * sigma, mean + shift + 3 * sigma
+        passes = low_limit <= lower and upper <= high_limit
+        lines.append(f"{point.label}: shift {shift:+.3f} mV (offset_mv {own:+.4f}, {reference} {base_mv:+.4f}), "
+                     f"mean + shift - 3 sigma {lower:+.3f} mV, + 3 sigma {upper:+.3f} mV, within {low_limit:g} to "
+                     f"{high_limit:+g}: {'PASS' if passes else 'FAIL'}")
+        if not passes:
+            misses.append(point)
+        for end in (lower, upper):
+            if worst is None or abs(end) > abs(worst[1]):
+                worst = (point, end)
+
+    # sum up
+    summary = f"{len(points)} points, {len(misses)} failing, {len(bad)} not judged"
+    if worst is not None:
+        summary += f"; worst {worst[0].label}, {worst[1]:+.3f} mV"
+    return Judged(lines + [summary], misses, [point for point in points if point in bad], worst)
+
+
+def offset_corners(report_dir, limits=runner.LIMITS, reference=REFERENCE_CORNER):
+    """The offset at every corner on a finished signoff run; returns the points and their verdict."""
+    points = spec_points(limits, is_offset_row)
+    found = {row.get("name") for row in runner.load_toml(limits).get("spec", []) if is_offset_row(row)}
+    if missing := [name for name in OFFSET_ROWS if name not in found]:
+        raise AnofitError(f"{limits}: no row {missing[0]}")
+    if reference not in {point.corner for point in points}:
+        raise AnofitError(f"{limits}: no corner {reference} to take the sampled spread and the shifts from")
+    low_limit, high_limit = offset_limits(limits)
+
+    # read the sampled spread, then the dynamic runs
+    values = signoff_values(report_dir)
+    source = str(Path(report_dir) / "spec" / "values.csv")
+    spreads = {point.vcm: offset_spread(values, point.label, source) for point in points if point.corner == reference}
+    figures, unread = dynamic_figures(report_dir, points, ("offset_mv",))
+    return points, judge_offset_corners(points, spreads, figures, unread, low_limit, high_limit, reference)

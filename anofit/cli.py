@@ -87,6 +87,10 @@ def cmd_check(args):
         return cmd_check_noise_erf(args)
     if args.name == "noise-latch":
         return cmd_check_noise_latch(args)
+    if args.name == "recovery":
+        return cmd_check_recovery(args)
+    if args.name == "offset-corners":
+        return cmd_check_offset_corners(args)
     from . import checks, pending
 
     key = "checks:offset_ramp"
@@ -227,6 +231,35 @@ def cmd_check_seed(args):
         raise AnofitError(error)
 
 
+def _judged(name, key, judged, total):
+    """Print a signoff-run check's lines; a point that cannot be judged stops it, whatever signoff/pending lists."""
+    for line in judged.lines:
+        print(f"{name}: {line}")
+    if judged.unread:
+        raise AnofitError(f"the {name} check cannot run: {len(judged.unread)} of {total} points not judged")
+    _listed(name, key, not judged.misses, f"the {name} check failed at {len(judged.misses)} of {total} points")
+
+
+def cmd_check_recovery(args):
+    from . import checks
+
+    name = "recovery"
+    print(f"{name}: {args.report}, failed_recovery of the dynamic bench at every corner of {args.limits} and every "
+          f"common mode of its dynamic rows, held at 0 of {checks.RECOVERY_CYCLES} cycles")
+    points, judged = checks.recovery(args.report, args.limits)
+    _judged(name, "checks:recovery", judged, len(points))
+
+
+def cmd_check_offset_corners(args):
+    from . import checks
+
+    name = "offset_corners"
+    print(f"{name}: {args.report}, {checks.REFERENCE_CORNER}'s sampled mean and sigma from spec/values.csv, moved "
+          f"by each corner's shift of the dynamic bench's offset_mv from {checks.REFERENCE_CORNER}'s")
+    points, judged = checks.offset_corners(args.report, args.limits)
+    _judged(name, "checks:offset_corners", judged, len(points))
+
+
 def cmd_noise_fit(args):
     import os
 
@@ -314,12 +347,16 @@ def parser():
     sample.set_defaults(run=cmd_montecarlo)
 
     check = commands.add_parser("check", help="compare a bench's figure with a second method")
-    check.add_argument("name", choices=("offset-ramp", "seed", "noise-static", "noise-erf", "noise-latch"))
+    check.add_argument("name", choices=("offset-ramp", "seed", "noise-static", "noise-erf", "noise-latch", "recovery",
+                                        "offset-corners"))
     check.add_argument("block", choices=BLOCKS)
     check.add_argument("--netlist",
                        help="netlist to check (default the extracted one; the schematic one for the noise checks)")
     check.add_argument("--seed", type=int, default=7, help="mismatch sample (default 7)")
-    check.add_argument("--report", default="build/signoff/comparator", help="finished signoff run (seed check)")
+    check.add_argument("--report", default="build/signoff/comparator",
+                       help="finished signoff run (seed, recovery and offset-corners checks)")
+    check.add_argument("--limits", default="signoff/comparator.limits.toml",
+                       help="specification of the corners and common modes (recovery and offset-corners checks)")
     check.add_argument("--tables", default="build/tables", help="gm/ID tables (seed and noise checks)")
     check.set_defaults(run=cmd_check)
 

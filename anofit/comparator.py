@@ -30,8 +30,13 @@ GROUPS = {
     "enable_n": (NMOS, "NOR of the outputs, its inverter and the NMOS tail switch"),
     "enable_p": (PMOS, "inverter of the tail enable and the PMOS tail switch"),
     "nor_p": (PMOS, "NOR pull-up"),
-    "delay_p": (PMOS, "weak pull-up that opens the output equalizer only after the latch has reset"),
-    "delay_n": (NMOS, "pull-down that closes the output equalizer at a decision"),
+    "delay_p": (PMOS, "weak pull-up of the hold ramp eqd"),
+    "delay_n": (NMOS, "pull-down that resets the hold ramp eqd at a decision"),
+    "hold_n": (NMOS, "hold detector's pull-down"),
+    "hold_diode": (NMOS, "diode under the hold detector's pull-down, which raises its threshold"),
+    "hold_p": (PMOS, "pull-up that sets the hold at a decision"),
+    "holdb_n": (NMOS, "pull-down that sets the complement of the hold at a decision"),
+    "holdb_p": (PMOS, "pull-up of the complement of the hold as the hold clears"),
 }
 
 
@@ -83,9 +88,9 @@ def devices(counts):
     add("mp_load_p", "load_p", "ap", "ap", "vdd", "vdd")
     add("mp_load_n", "load_p", "an", "an", "vdd", "vdd")
 
-    # equalizers: clear the last decision's kickback before the next reset
-    add("mp_eq", "equalize_p", "ap", "eqd", "an", "vdd")
-    add("mn_eq", "equalize_n", "fp", "enb", "fn", "vss")
+    # equalizers: closed from a decision until the input has settled in the next reset
+    add("mp_eq", "equalize_p", "ap", "holdb", "an", "vdd")
+    add("mn_eq", "equalize_n", "fp", "hold", "fn", "vss")
 
     # StrongARM latch
     add("mn_ltail", "latch_tail", "tl", "ck", "vss", "vss")
@@ -120,7 +125,15 @@ def devices(counts):
     add("mn_enb", "enable_n", "enb", "en", "vss", "vss")
     add("mp_enb", "enable_p", "enb", "en", "vdd", "vdd")
 
-    # equalizer gate: falls with a decision, rises a few ns into reset
+    # hold ramp: falls with a decision, rises slowly in reset
     add("mn_eqd", "delay_n", "eqd", "enb", "vss", "vss")
     add("mp_eqd", "delay_p", "eqd", "enb", "vdd", "vdd")
+
+    # Hold: set at a decision, cleared once eqd passes two NMOS thresholds, and its complement for the PMOS
+    # equalizer. Each pull-up is off while its pull-down works, so no current flows while eqd ramps.
+    add("mp_hold", "hold_p", "hold", "en", "vdd", "vdd")
+    add("mn_hold", "hold_n", "hold", "eqd", "hold_s", "vss")
+    add("mn_hold_diode", "hold_diode", "hold_s", "hold_s", "enb", "vss")
+    add("mn_holdb", "holdb_n", "holdb", "enb", "vss", "vss")
+    add("mp_holdb", "holdb_p", "holdb", "hold", "vdd", "vdd")
     return rows

@@ -30,7 +30,8 @@ SWITCHED_FACTOR = 2.0
 
 # Groups that switch rail to rail once a cycle
 SWITCHED = ("latch_tail", "latch_n", "latch_p", "latch_reset", "out_n", "out_p", "clk_n", "clk_p", "enable_n",
-            "enable_p", "nor_p", "delay_n", "delay_p", "equalize_p", "equalize_n")
+            "enable_p", "nor_p", "delay_n", "delay_p", "equalize_p", "equalize_n", "hold_n", "hold_p", "holdb_n",
+            "holdb_p")
 SEEDED = ("input_n", "input_p", "load_p", "fold_n", "latch_in")
 
 COMMAND = "anofit seed comparator"
@@ -338,7 +339,8 @@ def _tail(pair_table, pair, tail_table, tail, vcm, vdd, kind):
 
 
 # Nets that swing rail to rail once a cycle
-SWITCHED_NETS = ("clk", "ckb", "ck", "tl", "xp", "xn", "lp", "ln", "outp", "outn", "en1", "en", "enb", "eqd")
+SWITCHED_NETS = ("clk", "ckb", "ck", "tl", "xp", "xn", "lp", "ln", "outp", "outn", "en1", "en", "enb", "eqd", "hold",
+                 "holdb")
 
 
 def evaluate(groups, nmos, pmos, vdd, vcm, wiring=None):

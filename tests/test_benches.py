@@ -16,7 +16,7 @@ RUNS = ROOT / "build" / "runs" / "tests"
 
 DYNAMIC_FIGURES = (
     "offset_mv", "t_dec_ns", "t_dec_p_ns", "t_dec_n_ns", "t_dec_after_large_ns", "t_dec_alternating_ns", "failed_cycles",
-    "failed_after_large", "missing_cycles", "energy_pj", "kickback_mv",
+    "failed_after_large", "missing_cycles", "failed_recovery", "energy_pj", "kickback_mv",
 )
 
 
@@ -102,6 +102,8 @@ def dynamic_results(corner):
         "both": dict(sense=2),
         "past_range": dict(offset="101m"),
         "memory": dict(memory=0.02),
+        "memory_half_mv": dict(memory=1.25e-3),
+        "memory_fifth_mv": dict(memory=0.5e-3),
         "late_slow": dict(lag=20),
         "early_slow": dict(early=1),
     }
@@ -144,6 +146,32 @@ def test_wrong_decision_after_large_input_reads_50_ns(dynamic_results):
 
 
 @DYNAMIC_STANDIN
+def test_recovery_cycles_catch_a_memory_that_the_1_mv_cycles_miss(dynamic_results):
+    # hist reaches 0.63 V by the end of a 1 V cycle and 0.40 V by the next clock edge, so 1.25e-3 of it biases that
+    # decision by 0.50 mV: the 1 mV cycles still decide, and both 0.25 mV recovery cycles go the previous way
+    figures = dynamic_results["memory_half_mv"]
+    assert figures["failed_after_large"] == 0
+    assert figures["t_dec_ns"] < 50
+    assert figures["failed_recovery"] == 2
+
+
+@DYNAMIC_STANDIN
+def test_recovery_cycles_pass_a_memory_inside_the_budget(dynamic_results):
+    # 0.5e-3 of 0.40 V is 0.20 mV, inside the 0.25 mV of the recovery cycles
+    figures = dynamic_results["memory_fifth_mv"]
+    assert figures["failed_recovery"] == 0
+    assert figures["failed_cycles"] == 0
+
+
+@DYNAMIC_STANDIN
+def test_recovery_cycles_count_no_wrong_decision_without_memory(dynamic_results):
+    for case in ("outn_slower", "outp_slower", "late_slow", "early_slow"):
+        assert dynamic_results[case]["failed_recovery"] == 0, case
+    assert dynamic_results["memory"]["failed_recovery"] == 2
+    assert dynamic_results["wrong"]["failed_recovery"] == 4
+
+
+@DYNAMIC_STANDIN
 def test_worst_cycle_late(dynamic_results):
     figures = dynamic_results["late_slow"]
     assert figures["failed_cycles"] == 0
@@ -170,12 +198,12 @@ def test_missing_cycle_fails(corner):
     with pytest.raises(AnofitError, match="1 of 1 runs failed"):
         runner.run_all([run], "dynamic_stop")
 
-    # signoff reads the figures, and they fail the row: clk stuck low from 1.5 us leaves cycles 16 to 26 without edges
+    # signoff reads the figures, and they fail the row: clk stuck low from 1.5 us leaves cycles 16 to 30 without edges
     log = (RUNS / "dynamic_stop" / "stop" / "run.log").read_text()
     assert "Error: measure" in log
     printed = dict(re.findall(r"^(t_dec_ns|missing_cycles) = (\S+)$", log, re.M))
     assert float(printed["t_dec_ns"]) == 50
-    assert float(printed["missing_cycles"]) == 11
+    assert float(printed["missing_cycles"]) == 15
 
 
 @DYNAMIC_STANDIN

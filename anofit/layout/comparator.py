@@ -10,19 +10,23 @@ from .routing import assign_tracks, choose_columns, draw_routes
 # Bands from bottom to top. Each row has segments: a group centred over a pair block (its right half drawn
 # mirrored), devices placed next along the row from the left, or devices on positions shared by the two latch rows.
 # The long devices (the tail limiters and mp_eqd, the slow pull-up of eqd) stand in rows of their own at the left
-# end of the latch bands, on rails of their own, so the PMOS row leaves the position of mn_eqd empty.
+# end of the latch bands, on rails of their own. The hold detector's pull-down stands between the shared positions
+# and the NMOS latch, and the rest of the hold logic after the latch groups, where the bands have room.
 BANDS = (
     ("edge", ((NMOS, (("center", "pp", ("mn_fold_dp", "mn_fold_mp", "mn_eq", "mn_fold_mn", "mn_fold_dn")),)),
               (PMOS, (("center", "pn", ("mp_load_p", "mp_load_n")),)))),
     ("pairs", ()),
     ("latch_n", ((NMOS, (("next", None, ("mn_tail", "mn_tail_switch")),)),
                  (NMOS, (("aligned", None, ("mn_eqd", "mn_enb", "mn_nor_a", "mn_nor_b", "mn_ckb", "mn_ck")),
+                         ("next", None, ("mn_hold",)),
                          ("center", "pn", ("mn_outp", "mn_lx_p", "mn_lin_p", "mn_ltail", "mn_lin_n", "mn_lx_n",
-                                           "mn_outn")))))),
-    ("latch_p", ((PMOS, (("next", None, ("mp_tail", "mp_tail_switch", "mp_eqd")),)),
-                 (PMOS, (("aligned", None, (None, "mp_enb", "mp_nor_a", "mp_nor_b", "mp_ckb", "mp_ck")),
+                                           "mn_outn")),
+                         ("next", None, ("mn_holdb", "mn_hold_diode")))))),
+    ("latch_p", ((PMOS, (("next", None, ("mp_tail", "mp_eqd", "mp_tail_switch")),)),
+                 (PMOS, (("aligned", None, ("mp_hold", "mp_enb", "mp_nor_a", "mp_nor_b", "mp_ckb", "mp_ck")),
                          ("center", "pn", ("mp_outp", "mp_rst_xp", "mp_rst_lp", "mp_lx_p", "mp_eq", "mp_lx_n",
-                                           "mp_rst_ln", "mp_rst_xn", "mp_outn")))))),
+                                           "mp_rst_ln", "mp_rst_xn", "mp_outn")),
+                         ("next", None, ("mp_holdb",)))))),
 )
 # The pair blocks: group, kind, gate nets of sides A and B, drains and tail
 PAIRS = {

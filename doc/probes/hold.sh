@@ -1,10 +1,9 @@
 #!/usr/bin/env bash
-# Circuit variants against the memory after large inputs: each is the committed schematic netlist
-# (designs/comparator/comparator.spice) with the edits below, run through the dynamic bench at one corner and
-# common mode. Prints the bench's figures and, where the variant has one, when the equalizer gates cross the
+# Circuit variants against the memory after large inputs: each is the schematic netlist of commit 6af3189, the
+# last one before the hold, with the edits below, run through today's dynamic bench at one corner and common mode. Prints the bench's figures and, where the variant has one, when the equalizer gates cross the
 # levels at which the switches open in the reset that starts at 1000 ns (eqd above 0.75 V, eqdb below 2.1 V).
 # usage: doc/probes/hold.sh VARIANT CORNER VCM   (CORNER: tt ss_hot ff_cold sf_cold fs_cold)
-#   base      the netlist as committed
+#   base      the netlist as it was
 #   sources   folding diodes and diode loads get a source switch each side that opens with the tails
 #   on        both tails always on
 #   hold_inv  eqd pull-up 0.42 x 12 um, folding-node equalizer gate eqdb from an inverter of eqd (0.42 x 4 um
@@ -42,9 +41,10 @@ case $variant in
                    -e 's/^Xmn_eq fp enb fn/Xmn_eq fp eqdb fn/' -e "s/^\.ends/$eqdb_2t\n.ends/") ;;
     *) echo "hold.sh: no variant $variant" >&2; exit 2 ;;
 esac
-sed "${edits[@]}" designs/comparator/comparator.spice > "$out/comparator.spice"
-# every edit must have landed: the variant differs from the committed netlist, except base
-if [ "$variant" != base ] && cmp -s "$out/comparator.spice" designs/comparator/comparator.spice; then
+git show 6af3189:designs/comparator/comparator.spice > "$out/before.spice"
+sed "${edits[@]}" "$out/before.spice" > "$out/comparator.spice"
+# every edit must have landed: the variant differs from the netlist before the hold, except base
+if [ "$variant" != base ] && cmp -s "$out/comparator.spice" "$out/before.spice"; then
     echo "hold.sh: the edits of $variant did not apply" >&2; exit 1
 fi
 

@@ -15,7 +15,7 @@ export PDK_ROOT
 
 # Probe each net just before the input changes and at the end of the reset, by its first node in the netlist
 probes=""
-for net in ap an fp fn tp tn tp_limiter tn_limiter eqd enb lp ln xp xn tl; do
+for net in ap an fp fn tp tn tp_limiter tn_limiter eqd enb hold holdb lp ln xp xn tl; do
     node=$(grep -o "\b${net}\(__[A-Za-z0-9_]*\)\?\b" "$netlist" | head -1 || true)
     [ -n "$node" ] && probes+="meas tran c_${net} find v(x1.${node}) at=$((switch - 1)).9n\\nmeas tran e_${net} find v(x1.${node}) at=249.5n\\n"
 done

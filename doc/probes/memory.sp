@@ -11,6 +11,8 @@ vinn inn 0 pwl(0 VCM 105n VCM 106n VCM SWITCH VCM SWITCH1 VCM 300n VCM)
 x1 inp inn clk outp outn vdd 0 comparator
 .control
 set num_threads=1
+* tolerance and largest step of the dynamic bench's cycles, from the convergence study (reports/convergence.md)
+option reltol=1e-5
 let vc = VCM
 let large = AMP
 let lo = -0.02
@@ -43,7 +45,7 @@ while step < 15
     let index = index + 1
   end
   alter @vinn[pwl] = wave
-  tran 0.1n 300n 0 0.1n
+  tran 0.1n 300n 0 2n
   if step < 14
     let last = length(time) - 1
     if v(outp)[last] > 1.65

@@ -175,3 +175,44 @@ l = 0.5
 count = 1
 method = "hand calculation"
 calculation = "1 x 0.5 um pulls the equalizer gate low within a fraction of a ns of a decision"
+
+
+[group.hold_n]
+device = "nfet_g5v0d10v5"
+w = 2.0
+l = 0.5
+count = 1
+method = "hand calculation"
+calculation = "the detector's pull-down, gate on eqd, in series with the diode: 2 x 0.5 um pulls hold down within about 1 ns once eqd passes the diode's and its own threshold; 2 um wide for the routing slots over it, because at 1 um the NMOS latch band needs one more under slot"
+
+[group.hold_p]
+device = "pfet_g5v0d10v5"
+w = 2.0
+l = 0.5
+count = 1
+method = "hand calculation"
+calculation = "sets hold at a decision: I_sat near 0.5 x 40 uA/V^2 x 4 x 2.3^2 = 420 uA charges hold (about 18 fF of wiring, extracted, and 2 um^2 of gates) within 0.3 ns; its gate is on en, so it is off in reset; 2 um wide for the routing slots over it, because at 1 um the PMOS latch band needs one more under slot"
+
+[group.holdb_n]
+device = "nfet_g5v0d10v5"
+w = 2.0
+l = 0.5
+count = 1
+method = "hand calculation"
+calculation = "pulls holdb and the output equalizer's gate low at a decision; its gate is on enb, so it is off in reset while holdb rises, and 2 um wide for the routing slots over it"
+
+[group.holdb_p]
+device = "pfet_g5v0d10v5"
+w = 1.0
+l = 0.5
+count = 1
+method = "hand calculation"
+calculation = "raises holdb as hold falls: I_sat near 0.5 x 40 uA/V^2 x 2 x 2.3^2 = 210 uA charges holdb (about 7 fF of wiring, extracted, and the output equalizer's 1 um^2 gate) in about 0.2 ns"
+
+[group.hold_diode]
+device = "nfet_g5v0d10v5"
+w = 2.0
+l = 3.0
+count = 1
+method = "hand calculation"
+calculation = "a diode under the detector's pull-down, its source on enb so that the pair conducts only in reset: the threshold on eqd becomes two NMOS thresholds plus the diode's overdrive, so the same ramp holds longer; at ff, -40 C, 3.6 V and 0.8 V the hold ended 6.88, 7.44 and 7.97 ns into reset with a 2 um wide diode 1, 2 and 3 um long (extracted netlist, nominal wiring)"

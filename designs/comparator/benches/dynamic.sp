@@ -1,4 +1,5 @@
-* Comparator decision time, energy and kickback at 1 mV overdrive, also after large inputs
+* Comparator decision time, energy and kickback at 1 mV overdrive, also after large inputs, and its recovery
+* from 1 V to a quarter of that overdrive
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../comparator.spice
@@ -15,14 +16,18 @@ vddck vddck 0 {vdd}
 vckin ckin 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 
 * each input from its own source through 1 kOhm
-vinp inp_src 0 pwl(0 {vcm} 1u {vcm} 2u {vcm} 3u {vcm} 4u {vcm} 5u {vcm} 6u {vcm} 7u {vcm} 8u {vcm} 9u {vcm} 10u {vcm} 11u {vcm} 12u {vcm} 13u {vcm}
-+ 14u {vcm} 15u {vcm} 16u {vcm} 17u {vcm} 18u {vcm} 19u {vcm} 20u {vcm} 21u {vcm} 22u {vcm} 23u {vcm} 24u {vcm} 25u {vcm} 26u {vcm} 27u {vcm}
-+ 28u {vcm} 29u {vcm} 30u {vcm} 31u {vcm} 32u {vcm} 33u {vcm} 34u {vcm} 35u {vcm} 36u {vcm} 37u {vcm} 38u {vcm} 39u {vcm} 40u {vcm} 41u {vcm}
-+ 42u {vcm} 43u {vcm} 44u {vcm} 45u {vcm} 46u {vcm} 47u {vcm} 48u {vcm} 49u {vcm} 50u {vcm} 51u {vcm} 52u {vcm} 53u {vcm} 54u {vcm} 55u {vcm})
-vinn inn_src 0 pwl(0 {vcm} 1u {vcm} 2u {vcm} 3u {vcm} 4u {vcm} 5u {vcm} 6u {vcm} 7u {vcm} 8u {vcm} 9u {vcm} 10u {vcm} 11u {vcm} 12u {vcm} 13u {vcm}
-+ 14u {vcm} 15u {vcm} 16u {vcm} 17u {vcm} 18u {vcm} 19u {vcm} 20u {vcm} 21u {vcm} 22u {vcm} 23u {vcm} 24u {vcm} 25u {vcm} 26u {vcm} 27u {vcm}
-+ 28u {vcm} 29u {vcm} 30u {vcm} 31u {vcm} 32u {vcm} 33u {vcm} 34u {vcm} 35u {vcm} 36u {vcm} 37u {vcm} 38u {vcm} 39u {vcm} 40u {vcm} 41u {vcm}
-+ 42u {vcm} 43u {vcm} 44u {vcm} 45u {vcm} 46u {vcm} 47u {vcm} 48u {vcm} 49u {vcm} 50u {vcm} 51u {vcm} 52u {vcm} 53u {vcm} 54u {vcm} 55u {vcm})
+vinp inp_src 0 pwl(0 {vcm} 1u {vcm} 2u {vcm} 3u {vcm} 4u {vcm} 5u {vcm} 6u {vcm} 7u {vcm} 8u {vcm} 9u {vcm} 10u {vcm}
++ 11u {vcm} 12u {vcm} 13u {vcm} 14u {vcm} 15u {vcm} 16u {vcm} 17u {vcm} 18u {vcm} 19u {vcm} 20u {vcm} 21u {vcm}
++ 22u {vcm} 23u {vcm} 24u {vcm} 25u {vcm} 26u {vcm} 27u {vcm} 28u {vcm} 29u {vcm} 30u {vcm} 31u {vcm} 32u {vcm}
++ 33u {vcm} 34u {vcm} 35u {vcm} 36u {vcm} 37u {vcm} 38u {vcm} 39u {vcm} 40u {vcm} 41u {vcm} 42u {vcm} 43u {vcm}
++ 44u {vcm} 45u {vcm} 46u {vcm} 47u {vcm} 48u {vcm} 49u {vcm} 50u {vcm} 51u {vcm} 52u {vcm} 53u {vcm} 54u {vcm}
++ 55u {vcm} 56u {vcm} 57u {vcm} 58u {vcm} 59u {vcm})
+vinn inn_src 0 pwl(0 {vcm} 1u {vcm} 2u {vcm} 3u {vcm} 4u {vcm} 5u {vcm} 6u {vcm} 7u {vcm} 8u {vcm} 9u {vcm} 10u {vcm}
++ 11u {vcm} 12u {vcm} 13u {vcm} 14u {vcm} 15u {vcm} 16u {vcm} 17u {vcm} 18u {vcm} 19u {vcm} 20u {vcm} 21u {vcm}
++ 22u {vcm} 23u {vcm} 24u {vcm} 25u {vcm} 26u {vcm} 27u {vcm} 28u {vcm} 29u {vcm} 30u {vcm} 31u {vcm} 32u {vcm}
++ 33u {vcm} 34u {vcm} 35u {vcm} 36u {vcm} 37u {vcm} 38u {vcm} 39u {vcm} 40u {vcm} 41u {vcm} 42u {vcm} 43u {vcm}
++ 44u {vcm} 45u {vcm} 46u {vcm} 47u {vcm} 48u {vcm} 49u {vcm} 50u {vcm} 51u {vcm} 52u {vcm} 53u {vcm} 54u {vcm}
++ 55u {vcm} 56u {vcm} 57u {vcm} 58u {vcm} 59u {vcm})
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
@@ -39,13 +44,15 @@ let cycle_step = 2n
 let vc = @vinp[pwl][1]
 let half = @vdd[dc] / 2
 let points = length(@vinp[pwl])
-let ncycles = 26
+let ncycles = 30
+let timed = 26
 
 * input of each cycle about the trip point: 2 of warm-up and 8 alternating at 1 mV, then each large input of
-* each sign followed by 1 mV of the other sign. The vector holds all 26 cycles' levels whatever ncycles runs: with
-* ncycles = 10 the loop below wrote past the vector's end (valgrind: invalid write after a block of 11 doubles), and
-* ngspice aborted with a corrupted heap once in CI.
-let level = vector(27)
+* each sign followed by 1 mV of the other sign, and last the 4 recovery cycles, 1 V of each sign followed by
+* 0.25 mV of the other sign. The vector holds all 30 cycles' levels whatever ncycles runs: with ncycles = 10 the
+* loop below once wrote past the vector's end (valgrind: invalid write after a block of 11 doubles), and ngspice
+* aborted with a corrupted heap once in CI.
+let level = vector(31)
 let k = 1
 while k <= 10
   let level[k] = 1m - 2m * (k % 2 = 0)
@@ -64,6 +71,10 @@ while j < 4
   let level[14 + 4 * j] = 1m
   let j = j + 1
 end
+let level[27] = 1
+let level[28] = -0.25m
+let level[29] = -1
+let level[30] = 0.25m
 
 * trip point: binary search of 13 steps over -100 to +100 mV (24 uV), as in the offset bench: the clock's first
 * rising edge moves to 5 ns, and each step reads the decision at the end of the second evaluation phase, 155 ns
@@ -143,17 +154,20 @@ while index < points
   let index = index + 2
 end
 alter @vinn[pwl] = wave
-tran 0.1n 2610n 0 $&cycle_step
+tran 0.1n 3010n 0 $&cycle_step
 
 * decision time of each cycle after the 2 warm-up cycles. A cycle at 1 mV is timed, and a large input is only
 * judged. A cycle counts as 50 ns when the asked output does not rise before clk falls, when the other output
-* passes vdd/2, when either output was not low at the edge, or when its clock edges are missing.
+* passes vdd/2, when either output was not low at the edge, or when its clock edges are missing. The recovery
+* cycles after cycle 26 are judged the same way but not timed: each one that counts as 50 ns, the 1 V inputs
+* among them too, counts in failed_recovery and in no other figure.
 let t_p = 0
 let t_n = 0
 let t_after = 0
 let t_alternating = 0
 let failed = 0
 let failed_after = 0
+let failed_recovery = 0
 let missing = 0
 let k = 3
 while k <= ncycles
@@ -184,6 +198,10 @@ while k <= ncycles
   end
   let small = abs(level[k]) lt 1.5m
   if small = 0 & t lt 50n
+    let t = 0
+  end
+  if k > timed
+    let failed_recovery = failed_recovery + (t ge 50n)
     let t = 0
   end
   if level[k] > 0
@@ -223,6 +241,7 @@ echo "t_dec_alternating_ns = $&t_dec_alternating_ns"
 echo "failed_cycles = $&failed"
 echo "failed_after_large = $&failed_after"
 echo "missing_cycles = $&missing"
+echo "failed_recovery = $&failed_recovery"
 
 * energy over the 8 cycles after warm-up, both supplies
 let power = -(v(vdd) * i(vdd) + v(vddck) * i(vddck))

@@ -22,7 +22,9 @@ The specification is signoff/comparator.limits.toml. It is a locked copy and mus
 
 The preamplifier has an NMOS pair and a PMOS pair in parallel, so that one of them has headroom at every common mode from 0.8 V to 2.4 V. The NMOS pair draws its current from diode-connected PMOS loads on the outputs ap and an. The PMOS pair's current is folded onto the same outputs by NMOS diodes and mirrors (nodes fp and fn). Each pair's tail is a long limiter with its gate on a supply, which sets the current as the common mode moves, in series with a short switch next to the pair. The enable nets then charge only the small gates of the switches.
 
-The preamplifier is on during reset and until the latch decides. A NOR of outp and outn opens both tail switches once an output rises, and the same signal closes two equalizing switches, one across ap and an and one across fp and fn, so that each reset starts from a balanced preamplifier rather than from the last decision's kickback. The switch across ap and an is driven through an inverter with a weak pull-up, so it opens a few nanoseconds into reset, after the latch has recharged its nodes and kicked the preamplifier outputs. The PMOS tail switch closes at once. The NMOS tail switch follows the same slow gate, because a switch that closed at once onto the limiter's discharged node would kick tn, and through the pair both inputs. The StrongARM latch takes ap and an on its input pair, and its two nodes lp and ln drive the output inverters. clk drives only the first inverter of a two-stage clock buffer.
+The preamplifier is on during reset and until the latch decides. A NOR of outp and outn (en) opens both tail switches once an output rises. At the same time the hold closes two equalizing switches, one across ap and an and one across fp and fn, and keeps them closed into the next reset until the input has settled. The input step of a SAR converter couples through the input pairs onto these nodes, and with the switches closed across it the step leaves no differential behind. The hold is timed by eqd, which falls at a decision and rises in reset through a weak 0.42 x 6 um pull-up. A detector, a pull-down on eqd over a diode whose source is on enb, clears hold once eqd passes two NMOS thresholds and the diode's overdrive, and holdb, its complement for the PMOS switch, follows. Each pull-up of the hold logic is off while its pull-down works, so no current flows through it while eqd ramps. On the extracted netlist the hold ends 8.0 ns into reset at ff, -40 C and 3.6 V, the fastest point, and 15.9 ns at ss_hot (0.8 V, doc/probes/hold.sh). The PMOS tail switch closes at once. The NMOS tail switch follows eqd, because a switch that closed at once onto the limiter's discharged node would kick tn, and through the pair both inputs. The StrongARM latch takes ap and an on its input pair, and its two nodes lp and ln drive the output inverters. clk drives only the first inverter of a two-stage clock buffer.
+
+The input window follows from the hold. The input may change from the falling clock edge on, and it must have settled 6 ns into reset. An input that changes later than that is not cleared before the next decision.
 
 | Group | Devices |
 |---|---|
@@ -32,7 +34,9 @@ The preamplifier is on during reset and until the latch decides. A NOR of outp a
 | equalize_p, equalize_n | the switches across ap and an, and across fp and fn |
 | latch_tail, latch_in, latch_n, latch_p, latch_reset | the StrongARM latch |
 | out_n, out_p, clk_n, clk_p, enable_n, enable_p, nor_p | output inverters, clock buffer, tail enable logic and the tail switches |
-| delay_n, delay_p | the slow-rising gate of the switch across ap and an |
+| delay_n, delay_p | the hold ramp eqd: its pull-down at a decision and its weak pull-up |
+| hold_n, hold_diode, hold_p | the hold detector's pull-down, its diode, and the pull-up that sets hold at a decision |
+| holdb_n, holdb_p | holdb, the complement of hold for the switch across ap and an |
 
 The comparator does not yet meet its decision_time row. When the input changes in the reset phase, as it does 5 ns into reset in the dynamic bench, the step couples through the input pairs onto the folding nodes and the preamplifier outputs, which float at that time, and about 5 % of the previous input is still there at the next clock edge. A 1 mV input after a large one of the other sign then decides for the previous input. An input that changes before the clock falls, while the equalizing switches are closed, leaves no such memory. The measurements, the cause and the fixes tried are in doc/design_review.rst (case SR2).
 
