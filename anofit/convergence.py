@@ -244,7 +244,7 @@ CASES = (
                (1e-4, 0.1, 0.1), (1e-5, 2, 2), (1e-5, 2, 1), (1e-5, 2, 0.5), (1e-5, 1, 1)),
               {"offset_mv": TRIP, "t_dec_alternating_ns": DECISION, "energy_pj": ENERGY, "kickback_mv": KICKBACK,
                "failed_cycles": COUNT},
-              "the dynamic bench whole: its search and 26 cycles",
+              "the dynamic bench whole: its search and 30 cycles",
               committed=(1e-3, 0.1, 0.05)),
     Case.make("noise", "extracted", ("search_step", "cycle_step"), (0.025, 0.025),
               ((1e-4, 2, 2), (1e-4, 2, 1), (1e-4, 2, 0.5), (1e-5, 2, 2), (1e-5, 2, 1), (1e-5, 1, 1)),

@@ -120,15 +120,22 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        counted in failed_recovery and held at zero by a project check.
      - checks:recovery on signoff's report at every corner and common mode; a bench test on a stand-in with a
        planted 0.5 mV memory.
-     - Not built yet. No test is written (pending row checks:recovery).
+     - The dynamic bench's cycles 27 to 30 and failed_recovery; ``make check-recovery`` in CI (anofit/checks.py,
+       tests/test_corner_checks.py: a count of 1, both orders of unequal counts, missing and garbled figures);
+       ``test_recovery_cycles_catch_a_memory_that_the_1_mv_cycles_miss`` (a 0.50 mV memory fails both recovery
+       cycles while every 1 mV cycle decides) and ``test_recovery_cycles_pass_a_memory_inside_the_budget`` (0.20
+       mV) in tests/test_benches.py. Open: failed_recovery is 1 at 8 of 25 points on the layout of commit
+       ec1376e (pending row checks:recovery, note SR2).
    * - DR11
      - The hold was tested at one step time only, and a hold set by a weak pull-up is shortest at fast corners.
      - high
      - The datasheet states an input window (changes from the falling edge, settled 6 ns into reset), the bench
        steps at the window's end, and the crossing runs include ff, -40 C and 3.6 V.
      - The memory probes at 1 ns, 5 ns and during evaluation, and the crossing at ff, -40 C, 3.6 V.
-     - Not built yet. The bench steps at 5 ns; no probe at the window's end and no crossing run (pending rows
-       comparator:spec:decision_time, study:crossings, views:datasheet).
+     - The README states the window; the bench steps at its end. ``doc/probes/window.sh`` moves the step to 1 ns
+       into reset and to 20 ns into the evaluation before it at tt, ff_cold and ss_hot and at ff, -40 C and 3.6 V
+       (note SR2). The other crossings are not run (pending row study:crossings), and the datasheet is not
+       written (views:datasheet).
    * - DR12
      - signoff samples the offset rows at tt only, so a trip point shifted at a slow corner is judged nowhere.
      - high
@@ -136,7 +143,11 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        3 sigma, and holds the sum within +-12 mV at every corner and common mode.
      - The check on signoff's report in CI, with a shift just past the limit in each direction and unequal
        shifts in both orders.
-     - Not built yet. No test is written (pending row checks:offset_corners).
+     - ``make check-offset-corners`` in CI (anofit/checks.py), with tests of sums of +-12.01 and +-11.99 mV,
+       shifts of 3 and 5 mV of either sign in both orders, the plan's example of +10.88 mV by hand, the
+       no-bracket marker, and missing or garbled values and runs (tests/test_corner_checks.py). Open: on the
+       layout of commit 6af3189 it read +12.37 mV at ss_hot and 0.8 V, and on that of commit ec1376e +12.72 mV
+       at the same point, the other 14 points within -6.93 and +9.64 mV (pending row checks:offset_corners).
    * - DR13
      - The noise stage alone would take the time that CI has left.
      - high
@@ -156,8 +167,9 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - Only remedies that clear those nodes after the latest settled step (a hold across the window, or nodes
        driven at low impedance through the reset), each with its cost drawn.
      - The recovery check (DR10) and the memory probe on the extracted netlist.
-     - Not built yet. No cascode was drawn; the remedies tried are in note SR2 (pending row
-       comparator:spec:decision_time).
+     - The remedy is a hold across the window, and no cascode was drawn. Three drawn holds are in note SR2 with
+       the memory table of the last one; memory that is even in the input's sign remains at slow corners and
+       low common modes (pending rows comparator:spec:decision_time, checks:recovery).
    * - DR15
      - The stage budget booked the faults' repeated offset samples and dynamic runs too low. The reviewer's
        counts of 150 offset searches and 25 noise runs were wrong as written: the locked rows give 90 and 15.
@@ -226,12 +238,13 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - The dynamic bench's 16 cycles after inputs of 1 V, 0.25 V, 60 mV and 15 mV of each sign, through
        signoff at every corner and common mode; ``test_wrong_decision_after_large_input_reads_50_ns``,
        ``test_worst_cycle_late``, ``test_worst_cycle_early`` and ``test_missing_cycle_fails``
-       (tests/test_benches.py); the probe doc/probes/memory.sh.
-     - Open. The bench and its tests are in place, and decision_time reads 50 ns (pending row
-       comparator:spec:decision_time). The cause is found (note below). Three circuit fixes were tried, and a
-       fourth round of variants (``doc/probes/hold.sh``) found a hold of both equalizers with no wrong cycle at 8
-       of the 10 schematic points run; the other two need a weaker pull-up, and the block about 600 um^2 more
-       by estimate, so none is in the design yet.
+       (tests/test_benches.py); the probes doc/probes/memory.sh, memory_table.sh, window.sh, hold.sh and
+       tail_boost.sh.
+     - Open. The bench and its tests are in place. The block now holds both equalizers across the input window
+       (layout of commit ec1376e), and decision_time reads 1.52 to 2.60 ns at 21 of the 25 points and 50 ns at
+       tt and 0.8 V and at ss_hot from 0.8 to 1.6 V, where 1 or 2 cycles after large inputs still decide for the
+       previous input. The memory left there is even in the input's sign (note SR2, pending row
+       comparator:spec:decision_time).
    * - SR3
      - The noise row judged only what .noise sees with the latch in reset, so a comparator above 0.6 mV could
        pass.
@@ -266,9 +279,9 @@ Notes
 -----
 
 DR1
-  The placement's wiring model against signoff's extraction, for the layout of commit e6d5430 drawn from
+  The placement's wiring model against signoff's extraction, for the layout of commit ec1376e drawn from
   today's sizes and from the seed's (the cases today and seed of ``doc/probes/bounds.py``,
-  reports/layout-bounds.md, where signoff's drc, lvs and pex pass on all 92 cases). The model is
+  reports/layout-bounds.md, where signoff's drc, lvs and pex pass on all 112 cases). The model is
   ``anofit.seed.placement``: the area and perimeter capacitance to substrate of the placed li, m1, m2 and m3
   shapes, and the width times the height of the placed bands. The drawn area and
   the wiring are signoff's comparator.area_um2 and comparator.wiring_fF. The layout of commit 0f6b062, the one
@@ -285,22 +298,23 @@ DR1
        - Extracted wiring, fF
        - Ratio
      * - today's (sizes.toml)
-       - 2,254
-       - 2,299
-       - 221.6
-       - 349.9
-       - 0.633
+       - 2,441
+       - 2,478
+       - 241.4
+       - 376.8
+       - 0.641
      * - seed's (seed.toml)
-       - 2,232
-       - 2,268
-       - 219.3
-       - 336.4
-       - 0.652
+       - 2,455
+       - 2,492
+       - 239.9
+       - 364.3
+       - 0.659
 
-  Both ratios lie outside the factor of 1.5 that the check allows (0.667 to 1.5). The model leaves out the
-  metal inside the device cells (the source and drain strips and the gate pads) and the coupling between
-  parallel wires, which the extraction counts. The miss stays in checks:seed_equations until the wiring model
-  takes them in.
+  On the layout of commit e6d5430, before the hold, the same cases gave 2,254, 2,299, 221.6 and 349.9 (0.633) and
+  2,232, 2,268, 219.3 and 336.4 (0.652). All four ratios lie outside the factor of 1.5 that the check allows
+  (0.667 to 1.5). The model leaves out the metal inside the device cells (the source and drain strips and the gate
+  pads) and the coupling between parallel wires, which the extraction counts. The miss stays in
+  checks:seed_equations until the wiring model takes them in.
 
 DR2
   ``anofit netlist comparator`` writes only build/designs/comparator/comparator.spice, and ``make promote``
@@ -619,6 +633,16 @@ DR8
   difference in the first 60 is the sample's, not the layout's. reports/montecarlo.md now comes from the new
   extraction.
 
+  The hold of commit ec1376e changes the device order again, and signoff's 30 samples gave offset_sigma 2.64,
+  1.65 and 1.81 mV there. The four recovery cycles lengthen each dynamic run from 2,610 to 3,010 ns of cycles.
+  The whole signoff run on that layout took 1,051 s for its spec stage on 8 cores, against 925 s on the layout
+  of commit 6af3189. The stage times of reports/ci-budget.md were not measured again, and the convergence study
+  (reports/convergence.md) ran the dynamic bench with its former 26 cycles. The recovery cycles take the same
+  tolerance and steps, and the study was not run again. Three extractions of that layout gave sha256
+  6f89ceb00839acd4, and one, made while the bound probe drew its cases, gave 313c9c1926393e0b: the same 84
+  devices in the same order and the same 376.8 fF of wiring, with the supply label nodes numbered otherwise.
+  Its cause was not found, so the extraction's digest does not always repeat.
+
 SR1
   A slow ramp of the differential input from -4 to +4 mV in 0.4 mV steps (doc/probes/ramp.sp on the extracted
   netlist of stop 5, at tt and 1.6 V, ss_hot and sf_cold at 0.8 V, fs_cold at 2.4 V) found no cycle in which
@@ -725,5 +749,259 @@ SR2
   the latch bands (layout of commit 3f37b81, 53.61 by 42.89 um, 2,299 um^2). The shared positions of the clock
   buffer and the logic still start after the longer of those rows, so a 16 um pull-up in the PMOS long row would
   still push the latch rows, and the block, about 10 um wider (an estimate from the device lengths, not a drawn
-  layout). The area over the long NMOS row, left of the latch_n channel's tracks, stays empty. The hold itself
-  is not drawn yet.
+  layout). The area over the long NMOS row, left of the latch_n channel's tracks, stays empty.
+
+  A fifth round drew the hold. Schematic probes on the netlist of commit 6af3189 first fixed what it needs
+  (``doc/probes/hold.sh ideal`` and ``pullup``). With an ideal delay in place of eqd, both equalizers opening
+  6.75 ns into reset left no wrong cycle at tt and 0.8 V, nor 6.58 ns at ff, -40 C, 3.6 V and 2.4 V, while 5.75
+  ns at tt and 5.58 ns at ff, -40 C, 3.6 V and 0.8 V left 6 and 4 wrong cycles. Holds of 16 and 21 ns at
+  ss_hot and 0.8 V, and of 21 ns at ss_hot and at fs_cold and 2.4 V, left none. A longer pull-up alone cannot
+  give that hold within the area. At 12 um, eqd passed 0.75 V only 1.91 ns into reset at ff, -40 C, 3.6 V and 0.8 V,
+  against 1.32 ns at 6 um, and every um in the PMOS long row widens the block by 1 um. The hold therefore
+  takes its delay from a higher threshold on the same ramp. A detector pulls hold down through a diode once
+  eqd passes two NMOS thresholds. hold gates the folding-node equalizer, and its complement holdb the output
+  equalizer, so both open together at a threshold that does not move with the outputs' common mode, as the
+  output equalizer's own threshold on eqd does. Three layouts were drawn, extracted with ``signoff extract``,
+  which compares each with its schematic, and run through the dynamic bench (``signoff sim`` at the corners
+  named). Only the third went through the whole signoff run and is committed; the first two are described
+  here.
+
+  1. A 4 x 1.5 um NMOS capacitor on eqd between the shared positions and the NMOS latch, the detector and an
+     inverter for holdb at the right end of the NMOS latch row (2,440 um^2). The energy reached 3.69 to 4.31 pJ
+     and passed 4 pJ at 14 of 25 points, 5 points kept a wrong cycle, and failed_recovery was 1 at 21. The
+     inverter drew current for as long as hold fell. hold had 20.5 fF of wiring, and the hold nets, routed past
+     ap, coupled 4.3 fF more onto ap than onto an.
+  2. holdb from a pull-up on hold and a pull-down on enb, so that no current flows while hold falls. The
+     diode's source moved to enb, so the detector conducts only in reset. A 4 x 0.5 um capacitor went to the
+     right end and the detector between the shared positions and the latch, all hold devices 2 um wide
+     (2,499 um^2). At ff_cold the energy was 3.86 to 4.03 pJ, over 4 pJ at 3 of 5 points, and the hold ended
+     10.1 ns into reset at ff, -40 C, 3.6 V and 0.8 V, more than needed (the dynamic bench on ngspice with the
+     extraction's nominal wiring, as in doc/probes/window.sh). With 0.5 and 1 um devices the bands needed
+     under slots, and the block grew to 2,524 um^2.
+  3. No capacitor. The diode is a group of its own, 2 x 3 um at the right end of the NMOS latch row, and its
+     overdrive sets the hold. At ff, -40 C, 3.6 V and 0.8 V the hold ended 6.88, 7.44 and 7.97 ns into reset
+     with the diode 1, 2 and 3 um long (the dynamic bench on ngspice with nominal wiring, as in
+     doc/probes/window.sh). This layout is committed (commit ec1376e, 2,477.5
+     um^2 by signoff). The whole signoff run on it passes drc, lvs and pex and meets offset_sigma (1.65 to 2.64
+     mV), offset_3sigma (-6.18 to +9.64 mV), energy (3.36 to 3.90 pJ) and area. decision_time is 1.52 to
+     2.60 ns at 21 points and 50 ns at tt and 0.8 V and at ss_hot from 0.8 to 1.6 V. kickback reads 11.1 to
+     18.4 mV.
+
+  What is left is even in the input's sign. ``doc/probes/memory_table.sh build/extracted/comparator.spice 5`` ran
+  doc/probes/memory.sh on the extraction of commit ec1376e (sha256 6f89ceb00839acd4) at each corner's device
+  section and temperature, with the extraction's nominal wiring and 3.3 V, at reltol 1e-5 and 2 ns steps. The
+  table gives the trip point of the cycle after 0 V and the shift of the one after each other input from it,
+  in mV. The probe's range ends at +-20 mV, so the shift at ss_hot and 0.8 V after 1 V is at least the value
+  given. Before the hold, the shift after -0.25 and +0.25 V was about 5 % of the input, of opposite signs
+  (see above).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - vcm, V
+       - After 0 V
+       - -1 V
+       - -0.25 V
+       - +0.25 V
+       - +1 V
+     * - tt
+       - 0.8
+       - +1.620
+       - +1.648
+       - +0.125
+       - +0.125
+       - +1.643
+     * - tt
+       - 1.6
+       - +0.868
+       - +0.232
+       - +0.015
+       - +0.015
+       - +0.232
+     * - tt
+       - 2.4
+       - +0.387
+       - +0.063
+       - -0.029
+       - -0.029
+       - +0.063
+     * - ss_hot
+       - 0.8
+       - +4.725
+       - > +15.27
+       - +1.182
+       - +1.162
+       - > +15.27
+     * - ss_hot
+       - 1.6
+       - +2.594
+       - +2.717
+       - +0.339
+       - +0.337
+       - +2.700
+     * - ss_hot
+       - 2.4
+       - +1.498
+       - +0.459
+       - +0.037
+       - +0.037
+       - +0.459
+     * - ff_cold
+       - 0.8
+       - +0.907
+       - +0.229
+       - -0.022
+       - -0.022
+       - +0.232
+     * - ff_cold
+       - 1.6
+       - +0.477
+       - +0.061
+       - +0.002
+       - +0.002
+       - +0.061
+     * - ff_cold
+       - 2.4
+       - +0.275
+       - +0.017
+       - -0.015
+       - -0.015
+       - +0.017
+     * - sf_cold
+       - 0.8
+       - +0.873
+       - +0.522
+       - +0.002
+       - +0.002
+       - +0.522
+     * - sf_cold
+       - 1.6
+       - +0.433
+       - -0.054
+       - -0.020
+       - -0.017
+       - -0.054
+     * - sf_cold
+       - 2.4
+       - +0.380
+       - +0.051
+       - -0.027
+       - -0.027
+       - +0.051
+     * - fs_cold
+       - 0.8
+       - +0.868
+       - +0.208
+       - -0.022
+       - -0.022
+       - +0.208
+     * - fs_cold
+       - 1.6
+       - +0.446
+       - +0.051
+       - -0.020
+       - -0.017
+       - +0.054
+     * - fs_cold
+       - 2.4
+       - +0.077
+       - -0.020
+       - -0.029
+       - -0.029
+       - -0.020
+
+  The shifts after -1 and +1 V agree within 0.02 mV at every point, so the part that follows the input's sign is
+  gone. The part that follows its size passes 0.25 mV, the recovery budget, at tt and 0.8 V, at ss_hot at every
+  common mode and at sf_cold and 0.8 V, and it passes 1 mV at tt and 0.8 V and at ss_hot and 0.8 and 1.6 V, where
+  the 1 mV cycles fail. The node probes of doc/probes/memory.sh show the cause. The PMOS pair's common source tp
+  follows the lower input, 1.58 V after 1 V against 1.93 V after 0 V, and recovers through its limiter, a 0.42 x
+  11.5 um device in triode, in about 10 ns at tt and longer at ss_hot. Meanwhile the pair feeds less current into
+  the folding nodes, and at the end of the reset ap and an still sat 0.13 V higher than after 0 V. The layout's
+  asymmetry turns that common mode into a differential. The hold cannot clear it. With the step moved to 1 ns into
+  reset, or into the evaluation before it after the decision, the same cycles still failed
+  (``doc/probes/window.sh``, table below). ``doc/probes/tail_boost.sh`` confirms the cause. A 0.42 x 2 um PMOS
+  from vdd to tp, gated by holdb, brought the trip point after 1 V at ss_hot and 0.8 V back to within 0.1 mV of
+  the one after 0 V. A 0.42 x 4 um NMOS from tn, gated by hold, left a shift of 3.3 mV. The PMOS device as probed
+  also conducts after a decision and raised the energy above 5 pJ. One that conducts only in reset, in parallel
+  with the limiter and gated by holdb, costs its current times the hold, about 0.25 pJ at ff_cold for a 0.42 x 6
+  um device (an estimate from its current), against 0.10 pJ left under the energy row. It adds a long device to
+  the PMOS long row as well, with the same cost in width. It is not drawn.
+
+  ``doc/probes/window.sh build/extracted/comparator.spice CORNER VCM VDD STEP`` runs the dynamic bench on the same
+  extraction with its nominal wiring. The step starts STEP ns into reset and settles 1 ns later; -30 puts it 20
+  ns into the evaluation before, after the decision. The hold's end is when hold falls through 1.6 V. At ff,
+  -40 C and 3.6 V no cycle went wrong at any of the three step times, and the hold ended 7.7 to 8.0 ns into
+  reset. At 5 ns the probe reproduces signoff's figures at tt and 0.8 V (1 wrong cycle, 3.63 pJ).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, supply
+       - vcm, V
+       - Step at 1 ns: wrong cycles, failed_recovery
+       - Step at -30 ns: wrong cycles, failed_recovery
+       - Hold's end, ns
+     * - tt, 3.3 V
+       - 0.8
+       - 1, 1
+       - 1, 1
+       - 11.9
+     * - tt, 3.3 V
+       - 1.6
+       - 0, 0
+       - 0, 0
+       - 11.7 to 11.8
+     * - tt, 3.3 V
+       - 2.4
+       - 0, 0
+       - 0, 0
+       - 11.6
+     * - ss_hot, 3.3 V
+       - 0.8
+       - 2, 1
+       - 1, 1
+       - 15.8
+     * - ss_hot, 3.3 V
+       - 1.6
+       - 1, 1
+       - 1, 1
+       - 15.5 to 15.6
+     * - ss_hot, 3.3 V
+       - 2.4
+       - 0, 1
+       - 0, 0
+       - 15.4
+     * - ff_cold, 3.3 V
+       - 0.8
+       - 0, 0
+       - 0, 0
+       - 8.9 to 9.0
+     * - ff_cold, 3.3 V
+       - 1.6
+       - 0, 0
+       - 0, 0
+       - 8.8
+     * - ff_cold, 3.3 V
+       - 2.4
+       - 0, 0
+       - 0, 0
+       - 8.7
+     * - ff, -40 C, 3.6 V
+       - 0.8
+       - 0, 0
+       - 0, 0
+       - 7.9 to 8.0
+     * - ff, -40 C, 3.6 V
+       - 1.6
+       - 0, 0
+       - 0, 0
+       - 7.8 to 7.9
+     * - ff, -40 C, 3.6 V
+       - 2.4
+       - 0, 0
+       - 0, 0
+       - 7.7
+
+  The energy at ff, -40 C and 3.6 V read 4.88 to 5.10 pJ. That point is no corner of the specification, whose
+  rows hold at 3.3 V, and it stays with the crossings (pending row study:crossings).

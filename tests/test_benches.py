@@ -264,7 +264,7 @@ SEARCH = re.compile(r"^while step < (\d+)$(.*?)^  tran 0\.1n (\d+)n 0 \$&search_
 SEARCH_STEPS, SEARCH_STOP_NS = 13, 155
 OFFSET_CLOCK = "vckin ckin 0 pulse({vdd} 0 5n 0.2n 0.2n 49.8n 100n)"
 DYNAMIC_CLOCK = "let clock[2] = 5n"
-CYCLES = "tran 0.1n 2610n 0 $&cycle_step"
+CYCLES = "tran 0.1n 3010n 0 $&cycle_step"
 TEN_CYCLES = "tran 0.1n 1010n 0 $&cycle_step"
 CELL_MV = 200 / 2**SEARCH_STEPS
 
@@ -319,7 +319,7 @@ def test_offset_search_step_against_reference(corner, extracted_netlist):
 # The first ten cycles (warm-up and the eight alternating at 1 mV) make t_dec_alternating_ns, energy_pj and
 # kickback_mv. The reference run takes the bench's trip point instead of searching again.
 def test_dynamic_cycles_step_against_reference(corner, extracted_netlist):
-    ten = edit(edit(DYNAMIC.read_text(), "let ncycles = 26", "let ncycles = 10"), CYCLES, TEN_CYCLES)
+    ten = edit(edit(DYNAMIC.read_text(), "let ncycles = 30", "let ncycles = 10"), CYCLES, TEN_CYCLES)
     coarse = run_decks({"coarse": (ten, extracted_netlist, DYNAMIC_FIGURES, 1, False)}, corner, "step_dynamic")["coarse"]
     trip = coarse["offset_mv"] / 1000
     entry = convergence.case("dynamic")

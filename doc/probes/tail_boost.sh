@@ -10,7 +10,7 @@ out=build/runs/probes/boost_${side}_${length}
 mkdir -p "$out"
 
 # First node of each net in the netlist
-node() { grep -o "\b$1\(__[A-Za-z0-9_]*\)\?\b" "$netlist" | head -1; }
+node() { grep -o "\b$1\(__[A-Za-z0-9_]*\)\?\b" "$netlist" | head -1 || true; }
 case $side in
     p) device="Xboost $(node tp) $(node holdb) $(node vdd) $(node vdd) sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=$length" ;;
     n) device="Xboost $(node tn) $(node hold) $(node vss) $(node vss) sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=$length" ;;

@@ -22,7 +22,7 @@ The specification is signoff/comparator.limits.toml. It is a locked copy and mus
 
 The preamplifier has an NMOS pair and a PMOS pair in parallel, so that one of them has headroom at every common mode from 0.8 V to 2.4 V. The NMOS pair draws its current from diode-connected PMOS loads on the outputs ap and an. The PMOS pair's current is folded onto the same outputs by NMOS diodes and mirrors (nodes fp and fn). Each pair's tail is a long limiter with its gate on a supply, which sets the current as the common mode moves, in series with a short switch next to the pair. The enable nets then charge only the small gates of the switches.
 
-The preamplifier is on during reset and until the latch decides. A NOR of outp and outn (en) opens both tail switches once an output rises. At the same time the hold closes two equalizing switches, one across ap and an and one across fp and fn, and keeps them closed into the next reset until the input has settled. The input step of a SAR converter couples through the input pairs onto these nodes, and with the switches closed across it the step leaves no differential behind. The hold is timed by eqd, which falls at a decision and rises in reset through a weak 0.42 x 6 um pull-up. A detector, a pull-down on eqd over a diode whose source is on enb, clears hold once eqd passes two NMOS thresholds and the diode's overdrive, and holdb, its complement for the PMOS switch, follows. Each pull-up of the hold logic is off while its pull-down works, so no current flows through it while eqd ramps. On the extracted netlist the hold ends 8.0 ns into reset at ff, -40 C and 3.6 V, the fastest point, and 15.9 ns at ss_hot (0.8 V, doc/probes/hold.sh). The PMOS tail switch closes at once. The NMOS tail switch follows eqd, because a switch that closed at once onto the limiter's discharged node would kick tn, and through the pair both inputs. The StrongARM latch takes ap and an on its input pair, and its two nodes lp and ln drive the output inverters. clk drives only the first inverter of a two-stage clock buffer.
+The preamplifier is on during reset and until the latch decides. A NOR of outp and outn (en) opens both tail switches once an output rises. At the same time the hold closes two equalizing switches, one across ap and an and one across fp and fn, and keeps them closed into the next reset until the input has settled. The input step of a SAR converter couples through the input pairs onto these nodes, and with the switches closed across it the step leaves no differential behind. The hold is timed by eqd, which falls at a decision and rises in reset through a weak 0.42 x 6 um pull-up. A detector, a pull-down on eqd over a diode whose source is on enb, clears hold once eqd passes two NMOS thresholds and the diode's overdrive, and holdb, its complement for the PMOS switch, follows. Each pull-up of the hold logic is off while its pull-down works, so no current flows through it while eqd ramps. On the extracted netlist of commit ec1376e at 0.8 V the hold ends 8.0 ns into reset at ff, -40 C and 3.6 V, the fastest point, and 15.8 ns at ss_hot (doc/probes/window.sh, nominal wiring). The PMOS tail switch closes at once. The NMOS tail switch follows eqd, because a switch that closed at once onto the limiter's discharged node would kick tn, and through the pair both inputs. The StrongARM latch takes ap and an on its input pair, and its two nodes lp and ln drive the output inverters. clk drives only the first inverter of a two-stage clock buffer.
 
 The input window follows from the hold. The input may change from the falling clock edge on, and it must have settled 6 ns into reset. An input that changes later than that is not cleared before the next decision.
 
@@ -38,7 +38,7 @@ The input window follows from the hold. The input may change from the falling cl
 | hold_n, hold_diode, hold_p | the hold detector's pull-down, its diode, and the pull-up that sets hold at a decision |
 | holdb_n, holdb_p | holdb, the complement of hold for the switch across ap and an |
 
-The comparator does not yet meet its decision_time row. When the input changes in the reset phase, as it does 5 ns into reset in the dynamic bench, the step couples through the input pairs onto the folding nodes and the preamplifier outputs, which float at that time, and about 5 % of the previous input is still there at the next clock edge. A 1 mV input after a large one of the other sign then decides for the previous input. An input that changes before the clock falls, while the equalizing switches are closed, leaves no such memory. The measurements, the cause and the fixes tried are in doc/design_review.rst (case SR2).
+The comparator does not yet meet its decision_time row everywhere. It decides every cycle within 1.52 to 2.60 ns at 21 of the 25 points, and at tt and 0.8 V and at ss_hot from 0.8 to 1.6 V one or two 1 mV cycles after a large input still decide for the previous input (signoff run on the layout of commit ec1376e). The hold clears the part of the memory that follows the input's sign. What is left follows its size: after a large input of either sign the PMOS pair's tail node recovers slowly through its limiter and holds the preamplifier's common mode away from where it was after a small one. The same cycles fail when the input changes 1 ns into reset or during the evaluation before it. The recovery cycles miss at 8 points (`make check-recovery`). The measurements, the cause and the three layouts drawn are in doc/design_review.rst (case SR2).
 
 The noise row is met at 7 of its 15 points, with noise_mv from 0.19 to 0.41 mV. At the other 8 (every corner at 2.4 V and the three cold corners at 1.6 V) 1/f noise is 5.4 to 11.6 % of the preamplifier's output noise power, above the 5 % that the noise bench allows while its trnoise sources have no 1/f terms, so the bench prints the failing 9.99 there (doc/design_review.rst, note DR4). The latch's share in noise_mv comes from an equation that reads 2.4 times the simulated share at tt and 1.6 V (`make check-noise-latch`, a listed miss), so noise_mv errs high; the bench's fitted sigma agrees with an erf fit of 1,800 cycles (`make check-noise-erf`), and its scatter over 20 runs is in reports/noise-scatter.md.
 
@@ -50,13 +50,13 @@ The netlist is written by `anofit netlist comparator` from the topology in anofi
 
 The pair band sits in the middle of the floorplan. The PMOS input pair is at the left in an n-tap ring on vdd inside its n-well, and the NMOS pair at the right in a p-tap ring on vss. Each pair has two rows of unit devices, ABBA in the lower row and BAAB in the upper one, with a dummy at both ends of every row tied to its ring. The gates of both rows face a shared channel that carries inp and inn across both pairs. A pair block is at least 15.2 um wide, so that the columns that join its rows and leave it always fit.
 
-Above the pair band are the NMOS and PMOS rows of the latch, centred on the NMOS pair and drawn as mirror images about its centre line, with the output inverters at their ends. The long devices (the two tail limiters, their switches and the slow pull-up of eqd) stand in rows of their own on rails of their own at the left end of these bands, and the clock buffer and the enable logic sit between them and the latch, on positions shared by both rows. The bottom band holds the folding diodes, mirrors and their equalizer centred under the PMOS pair, and the diode loads centred under the NMOS pair. Each row stands on a tap rail, and each rail or ring reaches a vss or vdd column at the left or right edge. Sources and drains connect to metal2 tracks over the devices, gates to metal2 tracks in a channel above the row, and metal3 columns join the rows.
+Above the pair band are the NMOS and PMOS rows of the latch, centred on the NMOS pair and drawn as mirror images about its centre line, with the output inverters at their ends. The long devices (the two tail limiters, their switches and the slow pull-up of eqd) stand in rows of their own on rails of their own at the left end of these bands, and the clock buffer and the enable logic sit between them and the latch, on positions shared by both rows, with the hold's pull-up at a decision first among them. The hold detector's pull-down stands between those positions and the NMOS latch, and its diode, holdb's pull-down and holdb's pull-up stand after the latch groups, where the bands have room. The block is 2,477.5 um^2 by signoff, within 1 % of the area row, and each um added to the PMOS long row widens it by 1 um. The bottom band holds the folding diodes, mirrors and their equalizer centred under the PMOS pair, and the diode loads centred under the NMOS pair. Each row stands on a tap rail, and each rail or ring reaches a vss or vdd column at the left or right edge. Sources and drains connect to metal2 tracks over the devices, gates to metal2 tracks in a channel above the row, and metal3 columns join the rows.
 
 Rows and channels are sized from what they hold. A row is as long as its devices, with 0.45 um between neighbours and 1.1 um next to a diffusion narrower than 0.47 um, whose thick-oxide marker the kit grows beyond the diffusion. A gate channel gets as many slots as its nets take. A source or drain net that finds no slot over its devices, because a device is too narrow, takes a slot under the devices, between the rail and the diffusion, reached by its strips extended down in metal1. The placement adds under slots and channel slots pass by pass, and stops with the net that did not fit after 16 passes.
 
 Inside each ring the routing is mirror-symmetric about the pair's centre line: the gate stubs, the tail and drain tracks, and the columns that join the two rows each have a mirror image on the same net. The input tracks run straight across both pairs. The two nets of each mirrored pair (ap and an, fp and fn, lp and ln, xp and xn, outp and outn) leave the pair or the latch through columns placed as mirror images of each other, while the tails tn and tp leave through one column each. In the gate channels over the mirrored groups, the nets of each mirrored pair nest around a net that serves the whole group (the clock over the latch), so that each runs beside the mirror image of its partner's neighbour. Ports are labelled on metal in the top cell: clk, outp, outn and vdd on metal3 at the top edge, vss on metal3 at the bottom left, and inp and inn on metal2 at the left edge.
 
-designs/comparator/bounds.toml gives the range of every size that the refinement may choose, with the reason for each end. It holds the sizes of sizes.toml and of the seed. The layout command, the seed's placement and the refinement stop with the group's name when a size lies outside its range. `.venv/bin/python doc/probes/bounds.py WORKERS` draws 92 cases (each size of each group alone at either end, every group at once at either end, today's sizes and the seed's) and runs signoff's drc, lvs and pex on each; reports/layout-bounds.md is its table.
+designs/comparator/bounds.toml gives the range of every size that the refinement may choose, with the reason for each end. It holds the sizes of sizes.toml and of the seed. The layout command, the seed's placement and the refinement stop with the group's name when a size lies outside its range. `.venv/bin/python doc/probes/bounds.py WORKERS` draws 112 cases (each size of each group alone at either end, every group at once at either end, today's sizes and the seed's) and runs signoff's drc, lvs and pex on each; reports/layout-bounds.md is its table.
 
 Signoff judges the layout. The Magic DRC count that anofit prints is only a quick look.
 
@@ -70,13 +70,15 @@ Each bench is a plain ngspice deck in designs/comparator/benches. It instantiate
 | dynamic | t_dec_ns | decision_time |
 | dynamic | energy_pj | energy |
 | dynamic | kickback_mv | kickback (stretch) |
-| dynamic | offset_mv, t_dec_p_ns, t_dec_n_ns, t_dec_alternating_ns, failed_cycles | none, printed for diagnosis |
+| dynamic | failed_recovery | none, held at zero by `make check-recovery` |
+| dynamic | offset_mv | none, read by `make check-offset-corners` |
+| dynamic | t_dec_p_ns, t_dec_n_ns, t_dec_alternating_ns, failed_cycles | none, printed for diagnosis |
 | noise | noise_mv | noise |
 | noise | noise_fit_mv, noise_se_mv, noise_latch_mv, noise_pred_mv, noise_flicker_pct and the static case's figures | none, printed for diagnosis |
 
 offset_mv is the differential input (inp minus inn) at which the decision changes, so a positive offset means that inp must exceed inn by that much for outp to rise. A binary search runs 13 steps between -100 and +100 mV, which resolves 24 uV. Each step starts a transient from the operating point with the input applied, the clock rising at 5 and 105 ns, and reads outp at the end of the second evaluation phase, at 155 ns. The first decision, made from the settled operating point, is not used: on the extracted netlist it differed from the second by up to 1.8 mV (ss_hot, 0.8 V). The dynamic bench searches its trip point the same way, with its clock moved to 5 ns for the search only. An end of the range that the search never left means that the decision did not change inside the range, and the bench prints that end (100 or -100 mV), which fails both offset rows.
 
-The dynamic bench drives each input from its own source through 1 kOhm and searches the trip point in the same way. It then runs 26 clock cycles, with the input of each cycle set 5 ns after the previous evaluation ends. The first 10 alternate between the trip point plus 1 mV and minus 1 mV, and the first 2 of them are warm-up. The other 16 follow each large input of each sign (1 V, 0.25 V, 60 mV and 15 mV from the trip point) with the trip point plus or minus 1 mV of the other sign, the sequence of a SAR conversion after a large residue. All 24 cycles after the warm-up are judged. The cycles at 1 mV are timed, and a large input is only judged for its decision.
+The dynamic bench drives each input from its own source through 1 kOhm and searches the trip point in the same way. It then runs 30 clock cycles, with the input of each cycle changed 5 ns after the previous evaluation ends and settled 1 ns later, at the end of the input window. The first 10 alternate between the trip point plus 1 mV and minus 1 mV, and the first 2 of them are warm-up. The next 16 follow each large input of each sign (1 V, 0.25 V, 60 mV and 15 mV from the trip point) with the trip point plus or minus 1 mV of the other sign, the sequence of a SAR conversion after a large residue. The last 4 are the recovery cycles, 1 V of each sign followed by the trip point plus or minus 0.25 mV of the other sign, a quarter of the timed overdrive. All 28 cycles after the warm-up are judged. The cycles at 1 mV are timed, and a large input is only judged for its decision. The recovery cycles are judged the same way but not timed, and count only in failed_recovery.
 
 | Figure | Definition |
 |---|---|
@@ -84,9 +86,10 @@ The dynamic bench drives each input from its own source through 1 kOhm and searc
 | t_dec_p_ns, t_dec_n_ns | the longest time, over the cycles that ask for outp (or outn), from clk rising through vdd/2 to that output rising through vdd/2. A cycle counts as 50 ns when the asked output does not rise before clk falls, when the other output passes vdd/2, when either output was not low at the clock edge, or when the cycle's clock edges are missing. |
 | t_dec_after_large_ns | the same over the 16 cycles from the first large input on |
 | t_dec_alternating_ns | the same over the 8 alternating cycles after warm-up |
-| failed_cycles | the number of cycles that counted as 50 ns |
+| failed_cycles | the number of cycles up to cycle 26 that counted as 50 ns |
 | failed_after_large | the number of those from the first large input on |
-| missing_cycles | the number of cycles whose clock edges are missing |
+| failed_recovery | the number of the 4 recovery cycles, the 1 V inputs among them, that would count as 50 ns |
+| missing_cycles | the number of cycles, the recovery cycles too, whose clock edges are missing |
 | energy_pj | the energy drawn from vdd and from the clock inverter's supply over the 8 alternating cycles after warm-up, divided by 8 |
 | kickback_mv | the largest deviation of inp or inn from its source over the same 8 cycles |
 
@@ -153,6 +156,14 @@ Both checks print a failure as a listed miss while their rows (checks:noise_erf,
 ### Offset Monte Carlo
 
 `anofit montecarlo comparator --samples N --seed S` runs the offset bench N times at each common mode of the offset rows, at the typical corner, with the mismatch samples drawn by seeds S to S+N-1. Every sample is an ngspice process of its own, so it parses the models anew. The command writes the mean, the sigma and the 3-sigma bounds per common mode, against the 2.9 mV design target, into build/reports/montecarlo.md. It samples the schematic netlist unless you give `--netlist`. `make montecarlo-report` writes the committed reports/montecarlo.md from 60 samples of the extracted netlist.
+
+### Recovery and offset at every corner
+
+Two checks read a finished signoff run in build/signoff/comparator and simulate nothing. `make check-recovery` (`anofit check recovery comparator`) reads failed_recovery from the dynamic bench's log at every corner and at every common mode of the dynamic rows, 25 points, and holds it at zero. The 0.25 mV of the recovery cycles is the plan's budget for what a 1 V input may leave at the next edge, so a memory that the 1 mV cycles still pass is caught.
+
+signoff draws the offset rows' mismatch samples at tt only, while the rows hold at every corner. `make check-offset-corners` (`anofit check offset-corners comparator`) therefore takes tt's sampled mean and sigma at each offset common mode from spec/values.csv (the sigma from offset_sigma, the mean halfway between the two offset_3sigma values, which must lie 6 sigma apart), moves the mean by each corner's shift of the dynamic bench's offset_mv from tt's, and holds the mean plus and minus 3 sigma within the offset_3sigma row's limits at all 15 points. A dynamic offset_mv of +-100 mV, the bench's mark of a search that never bracketed, fails its point.
+
+Both print every point and the worst one. A missing run folder, log, figure or row, or a garbled value, stops the check whatever signoff/pending says. A miss is printed as a listed miss while the check's row (checks:recovery, checks:offset_corners) stands in signoff/pending, and a pass with the row still listed is an error. On the layout of commit ec1376e the recovery check misses at 8 points and the offset check at ss_hot and 0.8 V, where it reads +12.72 mV.
 
 ### Slow-ramp check
 
@@ -232,7 +243,7 @@ The layout module's placement gives the area and the wiring capacitance of a siz
 | area_um2 | comparator.area_um2 | within 30 % |
 | wiring_ff | comparator.wiring_fF | within a factor of 1.5 |
 
-Against the signoff run on the layout of commit 3f37b81 the offset (1.83 against 2.28 mV) and the area (2254 against 2299 um^2) agree, and the decision time, the energy (2.03 against 3.04 pJ) and the wiring (221.6 against 349.9 fF) do not. These three stand in the pending row checks:seed_equations with the reasons. A check that then passes fails the command until that row is removed.
+Against the signoff run on the layout of commit ec1376e the offset (1.83 against 1.65 mV) and the area (2441 against 2478 um^2) agree, and the decision time (0.10 against 1.95 ns), the energy (2.28 against 3.62 pJ) and the wiring (241.4 against 376.8 fF) do not. These three stand in the pending row checks:seed_equations with the reasons. A check that then passes fails the command until that row is removed.
 
 ## Tools
 
@@ -290,7 +301,7 @@ make test
 
 `make run` creates the virtual environment .venv, installs anofit into it, writes the netlist and the layout, sweeps the gm/ID tables and writes the seed, and runs signoff over the whole configuration. `make test` runs the tests. The Makefile calls .venv/bin/anofit, so you do not have to activate the environment.
 
-The tests check the size file's errors, the netlist, the kit root and its errors, the gm/ID tables, the seed's equations against hand calculations and its record, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement, the cut-down model deck and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation. Parameters of the stand-in give it a memory of the last inputs, rise times that differ between the early and the late cycles, or a clock that stops, so that the bench's cycles after large inputs are tested too. The noise bench runs on a second stand-in (tests/cases/standin_noise.spice), a linear preamplifier of gain 5 whose only noise is that of two 10 kOhm resistors behind a 15.9 MHz pole: its static case (band, step, predicted sigma, density and amplitude) is compared with a hand calculation, its counts must give back the sigma of the trnoise sources within a factor of 1.5, and with its outputs swapped the search finds no trip point and the counts give no fit. tests/test_noise.py tests the fit, the reading of the deck's counts and .noise output, the latch share against a hand calculation and the failing 9.99. The file also runs the slow-ramp check once on the schematic netlist. tests/test_tables.py sweeps both devices on a short grid at a single corner and compares a lookup at gm/ID 10 with a separate operating point of each device, whose gm comes from the current at plus and minus 2 mV. The smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) simulates four clock cycles of +10 mV and -10 mV on the schematic netlist at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode, one test a point. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench. The decisions of the extracted netlist at the same points are judged by signoff's dynamic bench (decision_time, which counts a wrong or missing decision as 50 ns). Set ANOFIT_SMOKE_NETLIST=extracted to run the smoke test on the extracted netlist; it then applies no wiring corner, and every corner simulates the one extracted netlist with its process section, temperature and supply.
+The tests check the size file's errors, the netlist, the kit root and its errors, the gm/ID tables, the seed's equations against hand calculations and its record, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement, the cut-down model deck and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation. Parameters of the stand-in give it a memory of the last inputs, rise times that differ between the early and the late cycles, or a clock that stops, so that the bench's cycles after large inputs are tested too. A memory that leaves 0.50 mV after 1 V fails both recovery cycles while every 1 mV cycle decides, and one that leaves 0.20 mV fails neither. The noise bench runs on a second stand-in (tests/cases/standin_noise.spice), a linear preamplifier of gain 5 whose only noise is that of two 10 kOhm resistors behind a 15.9 MHz pole: its static case (band, step, predicted sigma, density and amplitude) is compared with a hand calculation, its counts must give back the sigma of the trnoise sources within a factor of 1.5, and with its outputs swapped the search finds no trip point and the counts give no fit. tests/test_noise.py tests the fit, the reading of the deck's counts and .noise output, the latch share against a hand calculation and the failing 9.99. The file also runs the slow-ramp check once on the schematic netlist. tests/test_tables.py sweeps both devices on a short grid at a single corner and compares a lookup at gm/ID 10 with a separate operating point of each device, whose gm comes from the current at plus and minus 2 mV. The smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) simulates four clock cycles of +10 mV and -10 mV on the schematic netlist at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode, one test a point. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench. The decisions of the extracted netlist at the same points are judged by signoff's dynamic bench (decision_time, which counts a wrong or missing decision as 50 ns). Set ANOFIT_SMOKE_NETLIST=extracted to run the smoke test on the extracted netlist; it then applies no wiring corner, and every corner simulates the one extracted netlist with its process section, temperature and supply.
 
 `make test` runs pytest with pytest-xdist: one test worker for each core that the process may use, each running one ngspice at a time in its own run folder, and the tests that share a module's runs on one worker (`--dist loadgroup`). It lists the 15 slowest tests. A test that needs the netlist, the layout or the extraction calls make under the lock file build/tests.lock, so each view is built once, by one worker, and a view that is newer than its inputs is taken as it is. anofit's own pools run ANOFIT_WORKERS runs at a time, by default one for each core that the process may use; the test workers set it to 1.
 
@@ -311,6 +322,8 @@ The targets tables, seed, netlist, layout and extract are files: make builds one
 | signoff | runs `signoff run signoff/comparator.toml` |
 | check-ramp | extracts the layout unless the extraction is newer than the layout, netlist and configuration, then runs the slow-ramp check of the offset bench |
 | check-seed | compares the seed's equations at the signed-off sizes with the finished signoff run |
+| check-recovery | holds failed_recovery at zero at every corner and common mode of the finished signoff run |
+| check-offset-corners | holds tt's sampled offset, moved by each corner's shift of the trip point, within the offset_3sigma row in the finished signoff run |
 | check-noise-static | runs the noise bench's static case with its trnoise sources on the schematic netlist and compares the output noise with .noise's |
 | check-noise-erf | runs the noise bench and 9 inputs of 200 cycles side by side on the schematic netlist and compares noise_fit_mv with an erf fit |
 | check-noise-latch | runs 9 inputs of 80 cycles with noise samples at the latch input pair's gates on the schematic netlist and compares the sigma with noise_latch_mv |
@@ -339,6 +352,7 @@ Everything generated goes under build/, which is never committed.
 | Monte Carlo report | build/reports/montecarlo.md |
 | noise scatter report, and the project copies that its runs use | build/reports/noise-scatter.md, build/noise_scatter |
 | layouts, netlists and signoff runs of the bound cases | build/probes/bounds, build/signoff/bounds-CASE |
+| runs of the probes in doc/probes (memory, hold, window, tail boost) and the memory table's raw lines | build/runs/probes, build/runs/probes/memory_table.txt |
 
 The committed reports reports/montecarlo.md and reports/noise-scatter.md are written by their commands with `--out`, and reports/layout-bounds.md by doc/probes/bounds.py. The committed views in designs/comparator are copies. `make promote` copies the generated views there, and you commit them with the change that made them. The [[rebuilt]] entries of signoff/comparator.toml compare each committed view (the netlist and seed.toml) with the one just built, so a view that the generator no longer reproduces fails sign-off.
 
