@@ -914,19 +914,21 @@ SR2
   The shifts after -1 and +1 V agree within 0.02 mV at every point, so the part that follows the input's sign is
   gone. The part that follows its size passes 0.25 mV, the recovery budget, at tt and 0.8 V, at ss_hot at every
   common mode and at sf_cold and 0.8 V, and it passes 1 mV at tt and 0.8 V and at ss_hot and 0.8 and 1.6 V, where
-  the 1 mV cycles fail. The node probes of doc/probes/memory.sh show the cause. The PMOS pair's common source tp
-  follows the lower input, 1.58 V after 1 V against 1.93 V after 0 V, and recovers through its limiter, a 0.42 x
-  11.5 um device in triode, in about 10 ns at tt and longer at ss_hot. Meanwhile the pair feeds less current into
-  the folding nodes, and at the end of the reset ap and an still sat 0.13 V higher than after 0 V. The layout's
-  asymmetry turns that common mode into a differential. The hold cannot clear it. With the step moved to 1 ns into
-  reset, or into the evaluation before it after the decision, the same cycles still failed
-  (``doc/probes/window.sh``, table below). ``doc/probes/tail_boost.sh`` confirms the cause. A 0.42 x 2 um PMOS
-  from vdd to tp, gated by holdb, brought the trip point after 1 V at ss_hot and 0.8 V back to within 0.1 mV of
-  the one after 0 V. A 0.42 x 4 um NMOS from tn, gated by hold, left a shift of 3.3 mV. The PMOS device as probed
-  also conducts after a decision and raised the energy above 5 pJ. One that conducts only in reset, in parallel
-  with the limiter and gated by holdb, costs its current times the hold, about 0.25 pJ at ff_cold for a 0.42 x 6
-  um device (an estimate from its current), against 0.10 pJ left under the energy row. It adds a long device to
-  the PMOS long row as well, with the same cost in width. It is not drawn.
+  the 1 mV cycles fail. The node probes of doc/probes/memory.sh show the cause. At ss_hot and 0.8 V, just before
+  the step, the PMOS pair's common source tp follows the lower input, 1.58 V after 1 V against 1.93 V after 0 V.
+  It recovers through its limiter, a 0.42 x 11.5 um device in triode, in about 10 ns at tt by estimate (some 390
+  kOhm against tp's 27 fF of wiring) and longer at ss_hot. Meanwhile the pair feeds less current into the folding
+  nodes, and at the end of the reset ap and an still sat 0.13 V higher than after 0 V. The layout's asymmetry
+  turns that common mode into a differential. The hold cannot clear it. With the step moved to 1 ns into reset, or
+  into the evaluation before it after the decision, the same cycles still failed (``doc/probes/window.sh``, table
+  below). ``doc/probes/tail_boost.sh`` confirms the cause. A 0.42 x 2 um PMOS from vdd to tp, gated by holdb,
+  brought the trip point after 1 V at ss_hot and 0.8 V back to within 0.1 mV of the one after 0 V. A 0.42 x 4 um
+  NMOS from tn, gated by hold, left a shift of 3.3 mV. The PMOS device as probed also conducts after a decision,
+  and with it the energy at ff_cold and 1.6 V rose to 5.2 to 7.1 pJ for lengths of 6 to 2 um (the dynamic bench on
+  the extraction with the device added, outside the committed probes). One that conducts only in reset, in
+  parallel with the limiter and gated by holdb, costs its current times the hold, about 0.25 pJ at ff_cold for a
+  0.42 x 6 um device (an estimate from its current), against 0.10 pJ left under the energy row. It adds a long
+  device to the PMOS long row as well, with the same cost in width. It is not drawn.
 
   ``doc/probes/window.sh build/extracted/comparator.spice CORNER VCM VDD STEP`` runs the dynamic bench on the same
   extraction with its nominal wiring. The step starts STEP ns into reset and settles 1 ns later; -30 puts it 20
