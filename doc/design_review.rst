@@ -643,6 +643,12 @@ DR8
   devices in the same order and the same 376.8 fF of wiring, with the supply label nodes numbered otherwise.
   Its cause was not found, so the extraction's digest does not always repeat.
 
+  On that extraction reports/montecarlo.md (seeds 1 to 60) reads a sigma of 3.02 mV at 0.8 V, above the 2.9 mV
+  design target, against 2.47 mV on the extraction before the hold. Seeds 61 to 180 at tt and 0.8 V (``anofit
+  montecarlo comparator --samples 120 --seed 61`` on the same extraction, stopped after its 0.8 V samples) gave
+  2.52 mV with a mean of +1.31 mV, so all 180 samples give 2.69 mV. The first 60 sit about 1.3 standard errors
+  high, and the spread at 0.8 V is about 2.7 mV.
+
 SR1
   A slow ramp of the differential input from -4 to +4 mV in 0.4 mV steps (doc/probes/ramp.sp on the extracted
   netlist of stop 5, at tt and 1.6 V, ss_hot and sf_cold at 0.8 V, fs_cold at 2.4 V) found no cycle in which
