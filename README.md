@@ -40,7 +40,7 @@ The input window follows from the hold. The input may change from the falling cl
 
 The comparator does not yet meet its decision_time row everywhere. It decides every cycle within 1.52 to 2.60 ns at 21 of the 25 points, and at tt and 0.8 V and at ss_hot from 0.8 to 1.6 V one or two 1 mV cycles after a large input still decide for the previous input (signoff run on the layout of commit ec1376e). The hold clears the part of the memory that follows the input's sign. What is left follows its size: after a large input of either sign the PMOS pair's tail node recovers slowly through its limiter and holds the preamplifier's common mode away from where it was after a small one. The same cycles fail when the input changes 1 ns into reset or during the evaluation before it. The recovery cycles miss at 8 points (`make check-recovery`). The measurements, the cause and the three layouts drawn are in doc/design_review.rst (case SR2).
 
-The noise row is met at 7 of its 15 points, with noise_mv from 0.19 to 0.41 mV. At the other 8 (every corner at 2.4 V and the three cold corners at 1.6 V) 1/f noise is 5.4 to 11.6 % of the preamplifier's output noise power, above the 5 % that the noise bench allows while its trnoise sources have no 1/f terms, so the bench prints the failing 9.99 there (doc/design_review.rst, note DR4). The latch's share in noise_mv comes from an equation that reads 2.4 times the simulated share at tt and 1.6 V (`make check-noise-latch`, a listed miss), so noise_mv errs high; the bench's fitted sigma agrees with an erf fit of 1,800 cycles (`make check-noise-erf`), and its scatter over 20 runs is in reports/noise-scatter.md.
+The noise row is met at 7 of its 15 points, with noise_mv from 0.20 to 0.43 mV (signoff run on the layout of commit ec1376e). At the other 8 (every corner at 2.4 V and the three cold corners at 1.6 V) 1/f noise is 5.4 to 11.5 % of the preamplifier's output noise power, above the 5 % that the noise bench allows while its trnoise sources have no 1/f terms, so the bench prints the failing 9.99 there (doc/design_review.rst, note DR4). The latch's share in noise_mv comes from an equation that reads 2.4 times the simulated share at tt and 1.6 V (`make check-noise-latch`, a listed miss), so noise_mv errs high; the bench's fitted sigma agrees with an erf fit of 1,800 cycles (`make check-noise-erf`), and its scatter over 20 runs is in reports/noise-scatter.md.
 
 The netlist is written by `anofit netlist comparator` from the topology in anofit/comparator.py and the sizes in designs/comparator/sizes.toml.
 
