@@ -639,9 +639,11 @@ DR8
   of commit 6af3189. The stage times of reports/ci-budget.md were not measured again, and the convergence study
   (reports/convergence.md) ran the dynamic bench with its former 26 cycles. The recovery cycles take the same
   tolerance and steps, and the study was not run again. Three extractions of that layout gave sha256
-  6f89ceb00839acd4, and one, made while the bound probe drew its cases, gave 313c9c1926393e0b: the same 84
-  devices in the same order and the same 376.8 fF of wiring, with the supply label nodes numbered otherwise.
-  Its cause was not found, so the extraction's digest does not always repeat.
+  6f89ceb00839acd4, one made while the bound probe drew its cases gave 313c9c1926393e0b, and the fresh clone of
+  .ci/run on commit de5e4f1 gave e4671f2486a5f913: each time the same 84 devices in the same order and the same
+  376.8 fF of wiring, with the supply label nodes numbered otherwise. The cause was not found, so the
+  extraction's digest does not repeat. In that .ci/run the noise bench's run at tt and 2.4 V aborted with a time
+  step too small at a vss node. Whether the numbering or the run's own trnoise draws set it off was not run.
 
   On that extraction reports/montecarlo.md (seeds 1 to 60) reads a sigma of 3.02 mV at 0.8 V, above the 2.9 mV
   design target, against 2.47 mV on the extraction before the hold. Seeds 61 to 180 at tt and 0.8 V (``anofit
