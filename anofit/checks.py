@@ -168,23 +168,10 @@ def judge_seed(estimate, measured, kind, bound):
 
 def signoff_row(report_dir, row, point=SEED_POINT):
     """One row's value at one point from a signoff run's spec/values.csv."""
-    import csv
-
-    path = Path(report_dir) / "spec" / "values.csv"
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise AnofitError(f"{path}: no such file") from None
-    reader = csv.DictReader(lines)
-    if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-        raise AnofitError(f"{path}: no row, where and value columns")
-    found = [entry for entry in reader if entry["row"] == row and entry["where"].split(",")[0].strip() == point]
+    found = signoff_values(report_dir).get((row, point), [])
     if len(found) != 1:
-        raise AnofitError(f"{path}: {len(found)} values of {row} at {point}")
-    try:
-        return float(found[0]["value"])
-    except ValueError:
-        raise AnofitError(f"{path}: {row} at {point} is {found[0]['value']!r}") from None
+        raise AnofitError(f"{Path(report_dir) / 'spec' / 'values.csv'}: {len(found)} values of {row} at {point}")
+    return found[0]
 
 
 def signoff_figure(report_dir, name):

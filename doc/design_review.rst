@@ -144,8 +144,9 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - The check on signoff's report in CI, with a shift just past the limit in each direction and unequal
        shifts in both orders.
      - ``make check-offset-corners`` in CI (anofit/checks.py), with tests of sums of +-12.01 and +-11.99 mV,
-       shifts of 3 and 5 mV of either sign in both orders, the plan's example of +10.88 mV by hand, the
-       no-bracket marker, and missing or garbled values and runs (tests/test_corner_checks.py). Open: on the
+       shifts of 3 and 5 mV of either sign in both orders, a mean of +0.74, shift of +2.49 and sigma of 2.55 mV
+       against their sum of +10.88 mV, the no-bracket marker, and missing or garbled values and runs
+       (tests/test_corner_checks.py). Open: on the
        layout of commit 6af3189 it read +12.37 mV at ss_hot and 0.8 V, and on that of commit ec1376e +12.72 mV
        at the same point, the other 14 points within -6.93 and +9.64 mV (pending row checks:offset_corners).
    * - DR13
