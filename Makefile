@@ -14,11 +14,12 @@ LAYOUT = build/layout/comparator.gds
 TABLES = build/tables/manifest.toml
 SEED = build/designs/comparator/seed.toml
 EXTRACTED = build/extracted/comparator.spice
+REDUCED = build/reduced/comparator.spice
 
 # Give signoff the kit root that anofit finds, and stop with anofit's error when the kit is missing
 KIT = PDK_ROOT="$$($(ANOFIT) kit)" && export PDK_ROOT &&
 
-.PHONY: venv kit tables seed netlist layout views extract signoff check-ramp check-noise-static check-noise-erf \
+.PHONY: venv kit tables seed netlist layout views extract reduce signoff check-ramp check-noise-static check-noise-erf \
 	check-noise-latch check-seed check-recovery check-offset-corners montecarlo-report convergence bench run test \
 	promote clean
 
@@ -55,15 +56,21 @@ layout: $(LAYOUT)
 $(LAYOUT): $(SIZES) $(BOUNDS) $(SOURCES) | $(VENV)/installed
 	$(ANOFIT) layout comparator
 
-views: netlist layout seed
+# The views end with the reduced extraction, which signoff simulates
+views: netlist layout seed reduce
 
 extract: $(EXTRACTED)
 
 $(EXTRACTED): $(LAYOUT) $(NETLIST) $(CONFIG)
-	$(KIT) signoff extract $(CONFIG) comparator
+	$(KIT) signoff extract -D extracted= $(CONFIG) comparator
 
-# Second method for the offset bench, on the extracted netlist
-check-ramp: $(EXTRACTED)
+reduce: $(REDUCED)
+
+$(REDUCED): $(EXTRACTED) $(SOURCES) | $(VENV)/installed
+	$(ANOFIT) reduce comparator
+
+# Second method for the offset bench, on the reduced extraction that signoff simulates
+check-ramp: $(REDUCED)
 	$(ANOFIT) check offset-ramp comparator
 
 # The noise bench's trnoise sources against .noise in the static case, on the schematic netlist
@@ -91,11 +98,11 @@ check-offset-corners: venv
 	$(ANOFIT) check offset-corners comparator
 
 # The committed Monte Carlo report
-montecarlo-report: $(EXTRACTED)
-	$(ANOFIT) montecarlo comparator --samples 60 --seed 1 --netlist $(EXTRACTED) --out reports/montecarlo.md
+montecarlo-report: $(REDUCED)
+	$(ANOFIT) montecarlo comparator --samples 60 --seed 1 --netlist $(REDUCED) --out reports/montecarlo.md
 
 # The committed convergence study: each bench's and check's tolerance and largest steps against a fine reference
-convergence: $(EXTRACTED) $(NETLIST) $(TABLES)
+convergence: $(REDUCED) $(NETLIST) $(TABLES)
 	$(ANOFIT) convergence comparator --out reports/convergence.md --reuse
 
 # Load times of the full model library and of the cut-down deck

@@ -36,7 +36,7 @@ echo "id_p = $&id_p"
 
 
 def _run(folder):
-    environment = kit.environment(OMP_NUM_THREADS="1")
+    environment = kit.ngspice_environment(OMP_NUM_THREADS="1")
     start = time.monotonic()
     with open(folder / "run.log", "w") as log:
         completed = subprocess.run(

@@ -10,6 +10,7 @@ from .comparator import NMOS as NMOS_DEVICE, PMOS as PMOS_DEVICE
 BLOCKS = ("comparator",)
 EXTRACTED = "build/extracted/comparator.spice"
 SCHEMATIC = "build/designs/comparator/comparator.spice"
+REDUCED = "build/reduced/comparator.spice"
 
 
 def _sizes_path(block):
@@ -57,6 +58,12 @@ def cmd_kit(args):
     print(kit.root())
 
 
+def cmd_spinit(args):
+    from . import kit
+
+    print(kit.userinit())
+
+
 def cmd_models(args):
     from . import models
 
@@ -75,7 +82,11 @@ def cmd_montecarlo(args):
     command = f"anofit montecarlo {args.block} --samples {args.samples} --seed {args.seed}"
     if args.netlist:
         command += f" --netlist {args.netlist}"
-    montecarlo.run(netlist, args.corner, args.samples, args.seed, args.out or montecarlo.REPORT, command)
+    if args.signoff:
+        command += f" --signoff {args.signoff}"
+    if args.out:
+        command += f" --out {args.out}"
+    montecarlo.run(netlist, args.corner, args.samples, args.seed, args.out or montecarlo.REPORT, command, args.signoff)
 
 
 def cmd_check(args):
@@ -94,7 +105,7 @@ def cmd_check(args):
     from . import checks, pending
 
     key = "checks:offset_ramp"
-    problems = checks.offset_ramp(args.netlist or EXTRACTED, args.seed)
+    problems = checks.offset_ramp(args.netlist or REDUCED, args.seed)
     for problem in problems:
         print(f"offset_ramp: FAIL {problem}")
     listed = pending.reason(key)
@@ -301,6 +312,12 @@ def cmd_convergence(args):
     convergence.run(names, args.out, command, args.workers, args.reuse)
 
 
+def cmd_reduce(args):
+    from . import reduce
+
+    reduce.run(args.netlist, args.out)
+
+
 def cmd_tables(args):
     from . import tables
 
@@ -332,6 +349,10 @@ def parser():
     where = commands.add_parser("kit", help="print the kit root that every tool gets, or stop when the kit is missing")
     where.set_defaults(run=cmd_kit)
 
+    start = commands.add_parser("spinit", help="copy the kit's ngspice start-up file into build/ngspice/.spiceinit and "
+                                "print the folder, for SPICE_USERINIT_DIR")
+    start.set_defaults(run=cmd_spinit)
+
     cut = commands.add_parser("models", help="print the path of the cut-down model deck of the two 5 V devices")
     cut.add_argument("--section", default="tt", help="section of the kit's library (default tt)")
     cut.add_argument("--bench", type=int, metavar="RUNS", help="time RUNS loads of the full library and of the deck")
@@ -344,6 +365,8 @@ def parser():
     sample.add_argument("--corner", default="tt", help="corner of the specification (default tt)")
     sample.add_argument("--netlist", help="netlist to sample (default the schematic netlist under build/)")
     sample.add_argument("--out", help="report to write (default build/reports/montecarlo.md)")
+    sample.add_argument("--signoff", help="a finished signoff run (build/signoff/comparator) whose offset samples at "
+                        "tt and 0.8 V the report compares one by one with anofit's of the same seeds")
     sample.set_defaults(run=cmd_montecarlo)
 
     check = commands.add_parser("check", help="compare a bench's figure with a second method")
@@ -351,7 +374,7 @@ def parser():
                                         "offset-corners"))
     check.add_argument("block", choices=BLOCKS)
     check.add_argument("--netlist",
-                       help="netlist to check (default the extracted one; the schematic one for the noise checks)")
+                       help="netlist to check (default the reduced extraction; the schematic one for the noise checks)")
     check.add_argument("--seed", type=int, default=7, help="mismatch sample (default 7)")
     check.add_argument("--report", default="build/signoff/comparator",
                        help="finished signoff run (seed, recovery and offset-corners checks)")
@@ -384,6 +407,13 @@ def parser():
                        "netlist are unchanged since it ran there")
     study.add_argument("--out", default="build/reports/convergence.md", help="report to write")
     study.set_defaults(run=cmd_convergence)
+
+    shrink = commands.add_parser("reduce", help="name the pieces of every net canonically and remove supply resistors "
+                                 "that move no effective resistance by more than 1 %")
+    shrink.add_argument("block", choices=BLOCKS)
+    shrink.add_argument("--netlist", default=EXTRACTED, help=f"netlist that signoff extract wrote (default {EXTRACTED})")
+    shrink.add_argument("--out", default=REDUCED, help=f"netlist to write (default {REDUCED})")
+    shrink.set_defaults(run=cmd_reduce)
 
     sweep = commands.add_parser("tables", help="sweep both devices at every corner and write the gm/ID tables")
     sweep.add_argument("--limits", default="signoff/comparator.limits.toml", help="specification whose corners are swept")

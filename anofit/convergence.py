@@ -13,7 +13,7 @@ from .montecarlo import digest
 CORNERS = ("tt", "ss_hot")
 VCM = 0.8
 SEED = 1
-EXTRACTED = Path("build/extracted/comparator.spice")
+REDUCED = Path("build/reduced/comparator.spice")
 SCHEMATIC = Path("build/designs/comparator/comparator.spice")
 REPORT = Path("build/reports/convergence.md")
 LABEL = "convergence"
@@ -205,7 +205,7 @@ def _steps(names, *values):
 @dataclass(frozen=True)
 class Case:
     name: str
-    netlist: str  # extracted or schematic: the netlist that the bench or check runs on in CI
+    netlist: str  # reduced or schematic: the netlist that the bench or check runs on in CI
     steps: tuple  # the deck's step names
     reference: Setting
     candidates: tuple
@@ -235,23 +235,23 @@ ERF_LEVELS = range(len(checks.ERF_LEVELS))
 LATCH_LEVELS = range(len(checks.LATCH_LEVELS))
 
 CASES = (
-    Case.make("offset", "extracted", ("search_step",), (0.025,),
+    Case.make("offset", "reduced", ("search_step",), (0.025,),
               ((1e-4, 1), (1e-4, 2), (1e-4, 5), (3e-4, 2), (1e-5, 2), (1e-5, 5)),
               {"offset_mv": TRIP}, "the offset bench's 13-step search",
               committed=(1e-3, 0.1)),
-    Case.make("dynamic", "extracted", ("search_step", "cycle_step"), (0.025, 0.02),
+    Case.make("dynamic", "reduced", ("search_step", "cycle_step"), (0.025, 0.02),
               ((1e-4, 2, 1), (1e-4, 2, 0.5), (1e-4, 2, 0.2), (1e-4, 0.5, 0.5), (1e-4, 0.5, 0.2), (1e-4, 0.5, 0.1),
                (1e-4, 0.1, 0.1), (1e-5, 2, 2), (1e-5, 2, 1), (1e-5, 2, 0.5), (1e-5, 1, 1)),
               {"offset_mv": TRIP, "t_dec_alternating_ns": DECISION, "energy_pj": ENERGY, "kickback_mv": KICKBACK,
                "failed_cycles": COUNT},
               "the dynamic bench whole: its search and 30 cycles",
               committed=(1e-3, 0.1, 0.05)),
-    Case.make("noise", "extracted", ("search_step", "cycle_step"), (0.025, 0.025),
+    Case.make("noise", "reduced", ("search_step", "cycle_step"), (0.025, 0.025),
               ((1e-4, 2, 2), (1e-4, 2, 1), (1e-4, 2, 0.5), (1e-5, 2, 2), (1e-5, 2, 1), (1e-5, 1, 1)),
               {"noise_trip_mv": TRIP, **{f"ones_{level}": COUNT for level in LEVELS}},
               "the noise bench's search, and its 5 inputs of 60 cycles with one pwl noise record",
               committed=(1e-3, 0.1, 0.1)),
-    Case.make("ramp", "extracted", ("ramp_step",), (0.025,),
+    Case.make("ramp", "reduced", ("ramp_step",), (0.025,),
               ((1e-4, 1), (1e-4, 2), (1e-4, 5), (1e-5, 2), (1e-5, 5)),
               {"trip_mv": TRIP, "flips": COUNT},
               "the slow-ramp check's ramp of 60 cycles over 1.2 mV about the trip point",
@@ -306,10 +306,10 @@ class Study:
         self.cases = [case(name) for name in names]
         self.workers = workers
         self.reuse = reuse
-        self.netlists = {"extracted": EXTRACTED, "schematic": SCHEMATIC}
+        self.netlists = {"reduced": REDUCED, "schematic": SCHEMATIC}
         for kind in {entry.netlist for entry in self.cases}:
             if not self.netlists[kind].is_file():
-                raise AnofitError(f"{self.netlists[kind]}: no such netlist (run 'make extract' and 'make netlist')")
+                raise AnofitError(f"{self.netlists[kind]}: no such netlist (run 'make reduce' and 'make netlist')")
         self.corners = {name: runner.corner(name) for name in CORNERS}
         self.folder = runner.RUNS / LABEL
         self.results, self.cost, self.runs = {}, {}, []
@@ -342,10 +342,10 @@ class Study:
         for corner in self.corners.values():
             if "ramp" in wanted:
                 deck = with_setting(_read(DECKS["offset"]), case("offset").first(), str(DECKS["offset"]))
-                runs[("offset", corner.name)] = self._run(f"first_offset_{corner.name}", deck, EXTRACTED, corner,
+                runs[("offset", corner.name)] = self._run(f"first_offset_{corner.name}", deck, REDUCED, corner,
                                                           ("offset_mv",))
             if "noise" in wanted:
-                runs[("noise", corner.name)] = self._head(corner, "extracted", "first_noise")
+                runs[("noise", corner.name)] = self._head(corner, "reduced", "first_noise")
             if wanted & {"noise_static", "noise_erf", "noise_latch"}:
                 runs[("schematic", corner.name)] = self._head(corner, "schematic", "first_schematic", probe=True)
         self._go(list(runs.values()), "first")
@@ -380,21 +380,21 @@ class Study:
         if entry.name in ("offset", "dynamic"):
             text = with_setting(_read(DECKS[entry.name]), setting, str(DECKS[entry.name]))
             figures = ("offset_mv",) if entry.name == "offset" else DYNAMIC_FIGURES
-            runs = [self._run(name, text, EXTRACTED, corner, figures)]
+            runs = [self._run(name, text, REDUCED, corner, figures)]
             return runs, lambda: dict(runs[0].result)
         if entry.name == "ramp":
             trip = self.inputs[("offset", corner.name)]["offset_mv"]
             text = with_setting(_read(DECKS["ramp"]), setting, str(DECKS["ramp"]))
             params = {"ramp_from": f"{trip - RAMP_HALF_SPAN_MV:.6f}m", "ramp_to": f"{trip + RAMP_HALF_SPAN_MV:.6f}m",
                       "ramp_cycles": checks.RAMP_CYCLES}
-            runs = [self._run(name, text, EXTRACTED, corner, ("trip_mv", "flip_span_mv", "flips", "first_decision"),
+            runs = [self._run(name, text, REDUCED, corner, ("trip_mv", "flip_span_mv", "flips", "first_decision"),
                               params)]
             return runs, lambda: dict(runs[0].result)
         if entry.name == "noise":
             inputs = self.inputs[("noise", corner.name)]
-            head = self._head(corner, "extracted", f"{entry.name}_{tag}_head", setting)
+            head = self._head(corner, "reduced", f"{entry.name}_{tag}_head", setting)
             records = self._record(inputs, 6.1e-6, index)
-            runs = [head] + self._levels(name, corner, setting, EXTRACTED, inputs, records,
+            runs = [head] + self._levels(name, corner, setting, REDUCED, inputs, records,
                                          [inputs["noise_trip_mv"] + (level - 2) * inputs["noise_pred_mv"]
                                           for level in LEVELS], 60)
             return runs, lambda: self._counts(runs[1:], {"noise_trip_mv": head.result.get("noise_trip_mv")})
@@ -569,7 +569,7 @@ def report(study, taken, command):
         "| Input | sha256, first 16 digits |",
         "|---|---|",
     ]
-    paths = [EXTRACTED, SCHEMATIC] + list(DECKS.values()) + [checks.NOISE_BENCH, checks.CYCLES_DECK]
+    paths = [REDUCED, SCHEMATIC] + list(DECKS.values()) + [checks.NOISE_BENCH, checks.CYCLES_DECK]
     for path in dict.fromkeys(paths):
         lines.append(f"| {path} | {digest(path) if Path(path).is_file() else 'missing'} |")
     lines += ["", "## Settings taken", "", "| Case | Netlist | Setting taken | CPU-s, both corners | Reference CPU-s |",
@@ -608,7 +608,7 @@ def report(study, taken, command):
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
-TAKEN_ROW = re.compile(r"^\| (\w+) \| (extracted|schematic) \| (.*?) \| .* \| .* \|$")
+TAKEN_ROW = re.compile(r"^\| (\w+) \| (extracted|reduced|schematic) \| (.*?) \| .* \| .* \|$")
 LABEL_PART = re.compile(r"^(\w+) ([0-9.eE+-]+)( ns)?$")
 
 

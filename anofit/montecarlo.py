@@ -12,6 +12,9 @@ REPORT = Path("build/reports/montecarlo.md")
 SIZES = Path("designs/comparator/sizes.toml")
 TARGET_MV = 2.9
 ACCEPT_MV = 3.0
+# The offset bench's search: 13 steps over 200 mV
+STEP_MV = 200 / 2**13
+SIGNOFF_VCM = 0.8
 
 
 def spread(values):
@@ -31,6 +34,18 @@ def worst(rows):
     if not rows:
         raise AnofitError("no common modes to compare")
     return max(rows, key=lambda vcm: rows[vcm][1])
+
+
+def signoff_count(path=runner.LIMITS):
+    """The samples that signoff draws for the offset_sigma row."""
+    data = runner.load_toml(path)
+    for row in data.get("spec", []):
+        if row.get("name") == "offset_sigma":
+            count = row.get("samples")
+            if not isinstance(count, int) or count < 2:
+                raise AnofitError(f"{path}: the offset_sigma row gives no count of samples")
+            return count
+    raise AnofitError(f"{path}: no row offset_sigma")
 
 
 def limits(path=runner.LIMITS):
@@ -93,7 +108,56 @@ def report(command, netlist, corner, seeds, rows, limit_sigma, low, high):
     return "\n".join(lines)
 
 
-def run(netlist, corner_name, samples, seed, out, command):
+def signoff_samples(folder, corner, vcm, count):
+    """offset_mv of signoff's samples 1 to count of the offset bench at one corner and common mode, from the run
+    logs of a finished signoff run; a missing folder, log or figure stops with an error."""
+    folder = Path(folder)
+    samples = {}
+    for sample in range(1, count + 1):
+        log = folder / "spec" / "offset" / f"{corner}_vcm_{vcm:g}_sample_{sample}" / "run.log"
+        try:
+            text = log.read_text(errors="replace")
+        except FileNotFoundError:
+            raise AnofitError(f"{log}: no such log (run 'signoff run signoff/comparator.toml' first)") from None
+        samples[sample] = runner.parse_figures(text, ("offset_mv",), str(log))["offset_mv"]
+    return samples
+
+
+def compare_samples(ours, theirs, step=STEP_MV):
+    """Rows (sample, signoff's, anofit's, difference, within step) for every sample of signoff's, and the sample of
+    the largest difference."""
+    missing = [sample for sample in theirs if sample not in ours]
+    if missing:
+        raise AnofitError(f"anofit ran no sample of seed {missing[0]}, which signoff's sample {missing[0]} needs")
+    if not theirs:
+        raise AnofitError("no signoff samples to compare")
+    rows = [(sample, theirs[sample], ours[sample], ours[sample] - theirs[sample],
+             abs(ours[sample] - theirs[sample]) <= step) for sample in sorted(theirs)]
+    worst = max(rows, key=lambda row: abs(row[3]))
+    return rows, worst
+
+
+def comparison_lines(rows, worst, folder, corner, vcm, step=STEP_MV):
+    agree = sum(row[4] for row in rows)
+    lines = [
+        "",
+        f"## Against signoff's samples at {corner} and {vcm:g} V",
+        "",
+        f"signoff's samples 1 to {len(rows)} of the offset bench at {corner} and {vcm:g} V, read from the run logs in "
+        f"{folder}/spec/offset, against anofit's samples of the same seeds. Both start ngspice with the kit's start-up "
+        "file and take the mismatch draw of a seed in device order, so they name the same sample only on the netlist "
+        f"that signoff simulated. They must agree within the search's step of {step * 1000:.1f} uV. {agree} of "
+        f"{len(rows)} agree, and the largest difference is {worst[3] * 1000:+.2f} uV, at sample {worst[0]}.",
+        "",
+        "| Sample | signoff (mV) | anofit (mV) | Difference (uV) | Within the step |",
+        "|---|---|---|---|---|",
+    ]
+    for sample, theirs, ours, difference, within in rows:
+        lines.append(f"| {sample} | {theirs:+.5f} | {ours:+.5f} | {difference * 1000:+.2f} | {'yes' if within else 'no'} |")
+    return lines + [""]
+
+
+def run(netlist, corner_name, samples, seed, out, command, signoff=None):
     if samples < 2:
         raise AnofitError(f"--samples {samples}: a spread needs at least 2")
     netlist = Path(netlist)
@@ -103,6 +167,14 @@ def run(netlist, corner_name, samples, seed, out, command):
     vcms = runner.row_points("offset_sigma")
     limit_sigma, low, high = limits()
     seeds = list(range(seed, seed + samples))
+    count = 0
+    if signoff:
+        if SIGNOFF_VCM not in vcms:
+            raise AnofitError(f"the offset rows have no common mode of {SIGNOFF_VCM} V to compare with signoff's")
+        count = signoff_count()
+        if not set(range(1, count + 1)) <= set(seeds):
+            raise AnofitError(f"--seed {seed} --samples {samples} does not cover seeds 1 to {count}, which signoff's "
+                              "samples take")
 
     runs = runner.run_all(offset_runs(netlist, corner, vcms, seeds, "montecarlo"), "montecarlo")
     rows = {}
@@ -111,8 +183,24 @@ def run(netlist, corner_name, samples, seed, out, command):
         rows[vcm] = spread(values)
         print(f"montecarlo: vcm {vcm} V: mean {rows[vcm][0]:+.3f} mV, sigma {rows[vcm][1]:.3f} mV", flush=True)
 
+    text = report(command, netlist, corner, seeds, rows, limit_sigma, low, high)
+    differ = []
+    if signoff:
+        theirs = signoff_samples(signoff, corner.name, SIGNOFF_VCM, count)
+        ours = {int(run.name.rsplit("seed", 1)[1]): run.result["offset_mv"] for run in runs
+                if run.name.startswith(f"{corner.name}_vcm{SIGNOFF_VCM}_")}
+        compared, worst = compare_samples(ours, theirs)
+        differ = [row[0] for row in compared if not row[4]]
+        print(f"montecarlo: {len(compared) - len(differ)} of {len(compared)} of signoff's samples at {corner.name} and "
+              f"{SIGNOFF_VCM:g} V agree within {STEP_MV * 1000:.1f} uV; largest difference {worst[3] * 1000:+.2f} uV "
+              f"at sample {worst[0]}", flush=True)
+        text = text.rstrip("\n") + "\n" + "\n".join(comparison_lines(compared, worst, signoff, corner.name, SIGNOFF_VCM))
+
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report(command, netlist, corner, seeds, rows, limit_sigma, low, high))
+    out.write_text(text)
     print(f"montecarlo: wrote {out}", flush=True)
+    if differ:
+        raise AnofitError(f"{len(differ)} of signoff's samples differ from anofit's by more than the search's step, "
+                          f"first sample {differ[0]}")
     return rows

@@ -172,10 +172,9 @@ def parse_figures(text, names, source="log"):
     return found
 
 
-def _simulate(folder, deck):
+def _simulate(folder, deck, environment):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
-    environment = kit.environment(OMP_NUM_THREADS="1")
     start = time.monotonic()
     with open(folder / "run.log", "w") as log:
         process = subprocess.Popen(
@@ -209,6 +208,7 @@ def run_all(runs, label="runs", workers=None):
     if shutil.which("ngspice") is None:
         raise AnofitError("ngspice is not on PATH")
     workers = workers or default_workers()
+    environment = kit.ngspice_environment(OMP_NUM_THREADS="1")
     for run in runs:
         if run.folder.exists():
             shutil.rmtree(run.folder)
@@ -216,7 +216,7 @@ def run_all(runs, label="runs", workers=None):
     start = time.monotonic()
     failures = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(_simulate, run.folder, run.deck): run for run in runs}
+        futures = {pool.submit(_simulate, run.folder, run.deck, environment): run for run in runs}
         for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
             run = futures[future]
             code, run.seconds, run.cpu_seconds = future.result()

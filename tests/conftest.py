@@ -12,6 +12,7 @@ from anofit import kit
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "build" / "designs" / "comparator" / "comparator.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
+REDUCED = ROOT / "build" / "reduced" / "comparator.spice"
 BUILD_LOCK = ROOT / "build" / "tests.lock"
 LOG_TAIL = 20
 
@@ -59,3 +60,11 @@ def extracted_netlist():
     if not EXTRACTED.exists():
         pytest.fail(f"make extract ended without writing {EXTRACTED}", pytrace=False)
     return EXTRACTED
+
+
+@pytest.fixture(scope="session")
+def reduced_netlist():
+    make("reduce")
+    if not REDUCED.exists():
+        pytest.fail(f"make reduce ended without writing {REDUCED}", pytrace=False)
+    return REDUCED

@@ -258,7 +258,7 @@ def test_offset_ramp_needs_a_netlist(tmp_path):
         checks.offset_ramp(tmp_path / "missing.spice", 7)
 
 
-# the benches' own settings against the convergence study's reference, on the extracted netlist. signoff runs each
+# the benches' own settings against the convergence study's reference, on the reduced extraction. signoff runs each
 # bench at its own setting only, so no signoff run sets it against a finer one.
 SEARCH = re.compile(r"^while step < (\d+)$(.*?)^  tran 0\.1n (\d+)n 0 \$&search_step$", re.M | re.S)
 SEARCH_STEPS, SEARCH_STOP_NS = 13, 155
@@ -300,14 +300,14 @@ def test_searches_as_compared():
 # The search ends in a cell of 24 uV, with outp decided at its upper end and outn at its lower end. At the reference
 # setting one search step at each end must decide the same way, so that the reference's search would end in the same
 # cell. A single step at x runs with the range x +- 1 nV, and a printed offset below x means that outp rose.
-def test_offset_search_step_against_reference(corner, extracted_netlist):
+def test_offset_search_step_against_reference(corner, reduced_netlist):
     offset = OFFSET.read_text()
-    trip = run_decks({"search": (offset, extracted_netlist, ("offset_mv",), 1, False)}, corner,
+    trip = run_decks({"search": (offset, reduced_netlist, ("offset_mv",), 1, False)}, corner,
                      "step_offset")["search"]["offset_mv"]
     ends = {"low": (trip - CELL_MV / 2) / 1000, "high": (trip + CELL_MV / 2) / 1000}
     reference = convergence.case("offset").reference
     jobs = {name: (convergence.with_setting(search(offset, steps=1, low=value - 1e-9, high=value + 1e-9), reference),
-                   extracted_netlist, ("offset_mv",), 1, False) for name, value in ends.items()}
+                   reduced_netlist, ("offset_mv",), 1, False) for name, value in ends.items()}
     fine = run_decks(jobs, corner, "step_offset_reference")
     outp = {name: fine[name]["offset_mv"] < ends[name] * 1000 for name in ends}
     print(f"benches: offset {trip:+.5f} mV at the bench's setting; at {reference.label()} outp "
@@ -318,13 +318,13 @@ def test_offset_search_step_against_reference(corner, extracted_netlist):
 
 # The first ten cycles (warm-up and the eight alternating at 1 mV) make t_dec_alternating_ns, energy_pj and
 # kickback_mv. The reference run takes the bench's trip point instead of searching again.
-def test_dynamic_cycles_step_against_reference(corner, extracted_netlist):
+def test_dynamic_cycles_step_against_reference(corner, reduced_netlist):
     ten = edit(edit(DYNAMIC.read_text(), "let ncycles = 30", "let ncycles = 10"), CYCLES, TEN_CYCLES)
-    coarse = run_decks({"coarse": (ten, extracted_netlist, DYNAMIC_FIGURES, 1, False)}, corner, "step_dynamic")["coarse"]
+    coarse = run_decks({"coarse": (ten, reduced_netlist, DYNAMIC_FIGURES, 1, False)}, corner, "step_dynamic")["coarse"]
     trip = coarse["offset_mv"] / 1000
     entry = convergence.case("dynamic")
     fine_deck = convergence.with_setting(search(ten, steps=0, low=trip, high=trip), entry.reference)
-    fine = run_decks({"fine": (fine_deck, extracted_netlist, DYNAMIC_FIGURES, 1, False)}, corner,
+    fine = run_decks({"fine": (fine_deck, reduced_netlist, DYNAMIC_FIGURES, 1, False)}, corner,
                      "step_dynamic_reference")["fine"]
     print(f"benches: dynamic {coarse} at the bench's setting against {fine} at {entry.reference.label()}", flush=True)
     assert fine["offset_mv"] == pytest.approx(coarse["offset_mv"], abs=1e-6)

@@ -119,6 +119,49 @@ def test_layout_with_pdk_root_unset(tmp_path):
     assert (tmp_path / "layout" / "comparator.gds").is_file()
 
 
+# the kit's start-up file
+def test_spinit_command_copies_kit_file(monkeypatch):
+    print("kit: `anofit spinit` writes build/ngspice/.spiceinit as the kit's spinit and prints the folder")
+    result = anofit(["spinit"], os.environ)
+    assert result.returncode == 0, result.stderr
+    folder = Path(result.stdout.strip())
+    assert folder == ROOT / "build" / "ngspice"
+    assert (folder / ".spiceinit").read_bytes() == kit.spinit().read_bytes()
+    monkeypatch.chdir(ROOT)
+    assert kit.ngspice_environment()["SPICE_USERINIT_DIR"] == str(folder)
+
+
+def test_stale_spiceinit_is_rewritten(tmp_path):
+    print("kit: a .spiceinit that differs from the kit's spinit is written again")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=ps\n")
+    assert kit.userinit(tmp_path) == tmp_path
+    assert (tmp_path / ".spiceinit").read_bytes() == kit.spinit().read_bytes()
+    assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]
+
+
+def test_spinit_follows_kit_root(monkeypatch, tmp_path):
+    print("kit: the .spiceinit is copied from the kit that PDK_ROOT names")
+    nokit = stub_kit(tmp_path / "nokit")
+    spinit = nokit / kit.NAME / kit.SPINIT
+    spinit.parent.mkdir(parents=True)
+    spinit.write_text("set ngbehavior=hsa\n")
+    monkeypatch.setenv("PDK_ROOT", str(nokit))
+    folder = kit.userinit(tmp_path / "ngspice")
+    assert (folder / ".spiceinit").read_text() == "set ngbehavior=hsa\n"
+
+
+def test_missing_spinit_fails(tmp_path):
+    print("kit: `anofit spinit` with a kit that lacks its spinit")
+    nokit = stub_kit(tmp_path / "nokit")
+    result = anofit(["spinit"], without_kit(PDK_ROOT=str(nokit)), cwd=tmp_path)
+
+    assert result.returncode == 2
+    assert "the sky130A kit has no ngspice start-up file" in result.stderr
+    assert str(nokit / kit.NAME / kit.SPINIT) in result.stderr
+    assert f"PDK_ROOT is {nokit}" in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
 # decks run alone
 @pytest.mark.parametrize("deck", DECKS, ids=lambda path: str(path.relative_to(ROOT)))
 def test_deck_takes_library_from_kit_root(deck):

@@ -1,5 +1,6 @@
 # Runner tests
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,8 @@ from anofit import AnofitError, kit, montecarlo, runner
 CASES = Path(__file__).resolve().parent / "cases"
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "comparator.limits.toml"
 TT = runner.Corner("tt", "tt", 3.3, 27.0)
+SPINIT_DECK = CASES / "spinit_check.sp"
+SPINIT_FIGURES = ("hsa_differs", "nomodcheck")
 
 
 # figures in a log
@@ -69,6 +72,50 @@ def test_failed_run_fails(tmp_path):
     run = runner.Run("broken", deck, tmp_path / "broken", ("offset_mv",))
     with pytest.raises(AnofitError, match="1 of 1 runs failed"):
         runner.run_all([run], "broken")
+
+
+# the kit's start-up file
+def test_run_without_spinit_fails(monkeypatch, tmp_path):
+    print("runner: a kit without its spinit stops the runs before ngspice starts")
+    nokit = tmp_path / "nokit"
+    for part in (kit.LIBRARY, kit.MAGICRC):
+        path = nokit / kit.NAME / part
+        path.parent.mkdir(parents=True)
+        path.symlink_to(kit.root() / kit.NAME / part)
+    monkeypatch.setenv("PDK_ROOT", str(nokit))
+    monkeypatch.chdir(tmp_path)
+    run = runner.Run("spinit", SPINIT_DECK.read_text(), tmp_path / "runs" / "spinit", SPINIT_FIGURES)
+
+    with pytest.raises(AnofitError) as raised:
+        runner.run_all([run], "spinit")
+    message = str(raised.value)
+    assert f"no {nokit / kit.NAME / kit.SPINIT} " in message
+    assert f"PDK_ROOT is {nokit}" in message
+    assert not run.folder.exists()
+    assert not (tmp_path / "build" / "ngspice").exists()
+
+
+def test_run_reads_kit_spinit(monkeypatch, tmp_path):
+    print("runner: a run takes ngbehavior=hsa from the kit's spinit, not a .spiceinit in HOME")
+    home = tmp_path / "home"
+    home.mkdir()
+    (home / ".spiceinit").write_text("set ngbehavior=ps\n")
+    monkeypatch.setenv("HOME", str(home))
+    run = runner.Run("spinit", SPINIT_DECK.read_text(), tmp_path / "spinit", SPINIT_FIGURES)
+
+    runner.run_all([run], "spinit")
+    assert run.result == {"hsa_differs": 0, "nomodcheck": 1}
+    assert (run.folder / "run.log").read_text().count("hsa_differs = 0") == 1
+
+    # Check that the same run without SPICE_USERINIT_DIR reads HOME's file, so the run above proves the variable works
+    print("runner: the same deck without SPICE_USERINIT_DIR reads HOME's .spiceinit")
+    environment = kit.environment(OMP_NUM_THREADS="1")
+    environment.pop("SPICE_USERINIT_DIR", None)
+    plain = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run.folder, env=environment, stdin=subprocess.DEVNULL,
+                           capture_output=True, text=True)
+    assert plain.returncode == 0, plain.stdout[-2000:]
+    figures = runner.parse_figures(plain.stdout, SPINIT_FIGURES, "plain run")
+    assert figures["hsa_differs"] != 0 and figures["nomodcheck"] == 0
 
 
 # corners and points from the specification
@@ -161,3 +208,68 @@ def test_bad_workers_fail(monkeypatch, value):
     monkeypatch.setenv("ANOFIT_WORKERS", value)
     with pytest.raises(AnofitError, match="ANOFIT_WORKERS"):
         runner.default_workers()
+
+
+# anofit's Monte Carlo against signoff's samples
+STEP = montecarlo.STEP_MV
+
+
+def signoff_folder(tmp_path, values, garbled=None):
+    for sample, value in values.items():
+        folder = tmp_path / "spec" / "offset" / f"tt_vcm_0.8_sample_{sample}"
+        folder.mkdir(parents=True)
+        line = garbled if sample == 2 and garbled else f"offset_mv = {value}"
+        (folder / "run.log").write_text(f"Circuit: offset\n{line}\n")
+    return tmp_path
+
+
+def test_signoff_samples_read_from_run_logs(tmp_path):
+    folder = signoff_folder(tmp_path, {1: -1.72119, 2: 0.79346, 3: 2.5})
+    assert montecarlo.signoff_samples(folder, "tt", 0.8, 3) == {1: -1.72119, 2: 0.79346, 3: 2.5}
+
+
+def test_signoff_sample_missing_fails(tmp_path):
+    folder = signoff_folder(tmp_path, {1: -1.72119, 2: 0.79346})
+    with pytest.raises(AnofitError, match="sample_3/run.log: no such log"):
+        montecarlo.signoff_samples(folder, "tt", 0.8, 3)
+
+
+def test_signoff_sample_garbled_fails(tmp_path):
+    folder = signoff_folder(tmp_path, {1: -1.72119, 2: 0.79346}, garbled="offset_mv = -1.7e-O3")
+    with pytest.raises(AnofitError, match="is not a number"):
+        montecarlo.signoff_samples(folder, "tt", 0.8, 2)
+
+
+# One step is 24.414 uV
+@pytest.mark.parametrize("difference, within", [(0.9999 * STEP, True), (-0.9999 * STEP, True), (1.0001 * STEP, False),
+                                                (-1.0001 * STEP, False)])
+def test_sample_just_inside_and_past_the_step(difference, within):
+    rows, worst = montecarlo.compare_samples({1: 1.0 + difference, 2: 2.0}, {1: 1.0, 2: 2.0})
+    assert rows[0][4] is within and rows[1][4] is True
+    assert worst[0] == 1
+
+
+@pytest.mark.parametrize("ours, worst_sample", [({1: 1.010, 2: 2.002}, 1), ({1: 1.002, 2: 2.010}, 2)])
+def test_largest_difference_in_both_orders(ours, worst_sample):
+    _, worst = montecarlo.compare_samples(ours, {1: 1.0, 2: 2.0})
+    assert worst[0] == worst_sample
+
+
+def test_comparison_needs_every_seed():
+    with pytest.raises(AnofitError, match="no sample of seed 3"):
+        montecarlo.compare_samples({1: 1.0, 2: 2.0}, {1: 1.0, 2: 2.0, 3: 3.0})
+    with pytest.raises(AnofitError, match="no signoff samples"):
+        montecarlo.compare_samples({1: 1.0}, {})
+
+
+def test_signoff_sample_count_from_specification(tmp_path):
+    assert montecarlo.signoff_count(LIMITS) == 30
+    with pytest.raises(AnofitError, match="no row offset_sigma"):
+        montecarlo.signoff_count(CASES / "limits_no_offset_rows.toml")
+
+
+def test_montecarlo_seeds_must_cover_signoffs(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* netlist\n")
+    with pytest.raises(AnofitError, match="does not cover seeds 1 to 30"):
+        montecarlo.run(netlist, "tt", 20, 1, tmp_path / "report.md", "test", signoff=tmp_path)

@@ -154,7 +154,7 @@ def simulate(folder, deck_text):
     with open(folder / "smoke.log", "w") as log:
         result = subprocess.run(
             ["ngspice", "-b", "smoke.sp"],
-            cwd=folder, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, env=kit.environment(),
+            cwd=folder, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, env=kit.ngspice_environment(),
         )
     return result.returncode, time.monotonic() - start
 

@@ -27,7 +27,8 @@ esac
 out=build/runs/probes/hold_${variant}${PULLUP_L:-}${HOLD_NS:-}_${corner}_${vcm}_${vdd}
 mkdir -p "$out"
 PDK_ROOT=$(.venv/bin/anofit kit)
-export PDK_ROOT
+SPICE_USERINIT_DIR=$(.venv/bin/anofit spinit)
+export PDK_ROOT SPICE_USERINIT_DIR
 
 n=sky130_fd_pr__nfet_g5v0d10v5 p=sky130_fd_pr__pfet_g5v0d10v5
 eqdb_2t="Xmn_eqdb eqdb eqd vss vss $n w=0.42 l=0.50\nXmp_eqdb eqdb en vdd vdd $p w=0.42 l=0.50"

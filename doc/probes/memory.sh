@@ -9,9 +9,10 @@ cd "$(dirname "$0")"
 name=memory_$(basename "$(dirname "$netlist")")_${section}_${temp}_${vcm}_${amp}_${switch}
 mkdir -p ../../build/runs/probes
 
-# Take the kit root that anofit finds, so the decks' .lib lines expand to it
+# Take the kit root that anofit finds, so the decks' .lib lines expand to it, and the kit's spinit
 PDK_ROOT=$(../../.venv/bin/anofit kit)
-export PDK_ROOT
+SPICE_USERINIT_DIR=$(cd ../.. && .venv/bin/anofit spinit)
+export PDK_ROOT SPICE_USERINIT_DIR
 
 # Probe each net just before the input changes and at the end of the reset, by its first node in the netlist
 probes=""

@@ -2,7 +2,7 @@
 
 * clk low holds the latch in reset and the preamplifier on. The deck runs without .options klu: ngspice 45 stops
 * a noise analysis under klu ("Noise simulation is not (yet) supported with 'option KLU'"). Run from the
-* repository root after make netlist:  ngspice -b doc/probes/noise_static.sp  (PDK_ROOT set)
+* repository root after make netlist:  ngspice -b doc/probes/noise_static.sp  (PDK_ROOT and SPICE_USERINIT_DIR set)
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/designs/comparator/comparator.spice

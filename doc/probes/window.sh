@@ -15,7 +15,8 @@ out=build/runs/probes/window_${corner}_${vcm}_${vdd}_${step}
 mkdir -p "$out"
 cp "$netlist" "$out/comparator.spice"
 PDK_ROOT=$(.venv/bin/anofit kit)
-export PDK_ROOT
+SPICE_USERINIT_DIR=$(.venv/bin/anofit spinit)
+export PDK_ROOT SPICE_USERINIT_DIR
 
 # Move the step, and check that both edits landed
 settled=$(python3 -c "print($step + 1)")

@@ -93,11 +93,11 @@ The dynamic bench drives each input from its own source through 1 kOhm and searc
 | energy_pj | the energy drawn from vdd and from the clock inverter's supply over the 8 alternating cycles after warm-up, divided by 8 |
 | kickback_mv | the largest deviation of inp or inn from its source over the same 8 cycles |
 
-When the search does not bracket a trip point, the cycles run about 0 V. Every run takes its tolerance and largest time steps from the convergence study (see [Tolerance and time steps](#tolerance-and-time-steps)). To run a bench alone, on the netlist that its .include line names (the committed schematic netlist), call ngspice from the bench's folder with PDK_ROOT exported. Every committed deck names the kit's model library as `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which ngspice expands from the environment, and `anofit kit` prints the root that anofit would use (see [The process kit](#the-process-kit)):
+When the search does not bracket a trip point, the cycles run about 0 V. Every run takes its tolerance and largest time steps from the convergence study (see [Tolerance and time steps](#tolerance-and-time-steps)). To run a bench alone, on the netlist that its .include line names (the committed schematic netlist), call ngspice from the bench's folder with PDK_ROOT and SPICE_USERINIT_DIR exported. Every committed deck names the kit's model library as `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which ngspice expands from the environment, and `anofit kit` prints the root that anofit would use, and `anofit spinit`, run from the repository root, the folder of the kit's start-up file (see [The process kit](#the-process-kit)):
 
 ```
 cd designs/comparator/benches
-PDK_ROOT=$(../../../.venv/bin/anofit kit) ngspice -b dynamic.sp
+PDK_ROOT=$(../../../.venv/bin/anofit kit) SPICE_USERINIT_DIR=$(cd ../../.. && .venv/bin/anofit spinit) ngspice -b dynamic.sp
 ```
 
 To run a bench through signoff at one corner, use `signoff sim signoff/comparator.toml dynamic --corner ff_cold` (add `--schematic` for the schematic netlist).
@@ -265,6 +265,12 @@ anofit looks for the sky130A kit in the folder that PDK_ROOT names, or in /opt/p
 anofit: the sky130A kit is not found: no /home/me/kits/sky130A/libs.tech/combined/sky130.lib.spice (PDK_ROOT is /home/me/kits; set PDK_ROOT to the folder that holds sky130A)
 ```
 
+Every ngspice run of anofit reads the kit's own start-up file, sky130A/libs.tech/ngspice/spinit, which sets `ngbehavior=hsa` and `ng_nomodcheck`. anofit copies it to build/ngspice/.spiceinit before its runs, again whenever the copy differs from the kit's file, and names that folder to ngspice in SPICE_USERINIT_DIR. The kit's models expect the HSPICE compatibility mode that hsa selects, and the mode also sets the order in which ngspice draws the kit's mismatch parameters. signoff's runs set the same mode, which a mismatch seed needs to name the same sample in anofit's runs as in signoff's. With SPICE_USERINIT_DIR set, ngspice reads no .spiceinit from your home folder, but one in the run's working folder would be read in place of the kit's, so a run folder must hold none. `anofit spinit` writes the copy and prints its folder, for the probes in doc/probes and for runs by hand. When the kit has no spinit, the command stops before ngspice starts:
+
+```
+anofit: the sky130A kit has no ngspice start-up file: no /home/me/kits/sky130A/libs.tech/ngspice/spinit (PDK_ROOT is /home/me/kits; set PDK_ROOT to a complete sky130A kit)
+```
+
 ### Cut-down model deck
 
 ngspice spends several seconds of every run parsing the kit's combined library (see the `make bench` figures below), although anofit's circuits use only two of its devices, sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5. `anofit models --section tt` writes a model deck that holds only what these two need from that section, and prints its path. You use it with `.include <path>` in place of the line `.lib <library> tt`, and `anofit.runner.prepare(..., models=path)` does the same for anofit's header. anofit's own runs, the Monte Carlo and the checks still load the full library.
@@ -301,7 +307,7 @@ make test
 
 `make run` creates the virtual environment .venv, installs anofit into it, writes the netlist and the layout, sweeps the gm/ID tables and writes the seed, and runs signoff over the whole configuration. `make test` runs the tests. The Makefile calls .venv/bin/anofit, so you do not have to activate the environment.
 
-The tests check the size file's errors, the netlist, the kit root and its errors, the gm/ID tables, the seed's equations against hand calculations and its record, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement, the cut-down model deck and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation. Parameters of the stand-in give it a memory of the last inputs, rise times that differ between the early and the late cycles, or a clock that stops, so that the bench's cycles after large inputs are tested too. A memory that leaves 0.50 mV after 1 V fails both recovery cycles while every 1 mV cycle decides, and one that leaves 0.20 mV fails neither. The noise bench runs on a second stand-in (tests/cases/standin_noise.spice), a linear preamplifier of gain 5 whose only noise is that of two 10 kOhm resistors behind a 15.9 MHz pole: its static case (band, step, predicted sigma, density and amplitude) is compared with a hand calculation, its counts must give back the sigma of the trnoise sources within a factor of 1.5, and with its outputs swapped the search finds no trip point and the counts give no fit. tests/test_noise.py tests the fit, the reading of the deck's counts and .noise output, the latch share against a hand calculation and the failing 9.99. The file also runs the slow-ramp check once on the schematic netlist. tests/test_tables.py sweeps both devices on a short grid at a single corner and compares a lookup at gm/ID 10 with a separate operating point of each device, whose gm comes from the current at plus and minus 2 mV. The smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) simulates four clock cycles of +10 mV and -10 mV on the schematic netlist at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode, one test a point. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench. The decisions of the extracted netlist at the same points are judged by signoff's dynamic bench (decision_time, which counts a wrong or missing decision as 50 ns). Set ANOFIT_SMOKE_NETLIST=extracted to run the smoke test on the extracted netlist; it then applies no wiring corner, and every corner simulates the one extracted netlist with its process section, temperature and supply.
+The tests check the size file's errors, the netlist, the kit root and its errors, the kit's start-up file and that a run reads it, the gm/ID tables, the seed's equations against hand calculations and its record, the layout command's errors, the runner, the benches' measurements, the slow-ramp check's judgement, the cut-down model deck and the decisions of the extracted netlist. tests/test_benches.py runs the real decks on a behavioural stand-in of the comparator (tests/cases/standin_comparator.spice) whose delays, supply current and input kick are known, so each figure is compared with a hand calculation. Parameters of the stand-in give it a memory of the last inputs, rise times that differ between the early and the late cycles, or a clock that stops, so that the bench's cycles after large inputs are tested too. A memory that leaves 0.50 mV after 1 V fails both recovery cycles while every 1 mV cycle decides, and one that leaves 0.20 mV fails neither. The noise bench runs on a second stand-in (tests/cases/standin_noise.spice), a linear preamplifier of gain 5 whose only noise is that of two 10 kOhm resistors behind a 15.9 MHz pole: its static case (band, step, predicted sigma, density and amplitude) is compared with a hand calculation, its counts must give back the sigma of the trnoise sources within a factor of 1.5, and with its outputs swapped the search finds no trip point and the counts give no fit. tests/test_noise.py tests the fit, the reading of the deck's counts and .noise output, the latch share against a hand calculation and the failing 9.99. The file also runs the slow-ramp check once on the schematic netlist. tests/test_tables.py sweeps both devices on a short grid at a single corner and compares a lookup at gm/ID 10 with a separate operating point of each device, whose gm comes from the current at plus and minus 2 mV. The smoke test (tests/test_smoke.py with the deck tests/cases/smoke.sp) simulates four clock cycles of +10 mV and -10 mV on the schematic netlist at every corner of the specification and at 0.8, 1.6 and 2.4 V common mode, one test a point. It checks that the right output rises and that both are low in reset. It is a test of function, not a specification bench. The decisions of the extracted netlist at the same points are judged by signoff's dynamic bench (decision_time, which counts a wrong or missing decision as 50 ns). Set ANOFIT_SMOKE_NETLIST=extracted to run the smoke test on the extracted netlist; it then applies no wiring corner, and every corner simulates the one extracted netlist with its process section, temperature and supply.
 
 `make test` runs pytest with pytest-xdist: one test worker for each core that the process may use, each running one ngspice at a time in its own run folder, and the tests that share a module's runs on one worker (`--dist loadgroup`). It lists the 15 slowest tests. A test that needs the netlist, the layout or the extraction calls make under the lock file build/tests.lock, so each view is built once, by one worker, and a view that is newer than its inputs is taken as it is. anofit's own pools run ANOFIT_WORKERS runs at a time, by default one for each core that the process may use; the test workers set it to 1.
 
@@ -346,6 +352,7 @@ Everything generated goes under build/, which is never committed.
 | extracted netlist | build/extracted/comparator.spice |
 | sign-off report | build/signoff/comparator/report.json |
 | anofit's ngspice runs, a folder each with run.sp and run.log | build/runs |
+| copy of the kit's ngspice start-up file, read by every ngspice run of anofit | build/ngspice/.spiceinit |
 | gm/ID tables and their manifest | build/tables |
 | seed sizes and their record | build/designs/comparator/seed.toml |
 | device cells of the seed's placement | build/seed/cells |
