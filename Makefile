@@ -97,9 +97,10 @@ check-recovery: venv
 check-offset-corners: venv
 	$(ANOFIT) check offset-corners comparator
 
-# The committed Monte Carlo report
+# The committed Monte Carlo report, with signoff's samples at tt and 0.8 V from a finished signoff run
 montecarlo-report: $(REDUCED)
-	$(ANOFIT) montecarlo comparator --samples 60 --seed 1 --netlist $(REDUCED) --out reports/montecarlo.md
+	$(ANOFIT) montecarlo comparator --samples 60 --seed 1 --netlist $(REDUCED) --signoff build/signoff/comparator \
+		--out reports/montecarlo.md
 
 # The committed convergence study: each bench's and check's tolerance and largest steps against a fine reference
 convergence: $(REDUCED) $(NETLIST) $(TABLES)

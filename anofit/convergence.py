@@ -564,7 +564,7 @@ def report(study, taken, command):
         "trnoise current with one pwl record of Gaussian samples at the step and current that the bench's static "
         "case gives, drawn by numpy from a fixed seed, so that every setting sees the same noise.",
         "",
-        f"Written by `{command}`.",
+        f"Written by `{command}` on commit {runner.commit()}.",
         "",
         "| Input | sha256, first 16 digits |",
         "|---|---|",

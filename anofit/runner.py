@@ -193,6 +193,18 @@ def _simulate(folder, deck, environment):
     return process.returncode, seconds, cpu_seconds
 
 
+def commit():
+    """The checkout's commit for a report, marked when files that git tracks differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True,
+                              stdin=subprocess.DEVNULL).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, check=True, stdin=subprocess.DEVNULL).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise AnofitError("git cannot name the commit of this checkout, which the report must give") from None
+    return f"{head} with uncommitted changes" if changed else head
+
+
 def default_workers():
     """Runs at a time: ANOFIT_WORKERS when it is set, else the cores that this process may use."""
     value = os.environ.get("ANOFIT_WORKERS")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's review table. It holds the findings DR1 to DR19 of the design review of the plan and the
+This is the project's review table. It holds the findings DR1 to DR24 of the design review of the plan and the
 cases of the second review (SR1 to SR5), each with its failing case, its severity, the fix or the reason for
 none, the test or run that covers it, and its status on main today. Severity is high when the failure signs off
 a block that does not meet its specification or stops CI from reproducing what is committed, and medium when it
@@ -205,11 +205,15 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - medium
      - The reduction keeps, largest first, every resistor whose removal breaks the bound. The budget is at most
        90 CPU-minutes and 50 minutes on 2 cores.
-     - A test of the reduction on a small mesh; the convergence study's row of the reduced against the full
-       netlist.
-     - The budget of 90 CPU-minutes and 50 minutes is the one in reports/ci-budget.md, where the 2-core run of
-       commit 79ec20b misses it by 27 minutes. The reduction is not built yet, and no test of it is written; the
-       study holds no row of a reduced netlist.
+     - ``test_bound_removes_just_under_and_keeps_just_over`` (0.999 % removed, 1.001 % kept),
+       ``test_bound_by_effective_resistance`` and ``test_mirrored_taps_removable_alone_but_not_both``
+       (tests/test_reduce.py, on meshes in tests/cases); the benches on both netlists at one point
+       (``test_offset_on_both_netlists``, ``test_dynamic_on_both_netlists``,
+       ``test_noise_static_case_on_both_netlists``); reports/convergence-reduced.md, the offset, dynamic and ramp
+       cases on the reduced netlist; reports/ci-budget.md.
+     - Answered for the reduction: ``anofit reduce comparator`` removes 402 of vdd's 868 and 786 of vss's 1,472
+       resistors on the layout of commit ec1376e, within 0.999 % and 1.000 % of every effective resistance, and
+       signoff simulates its netlist (note DR8). The budget is still missed (pending row anofit:ci_sizing).
    * - DR19
      - trnoise does not repeat, so a coarse and a fine noise run differ by more than any step error, and a test
        against a stored figure fails after every layout edit.
@@ -221,6 +225,55 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        (tests/test_benches.py); the study's judge and deck edits in tests/test_convergence.py.
      - Answered: every noise case of reports/convergence.md drives the reference and each candidate from one
        seeded pwl record, and both step tests run in the test stage of .ci/run (note DR8).
+   * - DR20
+     - Canonical names for every node would have renamed ap and an, which the noise bench probes, so every noise
+       run on the reduced netlist would stop on a missing vector while the pending noise row hid it.
+     - high
+     - Every net keeps the name that signoff's extraction gives its main node; only its other pieces take
+       NET__k names.
+     - ``test_main_nodes_keep_their_names`` (tests/test_reduce.py); the noise bench's static case on both
+       netlists (``test_noise_static_case_on_both_netlists``), which reads v(xdut.ap) and v(xdut.an); signoff's
+       15 noise runs on the reduced netlist in .ci/run.
+     - Answered. The static case on the reduced netlist gave the same gain and density as on Magic's (6.7661 and
+       6.76608, 36.6313 and 36.6314 nV/sqrt(Hz) at tt and 1.6 V).
+   * - DR21
+     - The stage shares did not cover what the faults re-run, and the named means reach about 123 CPU-minutes.
+     - medium
+     - Each stage's share stands beside the per-run cost it needs and the measured cost. A stage that is added
+       brings its saving.
+     - reports/ci-budget.md with a 2-core run of every landing that adds a stage.
+     - See note DR8 and reports/ci-budget.md. The faults and the refinement are not built, so their shares are
+       not measured (pending rows faults:*, anofit:refine, anofit:ci_sizing).
+   * - DR22
+     - The refinement's share did not cover the acceptance Monte Carlo that CI must run to reproduce sizes.toml.
+     - medium
+     - The small study in CI accepts on 20 samples at each common mode, with a share of 14 CPU-minutes.
+     - The refinement stage's timed run in reports/ci-budget.md.
+     - Not built yet (pending rows anofit:refine, anofit:ci_sizing).
+   * - DR23
+     - Renaming after the reduction would not give one file for one layout: where two mirrored resistors are each
+       removable alone but not both, the numbering decides which one stays.
+     - high
+     - Canonical names first, by colour refinement over device pins, capacitors and neighbours with the values of
+       the elements between them, and a search over the pieces that refinement leaves tied; resistors tried by
+       value and then by those names; devices in Magic's order.
+     - ``test_permuted_copies_give_one_file`` on three meshes (mirrored taps with two pieces that touch only
+       resistors, the bound case, and twelve pieces that refinement cannot tell apart, where taking the first
+       naming alone gave other files for four of six permutations), ``test_extraction_permuted_gives_one_file``
+       on Magic's netlist of today's layout (tests/test_reduce.py).
+     - Answered. Magic's netlists of the layout of commit ec1376e with sha256 d49a9503b1cfea4a and
+       e4671f2486a5f913 (three extractions of one GDS) gave one reduced file, sha256 e68d7600d04d0670 (note DR8).
+   * - DR24
+     - The refinement's Monte Carlo on the schematic cannot give signoff's samples, because the kit hands out its
+       mismatch draws in device order.
+     - medium
+     - Seeds match only for anofit's Monte Carlo on the reduced netlist that signoff simulates, and the report
+       compares that run with signoff's 30 samples at tt and 0.8 V one by one. On the schematic the samples are
+       an independent estimate.
+     - reports/montecarlo.md (``make montecarlo-report``, which passes ``--signoff build/signoff/comparator``);
+       the comparison's tests in tests/test_runner.py (a difference just inside and just past the search's step in
+       both signs, the largest difference in both orders, a missing, garbled or uncovered sample).
+     - See note DR8.
    * - SR1
      - t_dec_ns stopped at the first rise of either output, so a wrong decision or both outputs rising read as a
        fast decision.

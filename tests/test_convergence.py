@@ -11,6 +11,8 @@ from anofit.convergence import Rule, Setting
 
 ROOT = Path(__file__).resolve().parents[1]
 REPORT = ROOT / "reports" / "convergence.md"
+REDUCED_REPORT = ROOT / "reports" / "convergence-reduced.md"
+REDUCED_NETLIST = "build/reduced/comparator.spice"
 BENCHES = ROOT / "designs" / "comparator" / "benches"
 
 
@@ -253,9 +255,17 @@ def test_garbled_taken_table_fails(text, message):
 
 
 # every deck and check runs at the setting that the committed study took
+# The cases that ran again on the reduced extraction take that study's settings, the others the first study's
 def test_decks_take_the_studied_settings():
     taken = convergence.read_taken(REPORT.read_text(), str(REPORT))
     assert set(taken) == {entry.name for entry in convergence.CASES}
+    again = convergence.read_taken(REDUCED_REPORT.read_text(), str(REDUCED_REPORT))
+    assert {"offset", "dynamic"} <= set(again)
+    assert f"| {REDUCED_NETLIST} |" in REDUCED_REPORT.read_text()
+    check_settings({**taken, **again})
+
+
+def check_settings(taken):
     for name, setting in taken.items():
         steps = dict(setting.steps)
         if name in convergence.DECKS:

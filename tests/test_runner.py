@@ -273,3 +273,14 @@ def test_montecarlo_seeds_must_cover_signoffs(tmp_path):
     netlist.write_text("* netlist\n")
     with pytest.raises(AnofitError, match="does not cover seeds 1 to 30"):
         montecarlo.run(netlist, "tt", 20, 1, tmp_path / "report.md", "test", signoff=tmp_path)
+
+
+def test_commit_names_the_checkout():
+    assert runner.commit().split()[0].isalnum()
+
+
+def test_commit_outside_git_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(AnofitError, match="cannot name the commit"):
+        runner.commit()

@@ -2,7 +2,7 @@
 
 anofit sizes analog blocks on the sky130 process and carries each one from its specification to a signed-off layout. Every size it writes carries a record of the method that chose it.
 
-The first block is the comparator of the 3.3 V SAR converters. For now its sizes come from a hand calculation, and anofit writes the schematic netlist and the layout from them. The offset, dynamic and noise benches measure the extracted layout through signoff. The refinement is not built yet.
+The first block is the comparator of the 3.3 V SAR converters. For now its sizes come from a hand calculation, and anofit writes the schematic netlist and the layout from them. The offset, dynamic and noise benches measure the extracted layout through signoff, on anofit's reduction of Magic's netlist. The refinement is not built yet.
 
 ## The comparator
 
@@ -60,9 +60,22 @@ designs/comparator/bounds.toml gives the range of every size that the refinement
 
 Signoff judges the layout. The Magic DRC count that anofit prints is only a quick look.
 
+### Extraction
+
+signoff extracts the layout with Magic, wiring resistance and capacitance included, into build/extracted/comparator.spice (`make extract`). Each supply net comes out as a dense mesh. On the layout of commit ec1376e vdd holds 868 resistors between 101 nodes and vss 1,472 between 95, from 0.1 Ohm to 1e11 Ohm, so the supplies hold 2,340 of the netlist's 2,721 resistors. Magic also numbers the pieces of a net differently from one build to the next: three builds of that layout in one checkout gave three digests, with the same devices in the same order and the same values.
+
+`anofit reduce comparator` (`make reduce`, part of `make views`) writes build/reduced/comparator.spice from Magic's netlist, and signoff simulates the reduced netlist. The [[cell]] entry of signoff/comparator.toml names it as `extracted`, and signoff's own checks hold it to the schematic and to Magic's capacitance. `make extract` runs signoff extract with that entry set empty (`-D extracted=`), so that it writes Magic's own netlist for the reduction to read.
+
+1. Names. Every net keeps the name that signoff's extraction gives its main node (the ports, and inner nets such as ap and an that the benches probe). Its other pieces are named NET__0, NET__1 and so on by colour refinement. A piece starts from its device pins and its capacitors, then takes in its neighbours' names with the values of the resistors and capacitors to them, until the classes no longer split. Pieces that refinement cannot tell apart are tried in turn, and the naming that gives the smallest netlist text is taken. The devices keep Magic's names and order, because the order sets which mismatch draw each device gets. Resistors and capacitors are written in the order of their end nodes and numbered in that order.
+2. Reduction. The resistors of vdd and of vss are tried largest first, and those of equal value in the order of their end nodes. A resistor is removed only when, without it, the effective resistance between every two nodes of its net stays within 1 % of the value in Magic's netlist, computed from the net's conductance matrix. Otherwise it stays, and the next one is tried. The bound holds against Magic's values, not against the previous step's, so removals cannot add up past it. Every device and capacitor stays.
+
+The header gives the digest of Magic's netlist after the naming, the resistors removed from each supply net and the largest change of an effective resistance. Two builds of one layout therefore give one file, byte for byte, whatever numbering Magic chose. A garbled value, a missing file, a netlist without vdd or vss, a resistor between two nets, or a device pin on a piece that no resistor joins to its net stops the command with an error.
+
+On the layout of commit ec1376e the reduction removes 402 of vdd's 868 resistors and 786 of vss's 1,472, with a largest change of 0.999 % and 1.000 %. tests/test_reduce.py holds the bound and the naming on small meshes in tests/cases (a resistor that moves an effective resistance by 0.999 % is removed and one that moves it by 1.001 % stays; two mirrored taps of which either may go but not both; twelve pieces that refinement cannot tell apart; permuted and reordered copies of each, and of Magic's netlist of today's layout, give one file). It also runs the benches on both netlists at one point: the offset search at tt, 0.8 V and sample 1 must agree within 0.01 mV, the dynamic bench's search and first ten cycles at ss_hot and 0.8 V within 1 % on t_dec_ns and 0.5 % on energy_pj, and the noise bench's static case at tt and 1.6 V within 1 % on its gain and density.
+
 ## Benches
 
-Each bench is a plain ngspice deck in designs/comparator/benches. It instantiates the comparator by name, feeds it from the parameters vdd and vcm, and prints its figures as "name = number". signoff runs the decks on the extracted netlist at every corner and common mode of the specification, drops their .lib and .include lines and supplies its own models, temperature and mismatch seed. anofit runs the same decks with a header of its own (anofit/runner.py). In both benches the clock comes from a fixed inverter of kit devices (W/L 1/0.5 and 2/0.5 um) on its own supply, so the bench sees a real clock edge.
+Each bench is a plain ngspice deck in designs/comparator/benches. It instantiates the comparator by name, feeds it from the parameters vdd and vcm, and prints its figures as "name = number". signoff runs the decks on the reduced extraction (see [Extraction](#extraction)) at every corner and common mode of the specification, drops their .lib and .include lines and supplies its own models, temperature and mismatch seed. anofit runs the same decks with a header of its own (anofit/runner.py). In both benches the clock comes from a fixed inverter of kit devices (W/L 1/0.5 and 2/0.5 um) on its own supply, so the bench sees a real clock edge.
 
 | Bench | Figure | Row |
 |---|---|---|
@@ -108,15 +121,15 @@ Each deck sets its own transient tolerance and largest time steps at the top of 
 
 | Deck or check | reltol | Largest steps |
 |---|---|---|
-| offset bench (designs/comparator/benches/offset.sp) | 1e-4 | search 2 ns |
-| dynamic bench | 1e-5 | search 2 ns, cycles 2 ns |
+| offset bench (designs/comparator/benches/offset.sp) | 1e-5 | search 2 ns |
+| dynamic bench | 1e-5 | search 1 ns, cycles 1 ns |
 | noise bench | 1e-5 | search 2 ns, cycles 2 ns |
-| slow-ramp check (designs/comparator/checks/ramp.sp) | 1e-4 | ramp 5 ns |
+| slow-ramp check (designs/comparator/checks/ramp.sp) | 1e-5 | ramp 5 ns |
 | static noise check | 1e-4 | 2 ns |
 | erf check (designs/comparator/checks/noise_cycles.sp) | 1e-5 | 2 ns |
 | latch check (the same deck) | 1e-5 | 2 ns |
 
-These settings come from the convergence study, `make convergence` (`anofit convergence comparator --out reports/convergence.md --reuse`), which runs outside CI. It runs each bench and each check that simulates on the netlist that it takes in CI (the extracted netlist for the benches and the slow ramp, the schematic netlist for the noise checks), at tt and ss_hot, 0.8 V and mismatch sample 1, at candidate settings and at a reference of reltol 1e-5 with 0.025 ns steps (0.02 ns for the dynamic bench's cycles). The cheapest candidate that agrees with the reference on every figure at both corners is taken. reports/convergence.md holds every run's figures, its CPU seconds and the verdict.
+These settings come from the convergence study, `make convergence` (`anofit convergence comparator --out reports/convergence.md --reuse`), which runs outside CI. It runs each bench and each check that simulates on the netlist that it takes in CI (the reduced extraction for the benches and the slow ramp, the schematic netlist for the noise checks), at tt and ss_hot, 0.8 V and mismatch sample 1, at candidate settings and at a reference of reltol 1e-5 with 0.025 ns steps (0.02 ns for the dynamic bench's cycles). The cheapest candidate that agrees with the reference on every figure at both corners is taken. reports/convergence.md holds every run's figures, its CPU seconds and the verdict. Its cases ran on Magic's extraction of an earlier layout. The offset, dynamic and slow-ramp cases ran again on the reduced extraction of today's layout (`anofit convergence comparator --cases offset,dynamic,ramp --out reports/convergence-reduced.md`), and the decks take that study's settings. There reltol 1e-4 moved the offset search's trip point at ss_hot by one or two 24 uV steps at every largest step from 1 to 5 ns and the slow ramp's at tt by 20 uV, so both now run at 1e-5. For the dynamic bench 1 ns and 2 ns both agreed, and 1 ns cost less in that run. The noise bench keeps the first study's setting, which was not run again.
 
 | Figure | Agrees when |
 |---|---|
@@ -129,7 +142,7 @@ These settings come from the convergence study, `make convergence` (`anofit conv
 
 trnoise does not repeat, so the noise cases replace each trnoise current with a pwl record of Gaussian samples at the trnoise step and amplitude that the bench's static case gives, drawn by numpy from a fixed seed, and every setting sees the same record. The latch check's noise is seeded already. The study's first runs (the trip point, the noise sizing and the levels) run at reltol 1e-4 with the reference's steps, and each setting then runs side by side, one process and one thread a run. `--reuse` takes a run's figures from its folder under build/runs/convergence when the same deck on the same netlist ran there, so an added candidate costs only its own runs. `--cases` runs some of the cases into another report.
 
-In the test stage, `test_offset_search_step_against_reference` and `test_dynamic_cycles_step_against_reference` (tests/test_benches.py) run one short case on the extracted netlist at tt and 1.6 V, where the study did not run: the offset bench's search, then one step of the search at each end of its last 24 uV interval at the reference, which must decide as the bench did; and the dynamic bench's first ten cycles at its setting and at the reference, whose t_dec_alternating_ns, energy_pj and kickback_mv must agree as above. `test_decks_take_the_studied_settings` (tests/test_convergence.py) holds every deck and check to the settings that reports/convergence.md took.
+In the test stage, `test_offset_search_step_against_reference` and `test_dynamic_cycles_step_against_reference` (tests/test_benches.py) run one short case on the reduced extraction at tt and 1.6 V, where the study did not run: the offset bench's search, then one step of the search at each end of its last 24 uV interval at the reference, which must decide as the bench did; and the dynamic bench's first ten cycles at its setting and at the reference, whose t_dec_alternating_ns, energy_pj and kickback_mv must agree as above. `test_decks_take_the_studied_settings` (tests/test_convergence.py) holds every deck and check to the settings that reports/convergence-reduced.md took for its cases and reports/convergence.md for the others.
 
 ### Noise bench
 
@@ -151,11 +164,11 @@ Both checks print a failure as a listed miss while their rows (checks:noise_erf,
 
 ### Scatter of the noise figure
 
-`anofit noise-scatter comparator --runs 20 --jobs 6 --out reports/noise-scatter.md` runs the noise bench 20 times through `signoff sim signoff/comparator.toml noise --corner tt --at vcm=1.6` on the extracted netlist, 6 at a time, each in its own copy of the project under build/noise_scatter/ (signoff sim empties its own folder, so two runs cannot share one). It writes every run's figures, the mean and standard deviation of noise_mv, and its margins to the 0.6 mV limit and to the 0.42 mV design target. trnoise does not repeat under a fixed seed in this ngspice, so the runs differ in their noise only. The study runs outside CI; it needs `make views` first.
+`anofit noise-scatter comparator --runs 20 --jobs 6 --out reports/noise-scatter.md` runs the noise bench 20 times through `signoff sim signoff/comparator.toml noise --corner tt --at vcm=1.6` on the reduced extraction, 6 at a time, each in its own copy of the project under build/noise_scatter/ (signoff sim empties its own folder, so two runs cannot share one). It writes every run's figures, the mean and standard deviation of noise_mv, and its margins to the 0.6 mV limit and to the 0.42 mV design target. trnoise does not repeat under a fixed seed in this ngspice, so the runs differ in their noise only. The study runs outside CI; it needs `make views` first.
 
 ### Offset Monte Carlo
 
-`anofit montecarlo comparator --samples N --seed S` runs the offset bench N times at each common mode of the offset rows, at the typical corner, with the mismatch samples drawn by seeds S to S+N-1. Every sample is an ngspice process of its own, so it parses the models anew. The command writes the mean, the sigma and the 3-sigma bounds per common mode, against the 2.9 mV design target, into build/reports/montecarlo.md. It samples the schematic netlist unless you give `--netlist`. `make montecarlo-report` writes the committed reports/montecarlo.md from 60 samples of the extracted netlist.
+`anofit montecarlo comparator --samples N --seed S` runs the offset bench N times at each common mode of the offset rows, at the typical corner, with the mismatch samples drawn by seeds S to S+N-1. Every sample is an ngspice process of its own, so it parses the models anew. The command writes the mean, the sigma and the 3-sigma bounds per common mode, against the 2.9 mV design target, into build/reports/montecarlo.md. It samples the schematic netlist unless you give `--netlist`. `make montecarlo-report` writes the committed reports/montecarlo.md from 60 samples of the reduced extraction that signoff simulates. With `--signoff build/signoff/comparator` the report also sets anofit's samples of seeds 1 to 30 at tt and 0.8 V beside signoff's samples 1 to 30 of the same point, read from the run logs of a finished signoff run, and the command fails when one differs by more than the search's step of 24.4 uV. Both runs read the kit's start-up file and give each device its mismatch draw in the order of the netlist, so a seed names the same sample in both only on that netlist. On the schematic netlist, whose devices and order differ, the samples are another draw of the same spread.
 
 ### Recovery and offset at every corner
 
@@ -167,7 +180,7 @@ Both print every point and the worst one. A missing run folder, log, figure or r
 
 ### Slow-ramp check
 
-`make check-ramp` (`anofit check offset-ramp comparator`) compares the binary search with a second method on the extracted netlist at tt and 1.6 V, on the mismatch sample of seed 7. The offset bench runs twice, plain and with a +5 mV source in series with inp. Then the deck designs/comparator/checks/ramp.sp ramps the differential input through the planted trip point at 0.02 mV a cycle, once rising and once falling, and takes the middle of the inputs at which the decision changed. The check passes when the planted source moves the binary search by -5 mV within 0.2 mV, when the mean of the two ramps lies within 0.2 mV of the planted binary search, and when each ramp starts with the decision that its side of the trip point asks for (outn for the rising ramp). A swapped input or output sense therefore fails it. While the row checks:offset_ramp stands in signoff/pending, a failure is printed as a listed miss and the command exits 0. A pass with the row still listed is an error, so the row must then be removed.
+`make check-ramp` (`anofit check offset-ramp comparator`) compares the binary search with a second method on the reduced extraction at tt and 1.6 V, on the mismatch sample of seed 7. The offset bench runs twice, plain and with a +5 mV source in series with inp. Then the deck designs/comparator/checks/ramp.sp ramps the differential input through the planted trip point at 0.02 mV a cycle, once rising and once falling, and takes the middle of the inputs at which the decision changed. The check passes when the planted source moves the binary search by -5 mV within 0.2 mV, when the mean of the two ramps lies within 0.2 mV of the planted binary search, and when each ramp starts with the decision that its side of the trip point asks for (outn for the rising ramp). A swapped input or output sense therefore fails it. While the row checks:offset_ramp stands in signoff/pending, a failure is printed as a listed miss and the command exits 0. A pass with the row still listed is an error, so the row must then be removed.
 
 ## gm/ID tables
 
@@ -313,7 +326,7 @@ The tests check the size file's errors, the netlist, the kit root and its errors
 
 CI runs .ci/run, which installs what it uses, builds the views, runs `make test`, runs `signoff run signoff/comparator.toml` whole and the checks after it, and prints signoff/pending. Each stage prints its wall and CPU seconds. reports/ci-budget.md holds those figures for one run on 2 cores and one on every core against the plan's budget of 90 CPU-minutes and 50 minutes on 2 cores, which CI does not meet yet (pending row anofit:ci_sizing).
 
-The targets tables, seed, netlist, layout and extract are files: make builds one again only when a file that it reads is newer (the size file, the specification, anofit's sources, the layout or the signoff configuration), so a later stage or a test takes what an earlier one built. A change of PDK_ROOT or of the kit alone rebuilds nothing; run `make clean` after one.
+The targets tables, seed, netlist, layout, extract and reduce are files: make builds one again only when a file that it reads is newer (the size file, the specification, anofit's sources, the layout or the signoff configuration), so a later stage or a test takes what an earlier one built. A change of PDK_ROOT or of the kit alone rebuilds nothing; run `make clean` after one.
 
 | Target | Does |
 |---|---|
@@ -323,18 +336,19 @@ The targets tables, seed, netlist, layout and extract are files: make builds one
 | seed | the tables, then the seed sizes and their record in build/designs/comparator/seed.toml |
 | netlist | writes the schematic netlist from designs/comparator/sizes.toml |
 | layout | draws the layout with Magic |
-| views | builds every view (the netlist, the layout and the seed for now) |
-| extract | extracts the layout with signoff into build/extracted/comparator.spice |
+| views | builds every view (the netlist, the layout, the seed and the reduced extraction for now) |
+| extract | extracts the layout with signoff into build/extracted/comparator.spice, Magic's own netlist |
+| reduce | names the extraction's pieces canonically and reduces its supply meshes into build/reduced/comparator.spice, the netlist that signoff simulates |
 | signoff | runs `signoff run signoff/comparator.toml` |
-| check-ramp | extracts the layout unless the extraction is newer than the layout, netlist and configuration, then runs the slow-ramp check of the offset bench |
+| check-ramp | extracts and reduces the layout unless the reduction is newer than its inputs, then runs the slow-ramp check of the offset bench |
 | check-seed | compares the seed's equations at the signed-off sizes with the finished signoff run |
 | check-recovery | holds failed_recovery at zero at every corner and common mode of the finished signoff run |
 | check-offset-corners | holds tt's sampled offset, moved by each corner's shift of the trip point, within the offset_3sigma row in the finished signoff run |
 | check-noise-static | runs the noise bench's static case with its trnoise sources on the schematic netlist and compares the output noise with .noise's |
 | check-noise-erf | runs the noise bench and 9 inputs of 200 cycles side by side on the schematic netlist and compares noise_fit_mv with an erf fit |
 | check-noise-latch | runs 9 inputs of 80 cycles with noise samples at the latch input pair's gates on the schematic netlist and compares the sigma with noise_latch_mv |
-| montecarlo-report | extracts the layout as check-ramp does, then writes reports/montecarlo.md from 60 offset samples |
-| convergence | extracts the layout as check-ramp does, then writes reports/convergence.md from the convergence study (outside CI) |
+| montecarlo-report | reduces the extraction as check-ramp does, then writes reports/montecarlo.md from 60 offset samples and compares 30 of them with the finished signoff run |
+| convergence | reduces the extraction as check-ramp does, then writes reports/convergence.md from the convergence study (outside CI) |
 | bench | prints the load times of the full model library and of the cut-down deck, and their ratio |
 | run | venv, then kit, views and signoff |
 | test | venv, then the tests in tests/ on every core |
@@ -349,7 +363,8 @@ Everything generated goes under build/, which is never committed.
 |---|---|
 | schematic netlist | build/designs/comparator/comparator.spice |
 | layout | build/layout/comparator.gds and comparator.mag |
-| extracted netlist | build/extracted/comparator.spice |
+| extracted netlist, Magic's | build/extracted/comparator.spice |
+| reduced extraction, which signoff simulates | build/reduced/comparator.spice |
 | sign-off report | build/signoff/comparator/report.json |
 | anofit's ngspice runs, a folder each with run.sp and run.log | build/runs |
 | copy of the kit's ngspice start-up file, read by every ngspice run of anofit | build/ngspice/.spiceinit |
