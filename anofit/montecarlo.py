@@ -144,9 +144,10 @@ def comparison_lines(rows, worst, folder, corner, vcm, step=STEP_MV):
         f"## Against signoff's samples at {corner} and {vcm:g} V",
         "",
         f"signoff's samples 1 to {len(rows)} of the offset bench at {corner} and {vcm:g} V, read from the run logs in "
-        f"{folder}/spec/offset, against anofit's samples of the same seeds. Both start ngspice with the kit's start-up "
-        "file and take the mismatch draw of a seed in device order, so they name the same sample only on the netlist "
-        f"that signoff simulated. They must agree within the search's step of {step * 1000:.1f} uV. {agree} of "
+        f"{folder}/spec/offset, against anofit's samples of the same seeds. anofit's runs read the kit's start-up file "
+        "and signoff's a start-up file of its own, and both set ngbehavior=hsa and ng_nomodcheck. A seed's mismatch "
+        "draw goes to the devices in netlist order, so the two name the same sample only on the netlist that signoff "
+        f"simulated. They must agree within the search's step of {step * 1000:.1f} uV. {agree} of "
         f"{len(rows)} agree, and the largest difference is {worst[3] * 1000:+.2f} uV, at sample {worst[0]}.",
         "",
         "| Sample | signoff (mV) | anofit (mV) | Difference (uV) | Within the step |",

@@ -705,6 +705,46 @@ DR8
   2.52 mV with a mean of +1.31 mV, so all 180 samples give 2.69 mV. The first 60 sit about 1.3 standard errors
   high, and the spread at 0.8 V is about 2.7 mV.
 
+  Before commit 0089600 anofit started ngspice without the kit's start-up file, which sets ngbehavior=hsa and
+  ng_nomodcheck and which signoff's runs read. Every ngspice run of anofit now reads it through SPICE_USERINIT_DIR
+  (README, "The process kit"). The gm/ID tables made with it changed seed.toml only in the tables' digest and in
+  the PMOS input's gm/ID (16.058462 against 16.058479 1/V). signoff's own figures did not move, because signoff
+  always read the file: on the reduced extraction (below) its 30 samples gave offset_sigma 2.64, 1.65 and 1.81 mV
+  at 0.8, 1.6 and 2.4 V and offset_3sigma -6.19 to +9.64 mV, as on Magic's netlist of commit ec1376e, and the
+  seed's offset check reads 1.83 against 1.65 mV as before. anofit's own Monte Carlo on the same netlist moved,
+  because its seeds now name signoff's samples (reports/montecarlo.md, row DR24).
+
+  Since commit 0089600 signoff simulates anofit's reduction of Magic's netlist (README, "Extraction"). On the
+  layout of commit ec1376e the reduction keeps 466 of vdd's 868 resistors and 686 of vss's 1,472, within 0.999 and
+  1.000 % of every effective resistance, and 1,533 of the 2,721 in all. One run at a time on this machine, tt and
+  mismatch sample 1 (a one-off script through anofit's runner, the same deck on both netlists): the offset
+  search took 38.5 CPU-s on Magic's netlist and 30.5 on the reduced one at 0.8 V, the dynamic bench 92.2 and 62.2
+  CPU-s at 0.8 V, and the noise bench without its post script 540 and 418 CPU-s at 1.6 V, four side by side. The
+  reduction therefore saves 1.3 to 1.5 times, with the same figures (offset -1.72119 mV both, t_dec_ns 1.8200 and
+  1.8204 ns, energy_pj 3.62545 and 3.62539 pJ, the noise bench's trip point 1.13525 mV both). The whole signoff
+  run on the reduced netlist gave the same rows as on Magic's netlist of ec1376e: offset_sigma 1.65 to 2.64 mV,
+  energy 3.36 to 3.90 pJ, decision_time 1.52 to 2.60 ns at 21 points and 50 ns at the same 4, kickback 11.1 to
+  18.4 mV, noise 0.21 mV to the 9.99 of the 1/f rule at the same 8 points, checks:recovery at the same 8 points and
+  checks:offset_corners +12.72 mV at ss_hot and 0.8 V.
+
+  The convergence study ran again for the offset, dynamic and ramp cases on the reduced netlist
+  (reports/convergence-reduced.md; its runs ran on commit 0089600 with the study's switch to the reduced netlist
+  not yet committed, and the report was written again from their folders with ``--reuse`` on commit c92e42a).
+  There reltol 1e-4 no longer agreed: the offset search's trip point at ss_hot moved by one or two 24 uV steps at
+  every largest step from 1 to 5 ns, the dynamic bench's t_dec_alternating_ns by 0.024 to 0.040 ns and its
+  kickback by 2 to 4 %, and the slow ramp's trip point at tt by 20 uV. The offset search and the slow ramp
+  therefore run at reltol 1e-5 now, which costs the search about 1.7 times its former time, and the dynamic
+  bench takes 1 ns steps, which agreed as 2 ns did and cost about the same. The saving of the reduction is thus
+  spent on the offset search's tolerance: signoff's spec stage took 1,283 s on 8 cores, and the whole run 9,917 CPU-s
+  (the offset searches 18 to 30 s each, the dynamic runs 51 to 81 s and the noise runs 354 to 469 s, eight side by
+  side), against 1,051 s for the spec stage on Magic's netlist of commit ec1376e at the former settings.
+
+  The extraction still does not repeat: builds and extractions of the layout of commit ec1376e in this checkout
+  gave Magic's netlists of sha256 6f7100b134206dac, 313c9c1926393e0b, d49a9503b1cfea4a and (three extractions of
+  one GDS) e4671f2486a5f913. Every one that was reduced gave the reduced netlist of sha256 e68d7600d04d0670, whose
+  header gives the digest of Magic's netlist after the naming, 5bda5ea05fd4a207 (6f7100b134206dac was reduced
+  before the header took its present form, and only its body was compared; 313c9c1926393e0b was not reduced).
+
 SR1
   A slow ramp of the differential input from -4 to +4 mV in 0.4 mV steps (doc/probes/ramp.sp on the extracted
   netlist of stop 5, at tt and 1.6 V, ss_hot and sf_cold at 0.8 V, fs_cold at 2.4 V) found no cycle in which

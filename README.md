@@ -168,7 +168,7 @@ Both checks print a failure as a listed miss while their rows (checks:noise_erf,
 
 ### Offset Monte Carlo
 
-`anofit montecarlo comparator --samples N --seed S` runs the offset bench N times at each common mode of the offset rows, at the typical corner, with the mismatch samples drawn by seeds S to S+N-1. Every sample is an ngspice process of its own, so it parses the models anew. The command writes the mean, the sigma and the 3-sigma bounds per common mode, against the 2.9 mV design target, into build/reports/montecarlo.md. It samples the schematic netlist unless you give `--netlist`. `make montecarlo-report` writes the committed reports/montecarlo.md from 60 samples of the reduced extraction that signoff simulates. With `--signoff build/signoff/comparator` the report also sets anofit's samples of seeds 1 to 30 at tt and 0.8 V beside signoff's samples 1 to 30 of the same point, read from the run logs of a finished signoff run, and the command fails when one differs by more than the search's step of 24.4 uV. Both runs read the kit's start-up file and give each device its mismatch draw in the order of the netlist, so a seed names the same sample in both only on that netlist. On the schematic netlist, whose devices and order differ, the samples are another draw of the same spread.
+`anofit montecarlo comparator --samples N --seed S` runs the offset bench N times at each common mode of the offset rows, at the typical corner, with the mismatch samples drawn by seeds S to S+N-1. Every sample is an ngspice process of its own, so it parses the models anew. The command writes the mean, the sigma and the 3-sigma bounds per common mode, against the 2.9 mV design target, into build/reports/montecarlo.md. It samples the schematic netlist unless you give `--netlist`. `make montecarlo-report` writes the committed reports/montecarlo.md from 60 samples of the reduced extraction that signoff simulates. With `--signoff build/signoff/comparator` the report also sets anofit's samples of seeds 1 to 30 at tt and 0.8 V beside signoff's samples 1 to 30 of the same point, read from the run logs of a finished signoff run, and the command fails when one differs by more than the search's step of 24.4 uV. anofit's runs read the kit's start-up file and signoff's runs a start-up file of signoff's own, with the same ngbehavior=hsa and ng_nomodcheck, and both give each device its mismatch draw in the order of the netlist, so a seed names the same sample in both only on that netlist. On the schematic netlist, whose devices and order differ, the samples are another draw of the same spread.
 
 ### Recovery and offset at every corner
 
@@ -278,7 +278,7 @@ anofit looks for the sky130A kit in the folder that PDK_ROOT names, or in /opt/p
 anofit: the sky130A kit is not found: no /home/me/kits/sky130A/libs.tech/combined/sky130.lib.spice (PDK_ROOT is /home/me/kits; set PDK_ROOT to the folder that holds sky130A)
 ```
 
-Every ngspice run of anofit reads the kit's own start-up file, sky130A/libs.tech/ngspice/spinit, which sets `ngbehavior=hsa` and `ng_nomodcheck`. anofit copies it to build/ngspice/.spiceinit before its runs, again whenever the copy differs from the kit's file, and names that folder to ngspice in SPICE_USERINIT_DIR. The kit's models expect the HSPICE compatibility mode that hsa selects, and the mode also sets the order in which ngspice draws the kit's mismatch parameters. signoff's runs set the same mode, which a mismatch seed needs to name the same sample in anofit's runs as in signoff's. With SPICE_USERINIT_DIR set, ngspice reads no .spiceinit from your home folder, but one in the run's working folder would be read in place of the kit's, so a run folder must hold none. `anofit spinit` writes the copy and prints its folder, for the probes in doc/probes and for runs by hand. When the kit has no spinit, the command stops before ngspice starts:
+Every ngspice run of anofit reads the kit's own start-up file, sky130A/libs.tech/ngspice/spinit, which sets `ngbehavior=hsa` and `ng_nomodcheck`. anofit copies it to build/ngspice/.spiceinit before its runs, again whenever the copy differs from the kit's file, and names that folder to ngspice in SPICE_USERINIT_DIR. The kit's models expect the HSPICE compatibility mode that hsa selects, and the mode also sets the order in which ngspice draws the kit's mismatch parameters. signoff's runs set the same mode in a start-up file of their own (build/signoff/comparator/spice/.spiceinit), which a mismatch seed needs to name the same sample in anofit's runs as in signoff's. With SPICE_USERINIT_DIR set, ngspice reads no .spiceinit from your home folder, but one in the run's working folder would be read in place of the kit's, so a run folder must hold none. `anofit spinit` writes the copy and prints its folder, for the probes in doc/probes and for runs by hand. When the kit has no spinit, the command stops before ngspice starts:
 
 ```
 anofit: the sky130A kit has no ngspice start-up file: no /home/me/kits/sky130A/libs.tech/ngspice/spinit (PDK_ROOT is /home/me/kits; set PDK_ROOT to a complete sky130A kit)

@@ -4,16 +4,16 @@ Each bench and each check that simulates was run at candidate settings of the tr
 
 The reference's steps at reltol 0.0001 are the last candidate of each case. At that tolerance the latch check's counts at tt differed from those at 1e-5 by up to 3 cycles at every step run, while reltol 1e-5 at 0.025 and 0.5 ns and reltol 1e-6 at 1 ns agreed within one cycle at the four inputs nearest the trip point (runs outside this report), so the reference takes 1e-05. The first runs, whose trip points, noise sizing and levels the other runs take, ran at reltol 0.0001 with the reference's steps. The noise cases replace each trnoise current with one pwl record of Gaussian samples at the step and current that the bench's static case gives, drawn by numpy from a fixed seed, so that every setting sees the same noise.
 
-Written by `anofit convergence comparator --out reports/convergence-reduced.md --cases offset,dynamic,ramp`.
+Written by `anofit convergence comparator --out reports/convergence-reduced.md --cases offset,dynamic,ramp --reuse` on commit c92e42a.
 
 | Input | sha256, first 16 digits |
 |---|---|
 | build/reduced/comparator.spice | e68d7600d04d0670 |
 | build/designs/comparator/comparator.spice | b60f621d827f61d1 |
-| designs/comparator/benches/offset.sp | 37a4319a8686563e |
-| designs/comparator/benches/dynamic.sp | bcbbe012fc8bc93b |
+| designs/comparator/benches/offset.sp | 7874c74b0f092d3d |
+| designs/comparator/benches/dynamic.sp | e00bf43ce062c6fa |
 | designs/comparator/benches/noise.sp | f70919927f571f83 |
-| designs/comparator/checks/ramp.sp | b60cec30e3a7a0c7 |
+| designs/comparator/checks/ramp.sp | eabea8a5d3a65a9f |
 | designs/comparator/checks/noise_cycles.sp | f519e0479437a911 |
 
 ## Settings taken
@@ -67,7 +67,7 @@ At tt:
 |---|---|---|---|---|---|---|---|
 | reltol 1e-05, search_step 0.025 ns, cycle_step 0.02 ns (reference) | 463.6 | -1.74561 | 1.8265 | 3.6285 | 13.2796 | 0 | reference |
 | reltol 0.001, search_step 0.1 ns, cycle_step 0.05 ns | 184.7 | -1.72119 (+0.0244) FAIL | 1.8267 (+0.0002) | 3.63296 (+0.00446) | 12.855 (-0.425) FAIL | 0 (+0) | differs |
-| reltol 0.0001, search_step 2 ns, cycle_step 1 ns | 51.39 | -1.72119 (+0.0244) FAIL | 1.8025 (-0.024) FAIL | 3.61504 (-0.0135) | 12.9456 (-0.334) FAIL | 0 (+0) | differs |
+| reltol 0.0001, search_step 2 ns, cycle_step 1 ns | 51.4 | -1.72119 (+0.0244) FAIL | 1.8025 (-0.024) FAIL | 3.61504 (-0.0135) | 12.9456 (-0.334) FAIL | 0 (+0) | differs |
 | reltol 0.0001, search_step 2 ns, cycle_step 0.5 ns | 57.53 | -1.72119 (+0.0244) FAIL | 1.8018 (-0.0247) FAIL | 3.61618 (-0.0123) | 12.9647 (-0.315) FAIL | 0 (+0) | differs |
 | reltol 0.0001, search_step 2 ns, cycle_step 0.2 ns | 70.61 | -1.72119 (+0.0244) FAIL | 1.7968 (-0.0297) FAIL | 3.61602 (-0.0125) | 13.0585 (-0.221) | 0 (+0) | differs |
 | reltol 0.0001, search_step 0.5 ns, cycle_step 0.5 ns | 64.57 | -1.72119 (+0.0244) FAIL | 1.8018 (-0.0247) FAIL | 3.61618 (-0.0123) | 12.9647 (-0.315) FAIL | 0 (+0) | differs |
