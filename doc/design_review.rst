@@ -273,7 +273,10 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - reports/montecarlo.md (``make montecarlo-report``, which passes ``--signoff build/signoff/comparator``);
        the comparison's tests in tests/test_runner.py (a difference just inside and just past the search's step in
        both signs, the largest difference in both orders, a missing, garbled or uncovered sample).
-     - See note DR8.
+     - Answered. On the reduced netlist of the layout of commit ec1376e (sha256 e68d7600d04d0670) anofit's samples of
+       seeds 1 to 30 at tt and 0.8 V gave exactly signoff's samples 1 to 30 of the run on commit c92e42a (largest
+       difference 0 uV). Its 60 samples give a sigma of 2.77, 1.82 and 1.95 mV at 0.8, 1.6 and 2.4 V, against 3.02,
+       2.28 and 2.30 mV without the start-up file on Magic's netlist of the same layout (note DR8).
    * - SR1
      - t_dec_ns stopped at the first rise of either output, so a wrong decision or both outputs rising read as a
        fast decision.
@@ -711,8 +714,10 @@ DR8
   the PMOS input's gm/ID (16.058462 against 16.058479 1/V). signoff's own figures did not move, because signoff
   always read the file: on the reduced extraction (below) its 30 samples gave offset_sigma 2.64, 1.65 and 1.81 mV
   at 0.8, 1.6 and 2.4 V and offset_3sigma -6.19 to +9.64 mV, as on Magic's netlist of commit ec1376e, and the
-  seed's offset check reads 1.83 against 1.65 mV as before. anofit's own Monte Carlo on the same netlist moved,
-  because its seeds now name signoff's samples (reports/montecarlo.md, row DR24).
+  seed's offset check reads 1.83 against 1.65 mV as before. anofit's own Monte Carlo moved, because its seeds now
+  name signoff's samples: 60 samples at tt gave a sigma of 2.77, 1.82 and 1.95 mV at 0.8, 1.6 and 2.4 V on the
+  reduced netlist, against 3.02, 2.28 and 2.30 mV without the file on Magic's netlist of the same layout, and the
+  0.8 V figure is now under the 2.9 mV design target (reports/montecarlo.md, row DR24).
 
   Since commit 0089600 signoff simulates anofit's reduction of Magic's netlist (README, "Extraction"). On the
   layout of commit ec1376e the reduction keeps 466 of vdd's 868 resistors and 686 of vss's 1,472, within 0.999 and

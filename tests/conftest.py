@@ -54,17 +54,18 @@ def schematic_netlist():
     return SCHEMATIC
 
 
+def built(target, path):
+    make(target)
+    if not path.exists():
+        pytest.fail(f"make {target} ended without writing {path}", pytrace=False)
+    return path
+
+
 @pytest.fixture(scope="session")
 def extracted_netlist():
-    make("extract")
-    if not EXTRACTED.exists():
-        pytest.fail(f"make extract ended without writing {EXTRACTED}", pytrace=False)
-    return EXTRACTED
+    return built("extract", EXTRACTED)
 
 
 @pytest.fixture(scope="session")
 def reduced_netlist():
-    make("reduce")
-    if not REDUCED.exists():
-        pytest.fail(f"make reduce ended without writing {REDUCED}", pytrace=False)
-    return REDUCED
+    return built("reduce", REDUCED)
