@@ -163,12 +163,11 @@ def run(netlist, corner_name, samples, seed, out, command, signoff=None):
         raise AnofitError(f"--samples {samples}: a spread needs at least 2")
     netlist = Path(netlist)
     if not netlist.is_file():
-        raise AnofitError(f"{netlist}: no such netlist (run 'anofit netlist comparator' or 'make extract')")
+        raise AnofitError(f"{netlist}: no such netlist (run 'make netlist' or 'make reduce')")
     corner = runner.corner(corner_name)
     vcms = runner.row_points("offset_sigma")
     limit_sigma, low, high = limits()
     seeds = list(range(seed, seed + samples))
-    count = 0
     if signoff:
         if SIGNOFF_VCM not in vcms:
             raise AnofitError(f"the offset rows have no common mode of {SIGNOFF_VCM} V to compare with signoff's")
@@ -176,6 +175,9 @@ def run(netlist, corner_name, samples, seed, out, command, signoff=None):
         if not set(range(1, count + 1)) <= set(seeds):
             raise AnofitError(f"--seed {seed} --samples {samples} does not cover seeds 1 to {count}, which signoff's "
                               "samples take")
+
+        # Read signoff's samples before the runs, so that a missing run stops the command at once
+        theirs = signoff_samples(signoff, corner.name, SIGNOFF_VCM, count)
 
     runs = runner.run_all(offset_runs(netlist, corner, vcms, seeds, "montecarlo"), "montecarlo")
     rows = {}
@@ -187,7 +189,6 @@ def run(netlist, corner_name, samples, seed, out, command, signoff=None):
     text = report(command, netlist, corner, seeds, rows, limit_sigma, low, high)
     differ = []
     if signoff:
-        theirs = signoff_samples(signoff, corner.name, SIGNOFF_VCM, count)
         ours = {int(run.name.rsplit("seed", 1)[1]): run.result["offset_mv"] for run in runs
                 if run.name.startswith(f"{corner.name}_vcm{SIGNOFF_VCM}_")}
         compared, worst = compare_samples(ours, theirs)

@@ -17,7 +17,7 @@ TARGET_MV = 0.42
 FIGURES = ("noise_fit_mv", "noise_se_mv", "noise_latch_mv", "noise_mv", "noise_flicker_pct")
 PRED = "noise_pred_mv"
 # What each copy of the project needs for signoff sim and the bench's post script; .venv is linked, not copied
-COPIED = ("signoff", "designs", "build/layout", "build/designs", "build/tables")
+COPIED = ("signoff", "designs", "build/layout", "build/designs", "build/tables", "build/reduced")
 FOLDER = Path("build/noise_scatter")
 
 

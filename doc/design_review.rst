@@ -93,19 +93,19 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - The plan's run counts did not fit the 60 minutes of CI.
      - high
      - The locked counts stay and each run is made cheaper: each deck's tolerance and largest steps from the
-       convergence study, searches of 13 steps of 155 ns, the test stage on every core with nothing built twice
-       and nothing that signoff repeats, the long studies outside CI, and each stage's wall and CPU seconds
-       printed by CI.
-     - The "stage NAME: N s, M CPU-s" lines of .ci/run, gathered in reports/ci-budget.md (2 cores, commit
-       79ec20b; every core, its commit named there); reports/convergence.md (``make convergence``);
+       convergence study, searches of 13 steps of 155 ns, the reduced supply meshes, the test stage on every core
+       with nothing built twice and nothing that signoff repeats, the long studies outside CI, and each stage's
+       wall and CPU seconds printed by CI.
+     - The "stage NAME: N s, M CPU-s" lines of .ci/run, gathered in reports/ci-budget.md (2 and 6 cores, commit
+       1c10295); reports/convergence.md and reports/convergence-reduced.md (``make convergence``);
        ``test_offset_search_step_against_reference`` and ``test_dynamic_cycles_step_against_reference``
        (tests/test_benches.py); ``test_search_against_former_search``; the cut-down deck's 1 % agreement test
-       (tests/test_models.py).
-     - Open. .ci/run on 2 cores (commit 79ec20b) took 4,604 s and 8,822 CPU-s, 27 minutes past the 50 and 57
-       CPU-minutes past the 90, before the faults, the drift samples, the refinement and the views; its signoff
-       stage took 3,329 s, most of it the noise bench (note DR8, reports/ci-budget.md, pending row
-       anofit:ci_sizing). The reduced supply meshes are not built, and anofit's own runs do not use the cut-down
-       deck yet.
+       (tests/test_models.py); the benches on both netlists (tests/test_reduce.py).
+     - Open. .ci/run on 2 cores (commit 1c10295) took 6,184 s and 12,020 CPU-s, 53 minutes past the 50 and 110
+       CPU-minutes past the 90, before the faults, the drift samples, the refinement and the views. The reduction
+       saves 1.3 to 1.5 times a run, and the tolerance that the study needs on the reduced netlist spends it
+       again; its signoff stage took 4,293 s, most of it the noise bench (note DR8, reports/ci-budget.md, pending
+       row anofit:ci_sizing). anofit's own runs do not use the cut-down deck yet.
    * - DR9
      - Without a seed in the header each reset drew a new mismatch sample, so a search chased a moving offset.
      - high
@@ -242,8 +242,10 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - Each stage's share stands beside the per-run cost it needs and the measured cost. A stage that is added
        brings its saving.
      - reports/ci-budget.md with a 2-core run of every landing that adds a stage.
-     - See note DR8 and reports/ci-budget.md. The faults and the refinement are not built, so their shares are
-       not measured (pending rows faults:*, anofit:refine, anofit:ci_sizing).
+     - Open. reports/ci-budget.md sets each built stage of the 2-core and 6-core runs of commit 1c10295 beside its
+       share and costs the stages to come from the per-run costs of this machine: about 302 CPU-minutes in all.
+       The faults and the refinement are not built, so their shares are not measured (pending rows faults:*,
+       anofit:refine, anofit:ci_sizing).
    * - DR22
      - The refinement's share did not cover the acceptance Monte Carlo that CI must run to reproduce sizes.toml.
      - medium
@@ -749,6 +751,15 @@ DR8
   one GDS) e4671f2486a5f913. Every one that was reduced gave the reduced netlist of sha256 e68d7600d04d0670, whose
   header gives the digest of Magic's netlist after the naming, 5bda5ea05fd4a207 (6f7100b134206dac was reduced
   before the header took its present form, and only its body was compared; 313c9c1926393e0b was not reduced).
+  The fresh clones of the two .ci/run of commit 1c10295 extracted d49a9503b1cfea4a and 6f7100b134206dac and
+  reduced both to e68d7600d04d0670.
+
+  The 2-core .ci/run of commit 1c10295 failed at the erf check: one of its ten runs (tt, 1.6 V, schematic
+  netlist, the input 0.5 predicted sigma below the trip point, the bench's trnoise currents) stopped with
+  "Timestep too small; time = 1.5002e-06, timestep = 2.5e-21: trouble with node vinn#branch", at the end of a
+  falling clock edge. The 6-core run beside it passed, and so did signoff's 45 noise runs of this work. trnoise
+  does not repeat, so the run cannot be made again, and whether the start-up file's compatibility mode makes such
+  a stop likelier was not run. A check whose run stops fails, so this can fail CI again.
 
 SR1
   A slow ramp of the differential input from -4 to +4 mV in 0.4 mV steps (doc/probes/ramp.sp on the extracted

@@ -284,3 +284,10 @@ def test_commit_outside_git_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
     with pytest.raises(AnofitError, match="cannot name the commit"):
         runner.commit()
+
+
+def test_montecarlo_without_signoff_run_stops_before_simulating(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* netlist\n")
+    with pytest.raises(AnofitError, match="sample_1/run.log: no such log"):
+        montecarlo.run(netlist, "tt", 30, 1, tmp_path / "report.md", "test", signoff=tmp_path / "no_run")

@@ -27,6 +27,9 @@ def config(case, folder):
     project = tomllib.loads(SIGNOFF.read_text())
     cell = dict(next(entry for entry in project["cell"] if entry["name"] == "comparator"))
     cell.update(layout=f"{folder}/comparator.gds", schematic=f"{folder}/comparator.spice")
+
+    # Judge Magic's own extraction of the case, because the reduced netlist is that of the main layout
+    cell.pop("extracted", None)
     lines = [f"# Bound case {case}, written by doc/probes/bounds.py from {SIGNOFF}",
              f'include = "{project["include"]}"', f'name = "bounds-{slug(case)}"', "", "[[cell]]"]
     lines += [f'{key} = "{value}"' for key, value in cell.items()]

@@ -324,7 +324,7 @@ The tests check the size file's errors, the netlist, the kit root and its errors
 
 `make test` runs pytest with pytest-xdist: one test worker for each core that the process may use, each running one ngspice at a time in its own run folder, and the tests that share a module's runs on one worker (`--dist loadgroup`). It lists the 15 slowest tests. A test that needs the netlist, the layout or the extraction calls make under the lock file build/tests.lock, so each view is built once, by one worker, and a view that is newer than its inputs is taken as it is. anofit's own pools run ANOFIT_WORKERS runs at a time, by default one for each core that the process may use; the test workers set it to 1.
 
-CI runs .ci/run, which installs what it uses, builds the views, runs `make test`, runs `signoff run signoff/comparator.toml` whole and the checks after it, and prints signoff/pending. Each stage prints its wall and CPU seconds. reports/ci-budget.md holds those figures for one run on 2 cores and one on every core against the plan's budget of 90 CPU-minutes and 50 minutes on 2 cores, which CI does not meet yet (pending row anofit:ci_sizing).
+CI runs .ci/run, which installs what it uses, builds the views, runs `make test`, runs `signoff run signoff/comparator.toml` whole and the checks after it, and prints signoff/pending. Each stage prints its wall and CPU seconds. reports/ci-budget.md holds those figures for one run on 2 cores and one on 6 cores against the plan's budget of 90 CPU-minutes and 50 minutes on 2 cores, which CI does not meet yet (pending row anofit:ci_sizing).
 
 The targets tables, seed, netlist, layout, extract and reduce are files: make builds one again only when a file that it reads is newer (the size file, the specification, anofit's sources, the layout or the signoff configuration), so a later stage or a test takes what an earlier one built. A change of PDK_ROOT or of the kit alone rebuilds nothing; run `make clean` after one.
 
