@@ -484,19 +484,26 @@ def noise_erf(netlist, seed, tables_folder="build/tables"):
     from . import noise, sizes, tables
     from .comparator import NMOS, PMOS
 
+    from .convergence import noise_record, with_records
+
     label = "noise_erf"
     corner, bench, cycles, head = _head(netlist, seed, label)
     trip, pred = head.result["noise_trip_mv"], head.result["noise_pred_mv"]
     folder = runner.RUNS / label
     bench_deck = runner.prepare(bench, netlist, corner, {"vcm": NOISE_VCM}, seed, source=str(NOISE_BENCH))
     bench_run = runner.Run("bench", bench_deck, folder / "bench", ("noise_pred_mv", "noise_trip_mv"))
-    params = {"in_current": f"{head.result['trnoise_current_na']:.6g}n",
-              "in_step": f"{head.result['trnoise_step_ns']:.6g}n", "cycles": ERF_CYCLES,
-              "max_step": f"{ERF_MAX_STEP_NS:g}n"}
+    params = {"cycles": ERF_CYCLES, "max_step": f"{ERF_MAX_STEP_NS:g}n"}
     cycles = runner.with_reltol(cycles, ERF_RELTOL, str(CYCLES_DECK))
-    level_runs = [_cycle_run(f"level{index}", folder, cycles, netlist, corner, seed,
-                             {**params, "level": f"{trip + x * pred:.6f}m"})
-                  for index, x in enumerate(ERF_LEVELS)]
+    current, step = head.result["trnoise_current_na"] * 1e-9, head.result["trnoise_step_ns"] * 1e-9
+    stop = (ERF_CYCLES + 1) * 100e-9
+    level_runs = []
+    for index, x in enumerate(ERF_LEVELS):
+        # Give each level seeded records of the bench's noise in place of its trnoise sources, because trnoise runs
+        # stopped now and then with a time step too small at a clock edge and cannot be run again to see why
+        records = {side: noise_record(current, step, stop, [seed, index, number]) for number, side in enumerate("pn")}
+        text = with_records(cycles, records, str(CYCLES_DECK))
+        level_runs.append(_cycle_run(f"level{index}", folder, text, netlist, corner, seed,
+                                     {**params, "level": f"{trip + x * pred:.6f}m"}))
     runner.run_all([bench_run] + level_runs, label)
 
     groups = sizes.load("designs/comparator/sizes.toml")

@@ -758,8 +758,13 @@ DR8
   netlist, the input 0.5 predicted sigma below the trip point, the bench's trnoise currents) stopped with
   "Timestep too small; time = 1.5002e-06, timestep = 2.5e-21: trouble with node vinn#branch", at the end of a
   falling clock edge. The 6-core run beside it passed, and so did signoff's 45 noise runs of this work. trnoise
-  does not repeat, so the run cannot be made again, and whether the start-up file's compatibility mode makes such
-  a stop likelier was not run. A check whose run stops fails, so this can fail CI again.
+  does not repeat, so the run cannot be made again. The 8-core .ci/run of commit 7bbabae failed the same way at
+  another input (time 10.6002 us, node vinp#branch). Sixteen runs of that input's deck outside CI, eight with the
+  kit's start-up file and eight without, all finished, so whether the compatibility mode makes such a stop likelier
+  is not known. The erf check's inputs now take seeded pwl records of the bench's noise current and step in place
+  of trnoise (Gaussian samples from numpy, linear between them, as the convergence study's noise_erf case ran
+  them), so its runs repeat; the bench run inside the check and signoff's noise bench still use trnoise and can
+  stop the same way.
 
 SR1
   A slow ramp of the differential input from -4 to +4 mV in 0.4 mV steps (doc/probes/ramp.sp on the extracted

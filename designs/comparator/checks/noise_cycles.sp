@@ -1,7 +1,8 @@
 * Comparator cycles at one input with noise sources sized by an earlier run, counted as ones and zeros
 
 * The checks of the noise bench run this deck once for each input level, side by side: the erf check with the
-* bench's own trnoise currents at the inputs, the latch check with them silent and a noise voltage in series with
+* bench's noise currents at the inputs (seeded pwl records in place of these trnoise sources, written by anofit),
+* the latch check with them silent and a noise voltage in series with
 * each gate of the latch input pair, which anofit writes into the netlist as a pwl current across a noiseless
 * 1 kOhm (ilatch_noise_p and ilatch_noise_n, anofit.checks.latch_netlist).
 * Circuit, clock, source resistors and the counting rule are the noise bench's.

@@ -49,7 +49,9 @@ small; time = 1.5002e-06, timestep = 2.5e-21: trouble with node vinn#branch" at 
 edge, and a run that does not finish fails the check. The same check passed in the 6-core run and in the runs of .ci/run
 that earlier notes record. trnoise draws new samples in every run, so the abort does not repeat on demand. Both runs ended signoff with
 SIGNOFF OPEN on the rows comparator:spec:noise and comparator:spec:decision_time, both pending before, and every
-other project check passed or printed its listed miss.
+other project check passed or printed its listed miss. A later 8-core run of commit 7bbabae failed at the erf check
+in the same way at another input, so the check's inputs now take seeded noise records in place of trnoise
+(doc/design_review.rst, note DR8).
 
 The 2-core run missed the 50 minutes by 3,184 s (53 minutes) and the 90 CPU-minutes by 110 (200 against 90), before
 any of the stages still to come. Its signoff stage alone took 4,293 s, 72 minutes.
