@@ -411,6 +411,40 @@ def _pwl_lines(name, plus, minus, points, digits=6):
     return lines
 
 
+def noise_record(current, step, stop, seed):
+    """Breakpoints (s, A) of a noise current as trnoise draws it: a Gaussian sample of rms current (A) every step
+    (s), linear between them, from numpy with a fixed seed. It starts at 0, so the operating point sees no noise."""
+    if not current > 0 or not step > 0 or not stop > 0:
+        raise AnofitError(f"current {current!r}, step {step!r} and stop {stop!r} must be positive")
+    count = int(math.ceil(stop / step)) + 1
+    values = current * np.random.default_rng(seed).standard_normal(count)
+    values[0] = 0.0
+    return [(index * step, float(value)) for index, value in enumerate(values)]
+
+
+def with_records(text, records, source="deck"):
+    """The deck with its trnoise input currents (inoise_p, inoise_n) replaced by pwl records, and the lines that
+    alter their trnoise parameters dropped. records maps p and n to breakpoints."""
+    lines, out, found = text.splitlines(), [], set()
+    for line in lines:
+        words = line.split()
+        name = words[0].lower() if words else ""
+        if name in ("inoise_p", "inoise_n") and len(words) > 3:
+            side = name[-1]
+            # Times rounded to 7 digits left uneven intervals, and at 0.025 and 0.02 ns ngspice then stopped at a
+            # clock edge with a time step too small, so they keep 13
+            out += _pwl_lines(name, words[1], words[2], records[side], digits=12)
+            found.add(side)
+        elif name == "alter" and len(words) > 1 and words[1].lower().startswith(("@inoise_p[trnoise]",
+                                                                                  "@inoise_n[trnoise]")):
+            continue
+        else:
+            out.append(line)
+    if found != {"p", "n"}:
+        raise AnofitError(f"{source}: no noise sources inoise_p and inoise_n to replace")
+    return "\n".join(out) + "\n"
+
+
 def latch_netlist(text, noise=None, source="netlist"):
     """The netlist with a noise voltage in series with each gate of the latch input pair, made by a current across
     a noiseless 1 kOhm: noise maps the side (p, n) to the current's breakpoints, and None gives no current."""
@@ -479,12 +513,19 @@ def _cycle_run(name, folder, cycles_text, netlist, corner, seed, params):
     return runner.Run(name, deck, folder / name, CYCLE_FIGURES)
 
 
+def erf_level_deck(cycles_text, current, step, seed, index):
+    """The cycles deck of one erf input, with seeded records of the bench's noise current (A) and step (s) in place
+    of its trnoise sources. trnoise runs stopped now and then with a time step too small at a clock edge, and such a
+    stop cannot be made again, so each input draws its own records from the check's seed and its index."""
+    stop = (ERF_CYCLES + 1) * 100e-9
+    records = {side: noise_record(current, step, stop, [seed, index, number]) for number, side in enumerate("pn")}
+    return with_records(cycles_text, records, str(CYCLES_DECK))
+
+
 def noise_erf(netlist, seed, tables_folder="build/tables"):
     """The bench's noise_fit_mv and an erf fit over ERF_LEVELS of ERF_CYCLES cycles, at tt and 1.6 V."""
     from . import noise, sizes, tables
     from .comparator import NMOS, PMOS
-
-    from .convergence import noise_record, with_records
 
     label = "noise_erf"
     corner, bench, cycles, head = _head(netlist, seed, label)
@@ -495,15 +536,9 @@ def noise_erf(netlist, seed, tables_folder="build/tables"):
     params = {"cycles": ERF_CYCLES, "max_step": f"{ERF_MAX_STEP_NS:g}n"}
     cycles = runner.with_reltol(cycles, ERF_RELTOL, str(CYCLES_DECK))
     current, step = head.result["trnoise_current_na"] * 1e-9, head.result["trnoise_step_ns"] * 1e-9
-    stop = (ERF_CYCLES + 1) * 100e-9
-    level_runs = []
-    for index, x in enumerate(ERF_LEVELS):
-        # Give each level seeded records of the bench's noise in place of its trnoise sources, because trnoise runs
-        # stopped now and then with a time step too small at a clock edge and cannot be run again to see why
-        records = {side: noise_record(current, step, stop, [seed, index, number]) for number, side in enumerate("pn")}
-        text = with_records(cycles, records, str(CYCLES_DECK))
-        level_runs.append(_cycle_run(f"level{index}", folder, text, netlist, corner, seed,
-                                     {**params, "level": f"{trip + x * pred:.6f}m"}))
+    level_runs = [_cycle_run(f"level{index}", folder, erf_level_deck(cycles, current, step, seed, index), netlist,
+                             corner, seed, {**params, "level": f"{trip + x * pred:.6f}m"})
+                  for index, x in enumerate(ERF_LEVELS)]
     runner.run_all([bench_run] + level_runs, label)
 
     groups = sizes.load("designs/comparator/sizes.toml")

@@ -5,8 +5,6 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from . import AnofitError, checks, runner
 from .montecarlo import digest
 
@@ -160,40 +158,6 @@ def deck_reltol(text, source="deck"):
         return float(own[0])
     except ValueError:
         raise AnofitError(f"{source}: reltol={own[0]} is not a number") from None
-
-
-def noise_record(current, step, stop, seed):
-    """Breakpoints (s, A) of a noise current as trnoise draws it: a Gaussian sample of rms current (A) every step
-    (s), linear between them, from numpy with a fixed seed. It starts at 0, so the operating point sees no noise."""
-    if not current > 0 or not step > 0 or not stop > 0:
-        raise AnofitError(f"current {current!r}, step {step!r} and stop {stop!r} must be positive")
-    count = int(math.ceil(stop / step)) + 1
-    values = current * np.random.default_rng(seed).standard_normal(count)
-    values[0] = 0.0
-    return [(index * step, float(value)) for index, value in enumerate(values)]
-
-
-def with_records(text, records, source="deck"):
-    """The deck with its trnoise input currents (inoise_p, inoise_n) replaced by pwl records, and the lines that
-    alter their trnoise parameters dropped. records maps p and n to breakpoints."""
-    lines, out, found = text.splitlines(), [], set()
-    for line in lines:
-        words = line.split()
-        name = words[0].lower() if words else ""
-        if name in ("inoise_p", "inoise_n") and len(words) > 3:
-            side = name[-1]
-            # Times rounded to 7 digits left uneven intervals, and at 0.025 and 0.02 ns ngspice then stopped at a
-            # clock edge with a time step too small, so they keep 13
-            out += checks._pwl_lines(name, words[1], words[2], records[side], digits=12)
-            found.add(side)
-        elif name == "alter" and len(words) > 1 and words[1].lower().startswith(("@inoise_p[trnoise]",
-                                                                                  "@inoise_n[trnoise]")):
-            continue
-        else:
-            out.append(line)
-    if found != {"p", "n"}:
-        raise AnofitError(f"{source}: no noise sources inoise_p and inoise_n to replace")
-    return "\n".join(out) + "\n"
 
 
 # The cases: each bench and each check that simulates, with its reference, its candidates and its figures
@@ -370,7 +334,7 @@ class Study:
     def _record(self, inputs, stop, seed):
         current = inputs["trnoise_current_na"] * 1e-9
         step = inputs["trnoise_step_ns"] * 1e-9
-        return {side: noise_record(current, step, stop, [RECORD_SEED, seed, number])
+        return {side: checks.noise_record(current, step, stop, [RECORD_SEED, seed, number])
                 for number, side in enumerate("pn")}
 
     def _setting_runs(self, entry, setting, corner, tag):
@@ -404,7 +368,7 @@ class Study:
             text = checks.noise_static_deck(_read(checks.NOISE_BENCH), step_ns=step)
             text = with_setting(text, Setting(setting.reltol, ()), str(checks.NOISE_BENCH))
             stop = (checks.NOISE_SETTLE_US + checks.NOISE_WINDOW_US) * 1e-6
-            text = with_records(text, self._record(inputs, stop, 10 + index), str(checks.NOISE_BENCH))
+            text = checks.with_records(text, self._record(inputs, stop, 10 + index), str(checks.NOISE_BENCH))
             runs = [self._run(name, text, SCHEMATIC, corner, checks.NOISE_FIGURES)]
             return runs, lambda: dict(runs[0].result)
         if entry.name == "noise_erf":
@@ -418,7 +382,7 @@ class Study:
         raise AnofitError(f"no runs for case {entry.name}")
 
     def _levels(self, name, corner, setting, netlist, inputs, records, levels, cycles):
-        text = with_records(_read(checks.CYCLES_DECK), records, str(checks.CYCLES_DECK))
+        text = checks.with_records(_read(checks.CYCLES_DECK), records, str(checks.CYCLES_DECK))
         text = with_setting(text, Setting(setting.reltol, (("max_step", setting.steps[-1][1]),)),
                             str(checks.CYCLES_DECK))
         return [self._run(f"{name}_level{index}", text, netlist, corner, checks.CYCLE_FIGURES,

@@ -181,21 +181,21 @@ def test_deck_setting_needs_one_line_in_ns():
 
 # the noise record: a Gaussian sample of the given rms every step, linear between, silent at the operating point
 def test_noise_record_by_hand():
-    points = convergence.noise_record(300e-9, 5e-9, 6.1e-6, [2024, 0, 0])
+    points = checks.noise_record(300e-9, 5e-9, 6.1e-6, [2024, 0, 0])
     times = np.array([time for time, _ in points])
     values = np.array([value for _, value in points])
     assert len(points) == 1221
     assert np.allclose(np.diff(times), 5e-9)
     assert values[0] == 0
     assert np.std(values[1:]) == pytest.approx(300e-9, rel=0.06)
-    assert points == convergence.noise_record(300e-9, 5e-9, 6.1e-6, [2024, 0, 0])
-    assert points != convergence.noise_record(300e-9, 5e-9, 6.1e-6, [2024, 0, 1])
+    assert points == checks.noise_record(300e-9, 5e-9, 6.1e-6, [2024, 0, 0])
+    assert points != checks.noise_record(300e-9, 5e-9, 6.1e-6, [2024, 0, 1])
 
 
 @pytest.mark.parametrize("current, step, stop", [(0, 5e-9, 1e-6), (1e-9, 0, 1e-6), (1e-9, 5e-9, -1)])
 def test_noise_record_needs_positive_sizes(current, step, stop):
     with pytest.raises(AnofitError, match="must be positive"):
-        convergence.noise_record(current, step, stop, 1)
+        checks.noise_record(current, step, stop, 1)
 
 
 NOISE_DECK = """* title
@@ -211,7 +211,7 @@ alter @inoise_n[trnoise] = [ $&current $&nt 0 0 ]
 
 def test_records_replace_the_trnoise_sources():
     records = {"p": [(0.0, 0.0), (1e-9, 2e-7)], "n": [(0.0, 0.0), (1e-9, -3e-7)]}
-    text = convergence.with_records(NOISE_DECK, records)
+    text = checks.with_records(NOISE_DECK, records)
     assert "trnoise" not in text
     assert "inoise_p inp_src inp pwl(" in text and "inoise_n inn_src inn pwl(" in text
     assert "+ 0.000000000000e+00 0.000000e+00 1.000000000000e-09 -3.000000e-07" in text
@@ -219,7 +219,7 @@ def test_records_replace_the_trnoise_sources():
 
 def test_records_need_both_sources():
     with pytest.raises(AnofitError, match="no noise sources"):
-        convergence.with_records(NOISE_DECK.replace("inoise_n inn_src", "rnoise_n inn_src"), {"p": [], "n": []})
+        checks.with_records(NOISE_DECK.replace("inoise_n inn_src", "rnoise_n inn_src"), {"p": [], "n": []})
 
 
 # the report's table of the settings taken, as the decks read it

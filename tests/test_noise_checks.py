@@ -331,3 +331,15 @@ def test_erf_command_without_a_fit_fails(monkeypatch, tmp_path, change):
     _pending(monkeypatch, tmp_path, "other:row   a reason\n")
     with pytest.raises(AnofitError, match="the erf check failed"):
         cli.cmd_check(_args("noise-erf"))
+
+
+# The erf check's inputs carry seeded noise records, the same for one seed and input and another for the next input
+def test_erf_inputs_take_seeded_records():
+    cycles = checks.CYCLES_DECK.read_text()
+    first = checks.erf_level_deck(cycles, 260e-9, 5e-9, 7, 0)
+    assert first == checks.erf_level_deck(cycles, 260e-9, 5e-9, 7, 0)
+    assert first != checks.erf_level_deck(cycles, 260e-9, 5e-9, 7, 1)
+    sources = [line for line in first.splitlines() if line.lower().startswith(("inoise_p", "inoise_n"))]
+    assert len(sources) == 2 and all("pwl(" in line and "trnoise" not in line for line in sources)
+    stop = max(float(word) for line in first.splitlines() if line.startswith("+ ") and line != "+ )" for word in line.split()[1::2])
+    assert stop >= (checks.ERF_CYCLES + 1) * 100e-9
