@@ -15,12 +15,13 @@ TABLES = build/tables/manifest.toml
 SEED = build/designs/comparator/seed.toml
 EXTRACTED = build/extracted/comparator.spice
 REDUCED = build/reduced/comparator.spice
+SAMPLED = build/checks/offset_sampled.csv
 
 # Give signoff the kit root that anofit finds, and stop with anofit's error when the kit is missing
 KIT = PDK_ROOT="$$($(ANOFIT) kit)" && export PDK_ROOT &&
 
 .PHONY: venv kit tables seed netlist layout views extract reduce signoff check-ramp check-noise-static check-noise-erf \
-	check-noise-latch check-noise-flicker check-seed check-recovery check-offset-corners montecarlo-report convergence bench run test \
+	check-noise-latch check-noise-flicker check-seed check-recovery check-offset-sampled check-offset-corners montecarlo-report convergence bench run test \
 	promote clean
 
 venv: $(VENV)/installed
@@ -97,9 +98,15 @@ check-seed: $(TABLES)
 check-recovery: venv
 	$(ANOFIT) check recovery comparator
 
-# tt's sampled offset spread moved by each corner's shift of the dynamic bench's trip point, in a finished signoff run
+# The offset bench sampled through signoff sim, with signoff's seeds, at the points of
+# designs/comparator/checks/offset_sampled.toml, where signoff draws no samples
+check-offset-sampled: $(REDUCED)
+	$(ANOFIT) check offset-sampled comparator
+
+# tt's sampled offset spread moved by each corner's shift of the dynamic bench's trip point, in a finished signoff run,
+# and the sampled spread in place of that estimate where check-offset-sampled drew one
 check-offset-corners: venv
-	$(ANOFIT) check offset-corners comparator
+	$(ANOFIT) check offset-corners comparator --sampled $(SAMPLED)
 
 # The committed Monte Carlo report, with signoff's samples at tt and 0.8 V from a finished signoff run
 montecarlo-report: $(REDUCED)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import AnofitError, runner
-from .montecarlo import BENCH as OFFSET_BENCH
+from .montecarlo import BENCH as OFFSET_BENCH, signoff_samples, spread
 
 RAMP_DECK = Path("designs/comparator/checks/ramp.sp")
 RAMP_CORNER = "tt"
@@ -963,14 +963,32 @@ def offset_limits(limits):
     raise AnofitError(f"{limits}: no row offset_3sigma")
 
 
-def judge_offset_corners(points, spreads, figures, unread, low_limit, high_limit, reference=REFERENCE_CORNER):
+def judge_offset_corners(points, spreads, figures, unread, low_limit, high_limit, reference=REFERENCE_CORNER,
+                         sampled=None):
     """The reference corner's sampled mean and 3 sigma moved by each corner's shift of the dynamic bench's trip
-    point, both ends held within the limits; spreads maps each vcm to (mean, sigma)."""
+    point, both ends held within the limits; spreads maps each vcm to (mean, sigma). sampled maps a point to its own
+    sampled (mean, sigma), which stands there in place of the estimate."""
+    sampled = sampled or {}
+    if strays := [point for point in sampled if point not in points]:
+        raise AnofitError(f"a sampled spread at {strays[0].label}, which is no point of the offset rows")
     lines = [f"{reference} vcm={vcm}: sampled mean {mean:+.3f} mV, sigma {sigma:.3f} mV"
              for vcm, (mean, sigma) in spreads.items()]
     misses, bad = [], dict(unread)
     worst = None
     for point in points:
+        if point in sampled:
+            mean, sigma = sampled[point]
+            lower, upper = mean - 3 * sigma, mean + 3 * sigma
+            passes = low_limit <= lower and upper <= high_limit
+            lines.append(f"{point.label}: sampled at this corner (make check-offset-sampled): mean {mean:+.3f} mV, "
+                         f"sigma {sigma:.3f} mV, mean - 3 sigma {lower:+.3f} mV, + 3 sigma {upper:+.3f} mV, within "
+                         f"{low_limit:g} to {high_limit:+g}: {'PASS' if passes else 'FAIL'}")
+            if not passes:
+                misses.append(point)
+            for end in (lower, upper):
+                if worst is None or abs(end) > abs(worst[1]):
+                    worst = (point, end)
+            continue
         base = CornerPoint(reference, point.vcm)
         own = figures.get(point, {}).get("offset_mv")
         base_mv = figures.get(base, {}).get("offset_mv")
@@ -1015,8 +1033,9 @@ def judge_offset_corners(points, spreads, figures, unread, low_limit, high_limit
     return Judged(lines + [summary], misses, [point for point in points if point in bad], worst)
 
 
-def offset_corners(report_dir, limits=runner.LIMITS, reference=REFERENCE_CORNER):
-    """The offset at every corner on a finished signoff run; returns the points and their verdict."""
+def offset_corners(report_dir, limits=runner.LIMITS, reference=REFERENCE_CORNER, sampled=None):
+    """The offset at every corner on a finished signoff run, with the sampled spreads (read_sampled) in place of the
+    estimate where they were drawn; returns the points and their verdict."""
     points = spec_points(limits, is_offset_row)
     found = {row.get("name") for row in runner.load_toml(limits).get("spec", []) if is_offset_row(row)}
     if missing := [name for name in OFFSET_ROWS if name not in found]:
@@ -1030,4 +1049,173 @@ def offset_corners(report_dir, limits=runner.LIMITS, reference=REFERENCE_CORNER)
     source = str(Path(report_dir) / "spec" / "values.csv")
     spreads = {point.vcm: offset_spread(values, point.label, source) for point in points if point.corner == reference}
     figures, unread = dynamic_figures(report_dir, points, ("offset_mv",))
-    return points, judge_offset_corners(points, spreads, figures, unread, low_limit, high_limit, reference)
+    return points, judge_offset_corners(points, spreads, figures, unread, low_limit, high_limit, reference, sampled)
+
+
+SAMPLED_POINTS = Path("designs/comparator/checks/offset_sampled.toml")
+SAMPLED_OUT = Path("build/checks/offset_sampled")
+SAMPLED_CSV = Path("build/checks/offset_sampled.csv")
+SAMPLED_COLUMNS = ("corner", "vcm", "samples", "mean_mv", "sigma_mv")
+
+
+def sampled_points(path=SAMPLED_POINTS, limits=runner.LIMITS):
+    """The points of the sampled offset check, each a corner of the limits file at a common mode of both offset
+    rows, with its reason."""
+    data = runner.load_toml(path)
+    entries = data.get("point")
+    if not isinstance(entries, list) or not entries:
+        raise AnofitError(f"{path}: no [[point]] tables")
+    corners = runner.load_corners(limits)
+    rows = {row.get("name"): row for row in runner.load_toml(limits).get("spec", []) if is_offset_row(row)}
+    if missing := [name for name in OFFSET_ROWS if name not in rows]:
+        raise AnofitError(f"{limits}: no row {missing[0]}")
+    texts = {}
+    for name in OFFSET_ROWS:
+        values = rows[name].get("at", {}).get("vcm") if isinstance(rows[name].get("at"), dict) else None
+        if not isinstance(values, list) or not values:
+            raise AnofitError(f"{limits}: row {name} lists no vcm points")
+        texts[name] = {float(value): str(value) for value in values
+                       if isinstance(value, (int, float)) and not isinstance(value, bool)}
+    points = []
+    for number, entry in enumerate(entries, 1):
+        unknown = sorted(set(entry) - {"corner", "vcm", "reason"})
+        if unknown:
+            raise AnofitError(f"{path}: point {number} has an unknown key {unknown[0]}")
+        corner, vcm, reason = entry.get("corner"), entry.get("vcm"), entry.get("reason")
+        if corner not in corners:
+            raise AnofitError(f"{path}: point {number}: {corner!r} is not a corner of {limits}")
+        if not isinstance(vcm, (int, float)) or isinstance(vcm, bool):
+            raise AnofitError(f"{path}: point {number}: vcm {vcm!r} is not a number")
+        if not all(float(vcm) in texts[name] for name in OFFSET_ROWS):
+            raise AnofitError(f"{path}: point {number}: vcm {vcm} is not a common mode of both offset rows")
+        if not isinstance(reason, str) or not reason.strip():
+            raise AnofitError(f"{path}: point {number} gives no reason")
+        point = CornerPoint(corner, texts["offset_sigma"][float(vcm)])
+        if point in points:
+            raise AnofitError(f"{path}: point {number} repeats {point.label}")
+        points.append(point)
+    return points
+
+
+def sampled_offsets(folder, point, count):
+    """offset_mv of samples 1 to count at one point, from the run logs of a signoff sim run folder."""
+    return signoff_samples(folder, point.corner, float(point.vcm), count)
+
+
+def judge_offset_sampled(spreads, limit_sigma, low_limit, high_limit):
+    """Each point's sampled sigma held to limit_sigma and its mean plus and minus 3 sigma to the limits; spreads maps
+    each point to its list of samples. A sample at the bench's no-bracket marker fails its point."""
+    lines, misses, figures = [], [], {}
+    worst = None
+    for point, values in spreads.items():
+        marked = [index for index, value in enumerate(values, 1) if abs(value) == NO_BRACKET_MV]
+        if marked:
+            lines.append(f"{point.label}: FAIL sample {marked[0]} gives the bench's no-bracket marker "
+                         f"{values[marked[0] - 1]:+g} mV: the trip point was not found")
+            misses.append(point)
+            continue
+        mean, sigma = spread(values)
+        figures[point] = (len(values), mean, sigma)
+        lower, upper = mean - 3 * sigma, mean + 3 * sigma
+        problems = []
+        if sigma > limit_sigma:
+            problems.append(f"sigma over {limit_sigma:g} mV")
+        if lower < low_limit or upper > high_limit:
+            problems.append(f"mean +- 3 sigma outside {low_limit:g} to {high_limit:+g} mV")
+        lines.append(f"{point.label}: {len(values)} samples, mean {mean:+.3f} mV, sigma {sigma:.3f} mV, mean - 3 sigma "
+                     f"{lower:+.3f} mV, + 3 sigma {upper:+.3f} mV: " + (f"FAIL {'; '.join(problems)}" if problems
+                                                                         else "PASS"))
+        if problems:
+            misses.append(point)
+        for end in (lower, upper):
+            if worst is None or abs(end) > abs(worst[1]):
+                worst = (point, end)
+    summary = f"{len(spreads)} points, {len(misses)} failing"
+    if worst is not None:
+        summary += f"; widest {worst[0].label}, {worst[1]:+.3f} mV"
+    return Judged(lines + [summary], misses, [], worst), figures
+
+
+def write_sampled(figures, path=None):
+    """The sampled figures for the offset check at every corner, by default in SAMPLED_CSV."""
+    path = Path(path or SAMPLED_CSV)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [",".join(SAMPLED_COLUMNS)]
+    lines += [f"{point.corner},{point.vcm},{count},{mean:.6f},{sigma:.6f}"
+              for point, (count, mean, sigma) in figures.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_sampled(path=SAMPLED_CSV):
+    """The sampled mean and sigma by point, from the sampled check's file; a missing or garbled file stops."""
+    import csv
+
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise AnofitError(f"{path}: no such file (run 'make check-offset-sampled' first)") from None
+    reader = csv.DictReader(text.splitlines())
+    if tuple(reader.fieldnames or ()) != SAMPLED_COLUMNS:
+        raise AnofitError(f"{path}: the columns are not {', '.join(SAMPLED_COLUMNS)}")
+    figures = {}
+    for entry in reader:
+        try:
+            count, mean, sigma = int(entry["samples"]), float(entry["mean_mv"]), float(entry["sigma_mv"])
+        except (TypeError, ValueError):
+            raise AnofitError(f"{path}:{reader.line_num}: a figure is not a number") from None
+        if count < 2 or not math.isfinite(mean) or not (math.isfinite(sigma) and sigma > 0):
+            raise AnofitError(f"{path}:{reader.line_num}: {count} samples, mean {mean}, sigma {sigma} is no spread")
+        point = CornerPoint(entry["corner"], entry["vcm"])
+        if point in figures:
+            raise AnofitError(f"{path}:{reader.line_num}: {point.label} twice")
+        figures[point] = (mean, sigma)
+    return figures
+
+
+def run_offset_sampled(points, count, out=SAMPLED_OUT, config=Path("signoff/comparator.toml"), workers=None):
+    """The offset bench through signoff sim at each corner of the points, at their common modes, with samples 1 to
+    count; returns each point's samples. A run that fails or leaves a sample unread stops the check."""
+    import subprocess
+
+    from . import kit
+
+    workers = workers or runner.default_workers()
+    by_corner = {}
+    for point in points:
+        by_corner.setdefault(point.corner, []).append(point.vcm)
+    spreads = {}
+    for corner, vcms in by_corner.items():
+        folder = Path(out) / corner
+        command = ["signoff", "sim", str(config), "offset", "--corner", corner, "--samples", str(count), "--at",
+                   "vcm=" + ",".join(vcms), "--out", str(folder), "-j", str(workers)]
+        print(f"offset_sampled: {' '.join(command)}", flush=True)
+        folder.parent.mkdir(parents=True, exist_ok=True)
+        log = folder.parent / f"{corner}.log"
+        start = time.monotonic()
+        with open(log, "w") as output:
+            completed = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT,
+                                       env=kit.environment())
+        print(f"offset_sampled: {corner}: signoff sim exited {completed.returncode} in "
+              f"{time.monotonic() - start:.0f} s ({log})", flush=True)
+        if completed.returncode != 0:
+            raise AnofitError(f"signoff sim exited {completed.returncode} at {corner} (see {log})")
+        values = signoff_values(folder)
+        for point in points:
+            if point.corner == corner:
+                samples = sampled_offsets(folder, point, count)
+                spreads[point] = [samples[index] for index in sorted(samples)]
+                agree_with_signoff(spreads[point], values, point, str(folder / "spec" / "values.csv"))
+    return spreads
+
+
+def agree_with_signoff(samples, values, point, source="values.csv"):
+    """The mean and sigma of the samples against those that signoff sim wrote for the same point (a second
+    computation of the statistic); a difference over SPREAD_TOLERANCE of sigma stops the check."""
+    mean, sigma = spread(samples)
+    theirs_mean, theirs_sigma = offset_spread(values, point.label, source)
+    if abs(mean - theirs_mean) > SPREAD_TOLERANCE * sigma or abs(sigma - theirs_sigma) > SPREAD_TOLERANCE * sigma:
+        raise AnofitError(f"{source}: signoff sim gives mean {theirs_mean:+.4f} mV and sigma {theirs_sigma:.4f} mV at "
+                          f"{point.label}, where its {len(samples)} samples give {mean:+.4f} and {sigma:.4f} mV")
+    return theirs_mean, theirs_sigma

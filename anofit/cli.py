@@ -104,6 +104,8 @@ def cmd_check(args):
         return cmd_check_recovery(args)
     if args.name == "offset-corners":
         return cmd_check_offset_corners(args)
+    if args.name == "offset-sampled":
+        return cmd_check_offset_sampled(args)
     from . import checks, pending
 
     key = "checks:offset_ramp"
@@ -298,8 +300,28 @@ def cmd_check_offset_corners(args):
     name = "offset_corners"
     print(f"{name}: {args.report}, {checks.REFERENCE_CORNER}'s sampled mean and sigma from spec/values.csv, moved "
           f"by each corner's shift of the dynamic bench's offset_mv from {checks.REFERENCE_CORNER}'s")
-    points, judged = checks.offset_corners(args.report, args.limits)
+    sampled = checks.read_sampled(args.sampled) if args.sampled else None
+    if sampled:
+        print(f"{name}: the sampled spreads of {args.sampled} in place of the estimate at "
+              f"{', '.join(point.label for point in sampled)}")
+    points, judged = checks.offset_corners(args.report, args.limits, sampled=sampled)
     _judged(name, "checks:offset_corners", judged, len(points))
+
+
+def cmd_check_offset_sampled(args):
+    from . import checks, montecarlo
+
+    name = "offset_sampled"
+    points = checks.sampled_points(args.points, args.limits)
+    count = montecarlo.signoff_count(args.limits)
+    limit_sigma, low, high = montecarlo.limits(args.limits)
+    print(f"{name}: the offset bench through signoff sim at {', '.join(point.label for point in points)} "
+          f"({args.points}), samples 1 to {count} as signoff draws them at tt, sigma held within {limit_sigma:g} mV "
+          f"and mean +- 3 sigma within {low:g} to {high:+g} mV")
+    spreads = checks.run_offset_sampled(points, count)
+    judged, figures = checks.judge_offset_sampled(spreads, limit_sigma, low, high)
+    print(f"{name}: wrote {checks.write_sampled(figures)}")
+    _judged(name, "checks:offset_sampled", judged, len(points))
 
 
 def cmd_noise_fit(args):
@@ -402,7 +424,7 @@ def parser():
 
     check = commands.add_parser("check", help="compare a bench's figure with a second method")
     check.add_argument("name", choices=("offset-ramp", "seed", "noise-static", "noise-erf", "noise-latch",
-                                        "noise-flicker", "recovery", "offset-corners"))
+                                        "noise-flicker", "recovery", "offset-corners", "offset-sampled"))
     check.add_argument("block", choices=BLOCKS)
     check.add_argument("--netlist",
                        help="netlist to check (default the reduced extraction; the schematic one for the noise checks)")
@@ -412,6 +434,10 @@ def parser():
     check.add_argument("--limits", default="signoff/comparator.limits.toml",
                        help="specification of the corners and common modes (recovery and offset-corners checks)")
     check.add_argument("--tables", default="build/tables", help="gm/ID tables (seed and noise checks)")
+    check.add_argument("--points", default="designs/comparator/checks/offset_sampled.toml",
+                       help="points of the offset-sampled check")
+    check.add_argument("--sampled", help="the offset-sampled check's figures, which the offset-corners check takes "
+                       "in place of its estimate at their points")
     check.set_defaults(run=cmd_check)
 
     fit = commands.add_parser("noise-fit", help="the noise bench's post script: probit fit, latch share, noise_mv")

@@ -174,11 +174,13 @@ Both checks print a failure as a listed miss while their rows (checks:noise_erf,
 
 ### Recovery and offset at every corner
 
-Two checks read a finished signoff run in build/signoff/comparator and simulate nothing. `make check-recovery` (`anofit check recovery comparator`) reads failed_recovery from the dynamic bench's log at every corner and at every common mode of the dynamic rows, 25 points, and holds it at zero. The 0.25 mV of the recovery cycles is the plan's budget for what a 1 V input may leave at the next edge, so a memory that the 1 mV cycles still pass is caught.
+Two checks read a finished signoff run in build/signoff/comparator and simulate nothing, and a third samples one point that signoff does not. `make check-recovery` (`anofit check recovery comparator`) reads failed_recovery from the dynamic bench's log at every corner and at every common mode of the dynamic rows, 25 points, and holds it at zero. The 0.25 mV of the recovery cycles is the plan's budget for what a 1 V input may leave at the next edge, so a memory that the 1 mV cycles still pass is caught.
 
-signoff draws the offset rows' mismatch samples at tt only, while the rows hold at every corner. `make check-offset-corners` (`anofit check offset-corners comparator`) therefore takes tt's sampled mean and sigma at each offset common mode from spec/values.csv (the sigma from offset_sigma, the mean halfway between the two offset_3sigma values, which must lie 6 sigma apart), moves the mean by each corner's shift of the dynamic bench's offset_mv from tt's, and holds the mean plus and minus 3 sigma within the offset_3sigma row's limits at all 15 points. A dynamic offset_mv of +-100 mV, the bench's mark of a search that never bracketed, fails its point.
+signoff draws the offset rows' mismatch samples at tt only, while the rows hold at every corner. `make check-offset-sampled` (`anofit check offset-sampled comparator`) samples the offset bench itself where the spread grows most: at each point of designs/comparator/checks/offset_sampled.toml (today ss_hot at 0.8 V, where the preamplifier is slowest) it runs `signoff sim signoff/comparator.toml offset --corner CORNER --samples 30 --at vcm=VCM`, on the reduced extraction with signoff's seeds 1 to 30 (the offset_sigma row's count), reads every sample's offset_mv from the run logs, and holds the sigma within the offset_sigma row's 4 mV and the mean plus and minus 3 sigma within the offset_3sigma row's +-12 mV. Its mean and sigma must agree within 0.1 % of sigma with those that signoff sim writes for the same point in its spec/values.csv, and a sample at +-100 mV fails its point. It writes build/checks/offset_sampled.csv. The 30 runs take about 30 CPU-minutes.
 
-Both print every point and the worst one. A missing run folder, log, figure or row, or a garbled value, stops the check whatever signoff/pending says. A miss is printed as a listed miss while the check's row (checks:recovery, checks:offset_corners) stands in signoff/pending, and a pass with the row still listed is an error. On the layout of commit ec1376e the recovery check misses at 8 points and the offset check at ss_hot and 0.8 V, where it reads +12.72 mV.
+`make check-offset-corners` (`anofit check offset-corners comparator --sampled build/checks/offset_sampled.csv`) covers the other points with an estimate: it takes tt's sampled mean and sigma at each offset common mode from spec/values.csv (the sigma from offset_sigma, the mean halfway between the two offset_3sigma values, which must lie 6 sigma apart), moves the mean by each corner's shift of the dynamic bench's offset_mv from tt's, and holds the mean plus and minus 3 sigma within the offset_3sigma row's limits at all 15 points. At a point that the sampled check drew, the sampled mean and sigma stand in place of the estimate, since the estimate keeps tt's sigma while the spread grows where the preamplifier is slow. A dynamic offset_mv of +-100 mV, the bench's mark of a search that never bracketed, fails its point.
+
+The three print every point and the worst one. A missing run folder, log, figure or row, or a garbled value, stops the check whatever signoff/pending says. A miss is printed as a listed miss while the check's row (checks:recovery, checks:offset_corners) stands in signoff/pending, and a pass with the row still listed is an error. On the layout of commit ec1376e the recovery check misses at 8 points and the offset check at ss_hot and 0.8 V, where it reads +12.72 mV.
 
 ### Slow-ramp check
 
@@ -366,7 +368,8 @@ The targets tables, seed, netlist, layout, extract and reduce are files: make bu
 | check-ramp | extracts and reduces the layout unless the reduction is newer than its inputs, then runs the slow-ramp check of the offset bench |
 | check-seed | compares the seed's equations at the signed-off sizes with the finished signoff run |
 | check-recovery | holds failed_recovery at zero at every corner and common mode of the finished signoff run |
-| check-offset-corners | holds tt's sampled offset, moved by each corner's shift of the trip point, within the offset_3sigma row in the finished signoff run |
+| check-offset-sampled | reduces the extraction as check-ramp does, then samples the offset bench through signoff sim with signoff's 30 seeds at the points of designs/comparator/checks/offset_sampled.toml and holds the spread within the offset rows |
+| check-offset-corners | holds tt's sampled offset, moved by each corner's shift of the trip point, within the offset_3sigma row in the finished signoff run, and the sampled spread of check-offset-sampled where it drew one |
 | check-noise-static | runs the noise bench's static case with its trnoise sources on the schematic netlist and compares the output noise with .noise's |
 | check-noise-erf | runs the noise bench and 9 inputs of 200 cycles side by side on the schematic netlist and compares noise_fit_mv with an erf fit |
 | check-noise-flicker | runs the bench's 1/f source alone at the point of the largest 1/f share and compares its periodogram, octave by octave, with the density that sized it |
