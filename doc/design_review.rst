@@ -2,7 +2,7 @@ Design review
 =============
 
 This is the project's review table. It holds the findings DR1 to DR24 of the design review of the plan and the
-cases of the second review (SR1 to SR5), each with its failing case, its severity, the fix or the reason for
+cases of the second review (SR1 to SR7), each with its failing case, its severity, the fix or the reason for
 none, the test or run that covers it, and its status on main today. Severity is high when the failure signs off
 a block that does not meet its specification or stops CI from reproducing what is committed, and medium when it
 costs time or hides a figure without passing a bad block. The notes under the table give the measured figures.
@@ -129,8 +129,8 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        tests/test_corner_checks.py: a count of 1, both orders of unequal counts, missing and garbled figures);
        ``test_recovery_cycles_catch_a_memory_that_the_1_mv_cycles_miss`` (a 0.50 mV memory fails both recovery
        cycles while every 1 mV cycle decides) and ``test_recovery_cycles_pass_a_memory_inside_the_budget`` (0.20
-       mV) in tests/test_benches.py. Open: failed_recovery is 1 at 8 of 25 points on the layout of commit
-       ec1376e (pending row checks:recovery, note SR2).
+       mV) in tests/test_benches.py. Open: failed_recovery is 1 at 6 of 25 points in the signoff run of
+       2026-12-27 (8 on the layout of commit ec1376e; pending row checks:recovery, note SR2).
    * - DR11
      - The hold was tested at one step time only, and a hold set by a weak pull-up is shortest at fast corners.
      - high
@@ -151,9 +151,9 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - ``make check-offset-corners`` in CI (anofit/checks.py), with tests of sums of +-12.01 and +-11.99 mV,
        shifts of 3 and 5 mV of either sign in both orders, a mean of +0.74, shift of +2.49 and sigma of 2.55 mV
        against their sum of +10.88 mV, the no-bracket marker, and missing or garbled values and runs
-       (tests/test_corner_checks.py). Open: on the
-       layout of commit 6af3189 it read +12.37 mV at ss_hot and 0.8 V, and on that of commit ec1376e +12.72 mV
-       at the same point, the other 14 points within -6.93 and +9.64 mV (pending row checks:offset_corners).
+       (tests/test_corner_checks.py). At ss_hot and 0.8 V the estimate kept tt's sigma and read +12.72 mV on the
+       layout of commit ec1376e where that point's own samples gave +16.86 mV, so the sampled figure stands there
+       (case SR6). Met at all 15 points in the signoff run of 2026-12-27, the widest -8.26 mV at that point.
    * - DR13
      - The noise stage alone would take the time that CI has left.
      - high
@@ -313,10 +313,10 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        ``test_worst_cycle_late``, ``test_worst_cycle_early`` and ``test_missing_cycle_fails``
        (tests/test_benches.py); the probes doc/probes/memory.sh, memory_table.sh, window.sh, hold.sh and
        tail_boost.sh.
-     - Open. The bench and its tests are in place. The block now holds both equalizers across the input window
-       (layout of commit ec1376e), and decision_time reads 1.52 to 2.60 ns at 21 of the 25 points and 50 ns at
-       tt and 0.8 V and at ss_hot from 0.8 to 1.6 V, where 1 or 2 cycles after large inputs still decide for the
-       previous input. The memory left there is even in the input's sign (note SR2, pending row
+     - Open. The bench and its tests are in place. The block holds both equalizers across the input window,
+       and decision_time reads 1.50 to 2.47 ns at 24 of the 25 points and 50 ns at ss_hot and 0.8 V, where 1
+       cycle after a large input still decides for the previous input (signoff run of 2026-12-27; 4 points on
+       the layout of commit ec1376e). The memory left there is even in the input's sign (note SR2, pending row
        comparator:spec:decision_time).
    * - SR3
      - The noise row judged only what .noise sees with the latch in reset, so a comparator above 0.6 mV could
@@ -347,6 +347,18 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        fixed seed and must arrive at the committed sizes.
      - The refinement's reproduction in CI under [[rebuilt]].
      - Not built yet. The rule stands in the reason of anofit:refine.
+   * - SR6
+     - Offset sampled at tt only; at ss_hot and 0.8 V sigma was 4.10 mV, mean + 3 sigma +16.9 mV.
+     - high
+     - Mirror-symmetric latch wiring, a shorter hold, a 5 um latch input pair.
+     - ``make check-offset-sampled``; tests/test_offset_sampled.py.
+     - Met: mean -0.33, sigma 2.64 mV, ends -8.26/+7.60 mV (signoff run of 2026-12-27); the preamplifier still does not settle there.
+   * - SR7
+     - No output load was named, and the dynamic bench judged energy with unloaded outputs.
+     - medium
+     - Port table: at most 5 fF an output; 5 fF on each in the dynamic bench.
+     - Signoff's dynamic bench; ``test_output_load_matches_the_port_table``.
+     - Answered: energy at most 3.965 pJ, decided cycles 1.50 to 2.47 ns (signoff run of 2026-12-27, README).
 
 Notes
 -----

@@ -486,3 +486,17 @@ def test_noise_swapped_sense_gives_no_fit(noise_results):
     _, levels = noise.read_counts(folder / noise.COUNTS)
     assert noise.probit_fit([level[0] for level in levels], [level[1] for level in levels],
                             [level[1] + level[2] for level in levels]) is None
+
+
+def test_output_load_matches_the_port_table():
+    # the README's port table names the load of each output, and the dynamic bench puts that load on both
+    table = [line for line in (ROOT / "README.md").read_text().splitlines() if line.startswith("| outp, outn |")]
+    assert len(table) == 1, "the README's port table has no single row for outp and outn"
+    stated = re.search(r"drives at most (\d+(?:\.\d+)?) fF", table[0])
+    assert stated, "the port table's outp and outn row names no load"
+    loads = {}
+    for line in DYNAMIC.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("c") and words[2] == "0":
+            loads[words[1]] = words[3]
+    assert loads == {"outp": f"{stated.group(1)}f", "outn": f"{stated.group(1)}f"}

@@ -231,6 +231,30 @@ def _mirror_misses(layout, placement):
                 for left, right in zip(names, reversed(names)):
                     if abs(placed[left].left + placed[right].right - 2 * axis) > 1:
                         misses.append(f"{left} and {right} in {band}")
+                    # the strips' nets, read from the axis outward on both sides, are mirror images; a one-finger
+                    # device on the axis itself (the latch tail) has its drain strip on one side and is left out
+                    if left == right:
+                        continue
+                    mirror = {**{a: b for a, (b, _) in floorplan.MIRRORED.items()},
+                              **{b: a for a, (b, _) in floorplan.MIRRORED.items()}}
+                    nets = [mirror.get(net, net) for _, net in placed[left].strip_nets()]
+                    if nets != [net for _, net in placed[right].strip_nets()][::-1]:
+                        misses.append(f"the strips of {left} and {right} in {band}")
+
+    # in each gate channel the gate stubs of both nets of a pair that drives a centred group reach one height, the
+    # top of their nest
+    for band, info in placement["bands"].items():
+        if "channel" not in info or "blocks" in info:
+            continue
+        gates = {layout.devices[name][2] for name_, rows in floorplan.BANDS if name_ == band for _, segments in rows
+                 for mode, _, names in segments if mode == "center" for name in names}
+        for first, (second, _) in floorplan.MIRRORED.items():
+            if first not in gates:
+                continue
+            tops = [max((s.y1 for s in layout.drawing.shapes if s.net == net and s.layer == "m1"
+                         and info["channel"] <= s.y1 <= info["top"]), default=None) for net in (first, second)]
+            if tops[0] != tops[1]:
+                misses.append(f"the gate stubs of {first} and {second} in {band}")
     return misses
 
 

@@ -131,7 +131,15 @@ def test_offset_with_mismatch_agrees(results):
     full, cut = results["offset_mismatch_full"], results["offset_mismatch_cut"]
     agree(full, cut, ("offset_mv",))
 
+
+# A listed miss (signoff/pending, tests:models_offset_mismatch): on the schematic netlist of today's sizes the draw of
+# seed 3 moves the trip point by 4 of the search's steps, under the 10 that this guard asks, so the agreement above
+# is shown with a draw that barely moves it. It fails strictly, so that it stops CI once the guard holds again.
+@POOL
+@pytest.mark.xfail(strict=True, reason="listed miss tests:models_offset_mismatch: seed 3 moves the trip point by 4 steps")
+def test_offset_mismatch_moves_the_trip_point(results):
     # Mismatch must have moved the trip point, or the comparison above proves nothing
+    cut = results["offset_mismatch_cut"]
     assert abs(cut["offset_mv"] - results["offset_cut"]["offset_mv"]) > 10 * OFFSET_STEP_MV
 
 

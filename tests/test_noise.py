@@ -188,17 +188,17 @@ def _groups():
 
 def test_latch_share_by_hand():
     # 1 fF/um of gate and half of it a side of overlap, thresholds 1 V (sizes.toml). xp: the overlaps of the latch
-    # input's drain (4 um), the cross-coupled NMOS's source (2 um) and the reset switch's drain (0.5 um),
-    # C_X = 3.25 fF. lp: the gates of the other side's cross-coupled pair (2 + 2 um) and of the output inverter
+    # input's drain (5 um), the cross-coupled NMOS's source (2 um) and the reset switch's drain (0.5 um),
+    # C_X = 3.75 fF. lp: the gates of the other side's cross-coupled pair (2 + 2 um) and of the output inverter
     # (0.5 + 1 um), 5.5 fF, and the overlaps of three drains (2 + 2 + 0.5 um), 2.25 fF, C_L = 7.75 fF. The
-    # integration's charge is 3.25 fF x 1 V + 11 fF x 1 V = 14.25 fC. At 27 C 4 k T gamma = 1.65761e-20, over
-    # g_m/I_D Q = 2 x 14.25e-15 gives 5.8162e-7 V^2, 0.76264 mV at the latch, 0.15253 mV behind a gain of 5.
-    # C_L alone by one threshold (the former form with the overlaps) would read 0.2118, and a swapped gain 5.09.
+    # integration's charge is 3.75 fF x 1 V + 11.5 fF x 1 V = 15.25 fC. At 27 C 4 k T gamma = 1.65761e-20, over
+    # g_m/I_D Q = 2 x 15.25e-15 gives 5.43479e-7 V^2, 0.73721 mV at the latch, 0.14744 mV behind a gain of 5.
+    # C_L alone by one threshold (the former form with the overlaps) would read 0.2118.
     groups = _groups()
-    assert groups["latch_n"].w == 2 and groups["latch_p"].w == 2 and groups["latch_in"].w == 4
+    assert groups["latch_n"].w == 2 and groups["latch_p"].w == 2 and groups["latch_in"].w == 5
     share, form = noise.latch_share(groups, NMOS_TABLE, PMOS_TABLE, 3.3, 27.0, 1.66, 5.0)
-    assert share == pytest.approx(0.152528, rel=1e-4)
-    assert "A_v = 5" in form and "C_X = 3.25e-15 F" in form and "C_L = 7.75e-15 F" in form
+    assert share == pytest.approx(0.147442, rel=1e-4)
+    assert "A_v = 5" in form and "C_X = 3.75e-15 F" in form and "C_L = 7.75e-15 F" in form
     with pytest.raises(AnofitError):
         noise.latch_share(groups, NMOS_TABLE, PMOS_TABLE, 3.3, 27.0, 1.66, 0.0)
 
@@ -210,8 +210,8 @@ def _figures(tmp_path, text):
 def test_bench_figures_add_the_latch_share(tmp_path):
     text = (CASES / "noise_counts.txt").read_text()
     figures, notes = _figures(tmp_path, text)
-    # the latch share behind the case's gain of 6.77336: 0.76264 / 6.77336 mV
-    assert figures["noise_latch_mv"] == pytest.approx(0.76264 / 6.77336, rel=1e-4)
+    # the latch share behind the case's gain of 6.77336: 0.73721 / 6.77336 mV
+    assert figures["noise_latch_mv"] == pytest.approx(0.73721 / 6.77336, rel=1e-4)
     assert figures["noise_mv"] == pytest.approx(math.hypot(figures["noise_fit_mv"], figures["noise_latch_mv"]))
     assert 0.1 < figures["noise_fit_mv"] < 0.3
     assert figures["noise_undecided"] == 1 and figures["noise_excluded"] == 1

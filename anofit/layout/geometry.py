@@ -107,6 +107,8 @@ class Track:
     points: list = field(default_factory=list)
     fixed: bool = False
     columns: list = field(default_factory=list)
+    # the height that the track's gate stubs reach: above the track where a nest of mirrored pairs asks for it
+    reach: int = 0
 
 
 class Drawing:

@@ -95,8 +95,9 @@ def row(layout, label, kind, segments, y0, cell_of, under=0, start=0):
             half = len(items) // 2
             for index, (name, cell) in enumerate(items):
                 placed = device(layout, name, cell, left - cell.box[0], y_diff - cell.diff[0])
-                # Draw the right half as the mirror image of the left
-                if index >= len(items) - half:
+                # Draw the right half as the mirror image of the left. A device with an odd number of strips (an
+                # even number of fingers) is its own mirror image, so only one with an even number swaps its nets.
+                if index >= len(items) - half and len(cell.strips) % 2 == 0:
                     placed.swapped = not placed.swapped
                 placed_row.append(placed)
                 left = placed.right + (spaces[index] if index < len(spaces) else 0)
@@ -305,13 +306,16 @@ def _pair_routes(layout, block):
     x_left = block["x0"] + RING_W // 2
     x_right = block["x1"] - RING_W // 2
 
-    # Slots over the rows, counted from the outer edge of each row
+    # Slots over the rows, counted from the outer edge of each row. The two drains stand as far apart as the
+    # diffusion lets them, up to 4 slots, since their coupling counts twice for a differential signal.
     lower_base = min(p.y + p.cell.diff[0] for p in lower)
     upper_top = max(p.y + p.cell.diff[1] for p in upper)
+    height = min(p.cell.diff[1] - p.cell.diff[0] for p in lower + upper)
+    apart = max(2, min(4, (height - 2 * SLOT_EDGE) // SLOT - 3))
     lower_slots = {tail: lower_base + SLOT_EDGE, drains[0]: lower_base + SLOT_EDGE + 3 * SLOT,
-                   drains[1]: lower_base + SLOT_EDGE + 5 * SLOT}
+                   drains[1]: lower_base + SLOT_EDGE + (3 + apart) * SLOT}
     upper_slots = {tail: upper_top - SLOT_EDGE, drains[1]: upper_top - SLOT_EDGE - 3 * SLOT,
-                   drains[0]: upper_top - SLOT_EDGE - 5 * SLOT}
+                   drains[0]: upper_top - SLOT_EDGE - (3 + apart) * SLOT}
     for placed_row, slots in ((lower, lower_slots), (upper, upper_slots)):
         for net, y in slots.items():
             points = []

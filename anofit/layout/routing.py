@@ -207,17 +207,27 @@ def fill(layout, tracks, group, used=None, lowest=None):
         seen.update(t.net for t in unit)
         units.append(unit)
     units.sort(key=lambda unit: (min(len(t.slots) for t in unit), min(p[1] for p in unit[0].points)))
+    placed = {}
     while units:
         unit = units.pop(0)
         spans = [_span_of(t) for t in unit]
         apart = all(s1[1] + TRACK_GAP <= s2[0] or s2[1] + TRACK_GAP <= s1[0]
                     for i, s1 in enumerate(spans) for s2 in spans[i + 1:])
         slots = [y for y in unit[0].slots if all(y in t.slots for t in unit) and (lowest is None or y >= lowest)]
+        if len(unit) == 1:
+            # A net whose mirror partner is already placed takes a slot that is not next to the partner's where the
+            # two run side by side, if one is free: their coupling counts twice for a differential signal
+            partner = placed.get(layout.partner(unit[0].net)[0])
+            if partner is not None:
+                beside = [y for y in slots if abs(y - partner.y) == SLOT and spans[0][0] < partner.x1
+                          and partner.x0 < spans[0][1]]
+                slots = [y for y in slots if y not in beside] + beside
         for y in slots:
             if apart and all(_fits(used, y, a, b) for a, b in spans):
                 for track, (a, b) in zip(unit, spans):
                     track.y, track.x0, track.x1 = y, a, b
                     used[y].append((a, b))
+                    placed[track.net] = track
                 break
         else:
             if len(unit) > 1:
@@ -237,7 +247,7 @@ def fill_mirrored_channel(layout, tracks, spans, group):
     Over each group the pairs nest around one net that serves the whole group (one of layout.channel_centre where
     there is one), so
     each net of a pair runs beside the mirror of its partner's neighbour. An empty slot on either side of that net
-    keeps its swing off the pairs. The other nets that serve the whole group follow above two empty slots, and tracks
+    keeps its swing off the pairs, and without such a net an empty slot parts the innermost pair. The other nets that serve the whole group follow above two empty slots, and tracks
     that merely pass go on top above one more."""
     slots = list(tracks[0].slots) if tracks else []
     used = defaultdict(list)
@@ -254,7 +264,8 @@ def fill_mirrored_channel(layout, tracks, spans, group):
             if partner in names and track.net < partner:
                 pairs.append((track, next(t for t in inside if t.net == partner)))
         center = single[:1]
-        middle = [None] + center + [None] if center and pairs else center
+        # the innermost pair keeps an empty slot between its nets where no net serves the group
+        middle = [None] + center + [None] if center and pairs else center or ([None] if pairs else [])
         order = [a for a, _ in pairs] + middle + [b for _, b in reversed(pairs)]
         others = [t for t in single if t not in center]
         # Stack this group's tiers from the lowest slot where all of them fit
@@ -267,8 +278,14 @@ def fill_mirrored_channel(layout, tracks, spans, group):
             if all(_fits(used, slots[base + offset], *_span_of(track, span)) for track, offset in plan):
                 break
         level = base
+        # Every gate stub of the nest reaches its top track, so that each net's stubs cross under the tracks of the
+        # mirror images of the nets whose tracks its partner's stubs cross under: a stub rises from the devices
+        # below and crosses every track under its end
+        nest_top = slots[base + len(order) - 1] if order else 0
         for track, offset in plan:
             track.y, (track.x0, track.x1) = slots[base + offset], _span_of(track, span)
+            if offset < len(order):
+                track.reach = nest_top
             used[track.y].append((track.x0, track.x1))
             placed.add(track.net)
             level = base + offset + 1
@@ -288,6 +305,7 @@ def draw_routes(layout, top, ports_top, ports_bottom, port_groups):
 
     # Tracks, vias and the stubs of the gate channels
     for track in layout.tracks:
+        reach = max(track.y, track.reach)
         for column in track.columns:
             if not track.x0 - u(0.01) <= column[0] <= track.x1 + u(0.01):
                 raise AnofitError(f"a column of {track.net} misses its track in {track.group}")
@@ -306,8 +324,12 @@ def draw_routes(layout, top, ports_top, ports_bottom, port_groups):
                 drawing.via1(point[1], point[2], track.net)
             elif point[0] == "gate_up":
                 _, xm, pad_top, gx0, gx1 = point
-                drawing.rect("m1", xm - u(0.13), pad_top - u(0.05), xm + u(0.13), track.y, track.net)
+                drawing.rect("m1", xm - u(0.13), pad_top - u(0.05), xm + u(0.13), reach, track.net)
                 drawing.via1(xm, track.y, track.net)
+                if reach > track.y:
+                    # the end as wide as the via's landing, at the top of the nest
+                    drawing.rect("m1", xm - VIA1 // 2, reach - VIA1 // 2 - u(0.04), xm + VIA1 // 2,
+                                 reach + VIA1 // 2 + u(0.04), track.net)
 
     # Columns, stretched to the edge for ports
     for net, columns in layout.columns.items():

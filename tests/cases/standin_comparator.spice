@@ -1,5 +1,6 @@
 * Behavioural stand-in for the comparator, to test the benches' measurements
-* Outputs rise through an RC after clk passes vdd/2, crossing vdd/2 after rise_p or rise_n. sense = 1 decides as
+* Outputs rise through an RC after clk passes vdd/2, crossing vdd/2 after rise_p or rise_n. Each output's
+* resistor is sized for its 1 pF and the 5 fF that the dynamic bench puts on it. sense = 1 decides as
 * the comparator must, -1 decides the wrong way, 0 never decides and 2 raises both outputs. A constant current
 * draws a known supply energy, and a current pulse pulls inp below its source in every reset phase.
 * hist is the input difference through a 100 ns low-pass. memory adds memory x hist to the input, so a large input
@@ -11,9 +12,9 @@ rh hist_in hist 100k
 ch hist vss 1p
 bp target_p vss v = v(vdd) * u(v(clk) - v(vdd) / 2) * ((sense == 2) + (sense == 1) * u(v(inp) - v(inn) - offset + memory * v(hist)) + (sense == -1) * u(v(inn) - v(inp) + offset - memory * v(hist)))
 bn target_n vss v = v(vdd) * u(v(clk) - v(vdd) / 2) * ((sense == 2) + (sense == 1) * u(v(inn) - v(inp) + offset - memory * v(hist)) + (sense == -1) * u(v(inp) - v(inn) - offset + memory * v(hist)))
-rp target_p outp r = {rise_p / (1p * ln(2)) * (1 + lag * abs(v(hist)) + early * v(first)))}
+rp target_p outp r = {rise_p / (1.005p * ln(2)) * (1 + lag * abs(v(hist)) + early * v(first)))}
 cp outp vss 1p
-rn target_n outn r = {rise_n / (1p * ln(2)) * (1 + lag * abs(v(hist)) + early * v(first)))}
+rn target_n outn r = {rise_n / (1.005p * ln(2)) * (1 + lag * abs(v(hist)) + early * v(first)))}
 cn outn vss 1p
 isupply vdd vss dc {supply}
 ikick inp vss pulse(0 {kick} 10n 1n 1n 10n 100n)

@@ -32,6 +32,9 @@ rinp inp_src inp 1k
 rinn inn_src inn 1k
 
 xdut inp inn clk outp outn vdd vss comparator
+* each output drives the 5 fF that the README's port table allows, the SAR logic's input and its wiring
+coutp outp 0 5f
+coutn outn 0 5f
 xckn clk ckin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 xckp clk ckin vddck vddck sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 
