@@ -2,7 +2,7 @@ Design review
 =============
 
 This is the project's review table. It holds the findings DR1 to DR24 of the design review of the plan and the
-cases of the second review (SR1 to SR7), each with its failing case, its severity, the fix or the reason for
+cases of the second review (SR1 to SR8), each with its failing case, its severity, the fix or the reason for
 none, the test or run that covers it, and its status on main today. Severity is high when the failure signs off
 a block that does not meet its specification or stops CI from reproducing what is committed, and medium when it
 costs time or hides a figure without passing a bad block. The notes under the table give the measured figures.
@@ -359,6 +359,12 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - Port table: at most 5 fF an output; 5 fF on each in the dynamic bench.
      - Signoff's dynamic bench; ``test_output_load_matches_the_port_table``.
      - Answered: energy at most 3.965 pJ, decided cycles 1.50 to 2.47 ns (signoff run of 2026-12-27, README).
+   * - SR8
+     - The documents named no supply tolerance, and called crossings unrun that already fail.
+     - medium
+     - The vdd row and study:crossings say where it fails.
+     - None: words only.
+     - Answered in words; the study has not run.
 
 Notes
 -----

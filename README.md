@@ -13,7 +13,7 @@ The comparator is a clock-gated complementary preamplifier followed by a StrongA
 | inp, inn | input | differential input, common mode 0.8 V to 2.4 V |
 | clk | input | rail-to-rail clock, high evaluates and low resets |
 | outp, outn | output | outp rises when inp is above inn at the clock edge. Both are low in reset. Each output drives at most 5 fF. |
-| vdd | supply | 3.3 V |
+| vdd | supply | 3.3 V. The rows hold at 3.3 V. At 3.0 V the comparator fails at a 2.4 V common mode at sf and -40 C: the NMOS pair's tail runs out of headroom while the PMOS pair is off, so the preamplifier has no gain left and the comparator stops deciding. |
 | vss | ground | 0 V |
 
 The specification is signoff/comparator.limits.toml. It is a locked copy and must never be edited.
