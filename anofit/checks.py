@@ -963,6 +963,14 @@ def offset_limits(limits):
     raise AnofitError(f"{limits}: no row offset_3sigma")
 
 
+def _widest(worst, point, ends):
+    """worst as (point, end), or this point with the end of greater magnitude where it lies further out."""
+    for end in ends:
+        if worst is None or abs(end) > abs(worst[1]):
+            worst = (point, end)
+    return worst
+
+
 def judge_offset_corners(points, spreads, figures, unread, low_limit, high_limit, reference=REFERENCE_CORNER,
                          sampled=None):
     """The reference corner's sampled mean and 3 sigma moved by each corner's shift of the dynamic bench's trip
@@ -978,53 +986,43 @@ def judge_offset_corners(points, spreads, figures, unread, low_limit, high_limit
     for point in points:
         if point in sampled:
             mean, sigma = sampled[point]
-            lower, upper = mean - 3 * sigma, mean + 3 * sigma
-            passes = low_limit <= lower and upper <= high_limit
-            lines.append(f"{point.label}: sampled at this corner (make check-offset-sampled): mean {mean:+.3f} mV, "
-                         f"sigma {sigma:.3f} mV, mean - 3 sigma {lower:+.3f} mV, + 3 sigma {upper:+.3f} mV, within "
-                         f"{low_limit:g} to {high_limit:+g}: {'PASS' if passes else 'FAIL'}")
-            if not passes:
+            shift, centre = 0.0, "mean"
+            head = f"sampled at this corner (make check-offset-sampled): mean {mean:+.3f} mV, sigma {sigma:.3f} mV"
+        else:
+            base = CornerPoint(reference, point.vcm)
+            own = figures.get(point, {}).get("offset_mv")
+            base_mv = figures.get(base, {}).get("offset_mv")
+            if point not in bad and own is None:
+                bad[point] = "no offset_mv read"
+            elif point not in bad and base_mv is None:
+                bad[point] = f"no offset_mv read at {base.label} to take the shift from"
+            elif point not in bad and point.vcm not in spreads:
+                bad[point] = f"no sampled spread at {base.label}"
+            if point in bad:
+                lines.append(f"{point.label}: FAIL cannot judge: {bad[point]}")
+                continue
+
+            # a search that never brackets the trip point prints the marker in place of an offset
+            marked = [(name, value) for name, value in ((point.label, own), (base.label, base_mv))
+                      if abs(value) == NO_BRACKET_MV]
+            if marked:
+                name, value = marked[0]
+                lines.append(f"{point.label}: FAIL offset_mv {value:+g} at {name} is the bench's no-bracket marker: "
+                             f"the trip point was not found")
                 misses.append(point)
-            for end in (lower, upper):
-                if worst is None or abs(end) > abs(worst[1]):
-                    worst = (point, end)
-            continue
-        base = CornerPoint(reference, point.vcm)
-        own = figures.get(point, {}).get("offset_mv")
-        base_mv = figures.get(base, {}).get("offset_mv")
-        if point not in bad and own is None:
-            bad[point] = "no offset_mv read"
-        elif point not in bad and base_mv is None:
-            bad[point] = f"no offset_mv read at {base.label} to take the shift from"
-        elif point not in bad and point.vcm not in spreads:
-            bad[point] = f"no sampled spread at {base.label}"
-        if point in bad:
-            lines.append(f"{point.label}: FAIL cannot judge: {bad[point]}")
-            continue
+                continue
 
-        # a search that never brackets the trip point prints the marker in place of an offset
-        marked = [(name, value) for name, value in ((point.label, own), (base.label, base_mv))
-                  if abs(value) == NO_BRACKET_MV]
-        if marked:
-            name, value = marked[0]
-            lines.append(f"{point.label}: FAIL offset_mv {value:+g} at {name} is the bench's no-bracket marker: "
-                         f"the trip point was not found")
-            misses.append(point)
-            continue
-
-        # move the sampled spread by the shift
-        mean, sigma = spreads[point.vcm]
-        shift = own - base_mv
+            # move the sampled spread by the shift
+            mean, sigma = spreads[point.vcm]
+            shift, centre = own - base_mv, "mean + shift"
+            head = f"shift {shift:+.3f} mV (offset_mv {own:+.4f}, {reference} {base_mv:+.4f})"
         lower, upper = mean + shift - 3 * sigma, mean + shift + 3 * sigma
         passes = low_limit <= lower and upper <= high_limit
-        lines.append(f"{point.label}: shift {shift:+.3f} mV (offset_mv {own:+.4f}, {reference} {base_mv:+.4f}), "
-                     f"mean + shift - 3 sigma {lower:+.3f} mV, + 3 sigma {upper:+.3f} mV, within {low_limit:g} to "
-                     f"{high_limit:+g}: {'PASS' if passes else 'FAIL'}")
+        lines.append(f"{point.label}: {head}, {centre} - 3 sigma {lower:+.3f} mV, + 3 sigma {upper:+.3f} mV, within "
+                     f"{low_limit:g} to {high_limit:+g}: {'PASS' if passes else 'FAIL'}")
         if not passes:
             misses.append(point)
-        for end in (lower, upper):
-            if worst is None or abs(end) > abs(worst[1]):
-                worst = (point, end)
+        worst = _widest(worst, point, (lower, upper))
 
     # sum up
     summary = f"{len(points)} points, {len(misses)} failing, {len(bad)} not judged"
@@ -1127,9 +1125,7 @@ def judge_offset_sampled(spreads, limit_sigma, low_limit, high_limit):
                                                                          else "PASS"))
         if problems:
             misses.append(point)
-        for end in (lower, upper):
-            if worst is None or abs(end) > abs(worst[1]):
-                worst = (point, end)
+        worst = _widest(worst, point, (lower, upper))
     summary = f"{len(spreads)} points, {len(misses)} failing"
     if worst is not None:
         summary += f"; widest {worst[0].label}, {worst[1]:+.3f} mV"
