@@ -245,10 +245,10 @@ def fill_mirrored_channel(layout, tracks, spans, group):
     """Channel over mirrored groups: every neighbour and crossing of a mirrored pair has its mirror image.
 
     Over each group the pairs nest around one net that serves the whole group (one of layout.channel_centre where
-    there is one), so
-    each net of a pair runs beside the mirror of its partner's neighbour. An empty slot on either side of that net
-    keeps its swing off the pairs, and without such a net an empty slot parts the innermost pair. The other nets that serve the whole group follow above two empty slots, and tracks
-    that merely pass go on top above one more."""
+    there is one), so each net of a pair runs beside the mirror of its partner's neighbour. An empty slot on either
+    side of that net keeps its swing off the pairs, and without such a net an empty slot parts the innermost pair.
+    The other nets that serve the whole group follow above two empty slots, and tracks that merely pass go on top
+    above one more."""
     slots = list(tracks[0].slots) if tracks else []
     used = defaultdict(list)
     placed = set()
@@ -278,9 +278,8 @@ def fill_mirrored_channel(layout, tracks, spans, group):
             if all(_fits(used, slots[base + offset], *_span_of(track, span)) for track, offset in plan):
                 break
         level = base
-        # Every gate stub of the nest reaches its top track, so that each net's stubs cross under the tracks of the
-        # mirror images of the nets whose tracks its partner's stubs cross under: a stub rises from the devices
-        # below and crosses every track under its end
+        # Every gate stub of the nest rises from the devices below to the nest's top track, so that the stubs of
+        # each net cross under every other track of the nest, as those of its mirror partner do
         nest_top = slots[base + len(order) - 1] if order else 0
         for track, offset in plan:
             track.y, (track.x0, track.x1) = slots[base + offset], _span_of(track, span)
