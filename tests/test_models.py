@@ -34,6 +34,9 @@ RELATIVE = 0.01
 OTHER_CORNERS = ("ss_hot", "ff_cold", "sf_cold", "fs_cold")
 SEED = 3
 
+# The slow-ramp check's seed, a second draw for the offset agreement; it was added after seed 3's draw came out small
+RAMP_SEED = 7
+
 # Seed 3 draws a pfet threshold shift of only 0.05 mV for the two-device deck, so it takes seed 5 (3.4 and 0.9 mV)
 DEVICE_SEED = 5
 
@@ -74,6 +77,7 @@ def results(corners):
     for kind, deck in decks.items():
         jobs[f"dynamic_{kind}"] = (DYNAMIC, tt, DYNAMIC_FIGURES, SEED, False, deck["tt"])
         jobs[f"offset_mismatch_{kind}"] = (OFFSET, tt, ("offset_mv",), SEED, True, deck["tt"])
+        jobs[f"offset_mismatch_ramp_{kind}"] = (OFFSET, tt, ("offset_mv",), RAMP_SEED, True, deck["tt"])
         jobs[f"devices_mismatch_{kind}"] = (TWO_DEVICES, tt, DEVICE_FIGURES, DEVICE_SEED, True, deck["tt"])
         for name in OTHER_CORNERS:
             corner = corners[name]
@@ -132,15 +136,24 @@ def test_offset_with_mismatch_agrees(results):
     agree(full, cut, ("offset_mv",))
 
 
-# A listed miss (signoff/pending, tests:models_offset_mismatch): on the schematic netlist of today's sizes the draw of
+# A listed miss (signoff/pending, anofit:montecarlo): on the schematic netlist of today's sizes the draw of
 # seed 3 moves the trip point by 4 of the search's steps, under the 10 that this guard asks, so the agreement above
 # is shown with a draw that barely moves it. It fails strictly, so that it stops CI once the guard holds again.
 @POOL
-@pytest.mark.xfail(strict=True, reason="listed miss tests:models_offset_mismatch: seed 3 moves the trip point by 4 steps")
+@pytest.mark.xfail(strict=True, reason="listed miss anofit:montecarlo: seed 3 moves the trip point by 4 steps")
 def test_offset_mismatch_moves_the_trip_point(results):
     # Mismatch must have moved the trip point, or the comparison above proves nothing
     cut = results["offset_mismatch_cut"]
     assert abs(cut["offset_mv"] - results["offset_cut"]["offset_mv"]) > 10 * OFFSET_STEP_MV
+
+
+@POOL
+def test_offset_with_the_ramp_seed_agrees(results):
+    full, cut = results["offset_mismatch_ramp_full"], results["offset_mismatch_ramp_cut"]
+    agree(full, cut, ("offset_mv",))
+    shift = abs(cut["offset_mv"] - results["offset_cut"]["offset_mv"])
+    print(f"models: seed {RAMP_SEED} moves the trip point by {shift:.3f} mV, {shift / OFFSET_STEP_MV:.0f} steps")
+    assert shift > 10 * OFFSET_STEP_MV
 
 
 @POOL
