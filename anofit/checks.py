@@ -975,7 +975,8 @@ def judge_offset_corners(points, spreads, figures, unread, low_limit, high_limit
                          sampled=None):
     """The reference corner's sampled mean and 3 sigma moved by each corner's shift of the dynamic bench's trip
     point, both ends held within the limits; spreads maps each vcm to (mean, sigma). sampled maps a point to its own
-    sampled (mean, sigma), which stands there in place of the estimate."""
+    sampled (mean, sigma), which stands there in place of the estimate, or to None where a sample found no trip
+    point, which fails the point."""
     sampled = sampled or {}
     if strays := [point for point in sampled if point not in points]:
         raise AnofitError(f"a sampled spread at {strays[0].label}, which is no point of the offset rows")
@@ -984,6 +985,11 @@ def judge_offset_corners(points, spreads, figures, unread, low_limit, high_limit
     misses, bad = [], dict(unread)
     worst = None
     for point in points:
+        if point in sampled and sampled[point] is None:
+            lines.append(f"{point.label}: FAIL a sample at this corner (make check-offset-sampled) gives the bench's "
+                         f"no-bracket marker: the trip point was not found")
+            misses.append(point)
+            continue
         if point in sampled:
             mean, sigma = sampled[point]
             shift, centre = 0.0, "mean"
@@ -1064,16 +1070,9 @@ def sampled_points(path=SAMPLED_POINTS, limits=runner.LIMITS):
     if not isinstance(entries, list) or not entries:
         raise AnofitError(f"{path}: no [[point]] tables")
     corners = runner.load_corners(limits)
-    rows = {row.get("name"): row for row in runner.load_toml(limits).get("spec", []) if is_offset_row(row)}
-    if missing := [name for name in OFFSET_ROWS if name not in rows]:
-        raise AnofitError(f"{limits}: no row {missing[0]}")
-    texts = {}
-    for name in OFFSET_ROWS:
-        values = rows[name].get("at", {}).get("vcm") if isinstance(rows[name].get("at"), dict) else None
-        if not isinstance(values, list) or not values:
-            raise AnofitError(f"{limits}: row {name} lists no vcm points")
-        texts[name] = {float(value): str(value) for value in values
-                       if isinstance(value, (int, float)) and not isinstance(value, bool)}
+    both = set.intersection(*(set(spec_points(limits, lambda row, name=name: row.get("name") == name))
+                              for name in OFFSET_ROWS))
+    common = {(point.corner, float(point.vcm)): point for point in both}
     points = []
     for number, entry in enumerate(entries, 1):
         unknown = sorted(set(entry) - {"corner", "vcm", "reason"})
@@ -1084,25 +1083,21 @@ def sampled_points(path=SAMPLED_POINTS, limits=runner.LIMITS):
             raise AnofitError(f"{path}: point {number}: {corner!r} is not a corner of {limits}")
         if not isinstance(vcm, (int, float)) or isinstance(vcm, bool):
             raise AnofitError(f"{path}: point {number}: vcm {vcm!r} is not a number")
-        if not all(float(vcm) in texts[name] for name in OFFSET_ROWS):
+        if (corner, float(vcm)) not in common:
             raise AnofitError(f"{path}: point {number}: vcm {vcm} is not a common mode of both offset rows")
         if not isinstance(reason, str) or not reason.strip():
             raise AnofitError(f"{path}: point {number} gives no reason")
-        point = CornerPoint(corner, texts["offset_sigma"][float(vcm)])
+        point = common[(corner, float(vcm))]
         if point in points:
             raise AnofitError(f"{path}: point {number} repeats {point.label}")
         points.append(point)
     return points
 
 
-def sampled_offsets(folder, point, count):
-    """offset_mv of samples 1 to count at one point, from the run logs of a signoff sim run folder."""
-    return signoff_samples(folder, point.corner, float(point.vcm), count)
-
-
 def judge_offset_sampled(spreads, limit_sigma, low_limit, high_limit):
     """Each point's sampled sigma held to limit_sigma and its mean plus and minus 3 sigma to the limits; spreads maps
-    each point to its list of samples. A sample at the bench's no-bracket marker fails its point."""
+    each point to its list of samples. A sample at the bench's no-bracket marker fails its point, whose figures are
+    then (count, None, None)."""
     lines, misses, figures = [], [], {}
     worst = None
     for point, values in spreads.items():
@@ -1111,6 +1106,7 @@ def judge_offset_sampled(spreads, limit_sigma, low_limit, high_limit):
             lines.append(f"{point.label}: FAIL sample {marked[0]} gives the bench's no-bracket marker "
                          f"{values[marked[0] - 1]:+g} mV: the trip point was not found")
             misses.append(point)
+            figures[point] = (len(values), None, None)
             continue
         mean, sigma = spread(values)
         figures[point] = (len(values), mean, sigma)
@@ -1132,19 +1128,26 @@ def judge_offset_sampled(spreads, limit_sigma, low_limit, high_limit):
     return Judged(lines + [summary], misses, [], worst), figures
 
 
+# In place of the mean and sigma of a point where a sample found no trip point
+NO_SPREAD = "no_bracket"
+
+
 def write_sampled(figures, path=None):
-    """The sampled figures for the offset check at every corner, by default in SAMPLED_CSV."""
+    """The sampled figures for the offset check at every corner, by default in SAMPLED_CSV; a point whose mean is
+    None (a sample without a trip point) is written with NO_SPREAD for its mean and sigma."""
     path = Path(path or SAMPLED_CSV)
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = [",".join(SAMPLED_COLUMNS)]
-    lines += [f"{point.corner},{point.vcm},{count},{mean:.6f},{sigma:.6f}"
+    lines += [f"{point.corner},{point.vcm},{count},{NO_SPREAD},{NO_SPREAD}" if mean is None else
+              f"{point.corner},{point.vcm},{count},{mean:.6f},{sigma:.6f}"
               for point, (count, mean, sigma) in figures.items()]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
 def read_sampled(path=SAMPLED_CSV):
-    """The sampled mean and sigma by point, from the sampled check's file; a missing or garbled file stops."""
+    """The sampled mean and sigma by point, from the sampled check's file, None where a sample found no trip point;
+    a missing or garbled file stops."""
     import csv
 
     path = Path(path)
@@ -1157,15 +1160,18 @@ def read_sampled(path=SAMPLED_CSV):
         raise AnofitError(f"{path}: the columns are not {', '.join(SAMPLED_COLUMNS)}")
     figures = {}
     for entry in reader:
+        point = CornerPoint(entry["corner"], entry["vcm"])
+        if point in figures:
+            raise AnofitError(f"{path}:{reader.line_num}: {point.label} twice")
+        if entry["mean_mv"] == NO_SPREAD and entry["sigma_mv"] == NO_SPREAD:
+            figures[point] = None
+            continue
         try:
             count, mean, sigma = int(entry["samples"]), float(entry["mean_mv"]), float(entry["sigma_mv"])
         except (TypeError, ValueError):
             raise AnofitError(f"{path}:{reader.line_num}: a figure is not a number") from None
         if count < 2 or not math.isfinite(mean) or not (math.isfinite(sigma) and sigma > 0):
             raise AnofitError(f"{path}:{reader.line_num}: {count} samples, mean {mean}, sigma {sigma} is no spread")
-        point = CornerPoint(entry["corner"], entry["vcm"])
-        if point in figures:
-            raise AnofitError(f"{path}:{reader.line_num}: {point.label} twice")
         figures[point] = (mean, sigma)
     return figures
 
@@ -1200,7 +1206,7 @@ def run_offset_sampled(points, count, out=SAMPLED_OUT, config=Path("signoff/comp
         values = signoff_values(folder)
         for point in points:
             if point.corner == corner:
-                samples = sampled_offsets(folder, point, count)
+                samples = signoff_samples(folder, point.corner, float(point.vcm), count)
                 spreads[point] = [samples[index] for index in sorted(samples)]
                 agree_with_signoff(spreads[point], values, point, str(folder / "spec" / "values.csv"))
     return spreads

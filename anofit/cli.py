@@ -318,6 +318,8 @@ def cmd_check_offset_sampled(args):
     print(f"{name}: the offset bench through signoff sim at {', '.join(point.label for point in points)} "
           f"({args.points}), samples 1 to {count} as signoff draws them at tt, sigma held within {limit_sigma:g} mV "
           f"and mean +- 3 sigma within {low:g} to {high:+g} mV")
+    # no figures file of an earlier run outlives a run that stops
+    checks.SAMPLED_CSV.unlink(missing_ok=True)
     spreads = checks.run_offset_sampled(points, count)
     judged, figures = checks.judge_offset_sampled(spreads, limit_sigma, low, high)
     print(f"{name}: wrote {checks.write_sampled(figures)}")

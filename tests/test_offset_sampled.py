@@ -70,6 +70,22 @@ def test_points_garbled_fail(tmp_path, text, reason):
         checks.sampled_points(path, limits)
 
 
+@pytest.mark.parametrize("edit, reason", [
+    # 1.6 V in the sigma row only
+    (lambda text: text.replace("statistic = \"sigma\"\nat = {vcm = [0.8]}", "statistic = \"sigma\"\nat = {vcm = [0.8, 1.6]}"),
+     "not a common mode of both offset rows"),
+    # no 3-sigma row
+    (lambda text: text.replace('name = "offset_3sigma"', 'name = "offset_mean"'), "no \\[\\[spec\\]\\] rows"),
+])
+def test_points_against_the_rows_fail(tmp_path, edit, reason):
+    path, limits = write_points(tmp_path, POINTS.replace("vcm = 0.8", "vcm = 1.6"))
+    changed = edit(limits.read_text())
+    assert changed != limits.read_text()
+    limits.write_text(changed)
+    with pytest.raises(AnofitError, match=reason):
+        checks.sampled_points(path, limits)
+
+
 def test_points_missing_file_fails(tmp_path):
     _, limits = write_points(tmp_path)
     with pytest.raises(AnofitError, match="no such file"):
@@ -121,7 +137,7 @@ def test_sampled_no_bracket_marker_fails(marker):
     samples[4] = marker
     judged, figures = checks.judge_offset_sampled({SS: samples}, 4.0, -12.0, 12.0)
     show(judged)
-    assert judged.misses == [SS] and SS not in figures
+    assert judged.misses == [SS] and figures[SS] == (30, None, None)
     assert f"sample 5 gives the bench's no-bracket marker {marker:+g} mV" in judged.lines[0]
 
 
@@ -130,7 +146,7 @@ def test_sampled_no_bracket_marker_fails(marker):
 def test_sampled_offsets_read_every_sample(tmp_path):
     samples = spread_of(1.5, 2.5)
     folder = write_sim(tmp_path / "sim", SS, samples)
-    read = checks.sampled_offsets(folder, SS, 30)
+    read = checks.signoff_samples(folder, "ss_hot", 0.8, 30)
     assert [read[index] for index in range(1, 31)] == pytest.approx(samples)
     mean, sigma = checks.agree_with_signoff(samples, checks.signoff_values(folder), SS)
     assert (mean, sigma) == (pytest.approx(1.5), pytest.approx(2.5))
@@ -146,7 +162,7 @@ def test_sampled_offsets_unreadable_sample_fails(tmp_path, spoil, reason):
     folder = write_sim(tmp_path / "sim", SS, spread_of(0.0, 2.0))
     spoil(folder / "spec" / "offset" / "ss_hot_vcm_0.8_sample_17" / "run.log")
     with pytest.raises(AnofitError, match=reason):
-        checks.sampled_offsets(folder, SS, 30)
+        checks.signoff_samples(folder, "ss_hot", 0.8, 30)
 
 
 def test_statistic_that_disagrees_with_signoff_fails(tmp_path):
@@ -164,8 +180,15 @@ def test_sampled_file_round_trip(tmp_path):
     assert checks.read_sampled(path) == {SS: (pytest.approx(4.58), pytest.approx(4.10))}
 
 
+def test_sampled_file_keeps_a_point_without_trip_point(tmp_path):
+    path = checks.write_sampled({SS: (30, None, None), FF: (30, 1.0, 2.0)}, tmp_path / "sampled.csv")
+    assert "ss_hot,0.8,30,no_bracket,no_bracket" in path.read_text()
+    assert checks.read_sampled(path) == {SS: None, FF: (pytest.approx(1.0), pytest.approx(2.0))}
+
+
 @pytest.mark.parametrize("text, reason", [
     (None, "no such file"),
+    ("corner,vcm,samples,mean_mv,sigma_mv\nss_hot,0.8,30,no_bracket,4.10\n", "is not a number"),
     ("corner,vcm,mean_mv,sigma_mv\nss_hot,0.8,4.58,4.10\n", "the columns are not"),
     ("corner,vcm,samples,mean_mv,sigma_mv\nss_hot,0.8,30,abc,4.10\n", "is not a number"),
     ("corner,vcm,samples,mean_mv,sigma_mv\nss_hot,0.8,30,4.58,0\n", "is no spread"),
@@ -190,6 +213,16 @@ def test_offset_corners_take_the_sampled_figure(tmp_path):
     assert judged.worst == (SS, pytest.approx(16.88))
     _, estimated = checks.offset_corners(report, limits)
     assert estimated.misses == [] and estimated.worst[1] == pytest.approx(7.0)
+
+
+def test_offset_corners_fail_a_sampled_point_without_trip_point(tmp_path):
+    # the estimate at ss_hot would pass (+7 mV), the sampled check found a sample without a trip point there
+    report, limits = write_report(tmp_path, offsets={"tt": 1.0, "ss_hot": 2.0})
+    _, judged = checks.offset_corners(report, limits, sampled={SS: None})
+    show(judged)
+    assert judged.misses == [SS]
+    line = [line for line in judged.lines if line.startswith("ss_hot vcm=0.8")][0]
+    assert "FAIL" in line and "no-bracket marker" in line
 
 
 def test_offset_corners_sampled_point_outside_the_rows_fails(tmp_path):
@@ -227,6 +260,21 @@ def test_command_follows_the_pending_list(tmp_path, monkeypatch, capsys):
     code, output = run(met, unlisted)
     assert code == 0 and output.rstrip().endswith("PASS")
     print(f"offset_sampled: {'; '.join(exits)}")
+
+
+def test_command_that_stops_leaves_no_figures_file(tmp_path, monkeypatch, capsys):
+    path, limits = write_points(tmp_path)
+    stale = checks.write_sampled({SS: (30, 1.0, 2.0)}, tmp_path / "sampled.csv")
+    monkeypatch.setattr(checks, "SAMPLED_CSV", stale)
+
+    def stops(points, count):
+        raise AnofitError("signoff sim exited 1 at ss_hot")
+
+    monkeypatch.setattr(checks, "run_offset_sampled", stops)
+    code = cli.main(["check", "offset-sampled", "comparator", "--points", str(path), "--limits", str(limits)])
+    output = capsys.readouterr()
+    assert code != 0 and "signoff sim exited 1" in output.err
+    assert not stale.exists()
 
 
 def test_offset_corners_command_reads_the_sampled_file(tmp_path, monkeypatch, capsys):

@@ -176,7 +176,7 @@ Both checks print a failure as a listed miss while their rows (checks:noise_erf,
 
 Two checks read a finished signoff run in build/signoff/comparator and simulate nothing, and a third samples one point that signoff does not. `make check-recovery` (`anofit check recovery comparator`) reads failed_recovery from the dynamic bench's log at every corner and at every common mode of the dynamic rows, 25 points, and holds it at zero. The 0.25 mV of the recovery cycles is the plan's budget for what a 1 V input may leave at the next edge, so a memory that the 1 mV cycles still pass is caught.
 
-signoff draws the offset rows' mismatch samples at tt only, while the rows hold at every corner. `make check-offset-sampled` (`anofit check offset-sampled comparator`) samples the offset bench itself where the spread grows most: at each point of designs/comparator/checks/offset_sampled.toml (today ss_hot at 0.8 V, where the preamplifier is slowest) it runs `signoff sim signoff/comparator.toml offset --corner CORNER --samples 30 --at vcm=VCM`, on the reduced extraction with signoff's seeds 1 to 30 (the offset_sigma row's count), reads every sample's offset_mv from the run logs, and holds the sigma within the offset_sigma row's 4 mV and the mean plus and minus 3 sigma within the offset_3sigma row's +-12 mV. Its mean and sigma must agree within 0.1 % of sigma with those that signoff sim writes for the same point in its spec/values.csv, and a sample at +-100 mV fails its point. It writes build/checks/offset_sampled.csv. In the .ci/run of commit efcd5ca on 8 cores the stage took 79 s and 570 CPU-s.
+signoff draws the offset rows' mismatch samples at tt only, while the rows hold at every corner. `make check-offset-sampled` (`anofit check offset-sampled comparator`) samples the offset bench itself where the spread grows most: at each point of designs/comparator/checks/offset_sampled.toml (today ss_hot at 0.8 V, where the preamplifier is slowest) it runs `signoff sim signoff/comparator.toml offset --corner CORNER --samples 30 --at vcm=VCM`, on the reduced extraction with signoff's seeds 1 to 30 (the offset_sigma row's count), reads every sample's offset_mv from the run logs, and holds the sigma within the offset_sigma row's 4 mV and the mean plus and minus 3 sigma within the offset_3sigma row's +-12 mV. Its mean and sigma must agree within 0.1 % of sigma with those that signoff sim writes for the same point in its spec/values.csv, and a sample at +-100 mV (the bench's no-bracket marker) fails its point. It removes build/checks/offset_sampled.csv when it starts and writes it again when every run has been read, with each point's mean and sigma, or no_bracket in both columns where a sample found no trip point; `make check-offset-corners` takes the figures of that file at its points and fails a point marked no_bracket. In the .ci/run of commit efcd5ca on 8 cores the stage took 79 s and 570 CPU-s.
 
 `make check-offset-corners` (`anofit check offset-corners comparator --sampled build/checks/offset_sampled.csv`) covers the other points with an estimate: it takes tt's sampled mean and sigma at each offset common mode from spec/values.csv (the sigma from offset_sigma, the mean halfway between the two offset_3sigma values, which must lie 6 sigma apart), moves the mean by each corner's shift of the dynamic bench's offset_mv from tt's, and holds the mean plus and minus 3 sigma within the offset_3sigma row's limits at all 15 points. At a point that the sampled check drew, the sampled mean and sigma stand in place of the estimate, since the estimate keeps tt's sigma while the spread grows where the preamplifier is slow. A dynamic offset_mv of +-100 mV, the bench's mark of a search that never bracketed, fails its point.
 
