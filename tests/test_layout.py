@@ -268,3 +268,26 @@ def test_mirror_symmetry_at_every_bound(bound_cells):
         layout, placement = layout_module.place(groups, cells, limits=limits)
         found += [f"{name}: {miss}" for miss in _mirror_misses(layout, placement)]
     assert not found, "\n".join(found)
+
+
+class _Pair:
+    """A stand-in layout whose only mirrored pair is ap and an."""
+
+    def partner(self, net):
+        return {"ap": ("an", None), "an": ("ap", None)}.get(net, (None, None))
+
+
+@pytest.mark.parametrize("pitch_name", ["SLOT", "UNDER_SLOT"])
+def test_mirror_partner_skips_the_next_slot(pitch_name):
+    from anofit.layout import geometry, routing
+
+    pitch = getattr(geometry, pitch_name)
+    slots = tuple(-k * pitch for k in range(3))
+    # two tracks over the same span cannot share a slot; the second must not take the one next to the first
+    tracks = [geometry.Track(net, "band.over", slots=slots, points=[("strip", geometry.u(a)), ("strip", geometry.u(b))])
+              for net, a, b in (("ap", 1.0, 3.0), ("an", 1.2, 2.8))]
+    routing.fill(_Pair(), tracks, "band")
+    placed = {track.net: track.y for track in tracks}
+    print(f"layout: {pitch_name} slots {[y / geometry.UNIT for y in slots]}, placed at "
+          f"{ {net: y / geometry.UNIT for net, y in placed.items()} }")
+    assert abs(placed["ap"] - placed["an"]) == 2 * pitch

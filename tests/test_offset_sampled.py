@@ -72,7 +72,7 @@ def test_points_garbled_fail(tmp_path, text, reason):
 
 @pytest.mark.parametrize("edit, reason", [
     # 1.6 V in the sigma row only
-    (lambda text: text.replace("statistic = \"sigma\"\nat = {vcm = [0.8]}", "statistic = \"sigma\"\nat = {vcm = [0.8, 1.6]}"),
+    (lambda text: text.replace('"sigma"\nat = {vcm = [0.8]}', '"sigma"\nat = {vcm = [0.8, 1.6]}'),
      "not a common mode of both offset rows"),
     # no 3-sigma row
     (lambda text: text.replace('name = "offset_3sigma"', 'name = "offset_mean"'), "no \\[\\[spec\\]\\] rows"),

@@ -3,7 +3,7 @@
 from collections import defaultdict
 
 from .. import AnofitError
-from .geometry import M3_PITCH, M3_W, RAIL_H, RING_W, SLOT, TRACK_GAP, TRACK_W, UNIT, VIA1, VIA2, u
+from .geometry import M3_PITCH, M3_W, RAIL_H, RING_W, SLOT, TRACK_GAP, TRACK_W, UNDER_SLOT, UNIT, VIA1, VIA2, u
 
 
 class NoSlot(AnofitError):
@@ -215,11 +215,12 @@ def fill(layout, tracks, group, used=None, lowest=None):
                     for i, s1 in enumerate(spans) for s2 in spans[i + 1:])
         slots = [y for y in unit[0].slots if all(y in t.slots for t in unit) and (lowest is None or y >= lowest)]
         if len(unit) == 1:
-            # A net whose mirror partner is already placed takes a slot that is not next to the partner's where the
-            # two run side by side, if one is free: their coupling counts twice for a differential signal
+            # A net whose mirror partner is already placed takes a slot that is not next to the partner's, over the
+            # devices or under them, where the two run side by side, if one is free: their coupling counts twice for
+            # a differential signal
             partner = placed.get(layout.partner(unit[0].net)[0])
             if partner is not None:
-                beside = [y for y in slots if abs(y - partner.y) == SLOT and spans[0][0] < partner.x1
+                beside = [y for y in slots if abs(y - partner.y) in (SLOT, UNDER_SLOT) and spans[0][0] < partner.x1
                           and partner.x0 < spans[0][1]]
                 slots = [y for y in slots if y not in beside] + beside
         for y in slots:
