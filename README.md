@@ -54,7 +54,7 @@ Above the pair band are the NMOS and PMOS rows of the latch, centred on the NMOS
 
 Rows and channels are sized from what they hold. A row is as long as its devices, with 0.45 um between neighbours and 1.1 um next to a diffusion narrower than 0.47 um, whose thick-oxide marker the kit grows beyond the diffusion. A gate channel gets as many slots as its nets take. A source or drain net that finds no slot over its devices, because a device is too narrow, takes a slot under the devices, between the rail and the diffusion, reached by its strips extended down in metal1. The placement adds under slots and channel slots pass by pass, and stops with the net that did not fit after 16 passes.
 
-Inside each ring the routing is mirror-symmetric about the pair's centre line: the gate stubs, the tail and drain tracks, and the columns that join the two rows each have a mirror image on the same net. The input tracks run straight across both pairs. The two nets of each mirrored pair (ap and an, fp and fn, lp and ln, xp and xn, outp and outn) leave the pair or the latch through columns placed as mirror images of each other, while the tails tn and tp leave through one column each. In the gate channels over the mirrored groups, the nets of each mirrored pair nest around a net that serves the whole group (the clock over the latch), so that each runs beside the mirror image of its partner's neighbour, and without such a net an empty slot parts the innermost pair. Every gate stub of a nest rises to the nest's top track, so each net's stubs cross under the mirror images of the tracks that its partner's stubs cross under. A track whose mirror partner runs beside it takes another free slot where there is one, and over each row of a pair block the two drain tracks stand up to four slots apart: a coupling between the two nets of a pair counts twice for a differential signal. Ports are labelled on metal in the top cell: clk, outp, outn and vdd on metal3 at the top edge, vss on metal3 at the bottom left, and inp and inn on metal2 at the left edge.
+Inside each ring the routing is mirror-symmetric about the pair's centre line: the gate stubs, the tail and drain tracks, and the columns that join the two rows each have a mirror image on the same net. The input tracks run straight across both pairs. The two nets of each mirrored pair (ap and an, fp and fn, lp and ln, xp and xn, outp and outn) leave the pair or the latch through columns placed as mirror images of each other, while the tails tn and tp leave through one column each. In the gate channels over the mirrored groups, the nets of each mirrored pair nest around a net that serves the whole group (the clock over the latch), so that each runs beside the mirror image of its partner's neighbour, and without such a net an empty slot parts the innermost pair. Every gate stub of a nest rises to the nest's top track, so each net's stubs cross under the mirror images of the tracks that its partner's stubs cross under. A track whose mirror partner would run beside it, in the next slot over the devices or under them, takes another free slot where there is one, and over each row of a pair block the two drain tracks stand up to four slots apart: a coupling between the two nets of a pair counts twice for a differential signal. Ports are labelled on metal in the top cell: clk, outp, outn and vdd on metal3 at the top edge, vss on metal3 at the bottom left, and inp and inn on metal2 at the left edge.
 
 designs/comparator/bounds.toml gives the range of every size that the refinement may choose, with the reason for each end. It holds the sizes of sizes.toml and of the seed. The layout command, the seed's placement and the refinement stop with the group's name when a size lies outside its range. `.venv/bin/python doc/probes/bounds.py WORKERS` draws 112 cases (each size of each group alone at either end, every group at once at either end, today's sizes and the seed's) and runs signoff's drc, lvs and pex on each; reports/layout-bounds.md is its table.
 
