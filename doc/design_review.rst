@@ -2,7 +2,7 @@ Design review
 =============
 
 This is the project's review table. It holds the findings DR1 to DR24 of the design review of the plan and the
-cases of the second review (SR1 to SR8), each with its failing case, its severity, the fix or the reason for
+cases of the second review (SR1 to SR9), each with its failing case, its severity, the fix or the reason for
 none, the test or run that covers it, and its status on main today. Severity is high when the failure signs off
 a block that does not meet its specification or stops CI from reproducing what is committed, and medium when it
 costs time or hides a figure without passing a bad block. The notes under the table give the measured figures.
@@ -129,7 +129,7 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        tests/test_corner_checks.py: a count of 1, both orders of unequal counts, missing and garbled figures);
        ``test_recovery_cycles_catch_a_memory_that_the_1_mv_cycles_miss`` (a 0.50 mV memory fails both recovery
        cycles while every 1 mV cycle decides) and ``test_recovery_cycles_pass_a_memory_inside_the_budget`` (0.20
-       mV) in tests/test_benches.py. Open: failed_recovery is 1 at 6 of 25 points in the signoff run of
+       mV) in tests/test_benches.py. Open: failed_recovery is 1 at 5 of 25 points in the signoff run of
        2026-12-27 (8 on the layout of commit ec1376e; pending row checks:recovery, note SR2).
    * - DR11
      - The hold was tested at one step time only, and a hold set by a weak pull-up is shortest at fast corners.
@@ -139,8 +139,8 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - The memory probes at 1 ns, 5 ns and during evaluation, and the crossing at ff, -40 C, 3.6 V.
      - The README states the window; the bench steps at its end. ``doc/probes/window.sh`` moves the step to 1 ns
        into reset and to 20 ns into the evaluation before it at tt, ff_cold and ss_hot and at ff, -40 C and 3.6 V
-       (note SR2). The other crossings are not run (pending row study:crossings), and the datasheet is not
-       written (views:datasheet).
+       (note SR2), and at the window's end at ff, -40 C and 3.6 V on today's layout (case SR9). The other
+       crossings are not run (pending row study:crossings), and the datasheet is not written (views:datasheet).
    * - DR12
      - signoff samples the offset rows at tt only, so a trip point shifted at a slow corner is judged nowhere.
      - high
@@ -153,7 +153,7 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        against their sum of +10.88 mV, the no-bracket marker, and missing or garbled values and runs
        (tests/test_corner_checks.py). At ss_hot and 0.8 V the estimate kept tt's sigma and read +12.72 mV on the
        layout of commit ec1376e where that point's own samples gave +16.86 mV, so the sampled figure stands there
-       (case SR6). Met at all 15 points in the signoff run of 2026-12-27, the widest -8.26 mV at that point.
+       (case SR6). Met at all 15 points in the signoff run of 2026-12-27, the widest -10.33 mV at that point.
    * - DR13
      - The noise stage alone would take the time that CI has left.
      - high
@@ -292,7 +292,9 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - Answered. On the reduced netlist of the layout of commit ec1376e (sha256 e68d7600d04d0670) anofit's samples of
        seeds 1 to 30 at tt and 0.8 V gave exactly signoff's samples 1 to 30 of the run on commit c92e42a (largest
        difference 0 uV). Its 60 samples give a sigma of 2.77, 1.82 and 1.95 mV at 0.8, 1.6 and 2.4 V, against 3.02,
-       2.28 and 2.30 mV without the start-up file on Magic's netlist of the same layout (note DR8).
+       2.28 and 2.30 mV without the start-up file on Magic's netlist of the same layout (note DR8). On today's
+       reduced netlist (sha256 b855971687359863) seeds 1 to 30 again gave exactly signoff's samples of the run of
+       2026-12-27, and the 60 samples give a sigma of 1.95, 1.68 and 1.92 mV and means within -0.37 and -0.02 mV.
    * - SR1
      - t_dec_ns stopped at the first rise of either output, so a wrong decision or both outputs rising read as a
        fast decision.
@@ -314,7 +316,7 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        (tests/test_benches.py); the probes doc/probes/memory.sh, memory_table.sh, window.sh, hold.sh and
        tail_boost.sh.
      - Open. The bench and its tests are in place. The block holds both equalizers across the input window,
-       and decision_time reads 1.50 to 2.47 ns at 24 of the 25 points and 50 ns at ss_hot and 0.8 V, where 1
+       and decision_time reads 1.50 to 2.46 ns at 24 of the 25 points and 50 ns at ss_hot and 0.8 V, where 1
        cycle after a large input still decides for the previous input (signoff run of 2026-12-27; 4 points on
        the layout of commit ec1376e). The memory left there is even in the input's sign (note SR2, pending row
        comparator:spec:decision_time).
@@ -350,21 +352,35 @@ costs time or hides a figure without passing a bad block. The notes under the ta
    * - SR6
      - Offset sampled at tt only; at ss_hot and 0.8 V sigma was 4.10 mV, mean + 3 sigma +16.9 mV.
      - high
-     - Mirror-symmetric latch wiring, a shorter hold, a 5 um latch input pair.
+     - Mirror-symmetric latch wiring and a 5 um latch input pair. A shorter hold helped too but failed the
+       input window at ff, -40 C and 3.6 V and was undone (case SR9).
      - ``make check-offset-sampled``; tests/test_offset_sampled.py.
-     - Met: mean -0.33, sigma 2.64 mV, ends -8.26/+7.60 mV (signoff run of 2026-12-27); the preamplifier still does not settle there.
+     - Met: mean -0.40, sigma 3.31 mV, ends -10.33/+9.53 mV (signoff run of 2026-12-27 with the hold of commit
+       ec1376e; -0.33, 2.64, -8.26/+7.60 mV with the shorter hold); the preamplifier still does not settle there.
    * - SR7
      - No output load was named, and the dynamic bench judged energy with unloaded outputs.
      - medium
      - Port table: at most 5 fF an output; 5 fF on each in the dynamic bench.
      - Signoff's dynamic bench; ``test_output_load_matches_the_port_table``.
-     - Answered: energy at most 3.965 pJ, decided cycles 1.50 to 2.47 ns (signoff run of 2026-12-27, README).
+     - Answered: energy at most 3.983 pJ, decided cycles 1.50 to 2.46 ns (signoff run of 2026-12-27, README).
    * - SR8
      - The documents named no supply tolerance, and called crossings unrun that already fail.
      - medium
      - The vdd row and study:crossings say where it fails.
      - None: words only.
      - Answered in words; the study has not run.
+   * - SR9
+     - The hold shortened for the offset at ss_hot (a 0.42 x 5 um pull-up and a 2 x 2 um diode) ended 6.47 to
+       6.67 ns into reset at ff, -40 C and 3.6 V, and with the input settling at the window's end 1 mV cycles
+       after a large input went wrong there.
+     - high
+     - The hold of commit ec1376e again (0.42 x 6 um, 2 x 3 um), with the symmetric wiring and the 5 um latch
+       input pair kept.
+     - ``doc/probes/window.sh`` at ff, -40 C and 3.6 V, 0.8, 1.6 and 2.4 V, the step at 1, 5 and -30 ns, and at
+       2 to 4.5 ns on the shorter hold; the whole signoff run and ``make check-offset-sampled``.
+     - Answered: no wrong cycle there, the hold ending 7.75 to 8.00 ns into reset (note SR9). It costs margin
+       on three rows: area 2,496.7 um^2, energy 3.983 pJ at ff_cold and 1.6 V, and sigma 3.31 mV at ss_hot and
+       0.8 V (signoff run of 2026-12-27).
 
 Notes
 -----
@@ -1384,3 +1400,64 @@ SR2
 
   The energy at ff, -40 C and 3.6 V read 4.88 to 5.10 pJ. That point is no corner of the specification, whose
   rows hold at 3.3 V, and it stays with the crossings (pending row study:crossings).
+
+SR9
+  The mend of SR6 first drew a shorter hold as well: the eqd pull-up 0.42 x 5 um and the diode 2 x 2 um, which
+  ended the hold 12.80 ns after clk fell at ss_hot and 0.8 V against 15.46 ns, and gave sigma 2.64 mV there.
+  ``doc/probes/window.sh`` on that extraction at ff, -40 C and 3.6 V then found the hold ending 6.47 to 6.67 ns
+  into reset and, with the step at 5 ns (settled at 6 ns, the window's end), 1 mV cycles after a large input
+  deciding for the previous input. At 0.8 V the step moved earlier shows the margin that the hold needs after
+  the input has settled: at 0.66 ns four 1 mV cycles and two recovery cycles went wrong, at 1.16 ns two
+  recovery cycles, and at 1.66 ns none.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Hold, ff, -40 C, 3.6 V
+       - vcm, V
+       - Step at 5 ns: wrong cycles, failed_recovery
+       - Steps at 1 and -30 ns
+       - Hold's end, ns
+     * - 0.42 x 5 um, 2 x 2 um
+       - 0.8
+       - 4, 2
+       - 0, 0
+       - 6.64 to 6.67
+     * - 0.42 x 5 um, 2 x 2 um
+       - 1.6
+       - 2, 2
+       - 0, 0
+       - 6.55 to 6.58
+     * - 0.42 x 5 um, 2 x 2 um
+       - 2.4
+       - 0, 2
+       - 0, 0
+       - 6.47 to 6.49
+     * - 0.42 x 5 um, 2 x 3 um
+       - 0.8, 1.6, 2.4
+       - 2, 2 / 0, 2 / 0, 1
+       - not run
+       - 7.01 to 7.20
+     * - 0.42 x 6 um, 2 x 3 um (today)
+       - 0.8
+       - 0, 0
+       - 0, 0
+       - 7.96 to 8.00
+     * - 0.42 x 6 um, 2 x 3 um (today)
+       - 1.6
+       - 0, 0
+       - 0, 0
+       - 7.86 to 7.88
+     * - 0.42 x 6 um, 2 x 3 um (today)
+       - 2.4
+       - 0, 0
+       - 0, 0
+       - 7.75 to 7.77
+
+  Only the hold of commit ec1376e clears the window, so it is drawn again with the symmetric latch wiring and the
+  5 um latch input pair. The signoff run of 2026-12-27 on that layout meets every row but decision_time, as
+  before: area 2,496.7 um^2, energy 3.45 to 3.983 pJ (ff_cold and 1.6 V), decided cycles 1.50 to 2.46 ns,
+  noise 0.092 to 0.359 mV, tt offset sigma 1.86 to 2.15 mV. ``make check-offset-sampled`` reads mean -0.40 mV
+  and sigma 3.31 mV at ss_hot and 0.8 V (ends -10.33 and +9.53 mV), and the recovery cycles miss at 5 points.
+  At ff, -40 C and 3.6 V each comparison takes 4.95 to 5.14 pJ, and the hold ends 7.72 ns after clk falls by
+  doc/probes/hold_end.py, which times from clk's mid-point (window.sh times from the start of the reset).

@@ -13,7 +13,7 @@ The comparator is a clock-gated complementary preamplifier followed by a StrongA
 | inp, inn | input | differential input, common mode 0.8 V to 2.4 V |
 | clk | input | rail-to-rail clock, high evaluates and low resets |
 | outp, outn | output | outp rises when inp is above inn at the clock edge. Both are low in reset. Each output drives at most 5 fF. |
-| vdd | supply | 3.3 V. The rows hold at 3.3 V. At 3.0 V the comparator fails at a 2.4 V common mode at sf and -40 C: the NMOS pair's tail runs out of headroom while the PMOS pair is off, so the preamplifier has no gain left and the comparator stops deciding. |
+| vdd | supply | 3.3 V. The rows hold at 3.3 V. At 3.0 V the comparator fails at a 2.4 V common mode at sf and -40 C: the NMOS pair's tail runs out of headroom while the PMOS pair is off, so the preamplifier has no gain left and the comparator stops deciding. At 3.6 V, ff and -40 C every cycle decides with the input settling at the window's end, at 4.95 to 5.14 pJ a comparison (doc/probes/window.sh). |
 | vss | ground | 0 V |
 
 The specification is signoff/comparator.limits.toml. It is a locked copy and must never be edited.
@@ -22,7 +22,7 @@ The specification is signoff/comparator.limits.toml. It is a locked copy and mus
 
 The preamplifier has an NMOS pair and a PMOS pair in parallel, so that one of them has headroom at every common mode from 0.8 V to 2.4 V. The NMOS pair draws its current from diode-connected PMOS loads on the outputs ap and an. The PMOS pair's current is folded onto the same outputs by NMOS diodes and mirrors (nodes fp and fn). Each pair's tail is a long limiter with its gate on a supply, which sets the current as the common mode moves, in series with a short switch next to the pair. The enable nets then charge only the small gates of the switches.
 
-The preamplifier is on during reset and until the latch decides. A NOR of outp and outn (en) opens both tail switches once an output rises. At the same time the hold closes two equalizing switches, one across ap and an and one across fp and fn, and keeps them closed into the next reset until the input has settled. The input step of a SAR converter couples through the input pairs onto these nodes, and with the switches closed across it the step leaves no differential behind. The hold is timed by eqd, which falls at a decision and rises in reset through a weak 0.42 x 5 um pull-up. A detector, a pull-down on eqd over a diode whose source is on enb, clears hold once eqd passes two NMOS thresholds and the diode's overdrive, and holdb, its complement for the PMOS switch, follows. Each pull-up of the hold logic is off while its pull-down works, so no current flows through it while eqd ramps. At 0.8 V on the extraction of today's sizes, with its nominal wiring, the hold ends 6.39 ns into reset at ff, -40 C and 3.6 V, the fastest point, 7.23 ns at ff_cold and 12.80 ns at ss_hot (doc/probes/hold_end.py). The hold is no longer than the input window needs, because the preamplifier's outputs start to grow only when it ends: at ss_hot and 0.8 V the preamplifier's gain is 4.6 and its pole lies at 4.9 MHz, a time constant of 32 ns, against 24 ns at tt (doc/probes/preamp_pole.py), so at the clock edge its outputs have not settled and the latch's own offset counts for more there. The latch's input pair is 5 um wide for that reason. The PMOS tail switch closes at once. The NMOS tail switch follows eqd, because a switch that closed at once onto the limiter's discharged node would kick tn, and through the pair both inputs. The StrongARM latch takes ap and an on its input pair, and its two nodes lp and ln drive the output inverters. clk drives only the first inverter of a two-stage clock buffer.
+The preamplifier is on during reset and until the latch decides. A NOR of outp and outn (en) opens both tail switches once an output rises. At the same time the hold closes two equalizing switches, one across ap and an and one across fp and fn, and keeps them closed into the next reset until the input has settled. The input step of a SAR converter couples through the input pairs onto these nodes, and with the switches closed across it the step leaves no differential behind. The hold is timed by eqd, which falls at a decision and rises in reset through a weak 0.42 x 6 um pull-up. A detector, a pull-down on eqd over a diode whose source is on enb, clears hold once eqd passes two NMOS thresholds and the diode's overdrive, and holdb, its complement for the PMOS switch, follows. Each pull-up of the hold logic is off while its pull-down works, so no current flows through it while eqd ramps. At 0.8 V on the reduced extraction of today's layout, with its nominal wiring, the hold ends 7.72 ns after clk falls at ff, -40 C and 3.6 V, the fastest point, 8.69 ns at ff_cold, 11.64 ns at tt and 15.46 ns at ss_hot (doc/probes/hold_end.py). At the fastest point an input that settles at the window's end needs the hold to last more than 1.16 ns beyond it, and today's lasts about 1.8 ns beyond it (doc/probes/window.sh, case SR9 in doc/design_review.rst). The preamplifier's outputs start to grow only when the hold ends: at ss_hot and 0.8 V its gain is 4.6 and its pole lies at 4.9 MHz, a time constant of 32 ns, against 24 ns at tt (doc/probes/preamp_pole.py), so at the clock edge its outputs have not settled and the latch's own offset counts for more there. The latch's input pair is 5 um wide for that reason. The PMOS tail switch closes at once. The NMOS tail switch follows eqd, because a switch that closed at once onto the limiter's discharged node would kick tn, and through the pair both inputs. The StrongARM latch takes ap and an on its input pair, and its two nodes lp and ln drive the output inverters. clk drives only the first inverter of a two-stage clock buffer.
 
 The input window follows from the hold. The input may change from the falling clock edge on, and it must have settled 6 ns into reset. An input that changes later than that is not cleared before the next decision.
 
@@ -38,9 +38,9 @@ The input window follows from the hold. The input may change from the falling cl
 | hold_n, hold_diode, hold_p | the hold detector's pull-down, its diode, and the pull-up that sets hold at a decision |
 | holdb_n, holdb_p | holdb, the complement of hold for the switch across ap and an |
 
-The comparator does not yet meet its decision_time row everywhere. It decides every cycle within 1.50 to 2.47 ns at 24 of the 25 points, and at ss_hot and 0.8 V one 1 mV cycle after a large input still decides for the previous input (signoff run of 2026-12-27 on today's layout). The hold clears the part of the memory that follows the input's sign. What is left follows its size: after a large input of either sign the PMOS pair's tail node recovers slowly through its limiter and holds the preamplifier's common mode away from where it was after a small one. The same cycles fail when the input changes 1 ns into reset or during the evaluation before it. The recovery cycles miss at 6 points (`make check-recovery`). The measurements, the cause and the three layouts drawn are in doc/design_review.rst (case SR2).
+The comparator does not yet meet its decision_time row everywhere. It decides every cycle within 1.50 to 2.46 ns at 24 of the 25 points, and at ss_hot and 0.8 V one 1 mV cycle after a large input still decides for the previous input (signoff run of 2026-12-27 on today's layout). The hold clears the part of the memory that follows the input's sign. What is left follows its size: after a large input of either sign the PMOS pair's tail node recovers slowly through its limiter and holds the preamplifier's common mode away from where it was after a small one. The same cycles fail when the input changes 1 ns into reset or during the evaluation before it. The recovery cycles miss at 5 points (`make check-recovery`). The measurements, the cause and the three layouts drawn are in doc/design_review.rst (case SR2).
 
-The noise row is met at all 15 points, with noise_mv from 0.101 to 0.360 mV (signoff run of 2026-12-27 on today's layout; doc/design_review.rst, note DR4, gives the figures of the layout of commit ec1376e). The bench's sources carry the 1/f part of .noise's spectrum as 1/f noise, from 1 / 6.1 us up. The latch's share in noise_mv comes from an equation that reads twice the simulated share at tt and 1.6 V (`make check-noise-latch`, a listed miss), so noise_mv errs high; the bench's fitted sigma agrees with an erf fit of 1,800 cycles (`make check-noise-erf`). The scatter over 20 runs in reports/noise-scatter.md is of the bench before its 1/f terms.
+The noise row is met at all 15 points, with noise_mv from 0.092 to 0.359 mV (signoff run of 2026-12-27 on today's layout; doc/design_review.rst, note DR4, gives the figures of the layout of commit ec1376e). The bench's sources carry the 1/f part of .noise's spectrum as 1/f noise, from 1 / 6.1 us up. The latch's share in noise_mv comes from an equation that reads twice the simulated share at tt and 1.6 V (`make check-noise-latch`, a listed miss), so noise_mv errs high; the bench's fitted sigma agrees with an erf fit of 1,800 cycles (`make check-noise-erf`). The scatter over 20 runs in reports/noise-scatter.md is of the bench before its 1/f terms.
 
 The netlist is written by `anofit netlist comparator` from the topology in anofit/comparator.py and the sizes in designs/comparator/sizes.toml.
 
@@ -50,7 +50,7 @@ The netlist is written by `anofit netlist comparator` from the topology in anofi
 
 The pair band sits in the middle of the floorplan. The PMOS input pair is at the left in an n-tap ring on vdd inside its n-well, and the NMOS pair at the right in a p-tap ring on vss. Each pair has two rows of unit devices, ABBA in the lower row and BAAB in the upper one, with a dummy at both ends of every row tied to its ring. The gates of both rows face a shared channel that carries inp and inn across both pairs. A pair block is at least 15.2 um wide, so that the columns that join its rows and leave it always fit.
 
-Above the pair band are the NMOS and PMOS rows of the latch, centred on the NMOS pair and drawn as mirror images about its centre line, with the output inverters at their ends. The long devices (the two tail limiters, their switches and the slow pull-up of eqd) stand in rows of their own on rails of their own at the left end of these bands, and the clock buffer and the enable logic sit between them and the latch, on positions shared by both rows, with the hold's pull-up at a decision first among them. The hold detector's pull-down stands between those positions and the NMOS latch, and its diode, holdb's pull-down and holdb's pull-up stand after the latch groups, where the bands have room. The block is 2,434 um^2 by signoff, 2.6 % under the area row, and each um added to the PMOS long row widens it by 1 um. The bottom band holds the folding diodes, mirrors and their equalizer centred under the PMOS pair, and the diode loads centred under the NMOS pair. Each row stands on a tap rail, and each rail or ring reaches a vss or vdd column at the left or right edge. Sources and drains connect to metal2 tracks over the devices, gates to metal2 tracks in a channel above the row, and metal3 columns join the rows.
+Above the pair band are the NMOS and PMOS rows of the latch, centred on the NMOS pair and drawn as mirror images about its centre line, with the output inverters at their ends. The long devices (the two tail limiters, their switches and the slow pull-up of eqd) stand in rows of their own on rails of their own at the left end of these bands, and the clock buffer and the enable logic sit between them and the latch, on positions shared by both rows, with the hold's pull-up at a decision first among them. The hold detector's pull-down stands between those positions and the NMOS latch, and its diode, holdb's pull-down and holdb's pull-up stand after the latch groups, where the bands have room. The block is 2,496.7 um^2 by signoff, 0.13 % under the area row, and each um added to the PMOS long row widens it by 1 um. The bottom band holds the folding diodes, mirrors and their equalizer centred under the PMOS pair, and the diode loads centred under the NMOS pair. Each row stands on a tap rail, and each rail or ring reaches a vss or vdd column at the left or right edge. Sources and drains connect to metal2 tracks over the devices, gates to metal2 tracks in a channel above the row, and metal3 columns join the rows.
 
 Rows and channels are sized from what they hold. A row is as long as its devices, with 0.45 um between neighbours and 1.1 um next to a diffusion narrower than 0.47 um, whose thick-oxide marker the kit grows beyond the diffusion. A gate channel gets as many slots as its nets take. A source or drain net that finds no slot over its devices, because a device is too narrow, takes a slot under the devices, between the rail and the diffusion, reached by its strips extended down in metal1. The placement adds under slots and channel slots pass by pass, and stops with the net that did not fit after 16 passes.
 
@@ -106,7 +106,7 @@ The dynamic bench drives each input from its own source through 1 kOhm and searc
 | energy_pj | the energy drawn from vdd and from the clock inverter's supply over the 8 alternating cycles after warm-up, divided by 8 |
 | kickback_mv | the largest deviation of inp or inn from its source over the same 8 cycles |
 
-Each output drives 5 fF in the bench, the load that the port table allows. With it energy_pj reads 3.43 to 3.97 pJ, at most 3.965 pJ at ff_cold and 1.6 V against the 4 pJ row, and the decided 1 mV cycles take 1.50 to 2.47 ns, at most 2.47 ns at ss_hot and 2.4 V (signoff run of 2026-12-27 on today's layout). Every fF more on an output costs about 11 fJ a comparison, since the output that rises charges it to 3.3 V once. When the search does not bracket a trip point, the cycles run about 0 V. Every run takes its tolerance and largest time steps from the convergence study (see [Tolerance and time steps](#tolerance-and-time-steps)). To run a bench alone, on the netlist that its .include line names (the committed schematic netlist), call ngspice from the bench's folder with PDK_ROOT and SPICE_USERINIT_DIR exported. Every committed deck names the kit's model library as `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which ngspice expands from the environment, and `anofit kit` prints the root that anofit would use, and `anofit spinit`, run from the repository root, the folder of the kit's start-up file (see [The process kit](#the-process-kit)):
+Each output drives 5 fF in the bench, the load that the port table allows. With it energy_pj reads 3.45 to 3.98 pJ, at most 3.983 pJ at ff_cold and 1.6 V against the 4 pJ row, and the decided 1 mV cycles take 1.50 to 2.46 ns, at most 2.46 ns at ss_hot and 2.4 V (signoff run of 2026-12-27 on today's layout). Every fF more on an output costs about 11 fJ a comparison, since the output that rises charges it to 3.3 V once. When the search does not bracket a trip point, the cycles run about 0 V. Every run takes its tolerance and largest time steps from the convergence study (see [Tolerance and time steps](#tolerance-and-time-steps)). To run a bench alone, on the netlist that its .include line names (the committed schematic netlist), call ngspice from the bench's folder with PDK_ROOT and SPICE_USERINIT_DIR exported. Every committed deck names the kit's model library as `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which ngspice expands from the environment, and `anofit kit` prints the root that anofit would use, and `anofit spinit`, run from the repository root, the folder of the kit's start-up file (see [The process kit](#the-process-kit)):
 
 ```
 cd designs/comparator/benches
@@ -180,7 +180,7 @@ signoff draws the offset rows' mismatch samples at tt only, while the rows hold 
 
 `make check-offset-corners` (`anofit check offset-corners comparator --sampled build/checks/offset_sampled.csv`) covers the other points with an estimate: it takes tt's sampled mean and sigma at each offset common mode from spec/values.csv (the sigma from offset_sigma, the mean halfway between the two offset_3sigma values, which must lie 6 sigma apart), moves the mean by each corner's shift of the dynamic bench's offset_mv from tt's, and holds the mean plus and minus 3 sigma within the offset_3sigma row's limits at all 15 points. At a point that the sampled check drew, the sampled mean and sigma stand in place of the estimate, since the estimate keeps tt's sigma while the spread grows where the preamplifier is slow. A dynamic offset_mv of +-100 mV, the bench's mark of a search that never bracketed, fails its point.
 
-The three print every point and the worst one. A missing run folder, log, figure or row, or a garbled value, stops the check whatever signoff/pending says. A miss is printed as a listed miss while the check's row (checks:recovery, checks:offset_sampled, checks:offset_corners) stands in signoff/pending, and a pass with the row still listed is an error. In the signoff run of 2026-12-27 on today's layout the recovery check misses at 6 points; the sampled check reads mean -0.33 mV and sigma 2.64 mV at ss_hot and 0.8 V, so mean minus 3 sigma is -8.26 mV, and the offset check holds all 15 points, the widest being that sampled point. On the layout of commit ec1376e the same 30 samples gave mean +4.58 mV and sigma 4.10 mV there (mean plus 3 sigma +16.86 mV), where the estimate had read +12.72 mV.
+The three print every point and the worst one. A missing run folder, log, figure or row, or a garbled value, stops the check whatever signoff/pending says. A miss is printed as a listed miss while the check's row (checks:recovery, checks:offset_sampled, checks:offset_corners) stands in signoff/pending, and a pass with the row still listed is an error. In the signoff run of 2026-12-27 on today's layout the recovery check misses at 5 points; the sampled check reads mean -0.40 mV and sigma 3.31 mV at ss_hot and 0.8 V, so mean minus 3 sigma is -10.33 mV, and the offset check holds all 15 points, the widest being that sampled point. On the layout of commit ec1376e the same 30 samples gave mean +4.58 mV and sigma 4.10 mV there (mean plus 3 sigma +16.86 mV), where the estimate had read +12.72 mV.
 
 ### Slow-ramp check
 
