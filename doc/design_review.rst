@@ -1461,3 +1461,127 @@ SR9
   and sigma 3.31 mV at ss_hot and 0.8 V (ends -10.33 and +9.53 mV), and the recovery cycles miss at 5 points.
   At ff, -40 C and 3.6 V each comparison takes 4.95 to 5.14 pJ, and the hold ends 7.72 ns after clk falls by
   doc/probes/hold_end.py, which times from clk's mid-point (window.sh times from the start of the reset).
+
+  ``doc/probes/memory_table.sh build/extracted/comparator.spice 8`` on today's extraction (sha256
+  2ccb7d3424181460, nominal wiring, 3.3 V) gives the table below, laid out as the one of commit ec1376e in note
+  SR2. After 1 V of either sign the trip point at ss_hot and 0.8 V moves by +1.43 and +1.45 mV, against at
+  least +15.27 mV on the layout of commit ec1376e. That is 0.45 mV more than the 1 mV overdrive of the cycle
+  after it, so decision_time stays open there. The shift passes the 0.25 mV recovery budget at tt and 1.6 V as
+  well (-0.33 mV). The probe ran at 0.8, 1.6 and 2.4 V only, and the recovery check's other misses lie at 1.2
+  and 2.0 V.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - vcm, V
+       - After 0 V
+       - -1 V
+       - -0.25 V
+       - +0.25 V
+       - +1 V
+     * - tt
+       - 0.8
+       - -0.201
+       - +0.076
+       - -0.042
+       - -0.042
+       - +0.078
+     * - tt
+       - 1.6
+       - -0.211
+       - -0.325
+       - -0.088
+       - -0.088
+       - -0.322
+     * - tt
+       - 2.4
+       - -0.575
+       - +0.034
+       - -0.022
+       - -0.022
+       - +0.037
+     * - ss_hot
+       - 0.8
+       - -0.206
+       - +1.445
+       - +0.044
+       - +0.042
+       - +1.431
+     * - ss_hot
+       - 1.6
+       - -0.441
+       - -0.186
+       - -0.107
+       - -0.105
+       - -0.186
+     * - ss_hot
+       - 2.4
+       - -0.760
+       - +0.059
+       - -0.024
+       - -0.027
+       - +0.061
+     * - ff_cold
+       - 0.8
+       - -0.067
+       - +0.037
+       - -0.020
+       - -0.020
+       - +0.037
+     * - ff_cold
+       - 1.6
+       - -0.016
+       - -0.032
+       - +0.000
+       - +0.000
+       - -0.029
+     * - ff_cold
+       - 2.4
+       - -0.309
+       - +0.024
+       - -0.010
+       - -0.010
+       - +0.024
+     * - sf_cold
+       - 0.8
+       - -0.184
+       - +0.022
+       - -0.034
+       - -0.034
+       - +0.022
+     * - sf_cold
+       - 1.6
+       - -0.116
+       - -0.234
+       - -0.051
+       - -0.051
+       - -0.232
+     * - sf_cold
+       - 2.4
+       - -0.275
+       - +0.054
+       - -0.020
+       - -0.020
+       - +0.056
+     * - fs_cold
+       - 0.8
+       - -0.123
+       - +0.029
+       - -0.017
+       - -0.015
+       - +0.029
+     * - fs_cold
+       - 1.6
+       - -0.087
+       - -0.095
+       - -0.027
+       - -0.027
+       - -0.093
+     * - fs_cold
+       - 2.4
+       - -0.468
+       - -0.012
+       - -0.020
+       - -0.020
+       - -0.012

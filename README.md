@@ -38,7 +38,7 @@ The input window follows from the hold. The input may change from the falling cl
 | hold_n, hold_diode, hold_p | the hold detector's pull-down, its diode, and the pull-up that sets hold at a decision |
 | holdb_n, holdb_p | holdb, the complement of hold for the switch across ap and an |
 
-The comparator does not yet meet its decision_time row everywhere. It decides every cycle within 1.50 to 2.46 ns at 24 of the 25 points, and at ss_hot and 0.8 V one 1 mV cycle after a large input still decides for the previous input (signoff run of 2026-12-27 on today's layout). The hold clears the part of the memory that follows the input's sign. What is left follows its size: after a large input of either sign the PMOS pair's tail node recovers slowly through its limiter and holds the preamplifier's common mode away from where it was after a small one. The same cycles fail when the input changes 1 ns into reset or during the evaluation before it. The recovery cycles miss at 5 points (`make check-recovery`). The measurements, the cause and the three layouts drawn are in doc/design_review.rst (case SR2).
+The comparator does not yet meet its decision_time row everywhere. It decides every cycle within 1.50 to 2.46 ns at 24 of the 25 points, and at ss_hot and 0.8 V one 1 mV cycle after a large input still decides for the previous input (signoff run of 2026-12-27 on today's layout). The hold clears the part of the memory that follows the input's sign. What is left follows its size: after a large input of either sign the PMOS pair's tail node recovers slowly through its limiter and holds the preamplifier's common mode away from where it was after a small one. At ss_hot and 0.8 V the trip point after 1 V of either sign lies 1.43 to 1.45 mV from where it lies after 0 V (doc/probes/memory_table.sh on today's extraction), so a 1 mV cycle of the other sign goes wrong. The same cycles fail when the input changes 1 ns into reset or during the evaluation before it. The recovery cycles miss at 5 points (`make check-recovery`). The measurements, the cause and the three layouts drawn are in doc/design_review.rst (case SR2).
 
 The noise row is met at all 15 points, with noise_mv from 0.092 to 0.359 mV (signoff run of 2026-12-27 on today's layout; doc/design_review.rst, note DR4, gives the figures of the layout of commit ec1376e). The bench's sources carry the 1/f part of .noise's spectrum as 1/f noise, from 1 / 6.1 us up. The latch's share in noise_mv comes from an equation that reads twice the simulated share at tt and 1.6 V (`make check-noise-latch`, a listed miss), so noise_mv errs high; the bench's fitted sigma agrees with an erf fit of 1,800 cycles (`make check-noise-erf`). The scatter over 20 runs in reports/noise-scatter.md is of the bench before its 1/f terms.
 
