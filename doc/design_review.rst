@@ -1016,6 +1016,12 @@ DR8
   (the offset searches 18 to 30 s each, the dynamic runs 51 to 81 s and the noise runs 354 to 469 s, eight side by
   side), against 1,051 s for the spec stage on Magic's netlist of commit ec1376e at the former settings.
 
+  reports/convergence-reduced.md now holds the same three cases run again on the layout of 2026-12-27 (written on
+  commit 66e9bcf, reduced netlist sha256 b855971687359863), whose figures replace those above. reltol 1e-4 still
+  moved the offset search at ss_hot and the slow ramp at both corners, and the dynamic bench's search at tt moved
+  by one step with a 2 ns step, so the decks' settings stand. For the offset search 5 ns agreed as 2 ns did and
+  cost 2 % less, within the scatter of single runs, and the deck keeps 2 ns.
+
   The extraction still does not repeat: builds and extractions of the layout of commit ec1376e in this checkout
   gave Magic's netlists of sha256 6f7100b134206dac, 313c9c1926393e0b, d49a9503b1cfea4a and (three extractions of
   one GDS) e4671f2486a5f913. Every one that was reduced gave the reduced netlist of sha256 e68d7600d04d0670, whose

@@ -129,7 +129,7 @@ Each deck sets its own transient tolerance and largest time steps at the top of 
 | erf check (designs/comparator/checks/noise_cycles.sp) | 1e-5 | 2 ns |
 | latch check (the same deck) | 1e-5 | 2 ns |
 
-These settings come from the convergence study, `make convergence` (`anofit convergence comparator --out reports/convergence.md --reuse`), which runs outside CI. It runs each bench and each check that simulates on the netlist that it takes in CI (the reduced extraction for the benches and the slow ramp, the schematic netlist for the noise checks), at tt and ss_hot, 0.8 V and mismatch sample 1, at candidate settings and at a reference of reltol 1e-5 with 0.025 ns steps (0.02 ns for the dynamic bench's cycles). The cheapest candidate that agrees with the reference on every figure at both corners is taken. reports/convergence.md holds every run's figures, its CPU seconds and the verdict. Its cases ran on Magic's extraction of an earlier layout. The offset, dynamic and slow-ramp cases ran again on the reduced extraction of today's layout (`anofit convergence comparator --cases offset,dynamic,ramp --out reports/convergence-reduced.md`), and the decks take that study's settings. There reltol 1e-4 moved the offset search's trip point at ss_hot by one or two 24 uV steps at every largest step from 1 to 5 ns and the slow ramp's at tt by 20 uV, so both now run at 1e-5. For the dynamic bench 1 ns and 2 ns both agreed, and 1 ns cost less in that run. The noise bench keeps the first study's setting, which was not run again.
+These settings come from the convergence study, `make convergence` (`anofit convergence comparator --out reports/convergence.md --reuse`), which runs outside CI. It runs each bench and each check that simulates on the netlist that it takes in CI (the reduced extraction for the benches and the slow ramp, the schematic netlist for the noise checks), at tt and ss_hot, 0.8 V and mismatch sample 1, at candidate settings and at a reference of reltol 1e-5 with 0.025 ns steps (0.02 ns for the dynamic bench's cycles). The cheapest candidate that agrees with the reference on every figure at both corners is taken. reports/convergence.md holds every run's figures, its CPU seconds and the verdict. Its cases ran on Magic's extraction of an earlier layout. The offset, dynamic and slow-ramp cases ran again on the reduced extraction of today's layout (`anofit convergence comparator --cases offset,dynamic,ramp --out reports/convergence-reduced.md`, on the layout of 2026-12-27, reduced netlist sha256 b855971687359863). There reltol 1e-4 moved the offset search's trip point at ss_hot by one or two 24 uV steps at every largest step from 1 to 5 ns and the slow ramp's by 20 to 40 uV, so both run at 1e-5. The dynamic bench's own search moved by one step at tt with a 2 ns step, so it takes 1 ns, as its cycles do. For the offset search 2 ns and 5 ns both agreed with the reference at both corners, and the study took 5 ns for costing 2 % less (24.7 against 25.3 CPU-s at tt), a difference within the scatter of single runs. The deck keeps 2 ns, the setting that the study took on the layout before. The noise bench keeps the first study's setting, which was not run again.
 
 | Figure | Agrees when |
 |---|---|
