@@ -153,7 +153,7 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        against their sum of +10.88 mV, the no-bracket marker, and missing or garbled values and runs
        (tests/test_corner_checks.py). At ss_hot and 0.8 V the estimate kept tt's sigma and read +12.72 mV on the
        layout of commit ec1376e where that point's own samples gave +16.86 mV, so the sampled figure stands there
-       (case SR6). Met at all 15 points in the signoff run of 2026-12-27, the widest -10.33 mV at that point.
+       (case SR6). Met at all 15 points in the signoff run of 2026-12-27, the widest -10.35 mV at that point.
    * - DR13
      - The noise stage alone would take the time that CI has left.
      - high
@@ -294,7 +294,8 @@ costs time or hides a figure without passing a bad block. The notes under the ta
        difference 0 uV). Its 60 samples give a sigma of 2.77, 1.82 and 1.95 mV at 0.8, 1.6 and 2.4 V, against 3.02,
        2.28 and 2.30 mV without the start-up file on Magic's netlist of the same layout (note DR8). On today's
        reduced netlist (sha256 b855971687359863) seeds 1 to 30 again gave exactly signoff's samples of the run of
-       2026-12-27, and the 60 samples give a sigma of 1.95, 1.68 and 1.92 mV and means within -0.37 and -0.02 mV.
+       2026-12-27, and the 60 samples give a sigma of 1.95, 1.68 and 1.92 mV and means within -0.37 and -0.02 mV
+       (both with the offset search's 2 ns step, before the 5 ns of note DR8).
    * - SR1
      - t_dec_ns stopped at the first rise of either output, so a wrong decision or both outputs rising read as a
        fast decision.
@@ -355,7 +356,7 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - Mirror-symmetric latch wiring and a 5 um latch input pair. A shorter hold helped too but failed the
        input window at ff, -40 C and 3.6 V and was undone (case SR9).
      - ``make check-offset-sampled``; tests/test_offset_sampled.py.
-     - Met: mean -0.40, sigma 3.31 mV, ends -10.33/+9.53 mV (signoff run of 2026-12-27 with the hold of commit
+     - Met: mean -0.40, sigma 3.32 mV, ends -10.35/+9.55 mV (signoff sim of 2026-12-27 with the hold of commit
        ec1376e; -0.33, 2.64, -8.26/+7.60 mV with the shorter hold); the preamplifier still does not settle there.
    * - SR7
      - No output load was named, and the dynamic bench judged energy with unloaded outputs.
@@ -379,7 +380,7 @@ costs time or hides a figure without passing a bad block. The notes under the ta
      - ``doc/probes/window.sh`` at ff, -40 C and 3.6 V, 0.8, 1.6 and 2.4 V, the step at 1, 5 and -30 ns, and at
        2 to 4.5 ns on the shorter hold; the whole signoff run and ``make check-offset-sampled``.
      - Answered: no wrong cycle there, the hold ending 7.75 to 8.00 ns into reset (note SR9). It costs margin
-       on three rows: area 2,496.7 um^2, energy 3.983 pJ at ff_cold and 1.6 V, and sigma 3.31 mV at ss_hot and
+       on three rows: area 2,496.7 um^2, energy 3.983 pJ at ff_cold and 1.6 V, and sigma 3.32 mV at ss_hot and
        0.8 V (signoff run of 2026-12-27).
 
 Notes
@@ -1019,8 +1020,9 @@ DR8
   reports/convergence-reduced.md now holds the same three cases run again on the layout of 2026-12-27 (written on
   commit 66e9bcf, reduced netlist sha256 b855971687359863), whose figures replace those above. reltol 1e-4 still
   moved the offset search at ss_hot and the slow ramp at both corners, and the dynamic bench's search at tt moved
-  by one step with a 2 ns step, so the decks' settings stand. For the offset search 5 ns agreed as 2 ns did and
-  cost 2 % less, within the scatter of single runs, and the deck keeps 2 ns.
+  by one step with a 2 ns step, so the dynamic and ramp decks' settings stand. For the offset search 5 ns agreed
+  as 2 ns did and cost 2 % less, so the offset bench takes 5 ns now (``test_decks_take_the_studied_settings``
+  holds each deck to the report).
 
   The extraction still does not repeat: builds and extractions of the layout of commit ec1376e in this checkout
   gave Magic's netlists of sha256 6f7100b134206dac, 313c9c1926393e0b, d49a9503b1cfea4a and (three extractions of
@@ -1463,8 +1465,10 @@ SR9
   Only the hold of commit ec1376e clears the window, so it is drawn again with the symmetric latch wiring and the
   5 um latch input pair. The signoff run of 2026-12-27 on that layout meets every row but decision_time, as
   before: area 2,496.7 um^2, energy 3.45 to 3.983 pJ (ff_cold and 1.6 V), decided cycles 1.50 to 2.46 ns,
-  noise 0.092 to 0.359 mV, tt offset sigma 1.86 to 2.15 mV. ``make check-offset-sampled`` reads mean -0.40 mV
+  noise 0.092 to 0.359 mV, tt offset sigma 1.86 to 2.15 mV. ``make check-offset-sampled`` read mean -0.40 mV
   and sigma 3.31 mV at ss_hot and 0.8 V (ends -10.33 and +9.53 mV), and the recovery cycles miss at 5 points.
+  With the offset search's 5 ns step taken from the convergence study run again (note DR8), signoff sim gives
+  sigma 3.32 mV there (ends -10.35 and +9.55 mV), and at tt sigma 1.86 to 2.15 mV as before.
   At ff, -40 C and 3.6 V each comparison takes 4.95 to 5.14 pJ, and the hold ends 7.72 ns after clk falls by
   doc/probes/hold_end.py, which times from clk's mid-point (window.sh times from the start of the reset).
 

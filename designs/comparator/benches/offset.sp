@@ -25,7 +25,7 @@ xckp clk ckin vddck vddck sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 set num_threads=1
 * tolerance and largest time steps, from the convergence study on the reduced extraction (reports/convergence-reduced.md)
 option reltol=1e-5
-let search_step = 2n
+let search_step = 5n
 let vc = @vinp[dc]
 let half = @vdd[dc] / 2
 let lo = -0.1

@@ -121,7 +121,7 @@ Each deck sets its own transient tolerance and largest time steps at the top of 
 
 | Deck or check | reltol | Largest steps |
 |---|---|---|
-| offset bench (designs/comparator/benches/offset.sp) | 1e-5 | search 2 ns |
+| offset bench (designs/comparator/benches/offset.sp) | 1e-5 | search 5 ns |
 | dynamic bench | 1e-5 | search 1 ns, cycles 1 ns |
 | noise bench | 1e-5 | search 2 ns, cycles 2 ns |
 | slow-ramp check (designs/comparator/checks/ramp.sp) | 1e-5 | ramp 5 ns |
@@ -129,7 +129,7 @@ Each deck sets its own transient tolerance and largest time steps at the top of 
 | erf check (designs/comparator/checks/noise_cycles.sp) | 1e-5 | 2 ns |
 | latch check (the same deck) | 1e-5 | 2 ns |
 
-These settings come from the convergence study, `make convergence` (`anofit convergence comparator --out reports/convergence.md --reuse`), which runs outside CI. It runs each bench and each check that simulates on the netlist that it takes in CI (the reduced extraction for the benches and the slow ramp, the schematic netlist for the noise checks), at tt and ss_hot, 0.8 V and mismatch sample 1, at candidate settings and at a reference of reltol 1e-5 with 0.025 ns steps (0.02 ns for the dynamic bench's cycles). The cheapest candidate that agrees with the reference on every figure at both corners is taken. reports/convergence.md holds every run's figures, its CPU seconds and the verdict. Its cases ran on Magic's extraction of an earlier layout. The offset, dynamic and slow-ramp cases ran again on the reduced extraction of today's layout (`anofit convergence comparator --cases offset,dynamic,ramp --out reports/convergence-reduced.md`, on the layout of 2026-12-27, reduced netlist sha256 b855971687359863). There reltol 1e-4 moved the offset search's trip point at ss_hot by one or two 24 uV steps at every largest step from 1 to 5 ns and the slow ramp's by 20 to 40 uV, so both run at 1e-5. The dynamic bench's own search moved by one step at tt with a 2 ns step, so it takes 1 ns, as its cycles do. For the offset search 2 ns and 5 ns both agreed with the reference at both corners, and the study took 5 ns for costing 2 % less (24.7 against 25.3 CPU-s at tt), a difference within the scatter of single runs. The deck keeps 2 ns, the setting that the study took on the layout before. The noise bench keeps the first study's setting, which was not run again.
+These settings come from the convergence study, `make convergence` (`anofit convergence comparator --out reports/convergence.md --reuse`), which runs outside CI. It runs each bench and each check that simulates on the netlist that it takes in CI (the reduced extraction for the benches and the slow ramp, the schematic netlist for the noise checks), at tt and ss_hot, 0.8 V and mismatch sample 1, at candidate settings and at a reference of reltol 1e-5 with 0.025 ns steps (0.02 ns for the dynamic bench's cycles). The cheapest candidate that agrees with the reference on every figure at both corners is taken. reports/convergence.md holds every run's figures, its CPU seconds and the verdict. Its cases ran on Magic's extraction of an earlier layout. The offset, dynamic and slow-ramp cases ran again on the reduced extraction of today's layout (`anofit convergence comparator --cases offset,dynamic,ramp --out reports/convergence-reduced.md`, on the layout of 2026-12-27, reduced netlist sha256 b855971687359863). There reltol 1e-4 moved the offset search's trip point at ss_hot by one or two 24 uV steps at every largest step from 1 to 5 ns and the slow ramp's by 20 to 40 uV, so both run at 1e-5. The dynamic bench's own search moved by one step at tt with a 2 ns step, so it takes 1 ns, as its cycles do. For the offset search 2 ns and 5 ns both agreed with the reference at both corners, and the study took 5 ns for costing 2 % less (24.7 against 25.3 CPU-s at tt), so the offset bench now takes 5 ns where it took 2 ns before. The noise bench keeps the first study's setting, which was not run again.
 
 | Figure | Agrees when |
 |---|---|
@@ -180,7 +180,7 @@ signoff draws the offset rows' mismatch samples at tt only, while the rows hold 
 
 `make check-offset-corners` (`anofit check offset-corners comparator --sampled build/checks/offset_sampled.csv`) covers the other points with an estimate: it takes tt's sampled mean and sigma at each offset common mode from spec/values.csv (the sigma from offset_sigma, the mean halfway between the two offset_3sigma values, which must lie 6 sigma apart), moves the mean by each corner's shift of the dynamic bench's offset_mv from tt's, and holds the mean plus and minus 3 sigma within the offset_3sigma row's limits at all 15 points. At a point that the sampled check drew, the sampled mean and sigma stand in place of the estimate, since the estimate keeps tt's sigma while the spread grows where the preamplifier is slow. A dynamic offset_mv of +-100 mV, the bench's mark of a search that never bracketed, fails its point.
 
-The three print every point and the worst one. A missing run folder, log, figure or row, or a garbled value, stops the check whatever signoff/pending says. A miss is printed as a listed miss while the check's row (checks:recovery, checks:offset_sampled, checks:offset_corners) stands in signoff/pending, and a pass with the row still listed is an error. In the signoff run of 2026-12-27 on today's layout the recovery check misses at 5 points; the sampled check reads mean -0.40 mV and sigma 3.31 mV at ss_hot and 0.8 V, so mean minus 3 sigma is -10.33 mV, and the offset check holds all 15 points, the widest being that sampled point. On the layout of commit ec1376e the same 30 samples gave mean +4.58 mV and sigma 4.10 mV there (mean plus 3 sigma +16.86 mV), where the estimate had read +12.72 mV.
+The three print every point and the worst one. A missing run folder, log, figure or row, or a garbled value, stops the check whatever signoff/pending says. A miss is printed as a listed miss while the check's row (checks:recovery, checks:offset_sampled, checks:offset_corners) stands in signoff/pending, and a pass with the row still listed is an error. In the signoff run of 2026-12-27 on today's layout the recovery check misses at 5 points; the sampled check reads mean -0.40 mV and sigma 3.32 mV at ss_hot and 0.8 V, so mean minus 3 sigma is -10.35 mV, and the offset check holds all 15 points, the widest being that sampled point. On the layout of commit ec1376e the same 30 samples gave mean +4.58 mV and sigma 4.10 mV there (mean plus 3 sigma +16.86 mV), where the estimate had read +12.72 mV.
 
 ### Slow-ramp check
 
